@@ -1,0 +1,61 @@
+# Duiren build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEMRC := $(CURDIR)/xschem/xschemrc
+
+CELLS := duiren_inductor
+BENCHES := inductor_ac
+
+.PHONY: all size schematics netlist benches layout test signoff sim clean
+
+all: size schematics netlist benches layout
+
+# Size the design
+size: build/sizing/design.tcl
+
+build/sizing/design.tcl: sizing/hand/duiren_inductor.tcl
+	mkdir -p $(@D)
+	cp $< $@
+
+# Emit the schematics
+schematics: build/sizing/design.tcl
+	tclsh sizing/emit_schematics.tcl build/sizing/design.tcl build/xschem
+
+# Netlist the cells
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: xschem/%.sch xschem/*.sch
+	mkdir -p $(@D)
+	tclsh xschem/netlist.tcl cell $< $@
+
+# Netlist the testbenches
+benches: $(BENCHES:%=build/benches/%.spice)
+
+build/benches/%.spice: xschem/tb/%.sch xschem/*.sch xschem/*.sym
+	mkdir -p $(@D)
+	tclsh xschem/netlist.tcl bench $< $@
+
+# Draw the layout
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/*.tcl build/sizing/design.tcl
+	mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
+
+# Run the project's own tests
+test: all
+	tclsh tests/all.tcl
+
+# Run every bench at tt with plain ngspice
+sim: benches
+	tclsh xschem/tb/run_bench.tcl $(BENCHES:%=build/benches/%.spice)
+
+# Sign off
+signoff: all
+	signoff run signoff/duiren.toml
+
+clean:
+	rm -rf build
