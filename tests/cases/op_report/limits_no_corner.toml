@@ -1,0 +1,6 @@
+# Test limits without corners
+kind = "analog"
+
+[[spec]]
+name = "thd"
+max = 5
