@@ -1,0 +1,73 @@
+Design review findings
+======================
+
+This table holds the findings of the first design review of Duiren and the cases of the second review, with the fix that the design took and the test or run that covers each. Where that test is not built yet, the row says so, and the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With core and mirror lengths of 1 um, flicker noise of M1 held the dynamic range at 47 to 50 dB.
+     - high
+     - The hand-sized inductor uses L = 4 um for M1, M2 and the replica and L = 8 um for every mirror device. The characterisation tables are to carry noise, and the sizing engine is to pick lengths from a 54 dB budget.
+     - spec:dynamic_range at all eleven corners, not built yet (the band-pass cell and its noise bench come in a later issue). The engine's noise budget test is not built yet.
+   * - R2
+     - gm1/gm2 is Q^2*w^2*L*C1, about 0.4, and a Q equation that uses gm2 in place of gm1 goes unseen if prediction takes a separate path.
+     - high
+     - One set of Tcl expressions is to serve solving and prediction, and the sizing report is to print gm1/gm2. The hand sizing gives gm1/gm2 = 0.39 at tt (see the hand sizing note).
+     - Fault q_uses_gm2 against the derivation test and spec:q_prediction, not built yet (sizing engine).
+   * - R3
+     - A quarter-width M1 with the replica at full width moves f0 only to 0.80 of its value, so the centre-frequency row can miss it.
+     - high
+     - The main fault entry is to fail spec:q_prediction, with a second entry against spec:centre_frequency that stays as a listed miss if it passes.
+     - Faults m1_quarter_width and m1_quarter_width_f0, not built yet (sizing engine and band-pass cell).
+   * - R4
+     - M2's source-to-body voltage reaches 1.2 V and M1 sits at VDS of 2.4 V, outside the planned table ranges, and a MOS-cap reads 20 to 28 % above Cgg of a saturated device.
+     - medium
+     - The characterisation is to sweep VSB to 1.5 V, VDS of 1.0, 1.65 and 2.5 V, L to 8 um, and a separate MOS-cap C-V curve.
+     - Table range tests and spec:inductance_prediction and spec:q_prediction, not built yet (characterisation and sizing engine).
+   * - R5
+     - A fully-on nfet_g5v0d10v5 with its drain at its source gives NaN or negative thermal noise, so .noise reads low.
+     - medium
+     - The inductor cell has no switch. Its only NMOS with drain at source is the MOS-cap C1, which carries no channel current. Its noise terms are finite and positive at all eleven process and temperature points of the trial noise run in the hand sizing note. Code switches are to be PMOS or saturated NMOS.
+     - The dynamic-range bench's rule that fails on any NaN or negative noise term, not built yet.
+   * - R6
+     - At gm/ID of 7 (Vov1 0.23 V) THD at 60 mV was 1.5 %, above the 1 % stretch row.
+     - medium
+     - M1 runs at Vov1 = 0.33 V and gm/ID = 5.6 at tt in the hand sizing.
+     - spec:thd and the stretch row thd_low, not built yet (THD bench).
+   * - R7
+     - The 5 V NMOS has its highest threshold at fs, so fs_cold is the worst corner for the headroom of MB1.
+     - medium
+     - The PMOS mirror units were widened to 16/8 um and M2 to 21 um, so that MB1 stays saturated at fs_cold even with code-7 currents in the trial.
+     - The operating-point report over all eleven corners (``make op-report``), at code 4 only until the tuning code is built.
+   * - R8
+     - If THD at 60 mV already exceeds 5 %, the bisection for the 5 % level settles near 60 mV with no warning.
+     - medium
+     - The THD search is to fail when THD at its lower bound exceeds 5 %.
+     - A bench test with a distorting stand-in circuit, not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - #
+     - Case
+     - Result
+     - Handling
+   * - 1
+     - The THD and dynamic-range rows name no tuning code. At code 0 every bias current falls to a fifth, so the overdrives and the dynamic range fall, while the row passes at code 4.
+     - CASE1_RESULT_PLACEHOLDER
+     - The THD and dynamic-range benches must run at codes 0, 4 and 7 at every corner and report the worst figure to the locked rows thd and dynamic_range. Both rows stay in ``signoff/pending`` until the benches are built.

@@ -1,0 +1,63 @@
+# Duiren
+
+Duiren sizes gyrator-C active inductors on SKY130 and builds tunable band-pass filters from them. The inductor is the MOSFET-only grounded inductor of the paper on a MOSFET-based parallel inductance simulator. Two thick-oxide NMOS transconductors and a grounded MOS capacitor make the gyrator, and a mirror from an external 2 uA reference biases it from a 3.3 V supply. Every block is drawn in Magic, checked in DRC and LVS, extracted, and simulated over the eleven sign-off corners.
+
+## State of the project
+
+| Cell | Contents | State |
+| --- | --- | --- |
+| `duiren_inductor` | Grounded inductor at the nominal tuning code 4, `vcm` replica, bias mirror | Hand-sized, laid out, clean in DRC, LVS and extraction |
+| `duiren_bandpass` | Band-pass filter built on the inductor | Not built yet |
+
+The open items stand in `signoff/pending`, one row each. Until that list is empty, sign-off ends SIGNOFF OPEN and no release is cut. The hand sizing of the inductor is described in `doc/hand_sizing.md`.
+
+## Pins of `duiren_inductor`
+
+| Pin | Direction | Description |
+| --- | --- | --- |
+| vdd | supply | 3.3 V |
+| vss | supply | Ground and substrate |
+| ind | inout | Inductor terminal |
+| vcm | output | DC level of the inductor terminal, from a replica of M1 |
+| iref | input | Reference current, 2 uA into the pin |
+
+## Tools
+
+You need these on the PATH. The versions are those of the machine that CI runs on.
+
+| Tool | Use |
+| --- | --- |
+| ngspice 45 | Every simulation, one thread a run |
+| xschem | Schematics and testbenches, netlisted in batch mode |
+| Magic 8.3 | Layout, GDS and extraction |
+| netgen | LVS, called by `signoff` |
+| KLayout | DRC, called by `signoff` |
+| tclsh 8.6 with tcllib | Build scripts and the project's own tests |
+| GNU make | The build |
+| `signoff` | The project's sign-off command |
+| The SKY130 PDK | `$PDK_ROOT/sky130A` (default `/opt/pdk`) |
+
+`signoff run signoff/duiren.toml` judges the built cells against the specification in `signoff/duiren.limits.toml`. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`.
+
+## On a fresh machine
+
+Build every view from source and sign off:
+
+    make signoff
+
+Run the project's own tests:
+
+    make test
+
+`.ci/run` does both, after installing what it needs, and prints the pending list. On the 2-core CI machine it takes about TIME_PLACEHOLDER minutes.
+
+## Build steps
+
+| Step | Command | Writes |
+| --- | --- | --- |
+| Size | `make size` | `build/sizing/design.tcl` |
+| Emit schematics | `make schematics` | `build/xschem/` (committed copies in `xschem/`) |
+| Netlist | `make netlist benches` | `build/netlist/`, `build/benches/` |
+| Layout | `make layout` | `build/layout/`, `build/gds/` |
+| Simulate at tt | `make sim` | `build/sim/` |
+| Sign off | `make signoff` | `build/signoff/duiren/` |
