@@ -9,7 +9,7 @@ XSCHEMRC := $(CURDIR)/xschem/xschemrc
 CELLS := duiren_inductor
 BENCHES := inductor_ac
 
-.PHONY: all size schematics netlist benches layout test signoff sim clean
+.PHONY: all size schematics refresh-schematics check-schematics netlist benches layout test signoff sim clean
 
 all: size schematics netlist benches layout
 
@@ -20,21 +20,33 @@ build/sizing/design.tcl: sizing/hand/duiren_inductor.tcl
 	mkdir -p $(@D)
 	cp $< $@
 
-# Emit the schematics
+# Emit the schematics into build/xschem. The netlists are made from the
+# committed copies in xschem/: after a change of the design, run
+# `make refresh-schematics` and commit xschem/. `make check-schematics` (and
+# `make test`) fails while the committed copies differ from a fresh emission.
 schematics: build/sizing/design.tcl
+	rm -rf build/xschem
 	tclsh sizing/emit_schematics.tcl build/sizing/design.tcl build/xschem
+
+refresh-schematics: schematics
+	cp build/xschem/*.sch build/xschem/*.sym xschem/
+
+check-schematics: schematics
+	@for f in $$(cd build/xschem && ls *.sch *.sym); do \
+	  cmp -s build/xschem/$$f xschem/$$f || { echo "xschem/$$f differs from a fresh emission: run make refresh-schematics and commit it"; exit 1; }; \
+	done; echo "xschem/: the committed schematics equal a fresh emission"
 
 # Netlist the cells
 netlist: $(CELLS:%=build/netlist/%.spice)
 
-build/netlist/%.spice: xschem/%.sch xschem/*.sch
+build/netlist/%.spice: xschem/%.sch xschem/*.sch xschem/*.sym xschem/netlist.tcl xschem/xschemrc
 	mkdir -p $(@D)
 	tclsh xschem/netlist.tcl cell $< $@
 
 # Netlist the testbenches
 benches: $(BENCHES:%=build/benches/%.spice)
 
-build/benches/%.spice: xschem/tb/%.sch xschem/*.sch xschem/*.sym
+build/benches/%.spice: xschem/tb/%.sch xschem/*.sch xschem/*.sym xschem/netlist.tcl xschem/xschemrc
 	mkdir -p $(@D)
 	tclsh xschem/netlist.tcl bench $< $@
 
@@ -45,8 +57,8 @@ build/gds/%.gds: layout/%.tcl layout/*.tcl build/sizing/design.tcl
 	mkdir -p build/layout build/gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
 
-# Run the project's own tests
-test: all
+# Run the project's own tests (they need the netlists and decks, not the layout)
+test: size schematics netlist benches
 	tclsh tests/all.tcl
 
 # Run every bench at tt with plain ngspice

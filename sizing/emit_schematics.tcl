@@ -1,0 +1,448 @@
+#!/usr/bin/env tclsh
+# Duiren schematic emitter.
+#
+#   tclsh sizing/emit_schematics.tcl DESIGN OUTDIR
+#
+# DESIGN is a Tcl file that sets the variable `design` (the dict that
+# `make size` writes to build/sizing/design.tcl). For the cell it names, the
+# emitter writes into OUTDIR, as xschem files:
+#
+#   <block>.sch, <block>.sym   one per entry of `blocks`, with its devices
+#   <cell>.sch                 the top cell, one instance of each block symbol
+#   <cell>.sym                 the top cell's symbol, for the testbenches
+#
+# Everything comes from the dict: block port lists, and per device its block,
+# model, terminals d g s b, finger width w (um), length l (um) and finger
+# count nf. Devices use the kit's xschem symbols with W = w*nf (the total
+# width), L = l, nf and mult=1, and a net label (lab_pin) on every terminal
+# in place of drawn wires. Ports are ipin/opin/iopin.
+#
+# Names: block `core` becomes <cell>_core, any other block <prefix>_<block>,
+# where <prefix> is the part of the cell name before its first "_"
+# (duiren_inductor: duiren_inductor_core and duiren_bias); a block's own `cell`
+# entry overrides that. The top cell's ports are the design's `ports` entry,
+# or for a known cell its pin list from architecture.md. Block instances are
+# x1, x2, ... in the order of `blocks`.
+#
+# The output is a function of the dict alone (no date, path or host), so the
+# same dict gives byte-identical files. Any error in the design stops the run
+# with a message on stderr and exit code 1, before any file is written.
+
+set generator sizing/emit_schematics.tcl
+set xschem_version 3.4.7
+
+# Pin lists of the cells of architecture.md, in port order.
+set known_ports {
+    duiren_inductor {vdd vss ind vcm iref}
+}
+# Port direction by net name; anything else is inout.
+set port_dirs {iref in vcm out}
+set device_fields {block model d g s b w l nf}
+# Kit minimum finger width and length (um), as the kit's fet_drc checks them.
+set models {
+    nfet_g5v0d10v5 {symbol sky130_fd_pr/nfet_g5v0d10v5.sym wmin 0.42 lmin 0.5}
+    pfet_g5v0d10v5 {symbol sky130_fd_pr/pfet_g5v0d10v5.sym wmin 0.42 lmin 0.5}
+}
+
+proc fail {message} {
+    puts stderr "emit_schematics: error: $message"
+    exit 1
+}
+
+proc is_net {name} {
+    return [regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]
+}
+
+proc is_dict {value} {
+    return [expr {![catch {dict size $value}]}]
+}
+
+# A number as xschem and SPICE should see it: at most 6 significant digits,
+# no trailing zeros, so 3.5*6 gives 21 and 0.42*3 gives 1.26.
+proc num {value} {
+    set text [format %.6g $value]
+    if {[string first e $text] >= 0} {
+        fail "size $value is out of the range that the emitter writes"
+    }
+    return $text
+}
+
+# Read DESIGN in a safe interpreter, so that the file can set variables but
+# not touch files or run programs.
+proc read_design {path} {
+    if {![file exists $path]} {
+        fail "design file '$path' does not exist"
+    }
+    if {[catch {
+        set channel [open $path r]
+        fconfigure $channel -encoding utf-8
+        set text [read $channel]
+        close $channel
+    } message]} {
+        fail "cannot read design file '$path': $message"
+    }
+    set child [interp create -safe]
+    if {[catch {$child eval $text} message]} {
+        interp delete $child
+        fail "design file '$path' is not valid Tcl: $message"
+    }
+    if {![$child eval {info exists design}]} {
+        interp delete $child
+        fail "design file '$path' does not set the variable 'design'"
+    }
+    set design [$child eval {set design}]
+    interp delete $child
+    return $design
+}
+
+# Check the design and return it in a normal form:
+#   cell, code, ports, blocks {name {cell ports}}, devices {name {... W L nf}}
+proc check_design {design path} {
+    global known_ports device_fields models
+    if {![is_dict $design]} {
+        fail "in '$path': 'design' is not a dict"
+    }
+    foreach key {cell blocks devices} {
+        if {![dict exists $design $key]} {
+            fail "in '$path': design has no '$key' entry"
+        }
+    }
+    set cell [dict get $design cell]
+    if {![is_net $cell]} {
+        fail "in '$path': cell name '$cell' is not a plain name"
+    }
+    set prefix [lindex [split $cell _] 0]
+
+    set blocks [dict get $design blocks]
+    if {![is_dict $blocks] || [dict size $blocks] == 0} {
+        fail "in '$path': 'blocks' is not a non-empty dict of blocks"
+    }
+    set normal_blocks {}
+    set block_cells {}
+    foreach {block info} $blocks {
+        if {![is_net $block]} {
+            fail "in '$path': block name '$block' is not a plain name"
+        }
+        if {![is_dict $info] || ![dict exists $info ports]} {
+            fail "in '$path': block '$block' has no 'ports' list"
+        }
+        set ports [dict get $info ports]
+        if {[llength $ports] == 0} {
+            fail "in '$path': block '$block' has an empty port list"
+        }
+        foreach port $ports {
+            if {![is_net $port]} {
+                fail "in '$path': block '$block' has a port '$port' that is not a plain net name"
+            }
+        }
+        if {[llength [lsort -unique $ports]] != [llength $ports]} {
+            fail "in '$path': block '$block' lists a port twice: $ports"
+        }
+        if {[dict exists $info cell]} {
+            set subcell [dict get $info cell]
+        } elseif {$block eq "core"} {
+            set subcell ${cell}_core
+        } else {
+            set subcell ${prefix}_$block
+        }
+        if {![is_net $subcell] || $subcell eq $cell || $subcell in $block_cells} {
+            fail "in '$path': block '$block' would be the cell '$subcell', which is not a name of its own"
+        }
+        lappend block_cells $subcell
+        dict set normal_blocks $block [list cell $subcell ports $ports]
+    }
+
+    if {[dict exists $design ports]} {
+        set top_ports [dict get $design ports]
+    } elseif {[dict exists $known_ports $cell]} {
+        set top_ports [dict get $known_ports $cell]
+    } else {
+        fail "in '$path': design has no 'ports' entry, and '$cell' is not a cell whose pins the emitter knows"
+    }
+    if {[llength $top_ports] == 0 || [llength [lsort -unique $top_ports]] != [llength $top_ports]} {
+        fail "in '$path': the ports of '$cell' are empty or list a port twice: $top_ports"
+    }
+    # Every top port reaches a block; every other block port joins two blocks.
+    set users {}
+    dict for {block info} $normal_blocks {
+        foreach port [dict get $info ports] {
+            dict lappend users $port $block
+        }
+    }
+    foreach port $top_ports {
+        if {![is_net $port]} {
+            fail "in '$path': port '$port' of '$cell' is not a plain net name"
+        }
+        if {![dict exists $users $port]} {
+            fail "in '$path': port '$port' of '$cell' is a port of no block"
+        }
+    }
+    dict for {net list} $users {
+        if {$net ni $top_ports && [llength $list] < 2} {
+            fail "in '$path': net '$net' is a port of block '[lindex $list 0]' only and not a port of '$cell', so it would float"
+        }
+    }
+
+    set devices [dict get $design devices]
+    if {![is_dict $devices] || [dict size $devices] == 0} {
+        fail "in '$path': 'devices' is not a non-empty dict of devices"
+    }
+    set normal_devices {}
+    set terminals {}
+    foreach {name info} $devices {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            fail "in '$path': device name '$name' is not a plain name"
+        }
+        if {![is_dict $info]} {
+            fail "in '$path': device '$name' is not a dict of fields"
+        }
+        foreach field $device_fields {
+            if {![dict exists $info $field]} {
+                fail "in '$path': device '$name' has no '$field' field (it needs: $device_fields)"
+            }
+        }
+        set block [dict get $info block]
+        if {![dict exists $normal_blocks $block]} {
+            fail "in '$path': device '$name' is in block '$block', which 'blocks' does not list"
+        }
+        set model [dict get $info model]
+        if {![dict exists $models $model]} {
+            fail "in '$path': device '$name' has model '$model'; the emitter draws only: [dict keys $models]"
+        }
+        foreach terminal {d g s b} {
+            set net [dict get $info $terminal]
+            if {![is_net $net]} {
+                fail "in '$path': device '$name' has terminal $terminal on '$net', which is not a plain net name"
+            }
+            dict lappend terminals $block $net
+        }
+        foreach field {w l} {
+            set value [dict get $info $field]
+            if {![string is double -strict $value] || $value <= 0} {
+                fail "in '$path': device '$name' has $field = '$value', which is not a positive number of um"
+            }
+        }
+        set nf [dict get $info nf]
+        if {![string is integer -strict $nf] || $nf < 1} {
+            fail "in '$path': device '$name' has nf = '$nf', which is not a whole number of fingers of 1 or more"
+        }
+        set w [dict get $info w]
+        set l [dict get $info l]
+        set limits [dict get $models $model]
+        if {$w < [dict get $limits wmin]} {
+            fail "in '$path': device '$name' has a finger width of $w um, under the kit's [dict get $limits wmin] um for $model"
+        }
+        if {$l < [dict get $limits lmin]} {
+            fail "in '$path': device '$name' has a length of $l um, under the kit's [dict get $limits lmin] um for $model"
+        }
+        dict set normal_devices $name [list block $block model $model \
+            d [dict get $info d] g [dict get $info g] s [dict get $info s] b [dict get $info b] \
+            W [num [expr {double($w) * $nf}]] L [num $l] nf [expr {int($nf)}]]
+    }
+
+    # Within a block, every port reaches a device and no inner net floats.
+    dict for {block info} $normal_blocks {
+        if {![dict exists $terminals $block]} {
+            fail "in '$path': block '$block' has no devices"
+        }
+        set nets [dict get $terminals $block]
+        foreach port [dict get $info ports] {
+            if {$port ni $nets} {
+                fail "in '$path': port '$port' of block '$block' reaches no device"
+            }
+        }
+        foreach net [lsort -unique $nets] {
+            if {$net ni [dict get $info ports] && [llength [lsearch -all -exact $nets $net]] < 2} {
+                fail "in '$path': net '$net' in block '$block' touches one terminal only and is not a port, so it floats"
+            }
+        }
+    }
+
+    set code {}
+    if {[dict exists $design code]} {
+        set code [dict get $design code]
+    }
+    return [list cell $cell code $code ports $top_ports blocks $normal_blocks devices $normal_devices]
+}
+
+proc pin_dir {net} {
+    global port_dirs
+    if {[dict exists $port_dirs $net]} {
+        return [dict get $port_dirs $net]
+    }
+    return inout
+}
+
+proc header {} {
+    global xschem_version
+    return "v {xschem version=$xschem_version file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+}
+
+proc note {what cell code} {
+    global generator
+    set text "Emitted by $generator from the sized design of $cell"
+    if {$code ne ""} {
+        append text " (tuning code $code)"
+    }
+    return "$text: $what. Do not edit; run make schematics and make refresh-schematics."
+}
+
+# The column of ports at the left of a schematic.
+proc port_column {ports x y} {
+    set text ""
+    set n 0
+    foreach port $ports {
+        incr n
+        set symbol [dict get {in ipin out opin inout iopin} [pin_dir $port]]
+        append text "C {devices/$symbol.sym} $x [expr {$y + 40 * ($n - 1)}] 0 0 {name=p$n lab=$port}\n"
+    }
+    return $text
+}
+
+# Pin places of the kit's fet symbols, relative to the instance at rotation 0:
+# terminal {dx dy side}; side left puts the label's text to the left.
+set fet_pins {
+    nfet_g5v0d10v5 {d {20 -30 right} g {-20 0 left} s {20 30 right} b {20 0 right}}
+    pfet_g5v0d10v5 {d {20 30 right} g {-20 0 left} s {20 -30 right} b {20 0 right}}
+}
+
+proc label {x y side net n} {
+    set flip [expr {$side eq "right" ? 1 : 0}]
+    return "C {devices/lab_pin.sym} $x $y 0 $flip {name=l$n sig_type=std_logic lab=$net}\n"
+}
+
+proc block_schematic {design block} {
+    global models fet_pins
+    set cell [dict get $design cell]
+    set info [dict get $design blocks $block]
+    set subcell [dict get $info cell]
+    set text [header]
+    append text "T {[note "block $block, cell $subcell" $cell [dict get $design code]]} -400 -360 0 0 0.3 0.3 {}\n"
+    append text [port_column [dict get $info ports] -400 -280]
+    set i 0
+    set n 0
+    dict for {name device} [dict get $design devices] {
+        if {[dict get $device block] ne $block} {
+            continue
+        }
+        set model [dict get $device model]
+        set x [expr {($i % 4) * 320}]
+        set y [expr {($i / 4) * 240 - 200}]
+        incr i
+        append text "C {[dict get $models $model symbol]} $x $y 0 0 {name=$name\nL=[dict get $device L]\nW=[dict get $device W]\nnf=[dict get $device nf]\nmult=1\nmodel=$model\nspiceprefix=X\n}\n"
+        foreach terminal {d g s b} {
+            lassign [dict get $fet_pins $model $terminal] dx dy side
+            incr n
+            append text [label [expr {$x + $dx}] [expr {$y + $dy}] $side [dict get $device $terminal] $n]
+        }
+    }
+    return $text
+}
+
+# A symbol's pins: inputs on the left, the rest on the right, 20 apart.
+# Returns {port {x y side}} in port order.
+proc symbol_pins {ports} {
+    set pins {}
+    set left 0
+    set right 0
+    foreach port $ports {
+        if {[pin_dir $port] eq "in"} {
+            dict set pins $port [list -100 [expr {20 * $left}] left]
+            incr left
+        } else {
+            dict set pins $port [list 100 [expr {20 * $right}] right]
+            incr right
+        }
+    }
+    return $pins
+}
+
+proc symbol {design cell ports what} {
+    global xschem_version
+    set pins [symbol_pins $ports]
+    set rows 1
+    foreach side {left right} {
+        set count 0
+        dict for {port place} $pins {
+            if {[lindex $place 2] eq $side} {
+                incr count
+            }
+        }
+        if {$count > $rows} {
+            set rows $count
+        }
+    }
+    set bottom [expr {20 * $rows}]
+    set text "v {xschem version=$xschem_version file_version=1.2}\nG {}\n"
+    append text "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\nV {}\nS {}\nE {}\n"
+    append text "T {[note $what [dict get $design cell] [dict get $design code]]} -80 [expr {$bottom + 10}] 0 0 0.1 0.1 {hide=instance}\n"
+    append text "L 4 -80 -20 80 -20 {}\nL 4 80 -20 80 $bottom {}\nL 4 80 $bottom -80 $bottom {}\nL 4 -80 $bottom -80 -20 {}\n"
+    dict for {port place} $pins {
+        lassign $place x y side
+        set inner [expr {$side eq "left" ? -80 : 80}]
+        append text "L 7 $x $y $inner $y {}\n"
+        append text "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] {name=$port dir=[pin_dir $port]}\n"
+        if {$side eq "left"} {
+            append text "T {$port} -75 [expr {$y - 6}] 0 0 0.2 0.2 {}\n"
+        } else {
+            append text "T {$port} 75 [expr {$y - 6}] 0 1 0.2 0.2 {}\n"
+        }
+    }
+    append text "T {@symname} 0 -40 0 0 0.25 0.25 {hcenter=true}\nT {@name} 0 [expr {$bottom + 5}] 0 0 0.2 0.2 {hcenter=true}\n"
+    return $text
+}
+
+proc top_schematic {design} {
+    set cell [dict get $design cell]
+    set text [header]
+    append text "T {[note "top cell $cell, joining its blocks" $cell [dict get $design code]]} -400 -360 0 0 0.3 0.3 {}\n"
+    append text [port_column [dict get $design ports] -400 -280]
+    set i 0
+    set n 0
+    dict for {block info} [dict get $design blocks] {
+        set x [expr {$i * 480}]
+        incr i
+        append text "C {[dict get $info cell].sym} $x 0 0 0 {name=x$i}\n"
+        dict for {port place} [symbol_pins [dict get $info ports]] {
+            lassign $place dx dy side
+            incr n
+            append text [label [expr {$x + $dx}] $dy $side $port $n]
+        }
+    }
+    return $text
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    fconfigure $channel -translation lf -encoding utf-8
+    puts -nonewline $channel $text
+    close $channel
+}
+
+if {$argc != 2} {
+    puts stderr "usage: tclsh sizing/emit_schematics.tcl DESIGN OUTDIR"
+    exit 2
+}
+lassign $argv design_path outdir
+set design [check_design [read_design $design_path] $design_path]
+set cell [dict get $design cell]
+
+# Build every text first, so that a failure leaves no partial set behind.
+set files {}
+dict for {block info} [dict get $design blocks] {
+    set subcell [dict get $info cell]
+    dict set files $subcell.sch [block_schematic $design $block]
+    dict set files $subcell.sym [symbol $design $subcell [dict get $info ports] "symbol of block $block"]
+}
+dict set files $cell.sch [top_schematic $design]
+dict set files $cell.sym [symbol $design $cell [dict get $design ports] "symbol of the top cell, for the testbenches"]
+
+if {[catch {file mkdir $outdir} message]} {
+    fail "cannot make the folder '$outdir': $message"
+}
+dict for {name text} $files {
+    if {[catch {write_file [file join $outdir $name] $text} message]} {
+        fail "cannot write '[file join $outdir $name]': $message"
+    }
+    puts "emit_schematics: wrote [file join $outdir $name]"
+}

@@ -1,0 +1,98 @@
+# Helpers shared by the tests/*.test files.
+
+package require tcltest 2.5
+
+namespace eval duiren {
+    variable tests [file dirname [file normalize [info script]]]
+    variable root [file dirname $tests]
+    variable cases [file join $tests cases]
+    # What the tests write goes under build/tests (the inputs they read are
+    # committed in tests/cases).
+    variable work [file join $root build tests]
+    variable tclsh [info nameofexecutable]
+}
+
+# Run a command; return {exit-code stdout stderr}. Never raises.
+proc duiren::run {args} {
+    variable work
+    file mkdir $work
+    set out [file join $work stdout.[pid].txt]
+    set err [file join $work stderr.[pid].txt]
+    set status [catch {exec -- {*}$args > $out 2> $err < /dev/null} message options]
+    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        set code [lindex [dict get $options -errorcode] 2]
+    } elseif {$status} {
+        set code 127
+    } else {
+        set code 0
+    }
+    set result [list $code]
+    foreach path [list $out $err] {
+        if {[file exists $path]} {
+            lappend result [slurp $path]
+            file delete $path
+        } else {
+            lappend result ""
+        }
+    }
+    if {$code == 127} {
+        lset result 2 "[lindex $result 2]$message"
+    }
+    return $result
+}
+
+proc duiren::tcl {script args} {
+    variable tclsh
+    variable root
+    return [run $tclsh [file join $root $script] {*}$args]
+}
+
+proc duiren::slurp {path} {
+    set channel [open $path r]
+    fconfigure $channel -translation binary
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc duiren::spit {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    fconfigure $channel -translation lf
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# A fresh, empty folder under build/tests.
+proc duiren::fresh {name} {
+    variable work
+    set path [file join $work $name]
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
+# The design dict of a design file, read as the emitter reads it.
+proc duiren::design {path} {
+    set child [interp create -safe]
+    $child eval [slurp $path]
+    set design [$child eval {set design}]
+    interp delete $child
+    return $design
+}
+
+# {name value ...} of the "name = number" lines of a text.
+proc duiren::figures {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+# Is value within fraction of want?
+proc duiren::near {value want fraction} {
+    return [expr {[string is double -strict $value] && abs($value - $want) <= $fraction * abs($want)}]
+}

@@ -1,0 +1,31 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+T {Emitted by sizing/emit_schematics.tcl from the sized design of duiren_inductor (tuning code 4): symbol of the top cell, for the testbenches. Do not edit; run make schematics and make refresh-schematics.} -80 90 0 0 0.1 0.1 {hide=instance}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -20 {}
+L 7 100 0 80 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout}
+T {vdd} 75 -6 0 1 0.2 0.2 {}
+L 7 100 20 80 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=vss dir=inout}
+T {vss} 75 14 0 1 0.2 0.2 {}
+L 7 100 40 80 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=ind dir=inout}
+T {ind} 75 34 0 1 0.2 0.2 {}
+L 7 100 60 80 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=vcm dir=out}
+T {vcm} 75 54 0 1 0.2 0.2 {}
+L 7 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=iref dir=in}
+T {iref} -75 -6 0 0 0.2 0.2 {}
+T {@symname} 0 -40 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 85 0 0 0.2 0.2 {hcenter=true}

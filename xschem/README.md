@@ -1,0 +1,23 @@
+# xschem/
+
+| File | Made by | Notes |
+| --- | --- | --- |
+| `duiren_inductor_core.sch/.sym`, `duiren_bias.sch/.sym` | emitted by `sizing/emit_schematics.tcl` | the blocks `core` and `bias` of the design dict |
+| `duiren_inductor.sch` | emitted | the top cell: x1 (core) and x2 (bias), joined by the net x |
+| `duiren_inductor.sym` | emitted | the top cell's symbol (vdd vss ind vcm iref), used by the testbenches |
+| `tb/inductor_ac.sch` | hand-drawn | the impedance bench; `tb/run_bench.tcl` runs its deck for `make sim` |
+| `xschemrc` | hand-written | the kit's xschemrc plus this folder |
+| `netlist.tcl` | hand-written | `tclsh xschem/netlist.tcl cell|bench SCH OUT`, xschem in batch |
+
+Do not edit the emitted files. They are committed so that they can be read and
+reviewed, and they are refreshed from the sized design like this:
+
+    make size schematics      # emits into build/xschem
+    make refresh-schematics   # copies build/xschem/*.sch *.sym here; commit them
+    make check-schematics     # fails while a committed copy differs from a fresh emission
+
+`make netlist` and `make benches` netlist the committed copies, and the emitter
+test in `make test` fails while they are stale. The emission depends on the
+design dict alone, so the same dict always gives byte-identical files.
+
+To open a schematic by hand: `xschem --rcfile xschem/xschemrc xschem/duiren_inductor.sch`.
