@@ -31,5 +31,10 @@ if {$count(Total) == 0} {
     puts "all.tcl: no test ran"
     set failed 1
 }
+# Count a skipped test as failed, because a skip means an input was missing
+if {$count(Skipped) > 0} {
+    puts "all.tcl: $count(Skipped) tests were skipped for a missing input"
+    set failed 1
+}
 puts "$count(Passed) passed, $count(Failed) failed, $count(Skipped) skipped"
 exit [expr {$failed || $count(Failed) > 0 ? 1 : 0}]

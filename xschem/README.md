@@ -14,10 +14,9 @@ reviewed, and they are refreshed from the sized design like this:
 
     make size schematics      # emits into build/xschem
     make refresh-schematics   # copies build/xschem/*.sch *.sym here; commit them
-    make check-schematics     # fails while a committed copy differs from a fresh emission
 
-`make netlist` and `make benches` netlist the committed copies, and the emitter
-test in `make test` fails while they are stale. The emission depends on the
+`make netlist` and `make benches` netlist the committed copies, and sign-off
+fails while they differ from a fresh emission. The emission depends on the
 design dict alone, so the same dict always gives byte-identical files.
 
 To open a schematic by hand: `xschem --rcfile xschem/xschemrc xschem/duiren_inductor.sch`.
