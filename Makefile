@@ -9,7 +9,7 @@ XSCHEMRC := $(CURDIR)/xschem/xschemrc
 CELLS := duiren_inductor
 BENCHES := inductor_ac
 
-.PHONY: all size schematics netlist benches layout test signoff sim clean
+.PHONY: all size schematics refresh-schematics netlist benches layout test signoff sim clean
 
 all: size schematics netlist benches layout
 
@@ -21,20 +21,26 @@ build/sizing/design.tcl: sizing/hand/duiren_inductor.tcl
 	cp $< $@
 
 # Emit the schematics
+# The netlists are made from the committed copies in xschem/, which sign-off
+# holds equal to this emission. Refresh them after a change of the design.
 schematics: build/sizing/design.tcl
+	rm -rf build/xschem
 	tclsh sizing/emit_schematics.tcl build/sizing/design.tcl build/xschem
+
+refresh-schematics: schematics
+	cp build/xschem/*.sch build/xschem/*.sym xschem/
 
 # Netlist the cells
 netlist: $(CELLS:%=build/netlist/%.spice)
 
-build/netlist/%.spice: xschem/%.sch xschem/*.sch
+build/netlist/%.spice: xschem/%.sch xschem/*.sch xschem/*.sym xschem/netlist.tcl xschem/xschemrc
 	mkdir -p $(@D)
 	tclsh xschem/netlist.tcl cell $< $@
 
 # Netlist the testbenches
 benches: $(BENCHES:%=build/benches/%.spice)
 
-build/benches/%.spice: xschem/tb/%.sch xschem/*.sch xschem/*.sym
+build/benches/%.spice: xschem/tb/%.sch xschem/*.sch xschem/*.sym xschem/netlist.tcl xschem/xschemrc
 	mkdir -p $(@D)
 	tclsh xschem/netlist.tcl bench $< $@
 
@@ -45,8 +51,8 @@ build/gds/%.gds: layout/%.tcl layout/*.tcl build/sizing/design.tcl
 	mkdir -p build/layout build/gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
 
-# Run the project's own tests
-test: all
+# Run the project's own tests (they need the netlists and decks, not the layout)
+test: size schematics netlist benches
 	tclsh tests/all.tcl
 
 # Run every bench at tt with plain ngspice
