@@ -7,9 +7,9 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(CURDIR)/xschem/xschemrc
 
 CELLS := duiren_inductor
-BENCHES := inductor_ac
+BENCHES := inductor_ac operating_point
 
-.PHONY: all size schematics refresh-schematics netlist benches layout test signoff sim clean
+.PHONY: all size schematics refresh-schematics netlist benches layout test signoff sim op-report clean
 
 all: size schematics netlist benches layout
 
@@ -58,6 +58,10 @@ test: size schematics netlist benches
 # Run every bench at tt with plain ngspice
 sim: benches
 	tclsh xschem/tb/run_bench.tcl $(BENCHES:%=build/benches/%.spice)
+
+# Report the operating point at every corner
+op-report: build/sizing/design.tcl build/netlist/duiren_inductor.spice build/benches/operating_point.spice
+	tclsh xschem/tb/op_report.tcl signoff/duiren.toml signoff/duiren.limits.toml build/sizing/design.tcl doc/reports/operating_point.md
 
 # Sign off
 signoff: all

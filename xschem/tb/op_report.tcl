@@ -304,6 +304,7 @@ proc op_report::write_report {path results corners devices config} {
 
     # Tabulate the headroom
     lappend lines "" "## Headroom of the current sources" ""
+    lappend lines "This table repeats the headroom of MB1 and MB2 from the corner tables." ""
     lappend lines "| Corner | MB1 | MB2 |" "| --- | --- | --- |"
     foreach corner $corners {
         lappend lines "| $corner | [volts [dict get $results $corner MB1 headroom]]\

@@ -6,6 +6,9 @@
 | `duiren_inductor.sch` | emitted | the top cell: x1 (core) and x2 (bias), joined by the net x |
 | `duiren_inductor.sym` | emitted | the top cell's symbol (vdd vss ind vcm iref), used by the testbenches |
 | `tb/inductor_ac.sch` | hand-drawn | the impedance bench; `tb/run_bench.tcl` runs its deck for `make sim` |
+| `tb/operating_point.sch` | hand-drawn | VDS, VDS,sat, VGS and VTH of every device; run it with `signoff sim ... --schematic` |
+| `tb/op_report.tcl` | hand-written | `make op-report`: runs `operating_point` at every corner and writes the operating-point report |
+| `tb/trial/` | hand-written | the band-pass trial over the tuning code, run by `tb/trial/run_code_range.tcl` |
 | `xschemrc` | hand-written | the kit's xschemrc plus this folder |
 | `netlist.tcl` | hand-written | `tclsh xschem/netlist.tcl cell|bench SCH OUT`, xschem in batch |
 
