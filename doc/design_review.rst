@@ -49,11 +49,11 @@ First review
      - The 5 V NMOS has its highest threshold at fs, so fs_cold is the worst corner for the headroom of MB1.
      - medium
      - The PMOS mirror units were widened to 16/8 um and M2 to 21 um, so that MB1 stays saturated at fs_cold even with code-7 currents in the trial.
-     - The operating-point report over all eleven corners (``make op-report``), at code 4 only until the tuning code is built.
+     - The operating-point report over all eleven corners (``make op-report``), at code 4 only until the tuning code is built. The least headroom of MB1 there is 0.383 V over VDS,sat at fs_cold. The trial over the tuning code gives 0.186 V at fs_cold and 0.172 V at fs_hot with code-7 currents, so fs_hot needs the same watch at code 7.
    * - R8
      - If THD at 60 mV already exceeds 5 %, the bisection for the 5 % level settles near 60 mV with no warning.
      - medium
-     - The THD search is to fail when THD at its lower bound exceeds 5 %.
+     - The THD search is to fail when THD at its lower bound exceeds 5 %. The trial over the tuning code showed a second way for the search to settle wrongly. At code 0 THD crosses 5 % near 64 mV and falls again above it, so bisection between 60 mV and 1 V ends at 1 V. The search is to take the first crossing from below.
      - A bench test with a distorting stand-in circuit, not built yet.
 
 Second review
@@ -69,5 +69,5 @@ Second review
      - Handling
    * - 1
      - The THD and dynamic-range rows name no tuning code. At code 0 every bias current falls to a fifth, so the overdrives and the dynamic range fall, while the row passes at code 4.
-     - CASE1_RESULT_PLACEHOLDER
-     - The THD and dynamic-range benches must run at codes 0, 4 and 7 at every corner and report the worst figure to the locked rows thd and dynamic_range. Both rows stay in ``signoff/pending`` until the benches are built.
+     - Holds, in a stronger form. In a trial of the band-pass around the hand-sized inductor with ideal RF and CF (the trial over the tuning code in ``doc/reports/``, runs A and B), THD at 60 mV at code 0 is 4.68 % at tt and 5.29 % at ss_cold, and the dynamic range at code 0 and tt is 45.2 dB against 50.4 dB at code 4. At code 4 and ss_cold it is 49.6 dB, with the bias mirror leading the noise.
+     - Not built yet. The THD and dynamic-range benches must run at codes 0, 4 and 7 at every corner and report the worst figure to the locked rows thd and dynamic_range, and the sizing must hold overdrive and noise at code 0. Both rows stay in ``signoff/pending`` with this rule until the benches are built.

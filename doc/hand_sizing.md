@@ -50,8 +50,31 @@ The trial deck itself gives L = 303 uH and Q = 2.59 at 1 MHz, so the hand figure
 
 ## Check by simulation
 
-HAND_SIM_PLACEHOLDER
+The cell was simulated with the `inductor_ac` bench, a 1 A AC current into `ind` with L = Im(Z)/w and Q = Im(Z)/Re(Z) at 1 MHz. The schematic column comes from `signoff sim signoff/duiren.toml inductor_ac --schematic --corner C` and the extracted column from the same command without `--schematic`, which simulates the netlist that Magic extracts from the layout with its capacitances.
+
+| Corner | L, schematic (uH) | Q, schematic | L, extracted (uH) | Q, extracted |
+| --- | --- | --- | --- | --- |
+| tt | 306.1 | 2.32 | 314.3 | 2.18 |
+| tt_cold | 212.2 | 2.79 | 219.0 | 2.61 |
+| tt_hot | 455.4 | 1.86 | 463.9 | 1.74 |
+| ss_cold | 214.5 | 2.77 | 222.5 | 2.59 |
+| ss_hot | 461.3 | 1.84 | 471.5 | 1.73 |
+| ff_cold | 210.1 | 2.81 | 215.7 | 2.63 |
+| ff_hot | 449.7 | 1.87 | 456.5 | 1.76 |
+| sf_cold | 214.8 | 2.80 | 218.6 | 2.62 |
+| sf_hot | 456.8 | 1.86 | 461.0 | 1.75 |
+| fs_cold | 209.7 | 2.78 | 219.5 | 2.60 |
+| fs_hot | 454.0 | 1.85 | 466.7 | 1.74 |
+
+L follows temperature and hardly the process, because gm at a fixed current falls as the mobility falls with temperature. At tt the cell lies inside the starting point of 300 to 450 uH and a Q of 2.2 to 3 in the schematic. After extraction L rises by 2 to 5 % and Q falls by 6 to 7 %, because the wiring adds about 89 fF at `x` and the extracted junctions add to the losses. The supply carries I1 twice (MB1 and MBR), I2 and two reference units (MD and MN), which is 44 uA at code 4 with `iref` included. The supply bench that will measure it is not built yet.
+
+The operating point of every device at all eleven corners is in the operating-point report (`make op-report`). Every transistor is saturated and C1 is in inversion at every corner. The least headroom of MB1 is 0.383 V over VDS,sat at fs_cold, and that of MB2 0.740 V at sf_hot.
 
 ## Known weaknesses
 
-NOISE_PLACEHOLDER
+These come from a trial of the band-pass around this cell over the tuning code (`doc/reports/trial_code_range.md`, runs A to D, with ideal RF and CF and the bias scaled through `iref`). They bind the band-pass and the tuning code of later issues, and stand in `signoff/pending` until those rows are measured.
+
+- The output noise is led by the bias block, not by M1. At tt and code 4 the reference diode MD gives 72.9 uV, MN 57.0 uV and MP 38.4 uV of the 124.4 uV total, against 42.5 uV from M1, because the mirror gains of 10 and 5 carry the noise of the mirror inputs into `ind` and `x`. The trial's dynamic range at code 4 is 50.4 dB at tt and 49.6 dB at ss_cold, under the 54 dB design target and at ss_cold under the 50 dB row.
+- At code 0 THD at 60 mV is 4.68 % at tt and 5.29 % at ss_cold, because Vov1 falls to 0.11 to 0.13 V. The dynamic range there is 45.2 dB at tt.
+- With code-7 currents MB1 keeps only 0.186 V over VDS,sat at fs_cold and 0.172 V at fs_hot.
+- C1 is an nfet_g5v0d10v5 fully on with its drain at its source. It carries no channel current, and its noise terms were finite and non-negative in every noise run so far, but the noise bench must keep failing on any NaN or negative term.
