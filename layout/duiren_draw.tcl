@@ -1,35 +1,33 @@
-# Duiren layout helpers for Magic (sky130A)
-#
-# Sourced by the cell scripts in layout/.  Every coordinate here is in Magic's
-# internal units (magscale 1 2: one unit is 5 nm), so that all geometry stays on
-# the manufacturing grid.  Devices are drawn only by the PDK's device generators
-# (sky130::<model>_draw); this file adds rows, wiring, vias, guard rings and pins.
+# Duiren layout drawing procedures
 
+# Set the wiring rules
+# Every coordinate is in Magic's internal units (magscale 1 2, 5 nm a unit),
+# which keeps all geometry on the manufacturing grid.
 namespace eval duiren {
-    # Wiring rules used throughout (internal units, 5 nm)
-    variable TRK_W   60   ;# metal2 track width (0.30 um)
-    variable TRK_P  140   ;# least metal2 track pitch (0.70 um)
-    variable GATE_P 200   ;# pitch of the gate tracks above a row (1.0 um)
-    variable V1      52   ;# via1 region (0.15 cut + 2 x 0.055)
-    variable V1_EXT  30   ;# metal overlap of via1 in one direction
-    variable V2      56   ;# via2 region (0.20 cut + 2 x 0.04)
-    variable V2_M2   45   ;# metal2 overlap of via2 in one direction
-    variable V2_M3   25   ;# metal3 overlap of via2 on all sides
-    variable SPINE_W 80   ;# metal3 spine width (0.40 um)
-    variable RING_W 100   ;# guard-ring tap width (0.50 um)
-    variable CT      34   ;# licon / mcon width (0.17 um)
-    variable STUB_W  46   ;# metal1 stub width (0.23 um), as the generators draw
+    variable track_width         60   ;# metal2 track width (0.30 um)
+    variable track_pitch        140   ;# least metal2 track pitch (0.70 um)
+    variable gate_pitch         200   ;# pitch of the gate tracks above a row (1.0 um)
+    variable via1_size           52   ;# via1 region (0.15 cut + 2 x 0.055)
+    variable via1_extension      30   ;# metal overlap of via1 in one direction
+    variable via2_size           56   ;# via2 region (0.20 cut + 2 x 0.04)
+    variable via2_metal2_overlap 45   ;# metal2 overlap of via2 in one direction
+    variable via2_metal3_overlap 25   ;# metal3 overlap of via2 on all sides
+    variable spine_width         80   ;# metal3 spine width (0.40 um)
+    variable ring_width         100   ;# guard-ring tap width (0.50 um)
+    variable contact_width       34   ;# licon / mcon width (0.17 um)
+    variable stub_width          46   ;# metal1 stub width (0.23 um), as the generators draw
     variable tracks
     array set tracks {}
     variable cells
     array set cells {}
 }
 
+# Convert um to internal units
 proc duiren::u {um} {
-    # microns to internal units, on the 5 nm grid
     return [expr {int(round($um * 200.0))}]
 }
 
+# Paint one box
 proc duiren::paint_box {layer x0 y0 x1 y1} {
     if {$x1 < $x0} {set t $x0; set x0 $x1; set x1 $t}
     if {$y1 < $y0} {set t $y0; set y0 $y1; set y1 $t}
@@ -40,16 +38,14 @@ proc duiren::paint_box {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# ---------------------------------------------------------------------------
-# Vias.  m1dir / m2dir say along which axis each metal is extended past the
-# via region ("h" or "v"), which meets the one-direction overlap rules.
-# ---------------------------------------------------------------------------
-
+# Paint a via1
+# m1dir and m2dir give the axis (h or v) along which each metal extends past
+# the via region, which meets the one-direction overlap rules.
 proc duiren::via1 {x y {m1dir v} {m2dir h}} {
-    variable V1
-    variable V1_EXT
-    set h [expr {$V1 / 2}]
-    set e [expr {$h + $V1_EXT}]
+    variable via1_size
+    variable via1_extension
+    set h [expr {$via1_size / 2}]
+    set e [expr {$h + $via1_extension}]
     foreach {layer dir} [list metal1 $m1dir metal2 $m2dir] {
         if {$dir eq "v"} {
             paint_box $layer [expr {$x - $h}] [expr {$y - $e}] [expr {$x + $h}] [expr {$y + $e}]
@@ -60,13 +56,14 @@ proc duiren::via1 {x y {m1dir v} {m2dir h}} {
     paint_box via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# Paint a via2
 proc duiren::via2 {x y {m2dir h}} {
-    variable V2
-    variable V2_M2
-    variable V2_M3
-    set h [expr {$V2 / 2}]
-    set e [expr {$h + $V2_M2}]
-    set m [expr {$h + $V2_M3}]
+    variable via2_size
+    variable via2_metal2_overlap
+    variable via2_metal3_overlap
+    set h [expr {$via2_size / 2}]
+    set e [expr {$h + $via2_metal2_overlap}]
+    set m [expr {$h + $via2_metal3_overlap}]
     if {$m2dir eq "v"} {
         paint_box metal2 [expr {$x - $h}] [expr {$y - $e}] [expr {$x + $h}] [expr {$y + $e}]
     } else {
@@ -76,12 +73,8 @@ proc duiren::via2 {x y {m2dir h}} {
     paint_box via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# ---------------------------------------------------------------------------
-# Devices: one cell per distinct generator call, drawn by the PDK's generator
-# ---------------------------------------------------------------------------
-
+# Read the rectangles of a saved .mag by layer
 proc duiren::read_mag {path} {
-    # Rectangles of a saved .mag, by layer
     set f [open $path r]
     set layer ""
     set rects [dict create]
@@ -95,6 +88,7 @@ proc duiren::read_mag {path} {
     return $rects
 }
 
+# Bound a list of boxes
 proc duiren::bbox_of {boxes} {
     set x0 {}; set y0 {}; set x1 {}; set y1 {}
     foreach b $boxes {
@@ -107,16 +101,18 @@ proc duiren::bbox_of {boxes} {
     return [list $x0 $y0 $x1 $y1]
 }
 
+# Draw one device in a cell of its own
+# The PDK's generator draws it once for each distinct call. The returned dict
+# gives the diffusion extent, the cell's bbox, the source and drain metal1
+# stripes (left to right) and the gate-contact metal1 bars, in the cell's frame.
 proc duiren::device_cell {prefix model w l nf topc botc} {
-    # Draw one device with the PDK generator in a cell of its own, and return
-    # its geometry: diffusion extent, cell bbox, source/drain metal1 stripes
-    # (left to right) and gate-contact metal1 bars, all in the cell's frame.
     variable cells
     set tag [string map {. p} "w${w}_l${l}"]
     set kind [expr {[string match pfet* $model] ? "pfet" : "nfet"}]
     set name "${prefix}_${kind}_${tag}_nf${nf}_t${topc}b${botc}"
     if {[info exists cells($name)]} {return $cells($name)}
 
+    # Check the generator's parameters
     set gen sky130_fd_pr__${model}
     if {[info commands ::sky130::${gen}_draw] eq ""} {
         error "no device generator ::sky130::${gen}_draw"
@@ -129,6 +125,8 @@ proc duiren::device_cell {prefix model w l nf topc botc} {
             error "$gen: the generator changed $key from [set $key] to [dict get $p $key]"
         }
     }
+
+    # Draw and save the cell
     cellname create $name
     load $name
     box values 0 0 0 0
@@ -139,6 +137,7 @@ proc duiren::device_cell {prefix model w l nf topc botc} {
     save $name
     set rects [read_mag $name.mag]
 
+    # Take the diffusion and the contact metal from the saved cell
     set diffs {}
     foreach layer {mvndiff mvpdiff mvndiffc mvpdiffc mvnmos mvpmos} {
         if {[dict exists $rects $layer]} {lappend diffs {*}[dict get $rects $layer]}
@@ -152,10 +151,10 @@ proc duiren::device_cell {prefix model w l nf topc botc} {
     foreach b [dict get $rects viali] {
         lassign $b x0 y0 x1 y1
         if {$y1 - $y0 > $x1 - $x0} {
-            # diffusion contact: metal1 overlaps 0.03 across, 0.06 along
+            # Diffusion contact, metal1 0.03 across and 0.06 along
             lappend stripes [list [expr {$x0 - 6}] [expr {$y0 - 12}] [expr {$x1 + 6}] [expr {$y1 + 12}]]
         } else {
-            # gate contact: metal1 overlaps 0.06 along, 0.03 across
+            # Gate contact, metal1 0.06 along and 0.03 across
             lappend bars [list [expr {$x0 - 12}] [expr {$y0 - 6}] [expr {$x1 + 12}] [expr {$y1 + 6}]]
         }
     }
@@ -169,8 +168,8 @@ proc duiren::device_cell {prefix model w l nf topc botc} {
     return $cells($name)
 }
 
+# Place a cell with its origin at x, y
 proc duiren::place {cell x y instname} {
-    # Place cell with its own origin at (x, y)
     set cb [dict get $cell bbox]
     box values [expr {$x + [lindex $cb 0]}] [expr {$y + [lindex $cb 1]}] \
         [expr {$x + [lindex $cb 0]}] [expr {$y + [lindex $cb 1]}]
@@ -181,27 +180,28 @@ proc duiren::place {cell x y instname} {
     return $instname
 }
 
+# Move a box
 proc duiren::shift {b dx dy} {
     lassign $b x0 y0 x1 y1
     return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
 }
 
-# ---------------------------------------------------------------------------
-# Metal2 tracks.  A track is registered with the x of every via on it and
-# painted at the end, from its first to its last via.
-# ---------------------------------------------------------------------------
-
+# Register a metal2 track
+# A track collects the x of every via on it and is painted at the end, so
+# that it runs from its first to its last via.
 proc duiren::track_new {key net y} {
     variable tracks
     set tracks($key) [list $net $y {}]
 }
 
+# Give the y of a track
 proc duiren::track_y {key} {
     variable tracks
     if {![info exists tracks($key)]} {error "no track $key"}
     return [lindex $tracks($key) 1]
 }
 
+# Extend a track to x
 proc duiren::track_reach {key x} {
     variable tracks
     lassign $tracks($key) net y xs
@@ -209,29 +209,28 @@ proc duiren::track_reach {key x} {
     set tracks($key) [list $net $y $xs]
 }
 
+# Paint every track
 proc duiren::tracks_paint {} {
     variable tracks
-    variable TRK_W
-    set h [expr {$TRK_W / 2}]
+    variable track_width
+    set h [expr {$track_width / 2}]
     foreach key [lsort [array names tracks]] {
         lassign $tracks($key) net y xs
         if {[llength $xs] < 2} {
             error "track $key ($net) joins fewer than two points"
         }
         set xs [lsort -integer $xs]
-        # 0.40 um past the outer vias covers their one-direction overlap
+        # Run 0.40 um past the outer vias to cover their one-direction overlap
         paint_box metal2 [expr {[lindex $xs 0] - 80}] [expr {$y - $h}] \
             [expr {[lindex $xs end] + 80}] [expr {$y + $h}]
     }
 }
 
-# ---------------------------------------------------------------------------
-# Finger order: each device's fingers mirrored about the row's centre, with
-# the halves interleaved evenly; odd fingers left over go to the middle.
-# ---------------------------------------------------------------------------
-
+# Order fingers about a common centroid
+# Each device's fingers are mirrored about the row's centre, with the halves
+# interleaved evenly, and odd fingers left over go to the middle. counts is a
+# list of {name n}.
 proc duiren::centroid_order {counts} {
-    # counts: list of {name n}
     set half {}
     set total 0
     set halves {}
@@ -243,7 +242,7 @@ proc duiren::centroid_order {counts} {
     set placed [dict create]
     foreach c $halves {dict set placed [lindex $c 0] 0}
     for {set p 0} {$p < $total} {incr p} {
-        # choose the device furthest behind its even share
+        # Choose the device furthest behind its even share
         set best ""
         set lag -1e9
         foreach c $halves {
@@ -255,8 +254,9 @@ proc duiren::centroid_order {counts} {
         lappend half $best
         dict incr placed $best
     }
-    # odd fingers: the device with fewest at the centre, the others
-    # alternately left and right of it
+    # Put odd fingers in the middle
+    # The device with the fewest fingers takes the centre, and the others
+    # alternate left and right of it.
     set odd {}
     foreach c $counts {
         if {[lindex $c 1] % 2} {lappend odd $c}
@@ -270,23 +270,21 @@ proc duiren::centroid_order {counts} {
     return [concat $half $middle [lreverse $half]]
 }
 
-# ---------------------------------------------------------------------------
-# A row of single-finger units, each drawn by the generator, with a dummy at
-# each end.  Gates meet on metal2 tracks above the source/drain contacts;
-# sources and drains on metal2 tracks over the diffusion.
-#
-# units: list of dicts {name inst cell d g s dummy}
-# ---------------------------------------------------------------------------
-
+# Plan a row of single-finger units
+# units is a list of dicts {name inst cell d g s dummy}, with a dummy at each
+# end. Gates meet on metal2 tracks above the source and drain contacts, and
+# sources and drains on metal2 tracks over the diffusion. sdorder lists nets in
+# the order of their source and drain tracks from the gate bars down, and nets
+# not listed follow in order of appearance.
 proc duiren::row_plan {rowname units gap tie {sdorder {}}} {
-    # sdorder: nets in the order their source/drain tracks take from the
-    # gate bars down; nets not listed follow in order of appearance
-    variable TRK_P
-    variable GATE_P
-    set gnets [dict create]
+    variable track_pitch
+    variable gate_pitch
+
+    # Collect the gate and source/drain nets
+    set gate_fingers [dict create]
     set found {}
     foreach un $units {
-        if {![dict get $un dummy]} {dict incr gnets [dict get $un g]}
+        if {![dict get $un dummy]} {dict incr gate_fingers [dict get $un g]}
         foreach t {d s} {
             set n [expr {[dict get $un dummy] ? $tie : [dict get $un $t]}]
             if {$n ni $found} {lappend found $n}
@@ -295,22 +293,22 @@ proc duiren::row_plan {rowname units gap tie {sdorder {}}} {
     set sdnets {}
     foreach n $sdorder {if {$n in $found} {lappend sdnets $n}}
     foreach n $found {if {$n ni $sdnets} {lappend sdnets $n}}
-    # the gate net with most fingers sits on the contact bars themselves
-    set glist {}
-    dict for {n c} $gnets {lappend glist [list $n $c]}
-    set glist [lsort -integer -decreasing -index 1 [lsort -index 0 $glist]]
+
+    # Order the gate tracks
+    # The gate net with the most fingers sits on the contact bars themselves.
+    set gate_counts {}
+    dict for {n c} $gate_fingers {lappend gate_counts [list $n $c]}
+    set gate_counts [lsort -integer -decreasing -index 1 [lsort -index 0 $gate_counts]]
     set gorder {}
-    foreach g $glist {lappend gorder [lindex $g 0]}
-    # extents relative to the gate bars' centre line
-    set width 0
+    foreach g $gate_counts {lappend gorder [lindex $g 0]}
+
+    # Measure the row about the gate bars' centre line
     set top 0
     set bot 0
-    set stop {}
-    set sbot {}
+    set stripe_top {}
+    set stripe_bottom {}
     foreach un $units {
         set c [dict get $un cell]
-        lassign [dict get $c diff] dx0 dy0 dx1 dy1
-        incr width [expr {$dx1 - $dx0 + $gap}]
         set bar [lindex [dict get $c bars] 0]
         set barc [expr {([lindex $bar 1] + [lindex $bar 3]) / 2}]
         lassign [dict get $c bbox] bx0 by0 bx1 by1
@@ -319,41 +317,42 @@ proc duiren::row_plan {rowname units gap tie {sdorder {}}} {
         foreach s [dict get $c stripes] {
             set t [expr {[lindex $s 3] - $barc}]
             set b [expr {[lindex $s 1] - $barc}]
-            if {$stop eq "" || $t < $stop} {set stop $t}
-            if {$sbot eq "" || $b > $sbot} {set sbot $b}
+            if {$stripe_top eq "" || $t < $stripe_top} {set stripe_top $t}
+            if {$stripe_bottom eq "" || $b > $stripe_bottom} {set stripe_bottom $b}
         }
     }
-    incr width -$gap
-    # source/drain tracks spread over the stripes where there is room
+
+    # Spread the source and drain tracks over the stripes where there is room
     set n [llength $sdnets]
-    set first [expr {min(-$TRK_P, $stop - 56)}]
-    set pitch $TRK_P
+    set first [expr {min(-$track_pitch, $stripe_top - 56)}]
+    set pitch $track_pitch
     if {$n > 1} {
-        set room [expr {($first - ($sbot + 56)) / ($n - 1)}]
+        set room [expr {($first - ($stripe_bottom + 56)) / ($n - 1)}]
         if {$room > $pitch} {set pitch [expr {$room / 2 * 2}]}
     }
     set sdy {}
     for {set k 0} {$k < $n} {incr k} {lappend sdy [expr {$first - $k * $pitch}]}
-    set tt [expr {([llength $gorder] - 1) * $GATE_P + 56}]
-    if {$tt > $top} {set top $tt}
-    set tb [expr {[lindex $sdy end] - 56}]
-    if {$tb < $bot} {set bot $tb}
+
+    # Make room for the tracks
+    set gate_top [expr {([llength $gorder] - 1) * $gate_pitch + 56}]
+    if {$gate_top > $top} {set top $gate_top}
+    set track_bottom [expr {[lindex $sdy end] - 56}]
+    if {$track_bottom < $bot} {set bot $track_bottom}
     return [dict create name $rowname units $units gap $gap tie $tie \
-        gorder $gorder sdnets $sdnets sdy $sdy width $width top $top bot $bot]
+        gorder $gorder sdnets $sdnets sdy $sdy top $top bot $bot]
 }
 
+# Draw a planned row
 proc duiren::row_draw {plan x0 ybar} {
-    # Draw a planned row with the diffusion starting at x0 and the gate bars
-    # centred on ybar.  Returns the plan with the placed units' positions.
-    variable GATE_P
-    variable STUB_W
+    variable gate_pitch
+    variable stub_width
     set rowname [dict get $plan name]
     set gorder [dict get $plan gorder]
     set sdnets [dict get $plan sdnets]
     set tie [dict get $plan tie]
     set k 0
     foreach n $gorder {
-        track_new $rowname.g.$n $n [expr {$ybar + $k * $GATE_P}]
+        track_new $rowname.g.$n $n [expr {$ybar + $k * $gate_pitch}]
         incr k
     }
     foreach n $sdnets y [dict get $plan sdy] {
@@ -375,7 +374,7 @@ proc duiren::row_draw {plan x0 ybar} {
         lassign $bar bx0 by0 bx1 by1
         set cx [expr {($bx0 + $bx1) / 2}]
         if {[dict get $un dummy]} {
-            # dummy: gate, source and drain joined on metal1 to the tie net
+            # Join a dummy's gate, source and drain to the tie net on metal1
             lassign [lindex $stripes 0] sx0 sy0 sx1 sy1
             lassign [lindex $stripes end] tx0 ty0 tx1 ty1
             paint_box metal1 $sx0 [expr {$sy1 - 40}] $tx1 $by1
@@ -385,10 +384,10 @@ proc duiren::row_draw {plan x0 ybar} {
             set gk [lsearch $gorder $g]
             set gy [track_y $rowname.g.$g]
             if {$gk == 0} {
-                # via on the bar itself, its bottom edge on the bar's
+                # Put the via on the bar, their bottom edges together
                 via1 $cx [expr {$by0 + 26}] h h
             } else {
-                set h [expr {$STUB_W / 2}]
+                set h [expr {$stub_width / 2}]
                 paint_box metal1 [expr {$cx - $h}] $by0 [expr {$cx + $h}] [expr {$gy + 56}]
                 via1 $cx $gy v h
             }
@@ -416,21 +415,18 @@ proc duiren::row_draw {plan x0 ybar} {
     return $plan
 }
 
+# Find the first placed unit of a device
 proc duiren::row_unit {plan name} {
-    # The first placed unit of device name
     foreach un [dict get $plan units] {
         if {[dict get $un name] eq $name} {return $un}
     }
     error "no unit of $name in row [dict get $plan name]"
 }
 
-# ---------------------------------------------------------------------------
-# Metal3 spines: a vertical wire with a via2 onto each named metal2 track
-# ---------------------------------------------------------------------------
-
+# Draw a metal3 spine onto tracks
 proc duiren::spine {x y0 y1 keys} {
-    variable SPINE_W
-    set h [expr {$SPINE_W / 2}]
+    variable spine_width
+    set h [expr {$spine_width / 2}]
     paint_box metal3 [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
     foreach key $keys {
         via2 $x [track_y $key] h
@@ -438,15 +434,11 @@ proc duiren::spine {x y0 y1 keys} {
     }
 }
 
-# ---------------------------------------------------------------------------
-# Guard rings.  A ring is a dict {type p|n x0 y0 x1 y1} giving the inner edge
-# of the tap; ring_side draws one side, so that each side is its own step.
-# Each side is a tap with a row of contacts, local interconnect and metal1.
-# ---------------------------------------------------------------------------
-
+# Give the tap band of a ring side
+# A ring is a dict {type p|n x0 y0 x1 y1} that gives the inner edge of its tap.
 proc duiren::ring_band {ring side} {
-    variable RING_W
-    set w $RING_W
+    variable ring_width
+    set w $ring_width
     dict with ring {
         switch -- $side {
             bottom {return [list [expr {$x0 - $w}] [expr {$y0 - $w}] [expr {$x1 + $w}] $y0]}
@@ -458,14 +450,13 @@ proc duiren::ring_band {ring side} {
     error "no ring side $side"
 }
 
-proc duiren::ring_side {ring side} {
-    variable RING_W
-    variable CT
-    set type [dict get $ring type]
+# Paint a tap band with its contacts
+proc duiren::tap_band {type x0 y0 x1 y1} {
+    variable ring_width
+    variable contact_width
     set tap  [expr {$type eq "p" ? "mvpsd" : "mvnsd"}]
     set cont [expr {$type eq "p" ? "mvpsc" : "mvnsc"}]
-    lassign [ring_band $ring $side] x0 y0 x1 y1
-    set in [expr {($RING_W - $CT) / 2}]
+    set in [expr {($ring_width - $contact_width) / 2}]
     paint_box $tap $x0 $y0 $x1 $y1
     paint_box locali $x0 $y0 $x1 $y1
     paint_box metal1 $x0 $y0 $x1 $y1
@@ -473,45 +464,39 @@ proc duiren::ring_side {ring side} {
     paint_box mcon [expr {$x0 + $in}] [expr {$y0 + $in}] [expr {$x1 - $in}] [expr {$y1 - $in}]
 }
 
+# Draw one side of a guard ring
+proc duiren::ring_side {ring side} {
+    lassign [ring_band $ring $side] x0 y0 x1 y1
+    tap_band [dict get $ring type] $x0 $y0 $x1 $y1
+}
+
+# Draw a tap bar across a guard ring
 proc duiren::ring_bar {ring y} {
-    # a tap bar across the ring from its left to its right side, its lower
-    # edge at y, drawn like a side; returns the bar's box
-    variable RING_W
-    variable CT
-    set type [dict get $ring type]
-    set tap  [expr {$type eq "p" ? "mvpsd" : "mvnsd"}]
-    set cont [expr {$type eq "p" ? "mvpsc" : "mvnsc"}]
+    variable ring_width
     set x0 [dict get $ring x0]
     set x1 [dict get $ring x1]
-    set y1 [expr {$y + $RING_W}]
-    set in [expr {($RING_W - $CT) / 2}]
-    paint_box $tap $x0 $y $x1 $y1
-    paint_box locali $x0 $y $x1 $y1
-    paint_box metal1 $x0 $y $x1 $y1
-    paint_box $cont [expr {$x0 + $in}] [expr {$y + $in}] [expr {$x1 - $in}] [expr {$y1 - $in}]
-    paint_box mcon [expr {$x0 + $in}] [expr {$y + $in}] [expr {$x1 - $in}] [expr {$y1 - $in}]
+    set y1 [expr {$y + $ring_width}]
+    tap_band [dict get $ring type] $x0 $y $x1 $y1
     return [list $x0 $y $x1 $y1]
 }
 
+# Give the centre line of a ring side
 proc duiren::ring_mid {ring side} {
-    # centre line of one side (x for left/right, y for bottom/top)
     lassign [ring_band $ring $side] x0 y0 x1 y1
     if {$side in {left right}} {return [expr {($x0 + $x1) / 2}]}
     return [expr {($y0 + $y1) / 2}]
 }
 
+# Give the outer edge of a ring
 proc duiren::ring_outer {ring} {
-    variable RING_W
+    variable ring_width
     dict with ring {
-        return [list [expr {$x0 - $RING_W}] [expr {$y0 - $RING_W}] \
-            [expr {$x1 + $RING_W}] [expr {$y1 + $RING_W}]]
+        return [list [expr {$x0 - $ring_width}] [expr {$y0 - $ring_width}] \
+            [expr {$x1 + $ring_width}] [expr {$y1 + $ring_width}]]
     }
 }
 
-# ---------------------------------------------------------------------------
-# Pins: a label on metal in the top cell, made a port
-# ---------------------------------------------------------------------------
-
+# Label a pin and make it a port
 proc duiren::pin {name layer x0 y0 x1 y1 index use class} {
     box values $x0 $y0 $x1 $y1
     label $name c $layer

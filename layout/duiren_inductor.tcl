@@ -1,26 +1,9 @@
-# Duiren: layout of duiren_inductor (gyrator-C grounded inductor, fixed bias)
-#
-# Run by `make layout` from build/layout:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#         layout/duiren_inductor.tcl < /dev/null
-# Reads build/sizing/design.tcl (the Tcl dict `design`: per device block, model,
-# d g s b, finger width w and length l in um, finger count nf) and writes
-# build/layout/*.mag, build/gds/duiren_inductor.gds and build/lef/duiren_inductor.lef.
-# Exits non-zero on any failure.
-#
-# Floorplan (bottom to top):
-#   P+ guard ring (vss) around all NMOS devices:
-#     C1 (MOS-cap) at the left, a channel of metal3 spines, the core row
-#     (dummy, M1/M2/MR fingers common-centroid, dummy);
-#     the NMOS mirror row (dummy, MB2/MD/MN fingers, dummy).
-#   N-well with an N+ guard ring (vdd) around the PMOS mirror row
-#     (dummy, MB1/MBR/MP fingers, dummy).
-# Pins ind, vcm and iref end on metal3 at the bottom edge, vss is the P+ ring's
-# metal1 and vdd the N+ ring's metal1.
+# duiren_inductor layout
 
 set cellname duiren_inductor
 
 proc layout_main {cellname} {
+    # Read the sized design
     set root [file dirname [file dirname [file normalize [info script]]]]
     if {![file exists $root/layout/duiren_draw.tcl]} {
         error "cannot find the project root from [info script]"
@@ -36,6 +19,8 @@ proc layout_main {cellname} {
         error "$sized does not set the variable design"
     }
     set design $::sized::design
+
+    # Check the devices
     set devices [dict get $design devices]
     foreach key {M1 M2 MR C1 MD MN MB2 MP MB1 MBR} {
         if {![dict exists $devices $key]} {error "design.tcl has no device $key"}
@@ -50,12 +35,14 @@ proc layout_main {cellname} {
         }
     }
 
+    # Delete the old views
+    # A failed run then leaves no stale view behind.
     file mkdir $root/build/layout $root/build/gds $root/build/lef
-    # no stale views survive a failed run
     file delete -force $root/build/gds/$cellname.gds $root/build/lef/$cellname.lef
     foreach f [glob -nocomplain $root/build/layout/*.mag] {file delete $f}
     cd $root/build/layout
 
+    # Open the top cell
     drc off
     units internal
     snap internal
@@ -63,16 +50,15 @@ proc layout_main {cellname} {
     load $cellname
     box values 0 0 0 0
 
-    # ---------------------------------------------------------------------
-    # Unit fingers and rows
-    # ---------------------------------------------------------------------
+    # Draw the unit finger of a device
     proc unit_cell {dev} {
         upvar 1 devices devices
         dict with devices $dev {}
         return [duiren::device_cell duiren_ind $model $w $l 1 1 0]
     }
+
+    # List the fingers of a row in common-centroid order
     proc row_units {rowname devs tie} {
-        # fingers of devs in common-centroid order, a dummy at each end
         upvar 1 devices devices
         set counts {}
         foreach d $devs {lappend counts [list $d [dict get $devices $d nf]]}
@@ -93,10 +79,10 @@ proc layout_main {cellname} {
         return [concat [list $left] $units [list $right]]
     }
 
-    # a gap of 0.35 um between the diffusions of neighbouring fingers
+    # Plan the rows
+    # The source and drain tracks are listed from the gate bars down. x and ind
+    # each lie between quiet nets, to keep the coupling into them small.
     set gap [duiren::u 0.35]
-    # source/drain tracks from the gate bars down: x and ind each between
-    # quiet nets, to keep the coupling into them small
     set core [duiren::row_plan core [row_units core {M1 M2 MR} vss] $gap vss \
         {vdd x vss ind vcm}]
     set nmir [duiren::row_plan nmir [row_units nmir {MD MN MB2} vss] $gap vss \
@@ -104,96 +90,94 @@ proc layout_main {cellname} {
     set pmir [duiren::row_plan pmir [row_units pmir {MP MB1 MBR} vdd] $gap vdd \
         {vdd x pbias vcm}]
 
+    # Report the finger order
     foreach row [list $core $nmir $pmir] {
         set names {}
         foreach un [dict get $row units] {lappend names [dict get $un name]}
         puts "row [dict get $row name]: $names"
     }
 
+    # Draw C1
     dict with devices C1 {}
     set c1 [duiren::device_cell duiren_ind $model $w $l $nf 1 0]
     load $cellname
 
-    # ---------------------------------------------------------------------
-    # Floorplan (internal units, 5 nm); the P+ ring's inner edge is at 0, 0
-    # ---------------------------------------------------------------------
-    set M     [duiren::u 0.5]   ;# device to ring
-    set SP    [duiren::u 1.0]   ;# spine pitch in the channel
-    set NWGAP [duiren::u 0.47]  ;# P+ ring to N-well (N+ ring to P+ ring 0.8 um, diff/tap.20)
-    set NWENC [duiren::u 0.33]   ;# N-well past the N+ ring
+    # Set the floorplan spacings
+    # The P+ ring's inner edge is at 0, 0.
+    set margin          [duiren::u 0.5]   ;# device to ring
+    set spine_pitch     [duiren::u 1.0]   ;# spine pitch in the channel
+    set nwell_gap       [duiren::u 0.47]  ;# P+ ring to N-well (N+ ring to P+ ring 0.8 um, diff/tap.20)
+    set nwell_enclosure [duiren::u 0.33]  ;# N-well past the N+ ring
+    set ring_width      $duiren::ring_width
 
-    # C1 at the bottom left
+    # Place C1 at the bottom left
     lassign [dict get $c1 diff] cdx0 cdy0 cdx1 cdy1
     lassign [dict get $c1 bbox] cbx0 cby0 cbx1 cby1
-    set c1x [expr {$M - $cdx0}]
-    set c1y [expr {$M - $cby0}]
+    set c1x [expr {$margin - $cdx0}]
+    set c1y [expr {$margin - $cby0}]
     duiren::place $c1 $c1x $c1y C1
     set c1right [expr {$c1x + $cdx1}]
 
-    # channel of spines right of C1: x, vdd, vcm, ind
+    # Lay out the spine channel right of C1
     set chan {}
     set k 0
     foreach net {x vdd vcm ind} {
-        dict set chan $net [expr {$c1right + [duiren::u 1.0] + $k * $SP}]
+        dict set chan $net [expr {$c1right + [duiren::u 1.0] + $k * $spine_pitch}]
         incr k
     }
     set corex0 [expr {[dict get $chan ind] + [duiren::u 1.0]}]
 
-    # core row at the top of the band, next to the mirrors, which keeps the
-    # x and vdd spines short
+    # Draw the core row
+    # It sits at the top of the band, next to the mirrors, which keeps the x
+    # and vdd spines short.
     set coreh [expr {[dict get $core top] - [dict get $core bot]}]
-    set bandtop [expr {max($c1y + $cby1, $M + $coreh)}]
+    set bandtop [expr {max($c1y + $cby1, $margin + $coreh)}]
     set core [duiren::row_draw $core $corex0 [expr {$bandtop - [dict get $core top]}]]
 
-    # a tap bar of the P+ ring above them (latch-up: no N-diffusion of C1
-    # may lie 15 um or more from a P+ tap), then the NMOS mirror row
-    set RW $duiren::RING_W
-    set pbar [expr {$bandtop + $M}]
-    set nmir [duiren::row_draw $nmir $M \
-        [expr {$pbar + $RW + $M - [dict get $nmir bot]}]]
+    # Draw the NMOS mirror row
+    # A tap bar of the P+ ring lies between the band and this row, because no
+    # N-diffusion of C1 may lie 15 um or more from a P+ tap (latch-up).
+    set pbar [expr {$bandtop + $margin}]
+    set nmir [duiren::row_draw $nmir $margin \
+        [expr {$pbar + $ring_width + $margin - [dict get $nmir bot]}]]
 
-    set xi1 [expr {max([dict get $core x1], [dict get $nmir x1]) + $M}]
-    set yi1 [expr {[dict get $nmir ybar] + [dict get $nmir top] + $M}]
+    set xi1 [expr {max([dict get $core x1], [dict get $nmir x1]) + $margin}]
+    set yi1 [expr {[dict get $nmir ybar] + [dict get $nmir top] + $margin}]
     set pring [dict create type p x0 0 y0 0 x1 $xi1 y1 $yi1]
 
-    # PMOS mirror row in the N-well above
-    set ny0 [expr {$yi1 + $RW + $NWGAP + $NWENC + $RW}]
-    set pmir [duiren::row_draw $pmir $M [expr {$ny0 + $M - [dict get $pmir bot]}]]
-    set ny1 [expr {[dict get $pmir ybar] + [dict get $pmir top] + $M}]
-    set nx1 [expr {[dict get $pmir x1] + $M}]
+    # Draw the PMOS mirror row in the N-well above
+    set ny0 [expr {$yi1 + $ring_width + $nwell_gap + $nwell_enclosure + $ring_width}]
+    set pmir [duiren::row_draw $pmir $margin [expr {$ny0 + $margin - [dict get $pmir bot]}]]
+    set ny1 [expr {[dict get $pmir ybar] + [dict get $pmir top] + $margin}]
+    set nx1 [expr {[dict get $pmir x1] + $margin}]
     set nring [dict create type n x0 0 y0 $ny0 x1 $nx1 y1 $ny1]
 
-    # ---------------------------------------------------------------------
-    # P+ guard ring around the NMOS devices, tied to vss: one step per side
-    # ---------------------------------------------------------------------
+    # Draw the P+ guard ring around the NMOS devices, tied to vss
     duiren::ring_side $pring bottom
     duiren::ring_side $pring top
     duiren::ring_side $pring left
     duiren::ring_side $pring right
     duiren::ring_bar $pring $pbar
 
-    # ---------------------------------------------------------------------
-    # N+ guard ring around the PMOS devices, tied to vdd: one step per side
-    # ---------------------------------------------------------------------
+    # Draw the N+ guard ring around the PMOS devices, tied to vdd
     duiren::ring_side $nring bottom
     duiren::ring_side $nring top
     duiren::ring_side $nring left
     duiren::ring_side $nring right
 
-    # the N-well holds the PMOS row and the N+ ring
+    # Paint the N-well over the PMOS row and the N+ ring
     lassign [duiren::ring_outer $nring] wx0 wy0 wx1 wy1
-    duiren::paint_box nwell [expr {$wx0 - $NWENC}] [expr {$wy0 - $NWENC}] \
-        [expr {$wx1 + $NWENC}] [expr {$wy1 + $NWENC}]
+    duiren::paint_box nwell [expr {$wx0 - $nwell_enclosure}] [expr {$wy0 - $nwell_enclosure}] \
+        [expr {$wx1 + $nwell_enclosure}] [expr {$wy1 + $nwell_enclosure}]
 
-    # ---------------------------------------------------------------------
-    # C1: source, drain and body to vss through the ring's bottom side; the
-    # gate contacts of its fingers joined on metal1
-    # ---------------------------------------------------------------------
+    # Tie C1's source and drain to the ring's bottom side
     set ringbot [duiren::ring_mid $pring bottom]
     foreach s [dict get $c1 stripes] {
         lassign [duiren::shift $s $c1x $c1y] sx0 sy0 sx1 sy1
         duiren::paint_box metal1 $sx0 [expr {$ringbot - 20}] $sx1 $sy0
     }
+
+    # Join C1's gate contacts on metal1
     set bars {}
     foreach b [dict get $c1 bars] {lappend bars [duiren::shift $b $c1x $c1y]}
     lassign [duiren::bbox_of $bars] gx0 gy0 gx1 gy1
@@ -203,16 +187,11 @@ proc layout_main {cellname} {
     duiren::via1 $c1gx $c1gy h h
     duiren::via2 [dict get $chan x] $c1gy h
 
-    # ---------------------------------------------------------------------
-    # The wire that joins C1's gate to net x: one metal2 bar from the via on
-    # C1's gate contacts to the x spine.  (Deliberate-fault patches cut it.)
-    # ---------------------------------------------------------------------
+    # Join C1's gate to the x spine
     duiren::paint_box metal2 $c1gx [expr {$c1gy - 40}] [dict get $chan x] [expr {$c1gy + 40}]
 
-    # ---------------------------------------------------------------------
-    # Spines (metal3) between the rows
-    # ---------------------------------------------------------------------
-    set bottom [expr {-$RW}]
+    # Draw the metal3 spines between the rows
+    set bottom [expr {-$ring_width}]
     proc span {keys {from {}}} {
         set ys {}
         foreach k $keys {lappend ys [duiren::track_y $k]}
@@ -233,8 +212,9 @@ proc layout_main {cellname} {
     lassign [span $keys] y0 y1
     duiren::spine [dict get $chan ind] $bottom $y1 $keys
 
-    # iref beside MD's finger, down to the bottom edge, and pbias beside
-    # MN's, up to the PMOS row; both clear of the channel's spines
+    # Draw the iref and pbias spines
+    # iref runs beside MD's finger down to the bottom edge, and pbias beside
+    # MN's up to the PMOS row, both clear of the channel's spines.
     proc clear_x {x avoid} {
         set step [duiren::u 1.0]
         for {set k 0} {$k < 40} {incr k} {
@@ -257,7 +237,7 @@ proc layout_main {cellname} {
     lassign [span $keys] y0 y1
     duiren::spine $xpbias $y0 $y1 $keys
 
-    # supply tracks onto the rings' right sides
+    # Join the supply tracks to the rings' right sides
     set xr [duiren::ring_mid $pring right]
     foreach key {core.sd.vss nmir.sd.vss} {
         duiren::via1 $xr [duiren::track_y $key] v h
@@ -267,12 +247,11 @@ proc layout_main {cellname} {
     duiren::via1 $xr [duiren::track_y pmir.sd.vdd] v h
     duiren::track_reach pmir.sd.vdd $xr
 
+    # Paint the tracks
     duiren::tracks_paint
 
-    # ---------------------------------------------------------------------
-    # Pins, on metal in this cell
-    # ---------------------------------------------------------------------
-    set h [expr {$duiren::SPINE_W / 2}]
+    # Place the pins on metal in this cell
+    set h [expr {$duiren::spine_width / 2}]
     lassign [duiren::ring_band $nring top] x0 y0 x1 y1
     duiren::pin vdd metal1 [expr {$x0 + 200}] $y0 [expr {$x0 + 400}] $y1 1 power inout
     lassign [duiren::ring_band $pring bottom] x0 y0 x1 y1
@@ -285,9 +264,7 @@ proc layout_main {cellname} {
         incr k
     }
 
-    # ---------------------------------------------------------------------
     # Write the views
-    # ---------------------------------------------------------------------
     select top cell
     set bb [box values]
     puts "duiren_inductor: [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}] x\

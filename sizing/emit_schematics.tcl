@@ -1,64 +1,47 @@
 #!/usr/bin/env tclsh
-# Duiren schematic emitter.
-#
-#   tclsh sizing/emit_schematics.tcl DESIGN OUTDIR
-#
-# DESIGN is a Tcl file that sets the variable `design` (the dict that
-# `make size` writes to build/sizing/design.tcl). For the cell it names, the
-# emitter writes into OUTDIR, as xschem files:
-#
-#   <block>.sch, <block>.sym   one per entry of `blocks`, with its devices
-#   <cell>.sch                 the top cell, one instance of each block symbol
-#   <cell>.sym                 the top cell's symbol, for the testbenches
-#
-# Everything comes from the dict: block port lists, and per device its block,
-# model, terminals d g s b, finger width w (um), length l (um) and finger
-# count nf. Devices use the kit's xschem symbols with W = w*nf (the total
-# width), L = l, nf and mult=1, and a net label (lab_pin) on every terminal
-# in place of drawn wires. Ports are ipin/opin/iopin.
-#
-# Names: block `core` becomes <cell>_core, any other block <prefix>_<block>,
-# where <prefix> is the part of the cell name before its first "_"
-# (duiren_inductor: duiren_inductor_core and duiren_bias); a block's own `cell`
-# entry overrides that. The top cell's ports are the design's `ports` entry,
-# or for a known cell its pin list from architecture.md. Block instances are
-# x1, x2, ... in the order of `blocks`.
-#
-# The output is a function of the dict alone (no date, path or host), so the
-# same dict gives byte-identical files. Any error in the design stops the run
-# with a message on stderr and exit code 1, before any file is written.
+# Duiren schematic emitter
 
+# Name the generator and the xschem version
 set generator sizing/emit_schematics.tcl
 set xschem_version 3.4.7
 
-# Pin lists of the cells of architecture.md, in port order.
+# List the pins of the known cells in port order
 set known_ports {
     duiren_inductor {vdd vss ind vcm iref}
 }
-# Port direction by net name; anything else is inout.
+
+# Give the port directions
+# A net that is not listed is inout.
 set port_dirs {iref in vcm out}
 set device_fields {block model d g s b w l nf}
-# Kit minimum finger width and length (um), as the kit's fet_drc checks them.
+
+# Give the kit's symbols and least sizes
+# wmin and lmin are the finger width and length in um that the kit's fet_drc
+# checks.
 set models {
     nfet_g5v0d10v5 {symbol sky130_fd_pr/nfet_g5v0d10v5.sym wmin 0.42 lmin 0.5}
     pfet_g5v0d10v5 {symbol sky130_fd_pr/pfet_g5v0d10v5.sym wmin 0.42 lmin 0.5}
 }
 
+# Stop with an error
 proc fail {message} {
     puts stderr "emit_schematics: error: $message"
     exit 1
 }
 
+# Test for a plain name
 proc is_net {name} {
     return [regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]
 }
 
+# Test for a dict
 proc is_dict {value} {
     return [expr {![catch {dict size $value}]}]
 }
 
-# A number as xschem and SPICE should see it: at most 6 significant digits,
-# no trailing zeros, so 3.5*6 gives 21 and 0.42*3 gives 1.26.
+# Format a size
+# It keeps at most 6 significant digits and no trailing zeros, so 3.5*6 gives
+# 21 and 0.42*3 gives 1.26.
 proc num {value} {
     set text [format %.6g $value]
     if {[string first e $text] >= 0} {
@@ -67,8 +50,9 @@ proc num {value} {
     return $text
 }
 
-# Read DESIGN in a safe interpreter, so that the file can set variables but
-# not touch files or run programs.
+# Read the design file
+# It is evaluated in a safe interpreter, so that it can set variables but can
+# neither touch files nor run programs.
 proc read_design {path} {
     if {![file exists $path]} {
         fail "design file '$path' does not exist"
@@ -95,8 +79,9 @@ proc read_design {path} {
     return $design
 }
 
-# Check the design and return it in a normal form:
-#   cell, code, ports, blocks {name {cell ports}}, devices {name {... W L nf}}
+# Check the design
+# It is returned in a normal form with the keys cell, code, ports, blocks
+# {name {cell ports}} and devices {name {... W L nf}}.
 proc check_design {design path} {
     global known_ports device_fields models
     if {![is_dict $design]} {
@@ -113,6 +98,9 @@ proc check_design {design path} {
     }
     set prefix [lindex [split $cell _] 0]
 
+    # Check the blocks
+    # Block core becomes the cell <cell>_core and any other block the cell
+    # <prefix>_<block>, unless the block names its own cell.
     set blocks [dict get $design blocks]
     if {![is_dict $blocks] || [dict size $blocks] == 0} {
         fail "in '$path': 'blocks' is not a non-empty dict of blocks"
@@ -152,6 +140,7 @@ proc check_design {design path} {
         dict set normal_blocks $block [list cell $subcell ports $ports]
     }
 
+    # Check the top cell's ports
     if {[dict exists $design ports]} {
         set top_ports [dict get $design ports]
     } elseif {[dict exists $known_ports $cell]} {
@@ -162,7 +151,10 @@ proc check_design {design path} {
     if {[llength $top_ports] == 0 || [llength [lsort -unique $top_ports]] != [llength $top_ports]} {
         fail "in '$path': the ports of '$cell' are empty or list a port twice: $top_ports"
     }
-    # Every top port reaches a block; every other block port joins two blocks.
+
+    # Check that the blocks join
+    # Every top port must reach a block, and every other block port must join
+    # two blocks.
     set users {}
     dict for {block info} $normal_blocks {
         foreach port [dict get $info ports] {
@@ -183,6 +175,7 @@ proc check_design {design path} {
         }
     }
 
+    # Check the devices
     set devices [dict get $design devices]
     if {![is_dict $devices] || [dict size $devices] == 0} {
         fail "in '$path': 'devices' is not a non-empty dict of devices"
@@ -240,7 +233,8 @@ proc check_design {design path} {
             W [num [expr {double($w) * $nf}]] L [num $l] nf [expr {int($nf)}]]
     }
 
-    # Within a block, every port reaches a device and no inner net floats.
+    # Check the nets of each block
+    # Every port must reach a device, and no inner net may float.
     dict for {block info} $normal_blocks {
         if {![dict exists $terminals $block]} {
             fail "in '$path': block '$block' has no devices"
@@ -265,6 +259,7 @@ proc check_design {design path} {
     return [list cell $cell code $code ports $top_ports blocks $normal_blocks devices $normal_devices]
 }
 
+# Give the direction of a port
 proc pin_dir {net} {
     global port_dirs
     if {[dict exists $port_dirs $net]} {
@@ -273,11 +268,13 @@ proc pin_dir {net} {
     return inout
 }
 
+# Write the header of a schematic
 proc header {} {
     global xschem_version
     return "v {xschem version=$xschem_version file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 }
 
+# Write the note that names the generator
 proc note {what cell code} {
     global generator
     set text "Emitted by $generator from the sized design of $cell"
@@ -287,7 +284,7 @@ proc note {what cell code} {
     return "$text: $what. Do not edit; run make schematics and make refresh-schematics."
 }
 
-# The column of ports at the left of a schematic.
+# Draw the column of ports at the left of a schematic
 proc port_column {ports x y} {
     set text ""
     set n 0
@@ -299,18 +296,21 @@ proc port_column {ports x y} {
     return $text
 }
 
-# Pin places of the kit's fet symbols, relative to the instance at rotation 0:
-# terminal {dx dy side}; side left puts the label's text to the left.
+# Give the pin places of the kit's fet symbols
+# Each terminal has {dx dy side} relative to the instance at rotation 0, and
+# side left puts the label's text to the left.
 set fet_pins {
     nfet_g5v0d10v5 {d {20 -30 right} g {-20 0 left} s {20 30 right} b {20 0 right}}
     pfet_g5v0d10v5 {d {20 30 right} g {-20 0 left} s {20 -30 right} b {20 0 right}}
 }
 
+# Draw a net label
 proc label {x y side net n} {
     set flip [expr {$side eq "right" ? 1 : 0}]
     return "C {devices/lab_pin.sym} $x $y 0 $flip {name=l$n sig_type=std_logic lab=$net}\n"
 }
 
+# Draw the schematic of a block
 proc block_schematic {design block} {
     global models fet_pins
     set cell [dict get $design cell]
@@ -339,8 +339,9 @@ proc block_schematic {design block} {
     return $text
 }
 
-# A symbol's pins: inputs on the left, the rest on the right, 20 apart.
-# Returns {port {x y side}} in port order.
+# Place a symbol's pins
+# Inputs go on the left and the rest on the right, 20 apart. The result is
+# {port {x y side}} in port order.
 proc symbol_pins {ports} {
     set pins {}
     set left 0
@@ -357,6 +358,7 @@ proc symbol_pins {ports} {
     return $pins
 }
 
+# Draw a symbol
 proc symbol {design cell ports what} {
     global xschem_version
     set pins [symbol_pins $ports]
@@ -392,6 +394,7 @@ proc symbol {design cell ports what} {
     return $text
 }
 
+# Draw the schematic of the top cell
 proc top_schematic {design} {
     set cell [dict get $design cell]
     set text [header]
@@ -412,6 +415,7 @@ proc top_schematic {design} {
     return $text
 }
 
+# Write one file
 proc write_file {path text} {
     set channel [open $path w]
     fconfigure $channel -translation lf -encoding utf-8
@@ -419,6 +423,7 @@ proc write_file {path text} {
     close $channel
 }
 
+# Read and check the design
 if {$argc != 2} {
     puts stderr "usage: tclsh sizing/emit_schematics.tcl DESIGN OUTDIR"
     exit 2
@@ -427,7 +432,10 @@ lassign $argv design_path outdir
 set design [check_design [read_design $design_path] $design_path]
 set cell [dict get $design cell]
 
-# Build every text first, so that a failure leaves no partial set behind.
+# Build every text
+# All texts are built before any is written, so that a failure leaves no
+# partial set behind. They hold no date, path or host, so that the same dict
+# gives byte-identical files.
 set files {}
 dict for {block info} [dict get $design blocks] {
     set subcell [dict get $info cell]
@@ -437,6 +445,7 @@ dict for {block info} [dict get $design blocks] {
 dict set files $cell.sch [top_schematic $design]
 dict set files $cell.sym [symbol $design $cell [dict get $design ports] "symbol of the top cell, for the testbenches"]
 
+# Write the files
 if {[catch {file mkdir $outdir} message]} {
     fail "cannot make the folder '$outdir': $message"
 }

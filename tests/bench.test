@@ -1,11 +1,10 @@
-# Bench tests: the inductor_ac deck as netlisted (build/benches), run by
-# xschem/tb/run_bench.tcl, against hand calculations; and run_bench.tcl's
-# refusal of broken decks.
+# Bench tests
 
 package require tcltest 2.5
 namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
+# Find the netlisted decks
 set deck [file join $duiren::root build benches inductor_ac.spice]
 set cell_netlist [file join $duiren::root build netlist duiren_inductor.spice]
 set sim_dir [file join $duiren::work sim]
@@ -14,7 +13,7 @@ if {![file exists $deck]} {
     puts "bench.test: no $deck: run make benches first"
 }
 
-# Run decks through run_bench.tcl with its run folders under build/tests.
+# Run decks with their run folders under build/tests
 proc run_bench {args} {
     set ::env(SIM_DIR) $::sim_dir
     set result [duiren::tcl xschem/tb/run_bench.tcl {*}$args]
@@ -22,10 +21,10 @@ proc run_bench {args} {
     return $result
 }
 
-# The real deck with the definition of duiren_inductor replaced by TEXT.
+# Replace the definition of duiren_inductor in the deck
+# The text from the .subckt line to its .ends line gives way to TEXT.
 proc with_cell {name text} {
     set deck [duiren::slurp $::deck]
-    # From the .subckt line to its .ends line.
     set start [string first "\n.subckt duiren_inductor " $deck]
     set stop [string first "\n.ends" $deck $start]
     if {$start < 0 || $stop < 0 || [string first "\n.subckt duiren_inductor " $deck [expr {$start + 1}]] >= 0} {
@@ -38,7 +37,7 @@ proc with_cell {name text} {
     return $path
 }
 
-# The deck with one exact line replaced.
+# Replace one line of the deck
 proc with_line {name old new} {
     set deck [duiren::slurp $::deck]
     set at [string first "\n$old\n" $deck]
@@ -50,14 +49,15 @@ proc with_line {name old new} {
     return $path
 }
 
-# Hand calculation for the ideal parallel RLC of tests/cases/bench/rlc_inductor.spice
-# (R = 5 kOhm, L = 330 uH, C = 10 pF, all from ind to vss), at f = 1 MHz:
+# Give the closed-form impedance of the ideal parallel RLC
+# The RLC of tests/cases/bench/rlc_inductor.spice has R = 5 kOhm, L = 330 uH
+# and C = 10 pF, all from ind to vss. At f = 1 MHz it gives these values.
 #   w     = 2*pi*1e6             = 6.283185e6 rad/s
 #   1/wL  = 1/(6.283185e6*330e-6) = 4.822877e-4 S
 #   wC    = 6.283185e6*10e-12     = 6.283185e-5 S
 #   G     = 1/R                   = 2.0e-4 S
 #   B     = wC - 1/wL             = -4.194559e-4 S   (inductive)
-#   Z     = 1/(G + jB) = (G - jB)/(G^2 + B^2), G^2 + B^2 = 2.159434e-7 S^2
+#   Z     = 1/(G + jB) = (G - jB)/(G^2 + B^2), G^2 + B^2 = 2.159432e-7 S^2
 #   Re(Z) = G/(G^2+B^2)           = 926.17 Ohm
 #   Im(Z) = -B/(G^2+B^2)          = 1942.44 Ohm
 #   L     = Im(Z)/w               = 309.15 uH   (below 330 uH: C and R pull it down)
@@ -69,7 +69,7 @@ set rlc_q 2.0973
 set rlc_re 926.17
 set rlc_im 1942.44
 
-test bench-1.1 {inductor_ac with an ideal parallel RLC gives the hand-calculated L and Q at 1 MHz, within 1 %} -constraints decks -body {
+test bench-1.1 {inductor_ac with an ideal parallel RLC gives the closed-form L and Q at 1 MHz, within 1 %} -constraints decks -body {
     set path [with_cell rlc [duiren::slurp [file join $duiren::cases bench rlc_inductor.spice]]]
     lassign [run_bench $path] code stdout stderr
     set figures [duiren::figures $stdout]
@@ -155,7 +155,7 @@ test bench-3.1 {the netlisted deck feeds the cell as the bench says} -constraint
     } {
         lappend found [regexp -line -- $pattern $text]
     }
-    # vcm is open: x1's pin is its only connection outside the cells.
+    # Check that vcm is open, with x1's pin as its only connection outside the cells
     set top [string range $text 0 [string first "\n.subckt" $text]]
     lappend found [llength [regexp -all -inline {\mvcm\M} [regsub -all {\*[^\n]*} $top {}]]]
     set found

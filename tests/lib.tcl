@@ -1,18 +1,20 @@
-# Helpers shared by the tests/*.test files.
+# Shared test procedures
 
 package require tcltest 2.5
 
+# Find the folders
+# What the tests write goes under build/tests, and the inputs that they read
+# are committed in tests/cases.
 namespace eval duiren {
     variable tests [file dirname [file normalize [info script]]]
     variable root [file dirname $tests]
     variable cases [file join $tests cases]
-    # What the tests write goes under build/tests (the inputs they read are
-    # committed in tests/cases).
     variable work [file join $root build tests]
     variable tclsh [info nameofexecutable]
 }
 
-# Run a command; return {exit-code stdout stderr}. Never raises.
+# Run a command
+# The result is {exit-code stdout stderr}, and no error is raised.
 proc duiren::run {args} {
     variable work
     file mkdir $work
@@ -41,12 +43,14 @@ proc duiren::run {args} {
     return $result
 }
 
+# Run a project script with tclsh
 proc duiren::tcl {script args} {
     variable tclsh
     variable root
     return [run $tclsh [file join $root $script] {*}$args]
 }
 
+# Read a whole file
 proc duiren::slurp {path} {
     set channel [open $path r]
     fconfigure $channel -translation binary
@@ -55,6 +59,7 @@ proc duiren::slurp {path} {
     return $text
 }
 
+# Write a whole file
 proc duiren::spit {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -63,7 +68,7 @@ proc duiren::spit {path text} {
     close $channel
 }
 
-# A fresh, empty folder under build/tests.
+# Make an empty folder under build/tests
 proc duiren::fresh {name} {
     variable work
     set path [file join $work $name]
@@ -72,7 +77,7 @@ proc duiren::fresh {name} {
     return $path
 }
 
-# The design dict of a design file, read as the emitter reads it.
+# Read the design dict as the emitter reads it
 proc duiren::design {path} {
     set child [interp create -safe]
     $child eval [slurp $path]
@@ -81,7 +86,7 @@ proc duiren::design {path} {
     return $design
 }
 
-# {name value ...} of the "name = number" lines of a text.
+# Collect the name = value lines of a text
 proc duiren::figures {text} {
     set found {}
     foreach line [split $text \n] {
@@ -92,7 +97,7 @@ proc duiren::figures {text} {
     return $found
 }
 
-# Is value within fraction of want?
+# Compare a value within a fraction
 proc duiren::near {value want fraction} {
     return [expr {[string is double -strict $value] && abs($value - $want) <= $fraction * abs($want)}]
 }

@@ -1,24 +1,25 @@
-# Netlist tests: xschem/netlist.tcl turns the committed schematics into the
-# netlists that the dict describes, survives an empty HOME and parallel runs,
-# and fails (leaving no netlist) whenever xschem fails or writes nothing.
+# Netlist tests
 
 package require tcltest 2.5
 namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
+# Find the schematic, its netlist and the design
 set cell_sch [file join $duiren::root xschem duiren_inductor.sch]
 set cell_netlist [file join $duiren::root build netlist duiren_inductor.spice]
 set design_file [file join $duiren::root build sizing design.tcl]
 testConstraint built [expr {[file exists $cell_netlist] && [file exists $design_file]}]
 if {![testConstraint built]} {
-    puts "netlist.tcl: no $cell_netlist or $design_file: run make size netlist first"
+    puts "netlist.test: no $cell_netlist or $design_file: run make size netlist first"
 }
 
+# Run the netlister
 proc netlist {mode sch out} {
     return [duiren::tcl xschem/netlist.tcl $mode $sch $out]
 }
 
-# {subckt {ports {...} lines {...}}} of a SPICE file: comments dropped,
+# Read the subcircuits of a SPICE file
+# The result is {subckt {ports {...} lines {...}}}, with comments dropped and
 # continuation lines joined.
 proc subckts {path} {
     set text [string map {"\n+" " "} [duiren::slurp $path]]
@@ -100,7 +101,8 @@ test netlist-1.4 {six netlist.tcl runs started at once all succeed} -constraints
     set results
 } -result {0 0 0 0 0 0 1 1 1 1 1 1}
 
-# Each failure: non-zero exit, a message, and no netlist left at OUT.
+# Check a refusal
+# A refused run must give a non-zero exit, a message and no netlist at OUT.
 proc refused {mode sch name pattern} {
     set out [file join $duiren::work netlist $name.spice]
     duiren::spit $out "stale netlist from an earlier run\n"
@@ -135,6 +137,7 @@ test netlist-2.5 {a wrong mode gives the usage and exit 2} -body {
     list $code [string match *usage:* $stderr]
 } -result {2 1}
 
+# Catch a broken xschem
 foreach {n kind pattern} {
     6 fails  {xschem failed \(exit 1\)}
     7 silent {xschem wrote no netlist}

@@ -1,35 +1,25 @@
 #!/usr/bin/env tclsh
-# Netlist an xschem schematic in batch mode.
-#
-#   tclsh xschem/netlist.tcl MODE SCH OUT
-#
-# MODE cell:  SCH is a cell; OUT holds `.subckt <cell> ...` for the top (xschem's
-#             top_is_subckt) and the subcircuits of the blocks under it, for LVS
-#             and for signoff's schematic simulations.
-# MODE bench: SCH is a testbench; OUT is a plain ngspice deck (title line, the
-#             bench, the subcircuits of the cells it uses, .end).
-#
-# xschem runs with the project's xschemrc, -n -s -q -x, its undo in memory,
-# and HOME set to a run folder of its own beside OUT (holding an empty
-# .xschem folder), so that neither a missing nor a user's ~/.xschem changes
-# the result. The script exits non-zero, and writes no OUT, if xschem fails,
-# reports a missing symbol or schematic, or writes no netlist or an empty one,
-# or if the netlist instantiates a subcircuit that it does not define. An old
-# OUT is deleted first, so a failed run leaves none behind.
+# xschem batch netlister
 
+# Stop with an error
 proc fail {message} {
     puts stderr "netlist.tcl: error: $message"
     exit 1
 }
 
+# Check the arguments
 if {$argc != 3 || [lindex $argv 0] ni {cell bench}} {
     puts stderr "usage: tclsh xschem/netlist.tcl cell|bench SCH OUT"
     exit 2
 }
+
+# Read the arguments
 lassign $argv mode sch out
 set here [file dirname [file normalize [info script]]]
 set rcfile [file join $here xschemrc]
-# No stale netlist survives a failed run.
+
+# Delete the old netlist
+# A failed run then leaves no netlist behind.
 file delete -force $out
 if {![file isfile $sch]} {
     fail "schematic '$sch' does not exist"
@@ -42,12 +32,17 @@ set out [file normalize $out]
 set name [file rootname [file tail $sch]]
 set netlist_name [file rootname [file tail $out]].spice
 
-# A run folder of its own, emptied first.
+# Make an empty run folder
+# xschem gets a HOME of its own there, with an empty .xschem folder, so that
+# neither a missing nor a user's ~/.xschem can change the netlist.
 set run [file join [file dirname $out] .xschem_run [file rootname [file tail $out]]]
 file delete -force $run
 file mkdir [file join $run home .xschem]
 set env(HOME) [file join $run home]
 
+# Run xschem
+# Mode cell netlists the top as a .subckt (top_is_subckt), for LVS and for
+# signoff's schematic simulations. Mode bench gives a plain deck.
 set tcl "set undo_type memory; set netlist_dir {$run}"
 if {$mode eq "cell"} {
     append tcl "; set top_is_subckt 1"
@@ -64,6 +59,8 @@ if {$status} {
     set code [lindex [dict get $options -errorcode] end]
     fail "xschem failed (exit $code) on '$sch'; see $logfile\n$log"
 }
+
+# Check the log
 # xschem goes on after a missing symbol (it writes "IS MISSING" in the
 # netlist) or a missing sub-schematic.
 foreach line [split $log \n] {
@@ -71,6 +68,8 @@ foreach line [split $log \n] {
         fail "xschem reported '[string trim $line]' on '$sch'; see $logfile"
     }
 }
+
+# Read the netlist
 set written [file join $run $netlist_name]
 if {![file isfile $written] || [file size $written] == 0} {
     fail "xschem wrote no netlist (or an empty one) for '$sch'; see $logfile"
@@ -79,7 +78,8 @@ set channel [open $written r]
 set text [read $channel]
 close $channel
 
-# Whole lines: no comments, continuations joined, control blocks left out.
+# Join the lines
+# Comments and control blocks are left out and continuations are joined.
 set lines {}
 set control 0
 foreach line [split [string map {"\n+" " "} $text] \n] {
@@ -98,11 +98,15 @@ foreach line [split [string map {"\n+" " "} $text] \n] {
         set control 0
     }
 }
+
+# Check for missing symbols
 foreach line [split $text \n] {
     if {[string match {*IS MISSING*} $line]} {
         fail "xschem found no symbol for an instance of '$sch': '[string trim $line]'; see $written"
     }
 }
+
+# Collect the subcircuits defined and used
 set defined {}
 set used {}
 set inside {}
@@ -130,17 +134,23 @@ foreach line $lines {
         lappend used [string tolower [lindex $words end]]
     }
 }
+
+# Check that every subcircuit used is defined
 foreach model [lsort -unique $used] {
     if {![string match sky130_fd_pr__* $model] && $model ni $defined} {
         fail "the netlist of '$sch' instantiates '$model', which it does not define; see $written"
     }
 }
+
+# Check for empty subcircuits
 # xschem writes an empty .subckt for a symbol whose schematic it cannot find.
 dict for {subckt count} $elements {
     if {$count == 0} {
         fail "the netlist of '$sch' has an empty .subckt $subckt (is its schematic missing?); see $written"
     }
 }
+
+# Check the top cell and the instances
 if {$mode eq "cell" && [string tolower $name] ni $defined} {
     fail "the netlist of '$sch' has no .subckt $name; see $written"
 }
@@ -148,6 +158,7 @@ if {[llength $used] == 0} {
     fail "the netlist of '$sch' holds no instance; see $written"
 }
 
+# Copy the netlist to OUT
 file mkdir [file dirname $out]
 file copy -force $written $out
 puts "netlist.tcl: wrote $out ($mode netlist of $sch)"

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Hand-drawn testbench inductor_ac: impedance of duiren_inductor at 1 MHz. Z = V(ind) / 1 A, L = Im(Z)/w, Q = Im(Z)/Re(Z).} -560 -360 0 0 0.3 0.3 {}
-T {Ideal sources live here only: vdd = \{vdd\} (signoff sets .param vdd per corner), 2 uA into iref, 1 A AC into ind; vcm is left open.} -560 -320 0 0 0.25 0.25 {}
+T {Testbench inductor_ac gives the impedance Z = V(ind) / 1 A of duiren_inductor at 1 MHz, with L = Im(Z)/w and Q = Im(Z)/Re(Z).} -560 -360 0 0 0.3 0.3 {}
+T {The ideal sources are placed here only. Vdd gives \{vdd\}, which signoff sets per corner, Iref drives 2 uA into iref and Iac drives 1 A AC into ind. vcm is left open.} -560 -320 0 0 0.25 0.25 {}
 C {duiren_inductor.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 100 20 0 1 {name=l2 sig_type=std_logic lab=0}

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {Testbench operating_point: region and headroom of every device of duiren_inductor, from the simulator's own VDS, VDS,sat, VGS and VTH.} -560 -360 0 0 0.3 0.3 {}
-T {Ideal sources live here only: vdd = \{vdd\} (signoff sets .param vdd per corner) and 2 uA into iref; ind and vcm are left open.} -560 -320 0 0 0.25 0.25 {}
-T {Device names need the schematic netlist, so run it with signoff sim --schematic.} -560 -290 0 0 0.25 0.25 {}
+T {Testbench operating_point prints the simulator's own VDS, VDS,sat, VGS and VTH of every device of duiren_inductor.} -560 -360 0 0 0.3 0.3 {}
+T {The ideal sources are placed here only. Vdd gives \{vdd\}, which signoff sets per corner, and Iref drives 2 uA into iref. ind and vcm are left open.} -560 -320 0 0 0.25 0.25 {}
+T {The device names are those of the schematic netlist, so run this testbench with signoff sim --schematic.} -560 -290 0 0 0.25 0.25 {}
 C {duiren_inductor.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 100 20 0 1 {name=l2 sig_type=std_logic lab=0}

@@ -1,21 +1,8 @@
 #!/usr/bin/env tclsh
-# Run bench decks with plain ngspice at the typical corner, for `make sim`.
-#
-#   tclsh xschem/tb/run_bench.tcl DECK...
-#
-# Each deck runs in a run folder of its own, build/sim/<deck name>/ under the
-# project (emptied first; SIM_DIR=folder puts the run folders elsewhere), with
-# one thread (a .spiceinit there sets num_threads=1 and the kit's ngbehavior),
-# as `ngspice -b DECK`. The deck loads its own models: it must hold the
-# kit's `.lib .../sky130.lib.spice tt` line (another section is refused).
-#
-# The figures, `name = value` lines of the log, go to stdout as they are.
-# Progress and errors go to stderr. The exit code is non-zero if any deck is
-# missing, ngspice exits non-zero or reports an error, a measure fails, a
-# figure is not a number, a name in the deck's `print` lines is not printed,
-# or a deck prints no figure at all. The figures of a failed deck are not
-# printed, so that none can be taken for a result.
+# Bench runner for make sim
 
+# Find the run folders
+# SIM_DIR, where set, moves them from build/sim.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 if {[info exists env(SIM_DIR)] && $env(SIM_DIR) ne ""} {
@@ -27,20 +14,23 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     set env(PDK_ROOT) /opt/pdk
 }
 
-# Lines of an ngspice log that make its results worthless.
+# Give the log lines that make a run worthless
 set error_pattern {^\s*((Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^\s*Undefined parameter|Unable to open|Message: .*(failed to|cannot open|mismatched)|^\s*Too (few|many) parameters for subcircuit|could not find a valid modelname|Warning from checkvalid|[Uu]nknown subckt|no such vector|singular matrix|failed!\s*$|^\s*\w+\s*=\s*failed\s*$}
 set figure_pattern {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$}
 
+# Report progress on stderr
 proc say {message} {
     puts stderr "run_bench: $message"
 }
 
+# Test for a finite number
 proc is_number {text} {
     return [expr {[string is double -strict $text] && [string tolower $text] ni {nan -nan inf -inf}
                   && ![string match -nocase *nan* $text] && ![string match -nocase *inf* $text]}]
 }
 
-# The names in the deck's print commands, which must come out as figures.
+# List the names that the deck prints
+# Each of them must come out as a figure.
 proc printed_names {text} {
     set names {}
     set control 0
@@ -62,8 +52,13 @@ proc printed_names {text} {
     return $names
 }
 
+# Run one deck
+# The figures of a failed deck are not printed, so that none can be taken for
+# a result.
 proc run_deck {deck} {
     global sim_dir error_pattern figure_pattern env
+
+    # Read the deck and refuse another corner
     if {![file isfile $deck]} {
         say "error: deck '$deck' does not exist"
         return 0
@@ -79,6 +74,10 @@ proc run_deck {deck} {
             return 0
         }
     }
+
+    # Make the run folder
+    # Its .spiceinit gives ngspice one thread and the HSPICE compatibility
+    # that the kit's models need.
     set name [file rootname [file tail $deck]]
     set run [file join $sim_dir $name]
     file delete -force $run
@@ -87,6 +86,8 @@ proc run_deck {deck} {
     puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
     close $channel
     set env(SPICE_USERINIT_DIR) $run
+
+    # Run ngspice
     set log [file join $run run.log]
     say "$name: ngspice -b $deck (in $run)"
     set start [clock milliseconds]
@@ -95,6 +96,8 @@ proc run_deck {deck} {
     puts $channel $output
     close $channel
     set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
+
+    # Check the log and collect the figures
     set problems {}
     if {$status} {
         lappend problems "ngspice failed ([lindex [dict get $options -errorcode] end])"
@@ -118,6 +121,8 @@ proc run_deck {deck} {
     if {[llength $figures] == 0} {
         lappend problems "the deck printed no figure"
     }
+
+    # Report the outcome
     if {[llength $problems]} {
         say "error: $name failed after $seconds s; no figure of it is given. See $log:"
         foreach problem [lsort -unique $problems] {
@@ -133,6 +138,7 @@ proc run_deck {deck} {
     return 1
 }
 
+# Run every deck
 if {$argc == 0} {
     puts stderr "usage: tclsh xschem/tb/run_bench.tcl DECK..."
     exit 2

@@ -1,10 +1,13 @@
 # Band-pass trial over the tuning code
 
+# Find the decks and the kit's models
 set here [file dirname [file normalize [info script]]]
 set kit /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
 
 # Scale iref as the code scales every mirror leg
 set codes {0 0.4u 4 2u 7 3.2u}
+
+# Set the THD search
 set thd_limit 5.0
 set low 0.06
 set high 1.0
@@ -173,7 +176,7 @@ proc run_case {corner code iref stage} {
         return $result
     }
 
-    # Bisect for 5 % THD as the bench plans
+    # Bisect for the THD limit
     lassign [bisect $folder $corner $iref $f0 $low $high $steps] a5 capped
     dict set result a5_mv [expr {1e3*$a5}]
     dict set result dr_db [expr {20*log10($a5/sqrt(2)/$vn_in)}]
