@@ -76,7 +76,7 @@ The planned bisection cannot see this failure. At code 0 THD rises to just over 
 
 At ss_cold and code 4 the dynamic range is 49.6 dB (run B), under the 50 dB row, with ideal RF and CF and no layout. The output noise there is led by the bias block and not by M1. At tt and code 4 the integrated terms of run A are 72.9 uV from the reference diode MD, 57.0 uV from MN and 38.4 uV from MP, against 42.5 uV from M1 and 124.4 uV in total. The noise of the mirror inputs reaches `ind` through MB2 and MB1 with the mirror gain of 10 and 5.
 
-MB1 stays saturated at every corner at codes 0 and 7, but its headroom at code 7 is 0.186 V at fs_cold and 0.172 V at fs_hot (run D), against the 0.59 V that the Budgets section of the Duiren architecture plans for fs_cold. At code 7 fs_hot has less headroom than fs_cold.
+MB1 stays saturated at every corner at codes 0 and 7, but its headroom at code 7 is 0.186 V at fs_cold and 0.172 V at fs_hot (run D), measured as VDS minus the simulator's VDS,sat. The Budgets section of the Duiren architecture plans 0.59 V of VSD for MB1 at fs_cold and code 7 with a VDS,sat of 0.3 V, so about 0.29 V of headroom in the same terms, and the trial falls about 0.1 V short of it. At code 7 fs_hot has less headroom than fs_cold.
 
 No integrated noise term was NaN or negative in any run, including those of the MOS capacitor C1. Note that C1 is an nfet_g5v0d10v5 fully on with its drain at its source, which is the arrangement that the Duiren architecture (section Bias and tuning code) forbids for switches because of the kit's negative thermal noise.
 
