@@ -3,15 +3,16 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 PYTHON_EXE ?= python3
+JOBS ?= 2
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(CURDIR)/xschem/xschemrc
 
 CELLS := duiren_inductor
 BENCHES := inductor_ac operating_point
 
-.PHONY: all size schematics refresh-schematics netlist benches layout test signoff sim op-report clean
+.PHONY: all size schematics refresh-schematics netlist benches layout characterise refresh-char test signoff sim op-report clean
 
-all: size schematics netlist benches layout
+all: size schematics netlist benches layout characterise
 
 # Size the design
 size: build/sizing/design.tcl
@@ -50,6 +51,19 @@ layout: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.tcl layout/*.tcl build/sizing/design.tcl
 	mkdir -p build/layout build/gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
+
+# Characterise the 5 V devices
+# The tables in tests/cases/char are committed, and sign-off holds them equal
+# to this rebuild. Refresh them after a change of the sweep.
+characterise: build/char/done
+
+build/char/done: char/characterise.tcl char/corners.tcl
+	PDK_ROOT=$(PDK_ROOT) tclsh char/characterise.tcl --out build/char --kit $(PDK) --jobs $(JOBS)
+	touch $@
+
+refresh-char: characterise
+	rm -f tests/cases/char/*.tsv
+	cp build/char/*.tsv tests/cases/char/
 
 # Run the project's own tests (they need the netlists and decks, not the layout)
 test: size schematics netlist benches
