@@ -9,7 +9,7 @@ Duiren sizes gyrator-C active inductors on SKY130 and builds tunable band-pass f
 | `duiren_inductor` | Grounded inductor at the nominal tuning code 4, `vcm` replica, bias mirror | Hand-sized, laid out, clean in DRC, LVS and extraction |
 | `duiren_bandpass` | Band-pass filter built on the inductor | Not built yet |
 
-The open items stand in `signoff/pending`, one row each. Until that list is empty, sign-off ends SIGNOFF OPEN and no release is cut. The hand sizing of the inductor is described in `doc/hand_sizing.md`.
+The open items stand in `signoff/pending`, one row each. Until that list is empty, sign-off ends SIGNOFF OPEN and no release is cut. The hand sizing of the inductor is described in `doc/hand_sizing.md`, and the device tables that the sizing engine will read in `doc/characterisation.md`.
 
 ## Pins of `duiren_inductor`
 
@@ -59,5 +59,6 @@ Run the project's own tests:
 | Emit schematics | `make schematics` | `build/xschem/` (committed copies in `xschem/`) |
 | Netlist | `make netlist benches` | `build/netlist/`, `build/benches/` |
 | Layout | `make layout` | `build/layout/`, `build/gds/` |
+| Characterise the 5 V devices | `make characterise` | `build/char/` (committed copies in `tests/cases/char/`) |
 | Simulate at tt | `make sim` | `build/sim/` |
 | Sign off | `make signoff` | `build/signoff/duiren/` |

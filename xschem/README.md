@@ -12,8 +12,8 @@
 | `xschemrc` | hand-written | the kit's xschemrc plus this folder |
 | `netlist.tcl` | hand-written | `tclsh xschem/netlist.tcl cell|bench SCH OUT`, xschem in batch |
 
-Do not edit the emitted files. They are committed so that they can be read and
-reviewed, and they are refreshed from the sized design like this:
+Do not edit the emitted files. They are committed so that every change of the
+design shows in the diff, and they are refreshed from the sized design like this:
 
     make size schematics      # emits into build/xschem
     make refresh-schematics   # copies build/xschem/*.sch *.sym here; commit them
