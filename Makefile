@@ -10,7 +10,7 @@ XSCHEMRC := $(CURDIR)/xschem/xschemrc
 CELLS := duiren_inductor
 BENCHES := inductor_ac operating_point
 
-.PHONY: all size schematics refresh-schematics netlist benches layout characterise refresh-char test signoff sim op-report clean
+.PHONY: all size schematics refresh-schematics netlist benches layout characterise refresh-char char-plots test signoff sim op-report clean
 
 all: size schematics netlist benches layout characterise
 
@@ -64,6 +64,12 @@ build/char/done: char/characterise.tcl char/corners.tcl
 refresh-char: characterise
 	rm -f tests/cases/char/*.tsv
 	cp build/char/*.tsv tests/cases/char/
+
+# Plot the committed tables at tt
+# The plots in doc/char are committed, and the tests hold them equal to this
+# rebuild. Plot again after a refresh of the tables.
+char-plots:
+	tclsh char/plot.tcl --tables tests/cases/char --out doc/char --corner tt
 
 # Run the project's own tests (they need the netlists and decks, not the layout)
 test: size schematics netlist benches

@@ -60,4 +60,6 @@ Run the project's own tests:
 | Netlist | `make netlist benches` | `build/netlist/`, `build/benches/` |
 | Layout | `make layout` | `build/layout/`, `build/gds/` |
 | Simulate at tt | `make sim` | `build/sim/` |
+| Characterise the devices | `make characterise` | `build/char/` (committed tables in `tests/cases/char/`) |
+| Plot the tables at tt | `make char-plots` | `doc/char/` |
 | Sign off | `make signoff` | `build/signoff/duiren/` |
