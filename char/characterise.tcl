@@ -561,9 +561,11 @@ proc char::options {argv} {
 # Each corner has a run folder and one ngspice process of its own.
 proc char::run_corners {options corners} {
     variable running
+    variable said
     set out [dict get $options out]
     set queue [dict keys $corners]
     set running {}
+    set said {}
     set failures {}
     set start [clock milliseconds]
     set started {}
@@ -582,6 +584,7 @@ proc char::run_corners {options corners} {
             fconfigure $channel -blocking 0
             dict set started $name [clock milliseconds]
             dict set running $name $channel
+            dict set said $name ""
             fileevent $channel readable [list char::drain $name $channel]
             puts "characterise: $name started"
         }
@@ -590,7 +593,9 @@ proc char::run_corners {options corners} {
         dict unset running $name
         set seconds [expr {([clock milliseconds] - [dict get $started $name]) / 1000.0}]
         if {$status} {
-            lappend failures "$name: ngspice failed: $message"
+            set last [lindex [split [string trim [dict get $said $name]] \n] end]
+            lappend failures "$name: ngspice failed ($message)[expr {$last eq "" ? "" : ": $last"}]"\
+                "$name: see [file join $out run $name ngspice.log]"
             puts "characterise: $name failed after $seconds s"
         } else {
             puts "characterise: $name simulated in $seconds s"
@@ -603,8 +608,9 @@ proc char::run_corners {options corners} {
 }
 
 # Read what ngspice prints and note its end
+# The last line of it goes into the message of a failed run.
 proc char::drain {name channel} {
-    read $channel
+    dict append char::said $name [read $channel]
     if {[eof $channel]} {
         fconfigure $channel -blocking 1
         set status [catch {close $channel} message]
@@ -653,15 +659,24 @@ proc char::main {argv} {
     set seconds [run_corners $options $corners]
 
     # Build the tables
+    # They stay in the run folders until every corner has given its tables,
+    # so that a failed run leaves no partial set in the output folder.
     dict for {name corner} $corners {
         set folder [file join $out run $name]
         check_log [file join $folder ngspice.log]
         foreach device [dict get $options devices] {
             device_table $folder $device $name $corner
+        }
+        moscap_table $folder $name $corner
+    }
+
+    # Move the tables to the output folder
+    dict for {name corner} $corners {
+        set folder [file join $out run $name]
+        foreach device [dict get $options devices] {
             file rename -force [file join $folder ${device}_$name.tsv] $out
             file rename -force [file join $folder ${device}_${name}_noise.tsv] $out
         }
-        moscap_table $folder $name $corner
         file rename -force [file join $folder moscap_$name.tsv] $out
         puts "characterise: $name tables written"
     }

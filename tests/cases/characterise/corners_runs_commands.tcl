@@ -1,0 +1,2 @@
+# Test input: a corner list that tries to run a program.
+set corners [exec date]
