@@ -275,6 +275,13 @@ proc char::write_deck {folder name corner models wanted} {
     set channel [open [file join $folder deck.sp] w]
     puts $channel [join $deck \n]
     close $channel
+
+    # Keep the user's ngspice settings out
+    # ngspice reads .spiceinit from the home folder only when the working
+    # folder has none.
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "* Duiren characterisation: no user settings"
+    close $channel
 }
 
 # List the noise points

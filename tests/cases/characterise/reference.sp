@@ -7,12 +7,12 @@
 * The nfet's source and the pfet's body are lifted off ground, so that the
 * table's VSB is met in another way than in the sweep.
 vns ns 0 dc @nfet_vs@
-vng ng 0 dc @nfet_vg@
+vng ng 0 dc @nfet_vg@ ac 1
 vnd nd 0 dc @nfet_vd@
 vnb nb 0 dc @nfet_vb@
 xn nd ng ns nb sky130_fd_pr__nfet_g5v0d10v5 l=@nfet_l@ w=@nfet_w@ nf=1
 vps ps 0 dc @pfet_vs@
-vpg pg 0 dc @pfet_vg@
+vpg pg 0 dc @pfet_vg@ ac 1
 vpd pd 0 dc @pfet_vd@
 vpb pb 0 dc @pfet_vb@
 xp pd pg ps pb sky130_fd_pr__pfet_g5v0d10v5 l=@pfet_l@ w=@pfet_w@ nf=1
@@ -47,14 +47,12 @@ let nfet_id = @m.xn.msky130_fd_pr__nfet_g5v0d10v5[id]
 let nfet_gm = @m.xn.msky130_fd_pr__nfet_g5v0d10v5[gm]
 let nfet_gds = @m.xn.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let nfet_gmbs = @m.xn.msky130_fd_pr__nfet_g5v0d10v5[gmbs]
-let nfet_cgg = @m.xn.msky130_fd_pr__nfet_g5v0d10v5[cgg]
 let pfet_id = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[id]
 let pfet_gm = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let pfet_gds = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let pfet_gmbs = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gmbs]
-let pfet_cgg = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[cgg]
-print nfet_id nfet_gm nfet_gds nfet_gmbs nfet_cgg
-print pfet_id pfet_gm pfet_gds pfet_gmbs pfet_cgg
+print nfet_id nfet_gm nfet_gds nfet_gmbs
+print pfet_id pfet_gm pfet_gds pfet_gmbs
 
 * Set the supplies of the common-source stages
 let nfet_supply = @cs_nfet_vd@ + abs(@m.xcr.msky130_fd_pr__nfet_g5v0d10v5[id]) * @load@
@@ -66,8 +64,13 @@ let cs_nfet_vds = v(cd)
 let cs_pfet_vds = @top@ - v(kd)
 print cs_nfet_vds cs_pfet_vds
 
-* Measure the gains and the MOS-cap
+* Measure the gains and the gate capacitances
+* Cgg comes from the AC gate current, so that it holds the overlap and does
+* not reuse the model's own capacitance outputs that the sweep reads.
 ac dec 1 10k 1meg
+let nfet_cgg = imag(-i(vng))[0] / (2 * pi * real(frequency[0]))
+let pfet_cgg = imag(-i(vpg))[0] / (2 * pi * real(frequency[0]))
+print nfet_cgg pfet_cgg
 let gain = mag(v(cd))
 let cs_nfet_gain_10k = gain[0]
 let cs_nfet_gain_1m = gain[2]
