@@ -19,7 +19,7 @@ First review
      - With core and mirror lengths of 1 um, flicker noise of M1 held the dynamic range at 47 to 50 dB.
      - high
      - The hand-sized inductor uses L = 4 um for M1, M2 and the replica and L = 8 um for every mirror device. The characterisation tables are to carry noise, and the sizing engine is to pick lengths from a 54 dB budget.
-     - spec:dynamic_range at all eleven corners, not built yet (the band-pass cell and its noise bench come in a later issue). The engine's noise budget test is not built yet.
+     - spec:dynamic_range at all eleven corners, not built yet (the band-pass cell and its noise bench come in a later issue). The engine's noise budget test is not built yet. The characterisation's noise tables (``make characterise``) give the input-referred density at 10 kHz, 100 kHz and 1 MHz against ID/W and L at every corner, for the engine to choose L from. At tt and L = 4 um near M1's bias (VGS 1.1 V, 1.19 uA/um) the nfet reads 102.4, 45.7 and 31.7 nV/sqrt(Hz), so flicker noise still leads at 100 kHz. The test char-7.1 compares one noise row with a common-source stage with a noiseless load, within 2 %.
    * - R2
      - gm1/gm2 is Q^2*w^2*L*C1, about 0.4, and a Q equation that uses gm2 in place of gm1 goes unseen if prediction takes a separate path.
      - high
@@ -34,7 +34,7 @@ First review
      - M2's source-to-body voltage reaches 1.2 V and M1 sits at VDS of 2.4 V, outside the planned table ranges, and a MOS-cap reads 20 to 28 % above Cgg of a saturated device.
      - medium
      - The characterisation is to sweep VSB to 1.5 V, VDS of 1.0, 1.65 and 2.5 V, L to 8 um, and a separate MOS-cap C-V curve.
-     - Table range tests and spec:inductance_prediction and spec:q_prediction, not built yet (characterisation and sizing engine).
+     - The characterisation sweeps VSB from 0 to 1.5 V, VDS of 1.0, 1.65 and 2.5 V and L from 0.5 to 8 um, and writes a separate MOS-cap C-V table. Its tests (char-3.x) check every grid point of every table at all eleven corners. At tt the saturated nfet at L = 8 um (VDS 1.65 V, VSB 0) reads 20.6 to 22.4 % below the MOS-cap at the same gate voltage over 0.8 to 2.5 V, for all three MOS-cap sizes, both with the overlap included. spec:inductance_prediction and spec:q_prediction are not built yet (sizing engine).
    * - R5
      - A fully-on nfet_g5v0d10v5 with its drain at its source gives NaN or negative thermal noise, so .noise reads low.
      - medium
