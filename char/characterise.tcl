@@ -36,9 +36,9 @@ namespace eval char {
     variable vg_step 0.05
 
     # Name the table columns
-    variable columns {l_um vgs_v vds_v vsb_v id_w_ua_um gm_id_per_v gm_gds gmb_gm cgg_w_ff_um vth_v vdsat_v}
+    variable columns {l_um vgs_v vds_v vsb_v id_w_ua_um gm_id_per_v gm_gds gmb_gm cgg_w_ff_um vth_v vdsat_v cgs_w_ff_um cgd_w_ff_um}
     variable noise_columns {l_um vgs_v id_w_ua_um gm_id_per_v vn_10k_nv vn_100k_nv vn_1m_nv}
-    variable parameters {id gm gds gmbs cgg cgso cgdo cgbo vth vdsat}
+    variable parameters {id gm gds gmbs cgg cgso cgdo cgbo vth vdsat cgs cgd}
 
     # Set the current floor
     # Below it the model runs outside its fitted range, and gm/ID can exceed
@@ -396,10 +396,17 @@ proc char::device_table {folder device name corner} {
                 foreach l $lengths {
                     set first [expr {1 + $width * $k}]
                     lassign [lrange $fields $first [expr {$first + $width - 1}]] \
-                        id gm gds gmbs cgg cgso cgdo cgbo vth vdsat
+                        id gm gds gmbs cgg cgso cgdo cgbo vth vdsat cgs cgd
                     incr k
                     set id [expr {abs($id)}]
+
+                    # Add the overlaps
+                    # The model gives the intrinsic partial capacitances as
+                    # derivatives of the gate charge, so Cgs and Cgd are their
+                    # negatives.
                     set cgg [expr {$cgg + $cgso + $cgdo + $cgbo}]
+                    set cgs [expr {$cgso - $cgs}]
+                    set cgd [expr {$cgdo - $cgd}]
                     set where "$device at $name, L $l, VGS $vgs, VDS $vds, VSB $vsb"
                     foreach {label value} [list ID $id gm $gm gds $gds gmb $gmbs Cgg $cgg] {
                         if {$value <= 0} {
@@ -413,7 +420,8 @@ proc char::device_table {folder device name corner} {
                     }
                     lappend rows [list $l $vgs $vds $vsb $id_w $gm_id \
                         [expr {$gm / $gds}] [expr {$gmbs / $gm}] [expr {$cgg / $w * 1e15}] \
-                        [expr {abs($vth)}] [expr {abs($vdsat)}]]
+                        [expr {abs($vth)}] [expr {abs($vdsat)}] \
+                        [expr {$cgs / $w * 1e15}] [expr {$cgd / $w * 1e15}]]
                     if {$vds == $noise_vds && $vsb == 0} {
                         dict set reference $l $vgs [list $id_w $gm_id $gm]
                     }
@@ -428,8 +436,8 @@ proc char::device_table {folder device name corner} {
     set rows [lsort -real -index 2 $rows]
     set rows [lsort -real -index 0 $rows]
     write_table [file join $folder ${device}_$name.tsv] \
-        "[dict get $devices $device model] at $name, [corner_text $corner], W $w um, nf 1; voltages are magnitudes relative to the source; Cgg includes the overlap; rows under $floor_ua_um uA/um lie outside the model's fitted range" \
-        $columns $rows {f f f f n n n n n n n}
+        "[dict get $devices $device model] at $name, [corner_text $corner], W $w um, nf 1; voltages are magnitudes relative to the source; Cgg, Cgs and Cgd include the overlaps; rows under $floor_ua_um uA/um lie outside the model's fitted range" \
+        $columns $rows {f f f f n n n n n n n n n}
 
     # Build the noise table
     set path [file join $folder ${device}_noise.txt]

@@ -5,7 +5,7 @@ namespace eval plot {
     variable here [file dirname [file normalize [info script]]]
 
     # Name the table columns
-    variable columns {l_um vgs_v vds_v vsb_v id_w_ua_um gm_id_per_v gm_gds gmb_gm cgg_w_ff_um vth_v vdsat_v}
+    variable columns {l_um vgs_v vds_v vsb_v id_w_ua_um gm_id_per_v gm_gds gmb_gm cgg_w_ff_um vth_v vdsat_v cgs_w_ff_um cgd_w_ff_um}
     variable moscap_columns {w_um l_um vg_v c_area_ff_um2}
 
     # Set the operating point of the curves

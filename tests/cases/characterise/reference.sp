@@ -71,6 +71,26 @@ ac dec 1 10k 1meg
 let nfet_cgg = imag(-i(vng))[0] / (2 * pi * real(frequency[0]))
 let pfet_cgg = imag(-i(vpg))[0] / (2 * pi * real(frequency[0]))
 print nfet_cgg pfet_cgg
+
+* Measure Cgs and Cgd from the gate current when the source or the drain moves
+* A vector made by let lives in the plot of the last analysis, so each is
+* printed before the next analysis.
+alter vng acmag = 0
+alter vpg acmag = 0
+alter vns acmag = 1
+alter vps acmag = 1
+ac dec 1 10k 1meg
+let nfet_cgs = imag(i(vng))[0] / (2 * pi * real(frequency[0]))
+let pfet_cgs = imag(i(vpg))[0] / (2 * pi * real(frequency[0]))
+print nfet_cgs pfet_cgs
+alter vns acmag = 0
+alter vps acmag = 0
+alter vnd acmag = 1
+alter vpd acmag = 1
+ac dec 1 10k 1meg
+let nfet_cgd = imag(i(vng))[0] / (2 * pi * real(frequency[0]))
+let pfet_cgd = imag(i(vpg))[0] / (2 * pi * real(frequency[0]))
+print nfet_cgd pfet_cgd
 let gain = mag(v(cd))
 let cs_nfet_gain_10k = gain[0]
 let cs_nfet_gain_1m = gain[2]
