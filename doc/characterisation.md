@@ -10,7 +10,7 @@ The gyrator of `duiren_inductor` is built from the two thick-oxide devices of SK
 | `make refresh-char` | Copies the rebuilt tables over the committed ones in `tests/cases/char/` |
 | `make char-plots` | The plots of the committed tt tables in `doc/char/` |
 
-`JOBS` sets how many corners run at once (2 by default). After a change of the sweep, run `make refresh-char` and then `make char-plots`, because the tests hold the committed plots equal to the committed tables.
+`JOBS` sets how many corners run at once (2 by default). After a change of the sweep, run `make refresh-char` and then `make char-plots`, because the tests hold the committed plots equal to the committed tables. Each run folder holds a `.spiceinit` without settings, so the ngspice settings in your home folder do not apply to the tables.
 
 ## Sweep grid
 
@@ -24,15 +24,15 @@ Every device table covers the full grid below. The devices have one finger each,
 | VDS | 1.0, 1.65, 2.5 V | 3 |
 | VSB | 0 to 1.5 V in steps of 0.25 V | 7 |
 | Noise, VGS | 0.4 to 2.4 V in steps of 0.1 V, at VDS 1.65 V and VSB 0 V | 21 |
-| Noise, frequency | 10 kHz and 1 MHz | 2 |
+| Noise, frequency | 10 kHz, 100 kHz and 1 MHz | 3 |
 | MOS-cap, W/L | 5/5, 10/10 and 22.5/20 um | 3 |
 | MOS-cap, VG | -1.00 to 3.30 V in steps of 0.05 V | 87 |
 
-The rows are not limited to saturation. At VDS 1.0 V and a high VGS the long devices are in the linear region, where gm/gds falls to a few (2.2 for the nfet at L 8 um and VGS 2.5 V). Read the saturated figures of a device from the rows with a VDS above its VDS,sat.
+The rows are not limited to saturation. At VDS 1.0 V and a high VGS the long devices are in the linear region, where gm/gds falls to a few (2.2 for the nfet at L 8 um and VGS 2.5 V, where `vdsat_v` is 1.29 V). Read the saturated figures of a device only from the rows where `vds_v` exceeds `vdsat_v`.
 
 ## Table files
 
-For each corner C there are five tables. Each begins with two header lines starting with `#`, which say that the file is generated and give the model, the library section and the temperature, and in the device tables also W. Line 3 names the columns, separated by tabs.
+For each corner C there are five tables. Each begins with two header lines starting with `#`, which say that the file is generated and give the model, the library section and the temperature, and in the device tables also W and the current floor. Line 3 names the columns, separated by tabs.
 
 | File | Contents | Rows |
 | --- | --- | --- |
@@ -52,13 +52,21 @@ A corner therefore has 9921 rows, and the eleven corners 109131 rows.
 | `gm_id_per_v` | 1/V | gm/ID |
 | `gm_gds` | | Intrinsic gain gm/gds |
 | `gmb_gm` | | Body transconductance over gm, gmb/gm |
-| `cgg_w_ff_um` | fF/um | Gate capacitance Cgg/W as the model reports it |
-| `vn_10k_nv`, `vn_1m_nv` | nV/sqrt(Hz) | Input-referred noise density at 10 kHz and 1 MHz, the drain noise current divided by gm |
+| `cgg_w_ff_um` | fF/um | Gate capacitance Cgg/W, with the overlap capacitances to source, drain and body |
+| `vth_v` | V | Threshold voltage VTH of the model, as a magnitude |
+| `vdsat_v` | V | Saturation voltage VDS,sat of the model, as a magnitude |
+| `vn_10k_nv`, `vn_100k_nv`, `vn_1m_nv` | nV/sqrt(Hz) | Input-referred noise density at 10 kHz, 100 kHz and 1 MHz, the drain noise current divided by gm |
 | `w_um`, `l_um` | um | Size of the MOS-cap |
 | `vg_v` | V | Gate voltage of the MOS-cap, with source, drain and body at 0 V |
-| `c_area_ff_um2` | fF/um² | Cgg/(W*L) of the MOS-cap |
+| `c_area_ff_um2` | fF/um² | Cgg/(W*L) of the MOS-cap, with the overlap capacitances |
 
 The noise tables repeat `id_w_ua_um` and `gm_id_per_v` from the row of the device table at the same L and VGS with VDS 1.65 V and VSB 0 V.
+
+The characterisation tests compare one row of each table at tt with a separate ngspice run, which takes the gate capacitance from the AC gate current. In the `make test` run of 25 December 2026, Cgg/W agreed within 0.1 % for the nfet and 0.2 % for the pfet (tests char-6.1 and char-6.2), and the MOS-cap gave 2.892 fF/um² in the table and in the AC run at 22.5/20 um and VG 2.55 V (test char-8.1).
+
+### Current floor
+
+Rows with an ID/W below 1e-6 uA/um stay in the tables, but they lie outside the fitted range of the model, and there gm/ID can exceed q/kT at a large VSB. The sizing engine must not use these rows. Above the floor, `make characterise` fails if any row gives a gm/ID above q/kT.
 
 ## Sign conventions
 
@@ -114,40 +122,39 @@ The figures below are read from the committed tt tables. The operating points of
 
 | Device and bias | Table and rows | Figures |
 | --- | --- | --- |
-| M1, 10 uA in 7 um (1.43 uA/um), VDS 2.56 V | `nfet_tt.tsv`, L 4, VDS 2.5, VSB 0, VGS 1.10 and 1.15 | ID/W 1.199 and 1.593 uA/um, gm/ID 6.108 and 5.298 /V, gm/gds 1220 and 1081 |
+| M1, 10 uA in 7 um (1.43 uA/um), VDS 2.56 V | `nfet_tt.tsv`, L 4, VDS 2.5, VSB 0, VGS 1.10 and 1.15 | ID/W 1.199 and 1.593 uA/um, gm/ID 6.108 and 5.298 /V, gm/gds 1220 and 1081, VTH 0.8024 V, VDS,sat 0.2538 and 0.2896 V |
 | M1, interpolated in log ID/W to 1.43 uA/um | the same two rows | VGS 1.131 V, gm/ID 5.61 /V, gm/gds 1130 |
 | M2, 20 uA in 21 um (0.95 uA/um), VSB 1.13 V, VDS 2.17 V | `nfet_tt.tsv`, L 4, VDS 2.5, VSB 1.0 at VGS 1.40, and VSB 1.25 at VGS 1.45 | ID/W 1.012 and 0.9085 uA/um, gm/ID 6.994 and 7.439 /V, gmb/gm 0.2695 and 0.2513 |
 | NMOS mirror unit, 2 uA in 4 um (0.5 uA/um) | `nfet_tt.tsv`, L 8, VDS 1.0, VSB 0, VGS 1.05 and 1.10 | ID/W 0.4223 and 0.586 uA/um, gm/ID 7.096 and 6.058 /V |
-| PMOS mirror unit, 2 uA in 16 um (0.125 uA/um) | `pfet_tt.tsv`, L 8, VDS 1.0, VSB 0, VGS 1.25 | ID/W 0.122 uA/um, gm/ID 8.251 /V, gm/gds 370 |
-| C1, two 22.5/20 um fingers at VG 2.56 V | `moscap_tt.tsv`, 22.5/20, VG 2.55 | 2.86 fF/um², so 2.574 pF for 900 um² |
+| PMOS mirror unit, 2 uA in 16 um (0.125 uA/um) | `pfet_tt.tsv`, L 8, VDS 1.0, VSB 0, VGS 1.25 | ID/W 0.122 uA/um, gm/ID 8.251 /V, gm/gds 370, VTH 1.015 V, VDS,sat 0.211 V |
+| C1, two 22.5/20 um fingers at VG 2.56 V | `moscap_tt.tsv`, 22.5/20, VG 2.55 | 2.892 fF/um², so 2.603 pF for 900 um² |
 
-These agree with the hand sizing. The interpolated VGS and gm/ID of M1 lie within 1 % of the hand calculation's 1.132 V and 5.57 /V. The gm2/ID2 of 7.22 /V and gmb2/gm2 of 0.259 of M2 fall between the two rows at VSB 1.0 and 1.25 V. The NMOS mirror rows bracket the VGS of 1.075 V of MD in the operating-point report at tt, and the PMOS row at VGS 1.25 V carries 0.122 uA/um where MP carries 0.125 uA/um at 1.253 V. The C1 figure equals the 2.574 pF of the hand calculation.
+These agree with the hand sizing. The interpolated VGS and gm/ID of M1 lie within 1 % of the hand calculation's 1.132 V and 5.57 /V, and the M1 rows give the same VTH of 0.802 V as the operating-point report, with a VDS,sat that brackets its 0.273 V. The gm2/ID2 of 7.22 /V and gmb2/gm2 of 0.259 of M2 fall between the two rows at VSB 1.0 and 1.25 V. The NMOS mirror rows bracket the VGS of 1.075 V of MD in the operating-point report at tt, and the PMOS row at VGS 1.25 V carries 0.122 uA/um where MP carries 0.125 uA/um at 1.253 V. The row's VTH of 1.015 V and VDS,sat of 0.211 V match MP's 1.015 V and 0.213 V. The C1 figure lies 1.1 % above the 2.574 pF of the hand calculation, which was read from the model's Cgg without the overlap.
 
 ### Flicker corner
 
-The flicker corner fc below is fitted to the two noise columns as a density S(f) = S_white * (1 + fc/f). It is the frequency at which the 1/f part equals the white part.
+The flicker corner fc below is fitted to the three noise columns as a density S(f) = S_white * (1 + (fc/f)^a). It is the frequency at which the flicker part equals the white part. The three columns determine the three parameters. The fitted exponent a is 0.89 in every row below, close to the flicker exponent EF of the models (0.89 for the nfet, 0.88 for the pfet). A fit with the exponent held at 1, through the 10 kHz and 1 MHz columns only, misses the 100 kHz column by up to 6 %.
 
-| Device and bias | Table and row | vn at 10 kHz, 1 MHz (nV/sqrt(Hz)) | fc | White level (nV/sqrt(Hz)) |
+| Device and bias | Table and row | vn at 10 kHz, 100 kHz, 1 MHz (nV/sqrt(Hz)) | fc | White level (nV/sqrt(Hz)) |
 | --- | --- | --- | --- | --- |
-| nfet near M1, 1.19 uA/um | `nfet_tt_noise.tsv`, L 4, VGS 1.1 | 102.4, 31.73 | 105 kHz | 30.2 |
-| nfet near M1, 2.03 uA/um | `nfet_tt_noise.tsv`, L 4, VGS 1.2 | 109.2, 28.72 | 157 kHz | 26.7 |
-| nfet near the mirror unit, 0.59 uA/um | `nfet_tt_noise.tsv`, L 8, VGS 1.1 | 76.12, 42.45 | 23 kHz | 42.0 |
-| pfet near the mirror unit, 0.079 uA/um | `pfet_tt_noise.tsv`, L 8, VGS 1.2 | 29.76, 28.04 | 1.3 kHz | 28.0 |
+| nfet near M1, 1.19 uA/um | `nfet_tt_noise.tsv`, L 4, VGS 1.1 | 102.4, 45.69, 31.73 | 153 kHz | 29.1 |
+| nfet near M1, 2.03 uA/um | `nfet_tt_noise.tsv`, L 4, VGS 1.2 | 109.2, 45.73, 28.72 | 252 kHz | 25.3 |
+| nfet near the mirror unit, 0.59 uA/um | `nfet_tt_noise.tsv`, L 8, VGS 1.1 | 76.12, 47.52, 42.45 | 26 kHz | 41.6 |
+| pfet near the mirror unit, 0.079 uA/um | `pfet_tt_noise.tsv`, L 8, VGS 1.2 | 29.76, 28.24, 28.04 | 1.0 kHz | 28.0 |
 
-The densities are those of a single 4 um nfet or 16 um pfet. For M1 (7 um in all) divide them by sqrt(7/4), which gives a white level of 20 to 23 nV/sqrt(Hz) near 1.43 uA/um. At 1 MHz, where the hand sizing quotes the inductor, the flicker part of M1 adds 10 to 16 % to the noise power.
+The densities are those of a single 4 um nfet or 16 um pfet. For M1 (7 um in all) divide them by sqrt(7/4), which gives a white level of 19 to 22 nV/sqrt(Hz) near 1.43 uA/um. At 1 MHz, where the hand sizing quotes the inductor, the flicker part of M1 adds 19 to 29 % to the noise power. The pfet's corner lies below the lowest column, so it is an extrapolation, and the rounding of the table to four digits moves it by up to 6 %.
 
 ### MOS-cap against a saturated device
 
-In strong inversion the saturated nfet at L 8 um (VDS 1.65 V, VSB 0 V) has a Cgg/(W*L) 21 to 23 % below that of the MOS-cap at the same gate voltage, over VG 0.8 to 2.5 V and all three MOS-cap sizes. Put the other way, the MOS-cap reads 26 to 30 % above. At VG 1.2 V, for example, `nfet_tt.tsv` (L 8, VGS 1.2, VDS 1.65, VSB 0) gives Cgg/W 17.17 fF/um, or 2.146 fF/um², and `moscap_tt.tsv` gives 2.796 fF/um² for 22.5/20 um and 2.739 fF/um² for 5/5 um, ratios of 0.768 and 0.784. The design review findings (first review, R4) give the MOS-cap as 20 to 28 % above a saturated device. The tables place it at the upper end of that range and a little beyond. Below VG 0.8 V the gap closes, to 10 to 14 % at VG 0.3 V. Above VGS 2.4 V the nfet at VDS 1.65 V nears the edge of saturation, and its Cgg rises about 1 % over that at VDS 2.5 V.
+Over VG 0.8 to 2.5 V, from the threshold upward, the saturated nfet at L 8 um (`nfet_tt.tsv`, VDS 1.65, VSB 0) has a Cgg/(W*L) 21 to 22 % below that of the MOS-cap at the same gate voltage (`moscap_tt.tsv`, all three sizes). Put the other way, the MOS-cap reads 26 to 29 % above. The ratio is least at 5/5 um and VG 1.3 V (0.7755) and greatest at 22.5/20 um and VG 2.5 V (0.7943). At VG 1.2 V, for example, the nfet gives Cgg/W 17.79 fF/um, or 2.224 fF/um², and the MOS-cap gives 2.828 fF/um² for 22.5/20 um and 2.867 fF/um² for 5/5 um, ratios of 0.7863 and 0.7756. The design review findings (first review, R4) give the MOS-cap as 20 to 28 % above a saturated device. The tables place it at the upper end of that range and a little beyond. Below VG 0.8 V the gap closes, to 10 to 13 % at VG 0.3 V. At VGS 2.4 and 2.5 V the nfet at VDS 1.65 V is still saturated (`vdsat_v` 1.22 and 1.29 V), but its Cgg lies 0.7 and 1.0 % above that at VDS 2.5 V.
 
 ## Known limits
 
-- The Cgg columns hold the intrinsic gate capacitance that ngspice reports for the BSIM4 device, without the gate overlap capacitances. A check run at tt (a single nfet_g5v0d10v5 of W 4 um at VGS 1.2 V and VDS 1.65 V, with the gate capacitance taken from the AC gate current at 1 kHz in ngspice 45) gave 2.5 fF more than the table at every length, about 0.6 fF/um. That is 74 % of the table value at L 0.5 um, 7 % at L 4 um and 3.6 % at L 8 um. For the 22.5/20 um MOS-cap at VG 2.55 V it is 1.1 %. Add the overlap when you size Cx from short devices.
-- The lowest VDS is 1.0 V. MB1 runs at a VDS of 0.56 to 0.96 V over the corners (0.742 V at tt), so its figures lie outside the grid.
-- Below about 1e-6 uA/um the rows carry no design meaning. The currents there fall to 1e-21 uA/um at the cold corners, and 54 rows of `nfet_tt.tsv` (all below 1e-9 uA/um, at VSB 1.25 and 1.5 V) give a gm/ID above q/kT (38.7 /V at 27 C), which no MOSFET reaches.
-- In 110 rows of the noise tables, 9 of them in `pfet_tt_noise.tsv` and all below 2e-6 uA/um, the density at 1 MHz is equal to or above that at 10 kHz, up to 100 times at sf_cold. There a term that rises with frequency outweighs the channel noise, so do not use these rows.
-- The noise tables give only 10 kHz and 1 MHz, so the flicker corner can only be fitted, not read.
+- The lowest VDS is 1.0 V. MB1 runs at a VDS of 0.56 to 0.96 V over the corners (0.742 V at tt), so its gds can only be read off the 1.0 V rows, which lie above its bias at every corner.
+- Below the current floor the currents fall to 2.6e-22 uA/um (`pfet_sf_cold.tsv`, L 2, VGS 0.3, VDS 1.0, VSB 1.5). gm/ID lies above q/kT (38.7 /V at 27 C) in 573 rows of the nfet tables and in none of the pfet tables. These rows all lie below 4e-8 uA/um at VSB 1.25 and 1.5 V, and 54 of them are in `nfet_tt.tsv`.
+- Below about 2e-6 uA/um the density at 1 MHz can exceed that at 10 kHz, because a term that rises with frequency swamps the channel noise there. This holds in 110 rows of the noise tables, 9 of them in `pfet_tt_noise.tsv`, and reaches 100 times in `pfet_sf_cold_noise.tsv` (L 2, VGS 0.4).
+- gm is the internal gm of the model, which lies about 0.5 % above the gm that a circuit sees through the source resistance, so the input-referred noise reads about 0.5 % low (test char-7.1 of the `make test` run of 25 December 2026).
 
 ## Time of the sweep
 
-The full sweep of the eleven corners took 9.3 s, run as `rm -rf build/char` followed by `time make characterise JOBS=2` on 25 December 2026, on a machine with 8 cores. Of that, `characterise.tcl` reported 5.4 s of simulation, and each corner simulated in 0.7 to 1.1 s. The tables of that run were equal byte for byte to the committed tables.
+The full sweep of the eleven corners took 8.1 s, run as `rm -rf build/char` followed by `time make characterise JOBS=2` on 25 December 2026, on a machine with 8 cores. Of that, `characterise.tcl` reported 3.4 s of simulation, and each corner simulated in 0.54 to 0.64 s. The 55 tables of that run were equal byte for byte to the committed tables (`cmp`).
