@@ -61,6 +61,5 @@ Run the project's own tests:
 | Layout | `make layout` | `build/layout/`, `build/gds/` |
 | Characterise the 5 V devices | `make characterise` | `build/char/` (committed copies in `tests/cases/char/`) |
 | Simulate at tt | `make sim` | `build/sim/` |
-| Characterise the devices | `make characterise` | `build/char/` (committed tables in `tests/cases/char/`) |
 | Plot the tables at tt | `make char-plots` | `doc/char/` |
 | Sign off | `make signoff` | `build/signoff/duiren/` |

@@ -55,6 +55,8 @@ A corner therefore has 9921 rows, and the eleven corners 109131 rows.
 | `cgg_w_ff_um` | fF/um | Gate capacitance Cgg/W, with the overlap capacitances to source, drain and body |
 | `vth_v` | V | Threshold voltage VTH of the model, as a magnitude |
 | `vdsat_v` | V | Saturation voltage VDS,sat of the model, as a magnitude |
+| `cgs_w_ff_um` | fF/um | Gate-source capacitance Cgs/W, with the overlap |
+| `cgd_w_ff_um` | fF/um | Gate-drain capacitance Cgd/W, with the overlap |
 | `vn_10k_nv`, `vn_100k_nv`, `vn_1m_nv` | nV/sqrt(Hz) | Input-referred noise density at 10 kHz, 100 kHz and 1 MHz, the drain noise current divided by gm |
 | `w_um`, `l_um` | um | Size of the MOS-cap |
 | `vg_v` | V | Gate voltage of the MOS-cap, with source, drain and body at 0 V |
@@ -62,7 +64,7 @@ A corner therefore has 9921 rows, and the eleven corners 109131 rows.
 
 The noise tables repeat `id_w_ua_um` and `gm_id_per_v` from the row of the device table at the same L and VGS with VDS 1.65 V and VSB 0 V.
 
-The characterisation tests compare one row of each table at tt with a separate ngspice run, which takes the gate capacitance from the AC gate current. In the `make test` run of 25 December 2026, Cgg/W agreed within 0.1 % for the nfet and 0.2 % for the pfet (tests char-6.1 and char-6.2), and the MOS-cap gave 2.892 fF/um² in the table and in the AC run at 22.5/20 um and VG 2.55 V (test char-8.1).
+The characterisation tests compare one row of each table at tt with a separate ngspice run, which takes the gate capacitance from the AC gate current. In the `make test` run of 25 December 2026, Cgg/W agreed within 0.1 % for the nfet and 0.2 % for the pfet (tests char-6.1 and char-6.2), and Cgs/W and Cgd/W, taken from the gate current when the source or the drain is driven, agreed within 1 % in the same tests, and the MOS-cap gave 2.892 fF/um² in the table and in the AC run at 22.5/20 um and VG 2.55 V (test char-8.1).
 
 ### Current floor
 
