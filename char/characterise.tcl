@@ -276,11 +276,15 @@ proc char::write_deck {folder name corner models wanted} {
     puts $channel [join $deck \n]
     close $channel
 
-    # Keep the user's ngspice settings out
+    # Set the kit's ngspice settings
     # ngspice reads .spiceinit from the home folder only when the working
-    # folder has none.
+    # folder has none, so a user's settings stay out. The kit's compatibility
+    # mode, under which every bench of sign-off runs, bins a device by its
+    # finger width W/nf.
     set channel [open [file join $folder .spiceinit] w]
-    puts $channel "* Duiren characterisation: no user settings"
+    puts $channel "* Duiren characterisation: the kit's settings and no user settings"
+    puts $channel "set ngbehavior=hsa"
+    puts $channel "set ng_nomodcheck"
     close $channel
 }
 

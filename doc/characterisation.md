@@ -10,7 +10,7 @@ The gyrator of `duiren_inductor` is built from the two thick-oxide devices of SK
 | `make refresh-char` | Copies the rebuilt tables over the committed ones in `tests/cases/char/` |
 | `make char-plots` | The plots of the committed tt tables in `doc/char/` |
 
-`JOBS` sets how many corners run at once (2 by default). After a change of the sweep, run `make refresh-char` and then `make char-plots`, because the tests hold the committed plots equal to the committed tables. Each run folder holds a `.spiceinit` without settings, so the ngspice settings in your home folder do not apply to the tables.
+`JOBS` sets how many corners run at once (2 by default). After a change of the sweep, run `make refresh-char` and then `make char-plots`, because the tests hold the committed plots equal to the committed tables. Each run folder holds its own `.spiceinit` with the kit's compatibility mode (`set ngbehavior=hsa`, under which sign-off runs every bench and which bins a device by its finger width), so the ngspice settings in your home folder do not apply to the tables. Turning the mode on moved some table figures in their fourth digit.
 
 ## Sweep grid
 
