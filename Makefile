@@ -17,9 +17,8 @@ all: size schematics netlist benches layout characterise
 # Size the design
 size: build/sizing/design.tcl
 
-build/sizing/design.tcl: sizing/hand/duiren_inductor.tcl
-	mkdir -p $(@D)
-	cp $< $@
+build/sizing/design.tcl: targets/bandpass_5mhz.tcl sizing/size.tcl sizing/engine.tcl sizing/equations.tcl sizing/tables.tcl char/corners.tcl $(wildcard tests/cases/char/*.tsv)
+	tclsh sizing/size.tcl targets/bandpass_5mhz.tcl tests/cases/char build/sizing
 
 # Emit the schematics
 # The netlists are made from the committed copies in xschem/, which sign-off

@@ -1,0 +1,507 @@
+# Duiren sizing engine
+
+namespace eval duiren::sizing {
+    variable here [file dirname [file normalize [info script]]]
+
+    # Set the fixed geometry
+    # Fingers take the table widths, so that no look-up leaves the model bin
+    # the tables were swept in. C1 is made of two fingers of this length.
+    variable nfet_finger 4.0
+    variable pfet_finger 16.0
+    variable moscap_length 20.0
+    variable moscap_fingers 2
+    variable mim_density 2.0e-15
+
+    # Name the target keys
+    variable target_keys {
+        cell l_uh q frequency_hz f0_mhz code c1 iref_ua i1_units i2_units
+        supply_budget_ua vdd rf_kohm c_load_ff dr_budget_db core_lengths
+        mirror_lengths vov1_min_v wiring_ff
+    }
+}
+
+source [file join $duiren::sizing::here equations.tcl]
+source [file join $duiren::sizing::here tables.tcl]
+
+# Stop with a message
+proc duiren::sizing::fail {message} {
+    return -code error -errorcode {DUIREN SIZING} $message
+}
+
+# Read a target file
+# The file is run in a safe interpreter and must set the dict target.
+proc duiren::sizing::read_target {path} {
+    variable target_keys
+    if {![file readable $path]} {
+        fail "cannot read the target $path"
+    }
+    set interp [interp create -safe]
+    try {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {[catch {$interp eval $text} message]} {
+            fail "cannot read the target $path: $message"
+        }
+        if {![$interp eval {info exists target}]} {
+            fail "the target $path does not set the variable target"
+        }
+        set target [$interp eval {set target}]
+    } finally {
+        interp delete $interp
+    }
+    if {[catch {dict size $target}]} {
+        fail "the target in $path is not a dict"
+    }
+    foreach key $target_keys {
+        if {![dict exists $target $key]} {
+            fail "the target in $path has no $key"
+        }
+    }
+    foreach key [dict keys $target] {
+        if {$key ni $target_keys} {
+            fail "the target in $path has the unknown key $key"
+        }
+    }
+    foreach key {l_uh q frequency_hz f0_mhz iref_ua supply_budget_ua vdd rf_kohm c_load_ff vov1_min_v} {
+        set value [dict get $target $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "the target's $key is '$value', not a positive number"
+        }
+    }
+    foreach key {code i1_units i2_units} {
+        set value [dict get $target $key]
+        if {![string is integer -strict $value] || $value < 0} {
+            fail "the target's $key is '$value', not a whole number"
+        }
+    }
+    if {[dict get $target code] > 7} {
+        fail "the target's code [dict get $target code] is not one of 0 to 7"
+    }
+    if {[dict get $target i1_units] < 1 || [dict get $target i2_units] < 1} {
+        fail "the target must give at least one unit leg to I1 and I2"
+    }
+    if {[dict get $target c1] ni {moscap mim}} {
+        fail "the target's c1 is '[dict get $target c1]', not moscap or mim"
+    }
+    if {![string is double -strict [dict get $target dr_budget_db]]} {
+        fail "the target's dr_budget_db is not a number"
+    }
+    set wiring [dict get $target wiring_ff]
+    if {[catch {dict size $wiring}] || [lsort [dict keys $wiring]] ne {ind x}} {
+        fail "the target's wiring_ff must give x and ind"
+    }
+    dict for {node value} $wiring {
+        if {![string is double -strict $value] || $value < 0} {
+            fail "the target's wiring_ff of $node is '$value', not a capacitance in fF"
+        }
+    }
+    foreach key {core_lengths mirror_lengths} {
+        if {[llength [dict get $target $key]] == 0} {
+            fail "the target's $key is empty"
+        }
+        foreach value [dict get $target $key] {
+            if {![string is double -strict $value] || $value <= 0} {
+                fail "the target's $key holds '$value', not a length"
+            }
+        }
+    }
+    return $target
+}
+
+# Give the mirror currents at a code
+# k = code + 1 unit legs each, with i1_units and i2_units legs a step.
+proc duiren::sizing::currents {target code} {
+    set k [expr {$code + 1}]
+    set unit [expr {[dict get $target iref_ua] * 1e-6}]
+    return [list [expr {$k * [dict get $target i1_units] * $unit}] \
+        [expr {$k * [dict get $target i2_units] * $unit}] $unit]
+}
+
+# Give the supply current at a code
+# vdd carries I1 through MB1 and MBR, I2, and the unit of MN; iref adds the
+# unit of MD.
+proc duiren::sizing::supply_current {target code} {
+    lassign [currents $target $code] i1 i2 unit
+    return [expr {2 * $i1 + $i2 + 2 * $unit}]
+}
+
+# Find the DC operating point at one corner and code
+# V(ind) is VGS1 and V(x) is V(ind) + VGS2, with M2's body effect and M1's
+# VDS at V(x). A VDS outside the tables' 1.0 to 2.5 V (M1 and M2 above,
+# MB1 below) is read at the table edge.
+proc duiren::sizing::operating_point {design tables code} {
+    variable nfet_finger
+    variable pfet_finger
+    set target [dict get $design target]
+    set vdd [dict get $target vdd]
+    lassign [currents $target $code] i1 i2 unit
+    set core [dict get $design core_l]
+    set mirror [dict get $design mirror_l]
+    set w1 [expr {[dict get $design nf1] * $nfet_finger}]
+    set w2 [expr {[dict get $design nf2] * $nfet_finger}]
+
+    # Solve the core
+    set vx 2.5
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set m1 [duiren::tables::at_current $tables nfet $core $vx 0 [expr {$i1 / $w1 * 1e6}] 1]
+        set vind [dict get $m1 vgs_v]
+        set m2 [duiren::tables::at_current $tables nfet $core [expr {$vdd - $vind}] $vind \
+            [expr {$i2 / $w2 * 1e6}] 1]
+        set vx [expr {$vind + [dict get $m2 vgs_v]}]
+    }
+
+    # Bias the mirrors
+    set unit_n [expr {$unit / $nfet_finger * 1e6}]
+    set unit_p [expr {$unit / $pfet_finger * 1e6}]
+    set md [duiren::tables::at_current $tables nfet $mirror 1.0 0 $unit_n 1]
+    set md [duiren::tables::at_current $tables nfet $mirror [dict get $md vgs_v] 0 $unit_n 1]
+    set mp [duiren::tables::at_current $tables pfet $mirror 1.0 0 $unit_p 1]
+    set mp [duiren::tables::at_current $tables pfet $mirror [dict get $mp vgs_v] 0 $unit_p 1]
+    set mn [duiren::tables::at_current $tables nfet $mirror [expr {$vdd - [dict get $mp vgs_v]}] 0 $unit_n 1]
+    set mb1 [duiren::tables::at_current $tables pfet $mirror [expr {$vdd - $vx}] 0 $unit_p 1]
+    set mb2 [duiren::tables::at_current $tables nfet $mirror $vind 0 $unit_n 1]
+
+    return [dict create code $code vind $vind vx $vx i1 $i1 i2 $i2 unit $unit \
+        M1 $m1 M2 $m2 MD $md MN $mn MP $mp MB1 $mb1 MB2 $mb2 \
+        headroom_mb1 [expr {$vdd - $vx - [dict get $mb1 vdsat_v]}] \
+        headroom_mb2 [expr {$vind - [dict get $mb2 vdsat_v]}] \
+        vov1 [expr {$vind - [dict get $m1 vth_v]}]]
+}
+
+# Give the capacitance of C1
+proc duiren::sizing::c1_value {design tables vx} {
+    variable mim_density
+    set area [expr {[dict get $design c1_w] * [dict get $design c1_l] * [dict get $design c1_nf]}]
+    if {[dict get $design target c1] eq "mim"} {
+        return [expr {$mim_density * $area}]
+    }
+    return [expr {[duiren::tables::moscap_at $tables [dict get $design c1_l] $vx] * $area}]
+}
+
+# Give the small-signal parameters of the core
+# The names are those of the equations. Each device's figures scale from its
+# table row with its total width.
+proc duiren::sizing::small_signal {design tables op} {
+    variable nfet_finger
+    variable pfet_finger
+    set w1 [expr {[dict get $design nf1] * $nfet_finger * 1e-6}]
+    set w2 [expr {[dict get $design nf2] * $nfet_finger * 1e-6}]
+    lassign [currents [dict get $design target] [dict get $op code]] i1 i2 unit
+    set m1 [dict get $op M1]
+    set m2 [dict get $op M2]
+    set mb1 [dict get $op MB1]
+    set mb2 [dict get $op MB2]
+    set k [expr {[dict get $op code] + 1}]
+    set legs1 [expr {$k * [dict get $design target i1_units]}]
+    set legs2 [expr {$k * [dict get $design target i2_units]}]
+
+    # Scale the table rows
+    set gm1 [expr {[dict get $m1 gm_id_per_v] * $i1}]
+    set gm2 [expr {[dict get $m2 gm_id_per_v] * $i2}]
+    set gm_mb1 [expr {[dict get $mb1 gm_id_per_v] * $legs1 * $unit}]
+    set gm_mb2 [expr {[dict get $mb2 gm_id_per_v] * $legs2 * $unit}]
+    set cap {{row width part} {expr {[dict get $row ${part}_w_ff_um] * $width * 1e-9}}}
+    set cgs1 [apply $cap $m1 $w1 cgs]
+    set cgd1 [apply $cap $m1 $w1 cgd]
+    set cgb1 [expr {[apply $cap $m1 $w1 cgg] - $cgs1 - $cgd1}]
+    set cgs2 [apply $cap $m2 $w2 cgs]
+    set cgd2 [apply $cap $m2 $w2 cgd]
+    set cgb2 [expr {[apply $cap $m2 $w2 cgg] - $cgs2 - $cgd2}]
+    set cgd_mb1 [apply $cap $mb1 [expr {$legs1 * $pfet_finger * 1e-6}] cgd]
+    set cgd_mb2 [apply $cap $mb2 [expr {$legs2 * $nfet_finger * 1e-6}] cgd]
+    set c1 [c1_value $design $tables [dict get $op vx]]
+    set parasitic [dict get $design parasitic]
+
+    return [dict create \
+        gm1 $gm1 gds1 [expr {$gm1 / [dict get $m1 gm_gds]}] \
+        gm2 $gm2 gmb2 [expr {$gm2 * [dict get $m2 gmb_gm]}] gds2 [expr {$gm2 / [dict get $m2 gm_gds]}] \
+        g_x [expr {$gm_mb1 / [dict get $mb1 gm_gds]}] \
+        g_ind [expr {$gm_mb2 / [dict get $mb2 gm_gds]}] \
+        c_x [expr {$c1 + $cgd2 + $cgb2 + $cgd_mb1 + [dict get $parasitic x]}] \
+        c_xi [expr {$cgs2 + $cgd1}] \
+        c_ind [expr {$cgs1 + $cgb1 + $cgd_mb2 + [dict get $parasitic ind]}] \
+        c1 $c1 gm_mb1 $gm_mb1 gm_mb2 $gm_mb2]
+}
+
+# Predict L and Q at one corner and code
+proc duiren::sizing::predict {design tables code} {
+    set op [operating_point $design $tables $code]
+    set p [small_signal $design $tables $op]
+    set figures [duiren::equations::inductor_figures $p [dict get $design target frequency_hz]]
+    return [dict merge $figures [dict create op $op p $p]]
+}
+
+# Size C1 for the target L at tt
+# L at 1 MHz rises with C1, so the width of its fingers is bisected.
+proc duiren::sizing::solve_c1 {design tables} {
+    set target [dict get $design target]
+    set goal [expr {[dict get $target l_uh] * 1e-6}]
+
+    # Bracket the width on the rising branch
+    # L at 1 MHz peaks where Q falls to about 1 and then falls, so the width
+    # grows in steps until L passes the goal, and a fall ends the search.
+    set low ""
+    set high ""
+    set last 0.0
+    for {set width 1.0} {$width <= 400.0} {set width [expr {$width * 1.25}]} {
+        dict set design c1_w $width
+        if {[catch {predict $design $tables [dict get $target code]} result]} {
+            return {}
+        }
+        set l [dict get $result l_h]
+        if {$l < $last} {
+            return {}
+        }
+        if {$l >= $goal} {
+            set high $width
+            break
+        }
+        set low $width
+        set last $l
+    }
+    if {$low eq "" || $high eq ""} {
+        return {}
+    }
+    for {set i 0} {$i < 40} {incr i} {
+        set middle [expr {($low + $high) / 2.0}]
+        dict set design c1_w $middle
+        set result [predict $design $tables [dict get $target code]]
+        if {[dict get $result l_h] < $goal} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    dict set design c1_w [expr {round(($low + $high) / 2.0 * 20.0) / 20.0}]
+    return $design
+}
+
+# Size the core for one pair of lengths
+# M1 takes the most fingers that keep Vov1 at its least value at tt, M2 the
+# finger count whose Q at the target L lies nearest the target Q.
+proc duiren::sizing::solve_core {target tables core mirror} {
+    variable moscap_length
+    variable moscap_fingers
+    set design [dict create target $target core_l $core mirror_l $mirror \
+        nf1 1 nf2 1 c1_w 10.0 c1_l $moscap_length c1_nf $moscap_fingers \
+        parasitic [dict create x [expr {[dict get $target wiring_ff x] * 1e-15}] \
+            ind [expr {[dict get $target wiring_ff ind] * 1e-15}]]]
+    if {[dict get $target c1] eq "mim"} {
+        dict set design c1_l 30.0
+        dict set design c1_nf 1
+    }
+    set code [dict get $target code]
+
+    # Choose the M1 fingers
+    set nf1 0
+    for {set n 1} {$n <= 16} {incr n} {
+        dict set design nf1 $n
+        dict set design nf2 [expr {3 * $n}]
+        if {[catch {operating_point $design $tables $code} op]} {
+            break
+        }
+        if {[dict get $op vov1] < [dict get $target vov1_min_v]} {
+            break
+        }
+        set nf1 $n
+    }
+    if {$nf1 == 0} {
+        fail "no M1 of L $core um keeps Vov1 at [dict get $target vov1_min_v] V at tt"
+    }
+    dict set design nf1 $nf1
+
+    # Choose the M2 fingers and C1
+    set best {}
+    set goal [dict get $target q]
+    for {set n 1} {$n <= 32} {incr n} {
+        dict set design nf2 $n
+        if {[catch {solve_c1 $design $tables} sized] || $sized eq ""} {
+            continue
+        }
+        set figures [predict $sized $tables $code]
+        set miss [expr {abs([dict get $figures q] / $goal - 1)}]
+        if {$best eq "" || $miss < [lindex $best 0]} {
+            set best [list $miss $sized]
+        }
+
+        # Stop below the target
+        # Q falls as M2 widens, so no wider M2 comes nearer.
+        if {[dict get $figures q] < $goal} {
+            break
+        }
+    }
+    if {$best eq ""} {
+        fail "no M2 and C1 of L $core um reach L = [dict get $target l_uh] uH at tt"
+    }
+    return [lindex $best 1]
+}
+
+# Size CF for the centre frequency at tt
+# The peak of |H| falls as CF grows, so CF is bisected until the peak sits
+# at f0. The peak is found on a fine logarithmic grid around f0.
+proc duiren::sizing::solve_cf {design tables} {
+    set target [dict get $design target]
+    set p [dict get [predict $design $tables [dict get $target code]] p]
+    set rf [expr {[dict get $target rf_kohm] * 1e3}]
+    set c_load [expr {[dict get $target c_load_ff] * 1e-15}]
+    set f0 [expr {[dict get $target f0_mhz] * 1e6}]
+    set low 0.1e-12
+    set high 50e-12
+    for {set i 0} {$i < 50} {incr i} {
+        set cf [expr {sqrt($low * $high)}]
+        set peak [bandpass_peak $p $rf $cf $c_load $f0]
+        if {[lindex $peak 0] > $f0} {
+            set low $cf
+        } else {
+            set high $cf
+        }
+    }
+    set cf [expr {sqrt($low * $high)}]
+    lassign [bandpass_peak $p $rf $cf $c_load $f0] f_peak gain
+    return [dict create rf $rf cf $cf c_load $c_load f_peak $f_peak gain $gain]
+}
+
+# Find the peak of the band-pass near a frequency
+proc duiren::sizing::bandpass_peak {p rf cf c_load f0} {
+    set best {0 0}
+    for {set i -300} {$i <= 300} {incr i} {
+        set f [expr {$f0 * 10.0 ** ($i / 300.0)}]
+        set h [duiren::equations::magnitude \
+            [duiren::equations::bandpass $p $rf $cf $c_load [expr {2 * acos(-1) * $f}]]]
+        if {$h > [lindex $best 1]} {
+            set best [list $f $h]
+        }
+    }
+    return $best
+}
+
+# Estimate the output noise of the band-pass at one corner and code
+# Every device's input-referred noise from the tables becomes a current at
+# out or x, and the mirror inputs reach both through their mirrors, with the
+# sign and the gate-line pole of each path. The band runs from 10 kHz to
+# 1 GHz.
+proc duiren::sizing::output_noise {design tables op p filter} {
+    variable nfet_finger
+    variable pfet_finger
+    set target [dict get $design target]
+    set core [dict get $design core_l]
+    set mirror [dict get $design mirror_l]
+    set k [expr {[dict get $op code] + 1}]
+    set legs1 [expr {$k * [dict get $target i1_units]}]
+    set legs2 [expr {$k * [dict get $target i2_units]}]
+    set unit [dict get $op unit]
+    set w1 [expr {[dict get $design nf1] * $nfet_finger}]
+    set w2 [expr {[dict get $design nf2] * $nfet_finger}]
+    set gm1 [dict get $p gm1]
+    set gm2 [dict get $p gm2]
+    set gm_mb1 [dict get $p gm_mb1]
+    set gm_mb2 [dict get $p gm_mb2]
+    set gm_md [expr {[dict get $op MD gm_id_per_v] * $unit}]
+    set gm_mn [expr {[dict get $op MN gm_id_per_v] * $unit}]
+    set gm_mp [expr {[dict get $op MP gm_id_per_v] * $unit}]
+    set density_n [expr {$unit / $nfet_finger * 1e6}]
+    set density_p [expr {$unit / $pfet_finger * 1e6}]
+
+    # Load the mirror gate lines
+    # The gate capacitance of each line and its diode set a pole, above which
+    # the noise of the mirror inputs no longer reaches the legs.
+    set cgg {{row width} {expr {[dict get $row cgg_w_ff_um] * $width * 1e-15}}}
+    set c_iref [expr {[apply $cgg [dict get $op MD] $nfet_finger] + [apply $cgg [dict get $op MN] $nfet_finger]
+        + [apply $cgg [dict get $op MB2] [expr {$legs2 * $nfet_finger}]]}]
+    set c_pbias [expr {[apply $cgg [dict get $op MP] $pfet_finger]
+        + 2 * [apply $cgg [dict get $op MB1] [expr {$legs1 * $pfet_finger}]]}]
+
+    # List the sources
+    # Each is {device L density width path}: the path names how the noise
+    # voltage reaches out and x.
+    set sources [list \
+        [list M1 nfet $core [expr {[dict get $op i1] / $w1 * 1e6}] $w1 core_x] \
+        [list M2 nfet $core [expr {[dict get $op i2] / $w2 * 1e6}] $w2 core_out] \
+        [list MB1 pfet $mirror $density_p [expr {$legs1 * $pfet_finger}] leg_x] \
+        [list MB2 nfet $mirror $density_n [expr {$legs2 * $nfet_finger}] leg_out] \
+        [list MP pfet $mirror $density_p $pfet_finger pbias] \
+        [list MN nfet $mirror $density_n $nfet_finger pbias_from_mn] \
+        [list MD nfet $mirror $density_n $nfet_finger iref]]
+
+    # Integrate the output noise
+    # Each source is integrated on its own, with the trapezoid rule on a
+    # logarithmic grid, and RF's thermal noise is added as a current at out.
+    set rf [dict get $filter rf]
+    set cf [dict get $filter cf]
+    set c_load [dict get $filter c_load]
+    set boltzmann [expr {1.380649e-23 * ([dict get $tables temp] + 273.15)}]
+    lappend sources [list RF {} {} {} {} rf]
+    set per_decade 40
+    set terms {}
+    set previous {}
+    for {set i 0} {$i <= 5 * $per_decade} {incr i} {
+        set f [expr {1e4 * 10.0 ** (double($i) / $per_decade)}]
+        set omega [expr {2 * acos(-1) * $f}]
+
+        # Give the gains of the paths
+        # Each is {into out, into x} per volt of noise.
+        set iref_line [duiren::equations::divide [duiren::equations::complex $gm_md] \
+            [duiren::equations::complex $gm_md [expr {$omega * $c_iref}]]]
+        set pbias_line [duiren::equations::divide [duiren::equations::complex [expr {-$gm_mb1}]] \
+            [duiren::equations::complex $gm_mp [expr {$omega * $c_pbias}]]]
+        set zero [duiren::equations::complex 0.0]
+        set gains [dict create \
+            core_x [list $zero [duiren::equations::complex $gm1]] \
+            core_out [list [duiren::equations::complex $gm2] $zero] \
+            leg_x [list $zero [duiren::equations::complex $gm_mb1]] \
+            leg_out [list [duiren::equations::complex $gm_mb2] $zero] \
+            pbias [list $zero [duiren::equations::multiply $pbias_line [duiren::equations::complex $gm_mp]]] \
+            pbias_from_mn [list $zero [duiren::equations::multiply $pbias_line [duiren::equations::complex [expr {-$gm_mn}]]]] \
+            iref [list [duiren::equations::multiply $iref_line [duiren::equations::complex [expr {-$gm_mb2}]]] \
+                [duiren::equations::multiply [duiren::equations::multiply $iref_line $pbias_line] \
+                    [duiren::equations::complex [expr {-$gm_mn}]]]] \
+            rf [list [duiren::equations::complex 1.0] $zero]]
+
+        # Add up the sources
+        set powers {}
+        foreach source $sources {
+            lassign $source name device l density width path
+            if {$name eq "RF"} {
+                set vn [expr {sqrt(4 * $boltzmann / $rf)}]
+            } else {
+                set vn [duiren::tables::noise_at $tables $device $l $density $f $width]
+            }
+            lassign [dict get $gains $path] gain_out gain_x
+            set v [duiren::equations::injected $p $rf $cf $c_load $omega \
+                [duiren::equations::multiply $gain_out [duiren::equations::complex $vn]] \
+                [duiren::equations::multiply $gain_x [duiren::equations::complex $vn]]]
+            dict set powers $name [expr {[duiren::equations::magnitude $v] ** 2}]
+        }
+        if {$previous ne ""} {
+            lassign $previous f_last powers_last
+            dict for {name power} $powers {
+                if {![dict exists $terms $name]} {
+                    dict set terms $name 0.0
+                }
+                dict set terms $name [expr {[dict get $terms $name] \
+                    + 0.5 * ($power + [dict get $powers_last $name]) * ($f - $f_last)}]
+            }
+        }
+        set previous [list $f $powers]
+    }
+    set total 0.0
+    dict for {name power} $terms {
+        set total [expr {$total + $power}]
+        dict set terms $name [expr {sqrt($power)}]
+    }
+    return [list [expr {sqrt($total)}] $terms]
+}
+
+# Estimate the dynamic range at one corner and code
+# DR = 20*log10(0.14*Vov1/vn_out), with HD2 of M1 setting the 5 % level.
+proc duiren::sizing::dynamic_range {design tables code filter} {
+    set op [operating_point $design $tables $code]
+    set p [small_signal $design $tables $op]
+    lassign [output_noise $design $tables $op $p $filter] vn terms
+    set vov1 [dict get $op vov1]
+    if {$vov1 <= 0} {
+        fail "M1 is not in strong inversion at [dict get $tables corner], code $code"
+    }
+    return [dict create dr_db [expr {20 * log10(0.14 * $vov1 / $vn)}] vn_out $vn vov1 $vov1 terms $terms]
+}
