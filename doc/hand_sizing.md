@@ -1,6 +1,6 @@
 # Hand sizing of the inductor
 
-The cell `duiren_inductor` was sized by hand from the starting point of the architecture, with the corrections of the first design review. These sizes are kept in `doc/reports/hand_sizing_design.tcl` as the record of this note. The schematic emitter and the layout read them until the sizing engine took over, and the cell is now sized from a target by the engine (see the sizing guide). The cell runs at the nominal tuning code 4 with no code pins.
+The cell `duiren_inductor` was sized by hand from the starting point of the architecture, with the corrections of the first design review. These sizes are kept in `tests/cases/hand_design.tcl`, where the emitter tests use them as their base design. The schematic emitter and the layout read them until the sizing engine took over, and the cell is now sized from a target by the engine (see the sizing guide). The cell runs at the nominal tuning code 4 with no code pins.
 
 ## Circuit
 
