@@ -213,6 +213,16 @@ proc duiren::sizing::small_signal {design tables op} {
     set c1 [c1_value $design $tables [dict get $op vx]]
     set parasitic [dict get $design parasitic]
 
+    # Load the mirror gate lines
+    # The gate capacitance of each line and its diode set a pole, and MB1's
+    # and MB2's Cgd couple x and ind into them.
+    set nfet_unit [expr {$nfet_finger * 1e-6}]
+    set pfet_unit [expr {$pfet_finger * 1e-6}]
+    set c_iref [expr {[apply $cap [dict get $op MD] $nfet_unit cgg] + [apply $cap [dict get $op MN] $nfet_unit cgg]
+        + [apply $cap $mb2 [expr {$legs2 * $nfet_unit}] cgg]}]
+    set c_pbias [expr {[apply $cap [dict get $op MP] $pfet_unit cgg]
+        + 2 * [apply $cap $mb1 [expr {$legs1 * $pfet_unit}] cgg]}]
+
     return [dict create \
         gm1 $gm1 gds1 [expr {$gm1 / [dict get $m1 gm_gds]}] \
         gm2 $gm2 gmb2 [expr {$gm2 * [dict get $m2 gmb_gm]}] gds2 [expr {$gm2 / [dict get $m2 gm_gds]}] \
@@ -221,7 +231,12 @@ proc duiren::sizing::small_signal {design tables op} {
         c_x [expr {$c1 + $cgd2 + $cgb2 + $cgd_mb1 + [dict get $parasitic x]}] \
         c_xi [expr {$cgs2 + $cgd1}] \
         c_ind [expr {$cgs1 + $cgb1 + $cgd_mb2 + [dict get $parasitic ind]}] \
-        c1 $c1 gm_mb1 $gm_mb1 gm_mb2 $gm_mb2]
+        gm_mb1 $gm_mb1 cgd_mb1 $cgd_mb1 c_pbias $c_pbias \
+        gm_mp [expr {[dict get $op MP gm_id_per_v] * $unit}] \
+        gm_mn [expr {[dict get $op MN gm_id_per_v] * $unit}] \
+        gm_mb2 $gm_mb2 cgd_mb2 $cgd_mb2 c_iref $c_iref \
+        gm_md [expr {[dict get $op MD gm_id_per_v] * $unit}] \
+        c1 $c1]
 }
 
 # Predict L and Q at one corner and code
@@ -403,14 +418,11 @@ proc duiren::sizing::output_noise {design tables op p filter} {
     set density_n [expr {$unit / $nfet_finger * 1e6}]
     set density_p [expr {$unit / $pfet_finger * 1e6}]
 
-    # Load the mirror gate lines
-    # The gate capacitance of each line and its diode set a pole, above which
-    # the noise of the mirror inputs no longer reaches the legs.
-    set cgg {{row width} {expr {[dict get $row cgg_w_ff_um] * $width * 1e-15}}}
-    set c_iref [expr {[apply $cgg [dict get $op MD] $nfet_finger] + [apply $cgg [dict get $op MN] $nfet_finger]
-        + [apply $cgg [dict get $op MB2] [expr {$legs2 * $nfet_finger}]]}]
-    set c_pbias [expr {[apply $cgg [dict get $op MP] $pfet_finger]
-        + 2 * [apply $cgg [dict get $op MB1] [expr {$legs1 * $pfet_finger}]]}]
+    # Read the mirror gate lines
+    # The pole of each line stops the noise of the mirror inputs from
+    # reaching the legs above it.
+    set c_iref [dict get $p c_iref]
+    set c_pbias [dict get $p c_pbias]
 
     # List the sources
     # Each is {device L density width path}: the path names how the noise

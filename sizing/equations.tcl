@@ -110,19 +110,80 @@ proc duiren::equations::ideal_q {p omega} {
     return [expr {$gm1 / ($omega * ($c_x + $c_xi))}]
 }
 
-# Give the input admittance of the core at s = j*omega
-# From the nodal equations at ind and x:
-#   Y = G_ind + s*C_ind' + (gm2 + s*C_xi)*(gm1 - s*C_xi)/(G_x + s*(C_x + C_xi))
-# with G_ind = gm2 + gmb2 + gds2 + g_ind and C_ind' = C_ind + C_xi.
-proc duiren::equations::admittance {p omega} {
-    lassign [core_parameters $p] gm1 gds1 gm2 gmb2 gds2 g_x g_ind c_x c_xi c_ind
+# Give the feedback of the mirror gate lines
+# MB1's Cgd couples x into the pbias line and MB2's Cgd couples ind into the
+# iref line. Each line is held only by its diode (MP, MD) and its gate
+# capacitance, so it moves and the leg current follows, and MN carries the
+# iref line's movement into pbias. The optional keys are
+#   gm_mb1 cgd_mb1 gm_mp c_pbias gm_mn   the pbias line and MB1
+#   gm_mb2 cgd_mb2 gm_md c_iref          the iref line and MB2
+# and without them both lines are AC ground. The result is the extra current
+# leaving x and ind per volt, {y_xx y_xi y_ii}: y_xx from v_x into x, y_xi
+# from v_ind into x, y_ii from v_ind into ind.
+proc duiren::equations::bias_lines {p omega} {
+    set zero [complex 0.0]
+    set names {gm_mb1 cgd_mb1 gm_mp c_pbias gm_mn gm_mb2 cgd_mb2 gm_md c_iref}
+    set present [lmap name $names {dict exists $p $name}]
+    if {[lsearch -exact $present 1] < 0} {
+        return [list $zero $zero $zero]
+    }
+    if {[lsearch -exact $present 0] >= 0} {
+        error "the small-signal parameters give only part of the gate lines ([join $names { }])"
+    }
+    foreach name $names {
+        set value [dict get $p $name]
+        if {![string is double -strict $value]} {
+            error "the small-signal parameter $name is '$value', not a number"
+        }
+        set $name $value
+    }
     set s [complex 0.0 $omega]
-    set shunt [add [complex [parallel_conductance $p]] \
-        [multiply $s [complex [expr {$c_ind + $c_xi}]]]]
-    set forward [subtract [complex $gm1] [multiply $s [complex $c_xi]]]
-    set backward [add [complex $gm2] [multiply $s [complex $c_xi]]]
-    set x_node [add [complex [x_conductance $p]] [multiply $s [complex [expr {$c_x + $c_xi}]]]]
-    return [add $shunt [divide [multiply $backward $forward] $x_node]]
+
+    # Solve the iref line
+    # (gm_md + s*C_iref) * v_iref = s*Cgd_MB2 * v_ind
+    set iref_per_ind [divide [multiply $s [complex $cgd_mb2]] \
+        [add [complex $gm_md] [multiply $s [complex $c_iref]]]]
+
+    # Solve the pbias line
+    # (gm_mp + s*C_pbias) * v_pbias = s*Cgd_MB1 * v_x - gm_mn * v_iref
+    set pbias_line [add [complex $gm_mp] [multiply $s [complex $c_pbias]]]
+    set pbias_per_x [divide [multiply $s [complex $cgd_mb1]] $pbias_line]
+    set pbias_per_ind [divide [multiply [complex [expr {-$gm_mn}]] $iref_per_ind] $pbias_line]
+
+    # Turn the lines into leg currents
+    # MB1 (pfet) sends gm_mb1*(v_vdd - v_pbias) into x, and its Cgd carries
+    # s*Cgd*(v_x - v_pbias) out of x; MB2 sinks gm_mb2*v_iref from ind.
+    set leg1 [subtract [complex $gm_mb1] [multiply $s [complex $cgd_mb1]]]
+    set leg2 [subtract [complex $gm_mb2] [multiply $s [complex $cgd_mb2]]]
+    return [list [multiply $leg1 $pbias_per_x] [multiply $leg1 $pbias_per_ind] \
+        [multiply $leg2 $iref_per_ind]]
+}
+
+# Write the nodal matrix of the core
+# With the input of the band-pass at AC ground and v = {v_ind v_x}:
+#   row ind: (G_ind + s*C_ind' + y_ii + g_load) * v_ind - (gm2 + s*C_xi) * v_x
+#   row x:   (gm1 - s*C_xi + y_xi) * v_ind + (G_x + s*(C_x + C_xi) + y_xx) * v_x
+# with G_ind = gm2 + gmb2 + gds2 + g_ind and C_ind' = C_ind + C_xi. The
+# load at ind, y_load, is zero for the inductor alone.
+proc duiren::equations::nodal {p omega y_load} {
+    lassign [core_parameters $p] gm1 gds1 gm2 gmb2 gds2 g_x g_ind c_x c_xi c_ind
+    lassign [bias_lines $p $omega] y_xx y_xi y_ii
+    set s [complex 0.0 $omega]
+    set a [add [complex [parallel_conductance $p]] \
+        [multiply $s [complex [expr {$c_ind + $c_xi}]]] $y_ii $y_load]
+    set b [subtract [complex 0.0] [add [complex $gm2] [multiply $s [complex $c_xi]]]]
+    set c [add [subtract [complex $gm1] [multiply $s [complex $c_xi]]] $y_xi]
+    set d [add [complex [x_conductance $p]] [multiply $s [complex [expr {$c_x + $c_xi}]]] $y_xx]
+    return [list $a $b $c $d]
+}
+
+# Give the input admittance of the core at s = j*omega
+# Eliminating x from the nodal matrix gives Y = a - b*c/d. Without the gate
+# lines this is
+#   Y = G_ind + s*C_ind' + (gm2 + s*C_xi)*(gm1 - s*C_xi)/(G_x + s*(C_x + C_xi))
+proc duiren::equations::admittance {p omega} {
+    lassign [nodal $p $omega [complex 0.0]] a b c d
+    return [subtract $a [divide [multiply $b $c] $d]]
 }
 
 # Give L and Q as the bench measures them
@@ -149,20 +210,13 @@ proc duiren::equations::bandpass {p rf cf c_load omega} {
 }
 
 # Give the voltage at out for currents injected into out and x
-# The input of the band-pass is held at AC ground. This is the transfer of
-# every noise current of the core and the mirrors.
+# The input of the band-pass is held at AC ground, so RF, CF and the load
+# join row ind of the nodal matrix. This is the transfer of every noise
+# current of the core and the mirrors.
 proc duiren::equations::injected {p rf cf c_load omega i_out i_x} {
-    lassign [core_parameters $p] gm1 gds1 gm2 gmb2 gds2 g_x g_ind c_x c_xi c_ind
     set s [complex 0.0 $omega]
-
-    # Write the nodal matrix
-    # Row out: (G + s*C_out) * v_out - (gm2 + s*C_xi) * v_x = i_out
-    # Row x:   (gm1 - s*C_xi) * v_out + (G_x + s*C_xt) * v_x = i_x
-    set a [add [complex [expr {1.0 / $rf + [parallel_conductance $p]}]] \
-        [multiply $s [complex [expr {$c_ind + $c_xi + $cf + $c_load}]]]]
-    set b [subtract [complex 0.0] [add [complex $gm2] [multiply $s [complex $c_xi]]]]
-    set c [subtract [complex $gm1] [multiply $s [complex $c_xi]]]
-    set d [add [complex [x_conductance $p]] [multiply $s [complex [expr {$c_x + $c_xi}]]]]
+    set load [add [complex [expr {1.0 / $rf}]] [multiply $s [complex [expr {$cf + $c_load}]]]]
+    lassign [nodal $p $omega $load] a b c d
 
     # Solve by Cramer's rule
     set determinant [subtract [multiply $a $d] [multiply $b $c]]
