@@ -6,11 +6,12 @@ PYTHON_EXE ?= python3
 JOBS ?= 2
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(CURDIR)/xschem/xschemrc
+VENV ?= build/venv
 
 CELLS := duiren_inductor
 BENCHES := inductor_ac operating_point
 
-.PHONY: all size schematics refresh-schematics netlist benches layout characterise refresh-char char-plots test signoff sim op-report clean
+.PHONY: all size schematics refresh-schematics netlist benches layout characterise refresh-char char-plots test derivation signoff sim op-report clean
 
 all: size schematics netlist benches layout characterise
 
@@ -74,6 +75,17 @@ char-plots:
 # Run the project's own tests (they need the netlists and decks, not the layout)
 test: size schematics netlist benches
 	tclsh tests/all.tcl
+	$(MAKE) --no-print-directory derivation
+
+# Derive the equations again with sympy
+# The venv is made by .ci/run from tests/derivation/requirements.txt. A missing
+# venv or package fails the run, because a derivation that did not run must
+# never read as passed.
+derivation:
+	@test -x $(VENV)/bin/python || { echo "derivation: no Python in $(VENV), make it with" \
+		"/usr/bin/python3 -m venv $(VENV) && $(VENV)/bin/pip install -r tests/derivation/requirements.txt" >&2; exit 1; }
+	$(VENV)/bin/python tests/derivation/check_packages.py tests/derivation/requirements.txt
+	$(VENV)/bin/python -m pytest -v -rfEx tests/derivation
 
 # Run every bench at tt with plain ngspice
 sim: benches

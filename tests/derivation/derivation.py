@@ -1,0 +1,183 @@
+# Nodal analysis of the small-signal circuits
+
+import functools
+
+import sympy
+
+CORE_NAMES = ("gm1", "gds1", "gm2", "gmb2", "gds2", "g_x", "g_ind", "c_x", "c_xi", "c_ind")
+FILTER_NAMES = ("rf", "cf", "c_load")
+
+s = sympy.Symbol("s")
+omega = sympy.Symbol("omega", positive=True)
+v_source = sympy.Symbol("v_source")
+i_out = sympy.Symbol("i_out")
+i_x = sympy.Symbol("i_x")
+symbols = {name: sympy.Symbol(name, positive=True) for name in CORE_NAMES + FILTER_NAMES}
+
+
+# Collect the KCL of a linear circuit
+# Every node that is not fixed is an unknown, and each element adds the
+# current that leaves a node through it.
+class Circuit:
+    def __init__(self, fixed=None):
+        self.fixed = {"0": sympy.Integer(0)}
+        self.fixed.update(fixed or {})
+        self.leaving = {}
+        self.injected = {}
+
+    def voltage(self, node):
+        if node in self.fixed:
+            return self.fixed[node]
+        self.leaving.setdefault(node, sympy.Integer(0))
+        return sympy.Symbol(f"v_{node}")
+
+    # Add a current that leaves node a and enters node b
+    def branch(self, a, b, current):
+        for node, sign in ((a, 1), (b, -1)):
+            if node not in self.fixed:
+                self.voltage(node)
+                self.leaving[node] += sign * current
+
+    def admittance(self, a, b, y):
+        self.branch(a, b, y * (self.voltage(a) - self.voltage(b)))
+
+    def conductance(self, a, b, g):
+        self.admittance(a, b, g)
+
+    def capacitor(self, a, b, c):
+        self.admittance(a, b, s * c)
+
+    # Add a MOSFET as gm, gmb and gds from drain to source
+    def mosfet(self, drain, gate, source, body, gm, gmb, gds):
+        v = self.voltage
+        current = (gm * (v(gate) - v(source)) + gmb * (v(body) - v(source))
+                   + gds * (v(drain) - v(source)))
+        self.branch(drain, source, current)
+
+    def inject(self, node, current):
+        self.voltage(node)
+        self.injected[node] = self.injected.get(node, 0) + current
+
+    # Solve the KCL equations for the node voltages
+    def solve(self):
+        nodes = sorted(self.leaving)
+        unknowns = [sympy.Symbol(f"v_{node}") for node in nodes]
+        equations = [sympy.Eq(self.leaving[node], self.injected.get(node, 0)) for node in nodes]
+        solutions = sympy.solve(equations, unknowns, dict=True)
+        if len(solutions) != 1:
+            raise ValueError(f"the nodal equations have {len(solutions)} solutions, not one")
+        return {node: sympy.cancel(solutions[0][unknown]) for node, unknown in zip(nodes, unknowns)}
+
+
+# Place the inductor core on a terminal
+# values replaces parameters, for example by zero for a lossless core. With
+# c_xi_to_ground, c_xi runs from x to ground and no longer couples x to ind.
+def add_core(circuit, terminal, values=None, c_xi_to_ground=False):
+    p = dict(symbols)
+    p.update(values or {})
+
+    # Place M1 with its body at its source, so gmb1 drops out
+    circuit.mosfet("x", terminal, "0", "0", p["gm1"], 0, p["gds1"])
+
+    # Place M2 with its drain at AC ground and its body at ground
+    circuit.mosfet("0", "x", terminal, "0", p["gm2"], p["gmb2"], p["gds2"])
+
+    # Place the bias conductances and the capacitances
+    circuit.conductance("x", "0", p["g_x"])
+    circuit.conductance(terminal, "0", p["g_ind"])
+    circuit.capacitor("x", "0", p["c_x"])
+    circuit.capacitor("x", "0" if c_xi_to_ground else terminal, p["c_xi"])
+    circuit.capacitor(terminal, "0", p["c_ind"])
+
+
+# Derive the input admittance Y(s) of the core
+# A test current flows into ind, and Y is that current over v(ind).
+@functools.lru_cache(maxsize=None)
+def core_admittance(zero=(), c_xi_to_ground=False):
+    test_current = sympy.Symbol("i_test")
+    circuit = Circuit()
+    add_core(circuit, "ind", {name: 0 for name in zero}, c_xi_to_ground)
+    circuit.inject("ind", test_current)
+    return sympy.cancel(test_current / circuit.solve()["ind"])
+
+
+# Split the gyrated branch into R + s*L
+# The branch is the part of Y that M1 returns through x, so it is Y less Y
+# with gm1 at zero. With c_xi at zero its impedance is exactly R + s*L.
+@functools.lru_cache(maxsize=None)
+def gyrated_branch():
+    branch = sympy.cancel(core_admittance(zero=("c_xi",)) - core_admittance(zero=("c_xi", "gm1")))
+    impedance = sympy.Poly(sympy.cancel(1 / branch), s)
+    if impedance.degree() != 1:
+        raise ValueError(f"the gyrated branch is not R + s*L: Z = {impedance.as_expr()}")
+    return impedance.coeff_monomial(1), impedance.coeff_monomial(s)
+
+
+# Derive the inductance of the lossless core
+# With gds1 and g_x at zero, Y has a pole at s = 0 of residue 1/L.
+@functools.lru_cache(maxsize=None)
+def lossless_inductance():
+    y = core_admittance(zero=("gds1", "g_x"))
+    return sympy.simplify(1 / sympy.limit(s * y, s, 0))
+
+
+# Derive Q of the lossless core with the parallel conductance gm2 only
+# c_xi is moved to ground, so that C = c_x + c_xi loads x alone.
+@functools.lru_cache(maxsize=None)
+def ideal_q():
+    y = core_admittance(zero=("gds1", "g_x", "gmb2", "gds2", "g_ind", "c_ind"), c_xi_to_ground=True)
+    z = sympy.expand_complex(1 / y.subs(s, sympy.I * omega))
+    return sympy.simplify(sympy.im(z) / sympy.re(z))
+
+
+# Derive the parallel conductance at ind
+# It is the DC conductance at ind with M1 not sensing (gm1 at zero).
+@functools.lru_cache(maxsize=None)
+def parallel_conductance():
+    return sympy.simplify(core_admittance(zero=("gm1",)).subs(s, 0))
+
+
+# Derive the band-pass transfer v(out)/v(in)
+# RF runs from in to out, CF and the load from out to ground, and the core
+# sits at out.
+@functools.lru_cache(maxsize=None)
+def bandpass():
+    circuit = Circuit({"in": v_source})
+    circuit.conductance("in", "out", 1 / symbols["rf"])
+    circuit.capacitor("out", "0", symbols["cf"])
+    circuit.capacitor("out", "0", symbols["c_load"])
+    add_core(circuit, "out")
+    return sympy.cancel(circuit.solve()["out"] / v_source)
+
+
+# Derive v(out) for currents injected into out and x
+# The filter input is held at AC ground.
+@functools.lru_cache(maxsize=None)
+def injected():
+    circuit = Circuit({"in": sympy.Integer(0)})
+    circuit.conductance("in", "out", 1 / symbols["rf"])
+    circuit.capacitor("out", "0", symbols["cf"])
+    circuit.capacitor("out", "0", symbols["c_load"])
+    add_core(circuit, "out")
+    circuit.inject("out", i_out)
+    circuit.inject("x", i_x)
+    return sympy.cancel(circuit.solve()["out"])
+
+
+# Evaluate an expression at a point
+# Floats enter as exact rationals, and s is j*2*pi*f, so that the only
+# rounding is that of the last 40 digits.
+def evaluate(expression, point, frequency=None, extra=None):
+    values = {symbols[name]: sympy.Rational(value) for name, value in point.items() if name in symbols}
+    if frequency is not None:
+        angular = 2 * sympy.pi * sympy.Rational(frequency)
+        values[s] = sympy.I * angular
+        values[omega] = angular
+    for symbol, value in (extra or {}).items():
+        value = complex(value)
+        values[symbol] = sympy.Rational(value.real) + sympy.I * sympy.Rational(value.imag)
+    result = sympy.N(expression.subs(values), 40)
+    free = result.free_symbols
+    if free:
+        raise ValueError(f"no value for {sorted(str(symbol) for symbol in free)}")
+    return complex(result)

@@ -33,6 +33,7 @@ You need these on the PATH. The versions are those of the machine that CI runs o
 | netgen | LVS, called by `signoff` |
 | KLayout | DRC, called by `signoff` |
 | tclsh 8.6 with tcllib | Build scripts and the project's own tests |
+| Debian's python3 with python3-venv | The venv of the derivation tests, with pytest and sympy from PyPI at the versions in `tests/derivation/requirements.txt` |
 | GNU make | The build |
 | `signoff` | The project's sign-off command |
 | The SKY130 PDK | `$PDK_ROOT/sky130A` (default `/opt/pdk`) |
@@ -41,11 +42,16 @@ You need these on the PATH. The versions are those of the machine that CI runs o
 
 ## On a fresh machine
 
+Make the Python venv of the derivation tests, because `make test` and the fault `q_uses_gm2_derivation` of sign-off both run `make derivation`, which fails without it:
+
+    /usr/bin/python3 -m venv build/venv
+    build/venv/bin/pip install -r tests/derivation/requirements.txt
+
 Build every view from source and sign off:
 
     make signoff
 
-Run the project's own tests:
+Run the project's own tests (the Tcl tests, then the sympy derivation of the small-signal equations):
 
     make test
 
