@@ -55,7 +55,7 @@ Run the project's own tests (the Tcl tests, then the sympy derivation of the sma
 
     make test
 
-`.ci/run` does both, after installing what it needs, and prints the pending list. A run of `.ci/run` on a clean clone, with an empty HOME and held to two cores by `taskset -c 0,1`, took 33 s on 25 December 2026.
+`.ci/run` does both, after installing what it needs, and prints the pending list. A run of `.ci/run` on a clean clone, with an empty HOME and held to two cores by `taskset -c 0,1`, took 1 min 15 s on 25 December 2026. The fault check, with the faults moscap_open and q_uses_gm2_derivation, took 18 s of it. That run had no `shared` folder beside the clone, so the lock check did not apply.
 
 ## Build steps
 
