@@ -11,7 +11,7 @@ VENV ?= build/venv
 CELLS := duiren_inductor
 BENCHES := inductor_ac operating_point
 
-.PHONY: all size schematics refresh-schematics netlist benches layout characterise refresh-char char-plots test derivation signoff sim op-report clean
+.PHONY: all size schematics refresh-schematics netlist benches layout characterise refresh-char char-plots test venv derivation signoff sim op-report clean
 
 all: size schematics netlist benches layout characterise
 
@@ -72,14 +72,23 @@ char-plots:
 	tclsh char/plot.tcl --tables tests/cases/char --out doc/char --corner tt
 
 # Run the project's own tests (they need the netlists and decks, not the layout)
-test: size schematics netlist benches
+test: size schematics netlist benches venv
 	tclsh tests/all.tcl
 	$(MAKE) --no-print-directory derivation
 
+# Make the venv of the derivation tests
+# Debian's python3 is named by its path, because CI runs with an empty HOME
+# and a Python found in a home folder on the PATH would not run there.
+venv: $(VENV)/installed
+
+$(VENV)/installed: tests/derivation/requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r $<
+	touch $@
+
 # Derive the equations again with sympy
-# The venv is made by .ci/run from tests/derivation/requirements.txt. A missing
-# venv or package fails the run, because a derivation that did not run must
-# never read as passed.
+# A missing venv or package fails the run, because a derivation that did not
+# run must never read as passed.
 derivation:
 	@test -x $(VENV)/bin/python || { echo "derivation: no Python in $(VENV), make it with" \
 		"/usr/bin/python3 -m venv $(VENV) && $(VENV)/bin/pip install -r tests/derivation/requirements.txt" >&2; exit 1; }
@@ -95,7 +104,9 @@ op-report: build/sizing/design.tcl build/netlist/duiren_inductor.spice build/ben
 	tclsh xschem/tb/op_report.tcl signoff/duiren.toml signoff/duiren.limits.toml build/sizing/design.tcl doc/reports/operating_point.md
 
 # Sign off
-signoff: all
+# The fault q_uses_gm2_derivation runs the derivation tests in a copy, so the
+# venv is made first.
+signoff: all venv
 	signoff run signoff/duiren.toml
 
 clean:

@@ -61,6 +61,7 @@ proc duiren::equations::magnitude {z} {
 #   c_x            capacitance from x to ground, C1 included
 #   c_xi           capacitance from x to ind (Cgs2 and Cgd1)
 #   c_ind          capacitance from ind to ground
+# gm1 and gm2 must be positive and every other value not negative.
 proc duiren::equations::core_parameters {p} {
     set names {gm1 gds1 gm2 gmb2 gds2 g_x g_ind c_x c_xi c_ind}
     set values {}
@@ -71,6 +72,12 @@ proc duiren::equations::core_parameters {p} {
         set value [dict get $p $name]
         if {![string is double -strict $value]} {
             error "the small-signal parameter $name is '$value', not a number"
+        }
+        if {[string match -nocase *n* $value]} {
+            error "the small-signal parameter $name is '$value', not a finite number"
+        }
+        if {$name in {gm1 gm2} ? $value <= 0 : $value < 0} {
+            error "the small-signal parameter $name is $value, which no sizing can give"
         }
         lappend values $value
     }

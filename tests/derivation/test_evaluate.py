@@ -117,20 +117,16 @@ def test_argument_without_value():
 
 
 # List the parameters that the equations take but should refuse
-# Each of these gives a finite-looking prediction from a value that no sizing
-# can mean, so it stays in as a listed miss until equations.tcl refuses it.
+# Refuse values that no sizing can mean
 
-@pytest.mark.xfail(reason="equations.tcl takes gm1 = Inf and gives L = 0", strict=True)
 def test_infinite_gm1_is_refused():
     refused("ideal_inductance", {**CORE, "gm1": "Inf"}, "gm1")
 
 
-@pytest.mark.xfail(reason="equations.tcl takes gm1 = 0 and gives L = Inf", strict=True)
 def test_zero_gm1_is_refused():
     refused("ideal_inductance", {**CORE, "gm1": "0"}, "gm1")
 
 
-@pytest.mark.xfail(reason="equations.tcl takes a negative gm1 and gives a negative L", strict=True)
 def test_negative_gm1_is_refused():
     refused("ideal_inductance", {**CORE, "gm1": "-5.57e-05"}, "gm1")
 

@@ -42,11 +42,6 @@ You need these on the PATH. The versions are those of the machine that CI runs o
 
 ## On a fresh machine
 
-Make the Python venv of the derivation tests, because `make test` and the fault `q_uses_gm2_derivation` of sign-off both run `make derivation`, which fails without it:
-
-    /usr/bin/python3 -m venv build/venv
-    build/venv/bin/pip install -r tests/derivation/requirements.txt
-
 Build every view from source and sign off:
 
     make signoff
@@ -54,6 +49,8 @@ Build every view from source and sign off:
 Run the project's own tests (the Tcl tests, then the sympy derivation of the small-signal equations):
 
     make test
+
+Both make the Python venv of the derivation tests in `build/venv` first, from PyPI at the versions in `tests/derivation/requirements.txt`, because the fault `q_uses_gm2_derivation` of sign-off runs the derivation tests too.
 
 `.ci/run` does both, after installing what it needs, and prints the pending list. A run of `.ci/run` on a clean clone, with an empty HOME and held to two cores by `taskset -c 0,1`, took 1 min 15 s on 25 December 2026. The fault check, with the faults moscap_open and q_uses_gm2_derivation, took 18 s of it. That run had no `shared` folder beside the clone, so the lock check did not apply.
 
