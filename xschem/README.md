@@ -7,6 +7,7 @@
 | `duiren_inductor.sym` | emitted | the top cell's symbol (vdd vss ind vcm iref), used by the testbenches |
 | `tb/inductor_ac.sch` | hand-drawn | the impedance bench; `tb/run_bench.tcl` runs its deck for `make sim` |
 | `tb/operating_point.sch` | hand-drawn | VDS, VDS,sat, VGS and VTH of every device; run it with `signoff sim ... --schematic` |
+| `tb/prediction_error.tcl` | hand-written | run by sign-off after each run of `inductor_ac`, it prints `l_error_pct` and `q_error_pct`, the errors of the sizing prediction against the simulated L and Q at 1 MHz at the run's corner |
 | `tb/op_report.tcl` | hand-written | `make op-report`: runs `operating_point` at every corner and writes the operating-point report |
 | `tb/trial/` | hand-written | the band-pass trial over the tuning code, run by `tb/trial/run_code_range.tcl` |
 | `xschemrc` | hand-written | the kit's xschemrc plus this folder |
