@@ -18,18 +18,18 @@ First review
    * - R1
      - With core and mirror lengths of 1 um, flicker noise of M1 held the dynamic range at 47 to 50 dB.
      - high
-     - The hand-sized inductor uses L = 4 um for M1, M2 and the replica and L = 8 um for every mirror device. The characterisation tables are to carry noise, and the sizing engine is to pick lengths from a 54 dB budget.
-     - spec:dynamic_range at all eleven corners, not built yet (the band-pass cell and its noise bench come in a later issue). The engine's noise budget test is not built yet. The characterisation's noise tables (``make characterise``) give the input-referred density at 10 kHz, 100 kHz and 1 MHz against ID/W and L at every corner, for the engine to choose L from. At tt and L = 4 um near M1's bias (VGS 1.1 V, 1.19 uA/um) the nfet reads 102.4, 45.7 and 31.7 nV/sqrt(Hz), so flicker noise still leads at 100 kHz. The test char-7.1 compares one noise row with a common-source stage with a noiseless load, within 2 %.
+     - The sizing engine picks the core and mirror lengths from a 54 dB budget. It estimates the output noise of the band-pass from the characterisation's noise tables for every device of the core and the mirrors, with the pole of each mirror gate line, and the dynamic range as 20*log10(0.14*Vov1/vn_out) at all eleven corners and codes 0, 4 and 7. No pair of lengths reaches 54 dB. The chosen pair (core 4 um, mirror 8 um) gives 45.8 dB at ff_cold and code 0 and 50.5 to 51.9 dB at code 4 in the sizing report of the committed target.
+     - spec:dynamic_range at all eleven corners, not built yet (the band-pass cell and its noise bench come in a later issue). The engine's noise estimate is compared with an ngspice noise run of the band-pass trial around the hand-sized cell in the sizing tests (within 5 %), and the characterisation's noise tables (``make characterise``) give the input-referred density at 10 kHz, 100 kHz and 1 MHz against ID/W and L at every corner. The characterisation's noise tables (``make characterise``) give the input-referred density at 10 kHz, 100 kHz and 1 MHz against ID/W and L at every corner, for the engine to choose L from. At tt and L = 4 um near M1's bias (VGS 1.1 V, 1.19 uA/um) the nfet reads 102.4, 45.7 and 31.7 nV/sqrt(Hz), so flicker noise still leads at 100 kHz. The test char-7.1 compares one noise row with a common-source stage with a noiseless load, within 2 %.
    * - R2
      - gm1/gm2 is Q^2*w^2*L*C1, about 0.4, and a Q equation that uses gm2 in place of gm1 goes unseen if prediction takes a separate path.
      - high
-     - One set of Tcl expressions is to serve solving and prediction, and the sizing report is to print gm1/gm2. The hand sizing gives gm1/gm2 = 0.39 at tt (see the hand sizing note).
-     - Fault q_uses_gm2 against the derivation test and spec:q_prediction, not built yet (sizing engine).
+     - The equations of the sizing engine serve both the solver and the prediction, and the sizing report prints gm1, gm2 and their ratio, 0.424 at tt for the committed target.
+     - The faults q_uses_gm2_derivation (the sympy derivation tests, run by ``make derivation``, with gm1 and gm2 unequal in both orders) and q_uses_gm2_prediction (spec:q_prediction, 136 to 138 % at the three bound corners) of the sign-off run. Both are caught.
    * - R3
      - A quarter-width M1 with the replica at full width moves f0 only to 0.80 of its value, so the centre-frequency row can miss it.
      - high
-     - The main fault entry is to fail spec:q_prediction, with a second entry against spec:centre_frequency that stays as a listed miss if it passes.
-     - Faults m1_quarter_width and m1_quarter_width_f0, not built yet (sizing engine and band-pass cell).
+     - The fault entry m1_quarter_width fails spec:q_prediction, and a second entry against spec:centre_frequency is to stay as a listed miss if it passes.
+     - Fault m1_quarter_width, caught by spec:q_prediction in the sign-off run (116 to 391 % at the three bound corners). The entry against spec:centre_frequency is not built yet (band-pass cell).
    * - R4
      - M2's source-to-body voltage reaches 1.2 V and M1 sits at VDS of 2.4 V, outside the planned table ranges, and a MOS-cap reads 20 to 28 % above Cgg of a saturated device.
      - medium
@@ -48,8 +48,8 @@ First review
    * - R7
      - The 5 V NMOS has its highest threshold at fs, so fs_cold is the worst corner for the headroom of MB1.
      - medium
-     - The PMOS mirror units were widened to 16/8 um and M2 to 21 um, so that MB1 stays saturated at fs_cold even with code-7 currents in the trial.
-     - The operating-point report over all eleven corners (``make op-report``), at code 4 only until the tuning code is built. The least headroom of MB1 there is 0.383 V over VDS,sat at fs_cold. The trial over the tuning code gives 0.186 V at fs_cold and 0.172 V at fs_hot with code-7 currents, so fs_hot needs the same watch at code 7.
+     - The PMOS mirror units are 16/8 um. The sizing engine accepts a pair of lengths only when MB1 stays saturated at every corner and at codes 0, 4 and 7 by its table estimate, which for the committed target is least at fs_cold and code 7 (0.246 V over VDS,sat).
+     - The operating-point report over all eleven corners (``make op-report``), at code 4 only until the tuning code is built. For the engine-sized cell the least headroom of MB1 there is 0.403 V over VDS,sat at fs_cold. The trial over the tuning code, run on the hand-sized cell, gave 0.186 V at fs_cold and 0.172 V at fs_hot with code-7 currents, so fs_hot needs the same watch at code 7.
    * - R8
      - If THD at 60 mV already exceeds 5 %, the bisection for the 5 % level settles near 60 mV with no warning.
      - medium

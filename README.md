@@ -6,10 +6,10 @@ Duiren sizes gyrator-C active inductors on SKY130 and builds tunable band-pass f
 
 | Cell | Contents | State |
 | --- | --- | --- |
-| `duiren_inductor` | Grounded inductor at the nominal tuning code 4, `vcm` replica, bias mirror | Hand-sized, laid out, clean in DRC, LVS and extraction |
+| `duiren_inductor` | Grounded inductor at the nominal tuning code 4, `vcm` replica, bias mirror | Sized by the engine from `targets/bandpass_5mhz.tcl`, laid out, clean in DRC, LVS and extraction, L and Q predicted within 3 % and 6 % of the extracted cell |
 | `duiren_bandpass` | Band-pass filter built on the inductor | Not built yet |
 
-The open items stand in `signoff/pending`, one row each. Until that list is empty, sign-off ends SIGNOFF OPEN and no release is cut. The hand sizing of the inductor is described in `doc/hand_sizing.md`, and the device tables that the sizing engine will read in `doc/characterisation.md`.
+The open items stand in `signoff/pending`, one row each. Until that list is empty, sign-off ends SIGNOFF OPEN and no release is cut. The sizing engine is described in `doc/sizing.md`, the device tables that it reads in `doc/characterisation.md`, and the first hand sizing of the inductor in `doc/hand_sizing.md`.
 
 ## Pins of `duiren_inductor`
 
@@ -58,11 +58,13 @@ Both make the Python venv of the derivation tests in `build/venv` first, from Py
 
 | Step | Command | Writes |
 | --- | --- | --- |
-| Size | `make size` | `build/sizing/design.tcl` |
+| Size from the target | `make size` | `build/sizing/design.tcl`, `prediction.tsv`, `report.md` |
 | Emit schematics | `make schematics` | `build/xschem/` (committed copies in `xschem/`) |
 | Netlist | `make netlist benches` | `build/netlist/`, `build/benches/` |
 | Layout | `make layout` | `build/layout/`, `build/gds/` |
 | Characterise the 5 V devices | `make characterise` | `build/char/` (committed copies in `tests/cases/char/`) |
 | Simulate at tt | `make sim` | `build/sim/` |
 | Plot the tables at tt | `make char-plots` | `doc/char/` |
+| Report the operating point | `make op-report` | `doc/reports/operating_point.md` |
+| Make the venv of the derivation tests | `make venv` | `build/venv/` |
 | Sign off | `make signoff` | `build/signoff/duiren/` |

@@ -68,7 +68,7 @@ The cell was simulated with the `inductor_ac` bench, a 1 A AC current into `ind`
 
 L follows temperature and hardly the process, because gm at a fixed current falls as the mobility falls with temperature. At tt the cell lies inside the starting point of 300 to 450 uH and a Q of 2.2 to 3 in the schematic. After extraction L rises by 2 to 5 % and Q falls by 6 to 7 %, because the wiring adds about 89 fF at `x` and the extracted junctions add to the losses. The supply carries I1 twice (MB1 and MBR), I2 and two reference units (MD and MN), which is 44 uA at code 4 with `iref` included. The supply bench that will measure it is not built yet.
 
-The operating point of every device at all eleven corners is in the operating-point report (`make op-report`). Every transistor is saturated and C1 is in inversion at every corner. The least headroom of MB1 is 0.383 V over VDS,sat at fs_cold, and that of MB2 0.740 V at sf_hot.
+The operating-point report (`make op-report`) of the hand-sized cell, before the sizing engine took over, found every transistor saturated and C1 in inversion at every corner. The least headroom of MB1 was 0.383 V over VDS,sat at fs_cold, and that of MB2 0.740 V at sf_hot. The report in the repository now describes the engine-sized cell.
 
 ## Known weaknesses
 
