@@ -28,6 +28,13 @@ proc duiren::sizing::fail {message} {
     return -code error -errorcode {DUIREN SIZING} $message
 }
 
+# Tell whether a value is a finite number
+# Tcl reads Inf and NaN as numbers, and NaN <= 0 is false, so NaN would
+# pass as a positive value.
+proc duiren::sizing::finite {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase *n* $value]}]
+}
+
 # Read a target file
 # The file is run in a safe interpreter and must set the dict target.
 proc duiren::sizing::read_target {path} {
@@ -65,7 +72,7 @@ proc duiren::sizing::read_target {path} {
     }
     foreach key {l_uh q frequency_hz f0_mhz iref_ua supply_budget_ua vdd rf_kohm c_load_ff vov1_min_v} {
         set value [dict get $target $key]
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![finite $value] || $value <= 0} {
             fail "the target's $key is '$value', not a positive number"
         }
     }
@@ -84,7 +91,7 @@ proc duiren::sizing::read_target {path} {
     if {[dict get $target c1] ni {moscap mim}} {
         fail "the target's c1 is '[dict get $target c1]', not moscap or mim"
     }
-    if {![string is double -strict [dict get $target dr_budget_db]]} {
+    if {![finite [dict get $target dr_budget_db]]} {
         fail "the target's dr_budget_db is not a number"
     }
     set wiring [dict get $target wiring_ff]
@@ -92,7 +99,7 @@ proc duiren::sizing::read_target {path} {
         fail "the target's wiring_ff must give x and ind"
     }
     dict for {node value} $wiring {
-        if {![string is double -strict $value] || $value < 0} {
+        if {![finite $value] || $value < 0} {
             fail "the target's wiring_ff of $node is '$value', not a capacitance in fF"
         }
     }
@@ -101,7 +108,7 @@ proc duiren::sizing::read_target {path} {
             fail "the target's $key is empty"
         }
         foreach value [dict get $target $key] {
-            if {![string is double -strict $value] || $value <= 0} {
+            if {![finite $value] || $value <= 0} {
                 fail "the target's $key holds '$value', not a length"
             }
         }
@@ -359,6 +366,13 @@ proc duiren::sizing::solve_cf {design tables} {
     }
     set cf [expr {sqrt($low * $high)}]
     lassign [bandpass_peak $p $rf $cf $c_load $f0] f_peak gain
+
+    # Refuse a centre frequency out of reach
+    # The peak search steps by 0.8 %, so a peak more than 2 % from f0 means
+    # that CF's range cannot reach it.
+    if {abs($f_peak / $f0 - 1) > 0.02} {
+        fail "no CF from 0.1 to 50 pF puts the peak at [dict get $target f0_mhz] MHz (it lies at [format %.4g [expr {$f_peak / 1e6}]] MHz)"
+    }
     return [dict create rf $rf cf $cf c_load $c_load f_peak $f_peak gain $gain]
 }
 

@@ -78,6 +78,32 @@ proc duiren::sizing::figure {value {digits 4}} {
     return [format %.${digits}g $value]
 }
 
+# Choose a design among the candidates
+# Only candidates with MB1 saturated everywhere count. Where some meet the
+# DR budget, the shortest lengths among them win. Where none does, every
+# candidate within 0.5 dB of the best worst-case DR counts as equal, and
+# the shortest lengths among those win, because the estimate is not finer
+# than that.
+proc duiren::sizing::choose {candidates budget} {
+    set saturated [lmap design $candidates {
+        expr {[lindex [dict get $design worst_headroom] 0] > 0 ? $design : [continue]}
+    }]
+    if {[llength $saturated] == 0} {
+        fail "every candidate leaves MB1 out of saturation at some corner and code"
+    }
+    set best [tcl::mathfunc::max {*}[lmap design $saturated {lindex [dict get $design worst_dr] 0}]]
+    set floor [expr {$best >= $budget ? $budget : $best - 0.5}]
+    set chosen {}
+    foreach design $saturated {
+        if {[lindex [dict get $design worst_dr] 0] < $floor} continue
+        set length [expr {[dict get $design core_l] + [dict get $design mirror_l]}]
+        if {$chosen eq "" || $length < [lindex $chosen 0]} {
+            set chosen [list $length $design]
+        }
+    }
+    return [lindex $chosen 1]
+}
+
 # Size and predict
 proc duiren::sizing::main {argv} {
     variable corner_order
@@ -154,29 +180,7 @@ proc duiren::sizing::main {argv} {
     }
 
     # Choose the design
-    # Only candidates with MB1 saturated everywhere count. Where some meet the
-    # DR budget, the shortest lengths among them win. Where none does, every
-    # candidate within 0.5 dB of the best worst-case DR counts as equal, and
-    # the shortest lengths among those win, because the estimate is not
-    # finer than that.
-    set budget [dict get $target dr_budget_db]
-    set saturated [lmap design $candidates {
-        expr {[lindex [dict get $design worst_headroom] 0] > 0 ? $design : [continue]}
-    }]
-    if {[llength $saturated] == 0} {
-        fail "every candidate leaves MB1 out of saturation at some corner and code"
-    }
-    set best [tcl::mathfunc::max {*}[lmap design $saturated {lindex [dict get $design worst_dr] 0}]]
-    set floor [expr {$best >= $budget ? $budget : $best - 0.5}]
-    set chosen {}
-    foreach design $saturated {
-        if {[lindex [dict get $design worst_dr] 0] < $floor} continue
-        set length [expr {[dict get $design core_l] + [dict get $design mirror_l]}]
-        if {$chosen eq "" || $length < [lindex $chosen 0]} {
-            set chosen [list $length $design]
-        }
-    }
-    set design [lindex $chosen 1]
+    set design [choose $candidates [dict get $target dr_budget_db]]
     puts "size: chose core L [dict get $design core_l] um and mirror L [dict get $design mirror_l] um"
 
     # Write the outputs

@@ -86,6 +86,13 @@ proc duiren::tables::load {folder corner} {
             dict set sweeps $key [lsort -real -index 1 $sweep]
         }
         lassign [read_file [file join $folder ${device}_${corner}_noise.tsv] $noise_columns] noise_width noise_rows
+
+        # Check the noise table's width
+        # The noise is scaled from the device table's width, so the two must
+        # agree.
+        if {$noise_width != $width} {
+            fail "${device}_${corner}_noise.tsv names W $noise_width um, not the $width um of ${device}_$corner.tsv"
+        }
         set noise {}
         foreach row $noise_rows {
             dict lappend noise [lindex $row 0] $row
@@ -142,6 +149,9 @@ proc duiren::tables::sweep_at_current {sweep id_w what} {
     foreach row $sweep {
         set density [lindex $row 4]
         if {$density >= $id_w} {
+            if {$previous eq "" && $id_w >= $density * (1 - 1e-9)} {
+                return $row
+            }
             if {$previous eq ""} {
                 fail "$what asks for $id_w uA/um, below the least density [lindex $row 4] of the sweep"
             }
@@ -160,9 +170,14 @@ proc duiren::tables::sweep_at_current {sweep id_w what} {
 proc duiren::tables::at_current {tables device l vds vsb id_w {clamp_vds 0}} {
     variable device_columns
     set table [dict get $tables $device]
-    if {[lsearch -real [dict get $table lengths] $l] < 0} {
+
+    # Take the table's own spelling of L
+    # The sweeps are keyed by the text of the table, so 4.0 must become 4.
+    set index [lsearch -exact -real [dict get $table lengths] $l]
+    if {$index < 0} {
         fail "$device L of $l um is not a table length ([join [dict get $table lengths] {, }])"
     }
+    set l [lindex [dict get $table lengths] $index]
     set what "$device at [dict get $tables corner], L $l, VDS $vds, VSB $vsb"
     lassign [bracket [dict get $table vds] $vds "$device VDS" $clamp_vds] i u
     lassign [bracket [dict get $table vsb] $vsb "$device VSB"] j v
@@ -198,15 +213,21 @@ proc duiren::tables::at_current {tables device l vds vsb id_w {clamp_vds 0}} {
 proc duiren::tables::noise_at {tables device l id_w frequency total_width} {
     variable noise_frequencies
     set table [dict get $tables $device]
-    if {![dict exists $table noise $l]} {
+    set key [lsearch -inline -exact -real [dict keys [dict get $table noise]] $l]
+    if {$key eq ""} {
         fail "$device noise table has no L of $l um"
     }
+    set l $key
     set rows [lsort -real -index 2 [dict get $table noise $l]]
     set what "$device noise at [dict get $tables corner], L $l"
     set previous {}
     set found {}
     foreach row $rows {
         if {[lindex $row 2] >= $id_w} {
+            if {$previous eq "" && $id_w >= [lindex $row 2] * (1 - 1e-9)} {
+                set found [lrange $row 4 6]
+                break
+            }
             if {$previous eq ""} {
                 fail "$what asks for $id_w uA/um, below the noise table's least density"
             }
