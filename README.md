@@ -52,7 +52,7 @@ Run the project's own tests (the Tcl tests, then the sympy derivation of the sma
 
 Both make the Python venv of the derivation tests in `build/venv` first, from PyPI at the versions in `tests/derivation/requirements.txt`, because the fault `q_uses_gm2_derivation` of sign-off runs the derivation tests too.
 
-`.ci/run` does both, after installing what it needs, and prints the pending list. A run of `.ci/run` on a clean clone, with an empty HOME and held to two cores by `taskset -c 0,1`, took 1 min 15 s on 25 December 2026. The fault check, with the faults moscap_open and q_uses_gm2_derivation, took 18 s of it. That run had no `shared` folder beside the clone, so the lock check did not apply.
+`.ci/run` does both, after installing what it needs, and prints the pending list. A run of `.ci/run` on a clean clone, with an empty HOME and held to two cores by `taskset -c 0,1`, took 2 min 50 s on 25 December 2026. The fault check, with its four faults, took 57 s of it, and the sizing about 20 s.
 
 ## Build steps
 
