@@ -6,13 +6,14 @@ import sympy
 
 CORE_NAMES = ("gm1", "gds1", "gm2", "gmb2", "gds2", "g_x", "g_ind", "c_x", "c_xi", "c_ind")
 FILTER_NAMES = ("rf", "cf", "c_load")
+GATE_NAMES = ("gm_mb1", "cgd_mb1", "gm_mp", "c_pbias", "gm_mn", "gm_mb2", "cgd_mb2", "gm_md", "c_iref")
 
 s = sympy.Symbol("s")
 omega = sympy.Symbol("omega", positive=True)
 v_source = sympy.Symbol("v_source")
 i_out = sympy.Symbol("i_out")
 i_x = sympy.Symbol("i_x")
-symbols = {name: sympy.Symbol(name, positive=True) for name in CORE_NAMES + FILTER_NAMES}
+symbols = {name: sympy.Symbol(name, positive=True) for name in CORE_NAMES + FILTER_NAMES + GATE_NAMES}
 
 
 # Collect the KCL of a linear circuit
@@ -59,14 +60,23 @@ class Circuit:
         self.injected[node] = self.injected.get(node, 0) + current
 
     # Solve the KCL equations for the node voltages
+    # Cramer's rule with division-free determinants is used, because
+    # sympy.solve and LU leave nested fractions that take minutes to cancel
+    # once the gate lines add two nodes.
     def solve(self):
         nodes = sorted(self.leaving)
         unknowns = [sympy.Symbol(f"v_{node}") for node in nodes]
-        equations = [sympy.Eq(self.leaving[node], self.injected.get(node, 0)) for node in nodes]
-        solutions = sympy.solve(equations, unknowns, dict=True)
-        if len(solutions) != 1:
-            raise ValueError(f"the nodal equations have {len(solutions)} solutions, not one")
-        return {node: sympy.cancel(solutions[0][unknown]) for node, unknown in zip(nodes, unknowns)}
+        equations = [sympy.expand(self.leaving[node] - self.injected.get(node, 0)) for node in nodes]
+        matrix, right = sympy.linear_eq_to_matrix(equations, unknowns)
+        determinant = sympy.expand(matrix.det(method="berkowitz"))
+        if determinant == 0:
+            raise ValueError("the nodal equations are singular, so they have no single solution")
+        voltages = {}
+        for k, node in enumerate(nodes):
+            replaced = matrix.copy()
+            replaced[:, k] = right
+            voltages[node] = sympy.cancel(replaced.det(method="berkowitz") / determinant)
+        return voltages
 
 
 # Place the inductor core on a terminal
@@ -90,13 +100,49 @@ def add_core(circuit, terminal, values=None, c_xi_to_ground=False):
     circuit.capacitor(terminal, "0", p["c_ind"])
 
 
+# Place the mirror gate lines on the core
+# MP, MB1 (pfets with their sources at vdd, AC ground), MD, MN and MB2 are
+# gm from drain to ground, and the gds of MB1 and MB2 are g_x and g_ind of
+# the core. c_x, c_ind, c_pbias and c_iref hold the whole capacitance of
+# their node, with each Cgd counted there as if to ground, as
+# equations.tcl and the engine count it. Each Cgd is therefore placed from
+# drain to gate and taken off both nodes to ground again, so that it adds
+# only its coupling -s*Cgd*v(other node).
+def add_gate_lines(circuit, terminal, values=None):
+    p = dict(symbols)
+    p.update(values or {})
+
+    # Hold the lines with their diodes and capacitances
+    circuit.mosfet("pbias", "pbias", "0", "0", p["gm_mp"], 0, 0)
+    circuit.capacitor("pbias", "0", p["c_pbias"])
+    circuit.mosfet("iref", "iref", "0", "0", p["gm_md"], 0, 0)
+    circuit.capacitor("iref", "0", p["c_iref"])
+
+    # Pull pbias with MN
+    circuit.mosfet("pbias", "iref", "0", "0", p["gm_mn"], 0, 0)
+
+    # Place the legs
+    circuit.mosfet("x", "pbias", "0", "0", p["gm_mb1"], 0, 0)
+    circuit.mosfet(terminal, "iref", "0", "0", p["gm_mb2"], 0, 0)
+
+    # Couple the drains into the lines
+    for drain, gate, name in (("x", "pbias", "cgd_mb1"), (terminal, "iref", "cgd_mb2")):
+        circuit.capacitor(drain, gate, p[name])
+        circuit.capacitor(drain, "0", -p[name])
+        circuit.capacitor(gate, "0", -p[name])
+
+
 # Derive the input admittance Y(s) of the core
-# A test current flows into ind, and Y is that current over v(ind).
+# A test current flows into ind, and Y is that current over v(ind). With
+# gate_lines, the mirror gate lines are on the core.
 @functools.lru_cache(maxsize=None)
-def core_admittance(zero=(), c_xi_to_ground=False):
+def core_admittance(zero=(), c_xi_to_ground=False, gate_lines=False):
     test_current = sympy.Symbol("i_test")
     circuit = Circuit()
-    add_core(circuit, "ind", {name: 0 for name in zero}, c_xi_to_ground)
+    values = {name: 0 for name in zero}
+    add_core(circuit, "ind", values, c_xi_to_ground)
+    if gate_lines:
+        add_gate_lines(circuit, "ind", values)
     circuit.inject("ind", test_current)
     return sympy.cancel(test_current / circuit.solve()["ind"])
 
@@ -141,24 +187,28 @@ def parallel_conductance():
 # RF runs from in to out, CF and the load from out to ground, and the core
 # sits at out.
 @functools.lru_cache(maxsize=None)
-def bandpass():
+def bandpass(gate_lines=False):
     circuit = Circuit({"in": v_source})
     circuit.conductance("in", "out", 1 / symbols["rf"])
     circuit.capacitor("out", "0", symbols["cf"])
     circuit.capacitor("out", "0", symbols["c_load"])
     add_core(circuit, "out")
+    if gate_lines:
+        add_gate_lines(circuit, "out")
     return sympy.cancel(circuit.solve()["out"] / v_source)
 
 
 # Derive v(out) for currents injected into out and x
 # The filter input is held at AC ground.
 @functools.lru_cache(maxsize=None)
-def injected():
+def injected(gate_lines=False):
     circuit = Circuit({"in": sympy.Integer(0)})
     circuit.conductance("in", "out", 1 / symbols["rf"])
     circuit.capacitor("out", "0", symbols["cf"])
     circuit.capacitor("out", "0", symbols["c_load"])
     add_core(circuit, "out")
+    if gate_lines:
+        add_gate_lines(circuit, "out")
     circuit.inject("out", i_out)
     circuit.inject("x", i_x)
     return sympy.cancel(circuit.solve()["out"])

@@ -6,12 +6,13 @@ import re
 import shutil
 import subprocess
 
-from derivation import CORE_NAMES, FILTER_NAMES
+from derivation import CORE_NAMES, FILTER_NAMES, GATE_NAMES
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 EVALUATE = HERE / "evaluate.tcl"
 POINTS = ROOT / "tests" / "cases" / "derivation" / "points.tsv"
+GATE_POINTS = ROOT / "tests" / "cases" / "derivation" / "gate_lines.tsv"
 TOLERANCE = 1e-9
 LINE = re.compile(r"([a-z0-9_]+) = (\S+)")
 
@@ -84,8 +85,8 @@ def check(name, engine, derived):
 # Read the test points
 # The file is tab-separated, with a header of the names and one row a point.
 # A missing or garbled field fails the whole file.
-def read_points(path=POINTS):
-    columns = ("name",) + CORE_NAMES + FILTER_NAMES
+def read_points(path=POINTS, names=CORE_NAMES + FILTER_NAMES):
+    columns = ("name",) + tuple(names)
     points = {}
     header = None
     with open(path, encoding="utf-8") as handle:
@@ -119,10 +120,29 @@ def read_points(path=POINTS):
     return points
 
 
-# Split a point into the inputs of the core and of the filter
+# Read the test points of the gate lines
+# The columns of the gate lines follow those of the core and the filter.
+# c_x and c_pbias hold cgd_mb1, and c_ind and c_iref hold cgd_mb2, so a
+# point with one of them below its Cgd is garbled.
+def read_gate_points(path=GATE_POINTS):
+    points = read_points(path, CORE_NAMES + FILTER_NAMES + GATE_NAMES)
+    holds = (("c_x", "cgd_mb1"), ("c_pbias", "cgd_mb1"), ("c_ind", "cgd_mb2"), ("c_iref", "cgd_mb2"))
+    for name, point in points.items():
+        for total, part in holds:
+            if point[total] < point[part]:
+                raise ValueError(f"{path.name} point {name}: {total} is {point[total]!r}, "
+                                 f"below the {part} of {point[part]!r} that it holds")
+    return points
+
+
+# Split a point into the inputs of the core, the filter and the gate lines
 def core_inputs(point):
     return {name: point[name] for name in CORE_NAMES}
 
 
 def filter_inputs(point):
     return {name: point[name] for name in CORE_NAMES + FILTER_NAMES}
+
+
+def gate_inputs(point):
+    return {name: point[name] for name in GATE_NAMES}

@@ -11,20 +11,23 @@ proc fail {message} {
 }
 
 # List the inputs of each figure
-# The core parameters go to the equations unchecked, so that their own check
-# of a missing or garbled parameter is what the tests see.
+# Each figure has its core parameters, its own inputs and the optional keys
+# of the mirror gate lines. The core parameters and the gate-line keys go to
+# the equations unchecked, so that their own check of a missing, partial or
+# garbled parameter is what the tests see.
 set core {gm1 gds1 gm2 gmb2 gds2 g_x g_ind c_x c_xi c_ind}
+set gate {gm_mb1 cgd_mb1 gm_mp c_pbias gm_mn gm_mb2 cgd_mb2 gm_md c_iref}
 set filter {rf cf c_load}
 set currents {i_out_re i_out_im i_x_re i_x_im}
 set figures [dict create \
-    admittance [list $core frequency] \
-    inductor_figures [list $core frequency] \
-    ideal_inductance [list $core {}] \
-    series_loss [list $core {}] \
-    ideal_q [list $core frequency] \
-    parallel_conductance [list $core {}] \
-    bandpass [list $core [list {*}$filter frequency]] \
-    injected [list $core [list {*}$filter frequency {*}$currents]]]
+    admittance [list $core frequency $gate] \
+    inductor_figures [list $core frequency $gate] \
+    ideal_inductance [list $core {} {}] \
+    series_loss [list $core {} {}] \
+    ideal_q [list $core frequency {}] \
+    parallel_conductance [list $core {} {}] \
+    bandpass [list $core [list {*}$filter frequency] $gate] \
+    injected [list $core [list {*}$filter frequency {*}$currents] $gate]]
 
 # Read the figure
 if {[llength $argv] == 0} {
@@ -34,7 +37,7 @@ set figure [lindex $argv 0]
 if {![dict exists $figures $figure]} {
     fail "unknown figure '$figure' (figures: [dict keys $figures])"
 }
-lassign [dict get $figures $figure] core_names own_names
+lassign [dict get $figures $figure] core_names own_names gate_names
 
 # Read the inputs
 set p [dict create]
@@ -46,7 +49,7 @@ foreach argument [lrange $argv 1 end] {
     if {[dict exists $p $name] || [dict exists $own $name]} {
         fail "input $name is given twice"
     }
-    if {$name in $core_names} {
+    if {$name in $core_names || $name in $gate_names} {
         dict set p $name $value
     } elseif {$name in $own_names} {
         dict set own $name $value

@@ -187,6 +187,24 @@ def test_missing_points_file():
         engine.read_points(CASES / "points_absent.tsv")
 
 
+@pytest.mark.parametrize("name, message", [
+    ("gate_lines_garbled", "gm_md is '1.313e-05S', not a number"),
+    ("gate_lines_short", "22 fields, not 23"),
+    ("gate_lines_header", "the header is not"),
+    ("gate_lines_cgd", "c_pbias is 2.4e-13, below the cgd_mb1 of 2.5e-13"),
+    ("points", "the header is not"),
+])
+def test_garbled_gate_points(name, message):
+    with pytest.raises(ValueError, match=message) as failure:
+        engine.read_gate_points(CASES / f"{name}.tsv")
+    print(failure.value)
+
+
+def test_missing_gate_points_file():
+    with pytest.raises(FileNotFoundError):
+        engine.read_gate_points(CASES / "gate_lines_absent.tsv")
+
+
 # Check the package check
 
 def check_packages(path):
