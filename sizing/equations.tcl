@@ -52,6 +52,23 @@ proc duiren::equations::magnitude {z} {
     return [expr {hypot($a, $b)}]
 }
 
+# Check one small-signal value
+# A value must be a plain decimal number, finite, and not negative; Tcl alone
+# would also take hex, NaN, Inf and an overflow such as 1e400.
+proc duiren::equations::checked {name value} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "the small-signal parameter $name is '$value', not a number"
+    }
+    set number [expr {double($value)}]
+    if {abs($number) > 1.7976931348623157e308} {
+        error "the small-signal parameter $name is '$value', not a finite number"
+    }
+    if {$number < 0} {
+        error "the small-signal parameter $name is $value, which no sizing can give"
+    }
+    return $value
+}
+
 # Read the small-signal parameters of the core
 # Conductances are in S and capacitances in F:
 #   gm1 gds1       M1, gate on ind, drain on x
@@ -61,7 +78,7 @@ proc duiren::equations::magnitude {z} {
 #   c_x            capacitance from x to ground, C1 included
 #   c_xi           capacitance from x to ind (Cgs2 and Cgd1)
 #   c_ind          capacitance from ind to ground
-# gm1 and gm2 must be positive and every other value not negative.
+# gm1 and gm2 must be positive.
 proc duiren::equations::core_parameters {p} {
     set names {gm1 gds1 gm2 gmb2 gds2 g_x g_ind c_x c_xi c_ind}
     set values {}
@@ -69,14 +86,8 @@ proc duiren::equations::core_parameters {p} {
         if {![dict exists $p $name]} {
             error "the small-signal parameters have no $name"
         }
-        set value [dict get $p $name]
-        if {![string is double -strict $value]} {
-            error "the small-signal parameter $name is '$value', not a number"
-        }
-        if {[string match -nocase *n* $value]} {
-            error "the small-signal parameter $name is '$value', not a finite number"
-        }
-        if {$name in {gm1 gm2} ? $value <= 0 : $value < 0} {
+        set value [checked $name [dict get $p $name]]
+        if {$name in {gm1 gm2} && $value == 0} {
             error "the small-signal parameter $name is $value, which no sizing can give"
         }
         lappend values $value
@@ -124,7 +135,9 @@ proc duiren::equations::ideal_q {p omega} {
 # iref line's movement into pbias. The optional keys are
 #   gm_mb1 cgd_mb1 gm_mp c_pbias gm_mn   the pbias line and MB1
 #   gm_mb2 cgd_mb2 gm_md c_iref          the iref line and MB2
-# and without them both lines are AC ground. The result is the extra current
+# and without them both lines are AC ground. Like c_x and c_ind, c_pbias and
+# c_iref hold the Cgd of their leg as capacitance to ground, so the lines add
+# only -s*Cgd*v_gate and the leg currents. The result is the extra current
 # leaving x and ind per volt, {y_xx y_xi y_ii}: y_xx from v_x into x, y_xi
 # from v_ind into x, y_ii from v_ind into ind.
 proc duiren::equations::bias_lines {p omega} {
@@ -138,11 +151,7 @@ proc duiren::equations::bias_lines {p omega} {
         error "the small-signal parameters give only part of the gate lines ([join $names { }])"
     }
     foreach name $names {
-        set value [dict get $p $name]
-        if {![string is double -strict $value]} {
-            error "the small-signal parameter $name is '$value', not a number"
-        }
-        set $name $value
+        set $name [checked $name [dict get $p $name]]
     }
     set s [complex 0.0 $omega]
 

@@ -270,18 +270,10 @@ def test_gate_lines_not_taken(figure):
     refused(figure, figure_inputs, f"{figure} takes no input gm_mp")
 
 
-# List the gate-line values that the equations take but should refuse
-# bias_lines checks only that each key reads as a Tcl double, unlike the core
-# parameters, which must also be finite and not negative.
+# Refuse gate-line values that no sizing can give
+# bias_lines checks each key as the core parameters are checked, so a
+# negative, hex or non-finite value fails with a message that names it.
 
-UNCHECKED = pytest.mark.xfail(
-    reason="bias_lines of equations.tcl checks only that a gate-line key reads as a double, "
-           "so a negative or hex value passes and NaN, Inf or 1e400 stop later in expr "
-           "with a message that names no parameter",
-    strict=True)
-
-
-@UNCHECKED
 @pytest.mark.parametrize("name, value", [
     ("gm_md", "NaN"),
     ("gm_mp", "Inf"),
@@ -291,5 +283,5 @@ UNCHECKED = pytest.mark.xfail(
     ("gm_md", "-1.313e-05"),
     ("gm_mb1", "0x10"),
 ])
-def test_unchecked_gate_line_value_is_refused(name, value):
+def test_gate_line_value_is_refused(name, value):
     refused("admittance", {**inputs("admittance", POINT, 1e6), name: value}, name)
