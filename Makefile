@@ -90,8 +90,7 @@ $(VENV)/installed: tests/derivation/requirements.txt
 # A missing venv or package fails the run, because a derivation that did not
 # run must never read as passed.
 derivation:
-	@test -x $(VENV)/bin/python || { echo "derivation: no Python in $(VENV), make it with" \
-		"/usr/bin/python3 -m venv $(VENV) && $(VENV)/bin/pip install -r tests/derivation/requirements.txt" >&2; exit 1; }
+	@test -x $(VENV)/bin/python || { echo "derivation: no Python in $(VENV), make it with make venv" >&2; exit 1; }
 	$(VENV)/bin/python tests/derivation/check_packages.py tests/derivation/requirements.txt
 	$(VENV)/bin/python -m pytest -v -rfEx tests/derivation
 

@@ -72,6 +72,9 @@ proc char::read_corners {path} {
         fail "cannot read the corner list $path"
     }
     set interp [interp create -safe]
+    # Bound the file's work by a command count, so that a list that loops
+    # fails instead of hanging the run.
+    interp limit $interp commands -value 1000000
     try {
         set channel [open $path r]
         set text [read $channel]

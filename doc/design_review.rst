@@ -18,18 +18,18 @@ First review
    * - R1
      - With core and mirror lengths of 1 um, flicker noise of M1 held the dynamic range at 47 to 50 dB.
      - high
-     - The sizing engine picks the core and mirror lengths from a 54 dB budget. It estimates the output noise of the band-pass from the characterisation's noise tables for every device of the core and the mirrors, with the pole of each mirror gate line, and the dynamic range as 20*log10(0.14*Vov1/vn_out) at all eleven corners and codes 0, 4 and 7. No pair of lengths reaches 54 dB. The chosen pair (core 4 um, mirror 8 um) gives 45.8 dB at ff_cold and code 0 and 50.5 to 51.9 dB at code 4 in the sizing report of the committed target.
+     - The sizing engine picks the core and mirror lengths from a 54 dB budget. It estimates the output noise of the band-pass from the characterisation's noise tables for every device of the core and the mirrors, with the pole of each mirror gate line, and the dynamic range as 20*log10(0.14*Vov1/vn_out) at all eleven corners and codes 0, 4 and 7. No pair of lengths reaches 54 dB. The chosen pair (core 4 um, mirror 8 um) gives 45.8 dB at ff_cold and code 0 and 50.2 to 51.7 dB at code 4 in the sizing report of the committed target (``make size`` of 25 December 2026).
      - spec:dynamic_range at all eleven corners, not built yet (the band-pass cell and its noise bench come in a later issue). The engine's noise estimate is compared with an ngspice noise run of the band-pass trial around the hand-sized cell in the sizing tests (within 5 %), and the characterisation's noise tables (``make characterise``) give the input-referred density at 10 kHz, 100 kHz and 1 MHz against ID/W and L at every corner. The characterisation's noise tables (``make characterise``) give the input-referred density at 10 kHz, 100 kHz and 1 MHz against ID/W and L at every corner, for the engine to choose L from. At tt and L = 4 um near M1's bias (VGS 1.1 V, 1.19 uA/um) the nfet reads 102.4, 45.7 and 31.7 nV/sqrt(Hz), so flicker noise still leads at 100 kHz. The test char-7.1 compares one noise row with a common-source stage with a noiseless load, within 2 %.
    * - R2
      - gm1/gm2 is Q^2*w^2*L*C1, about 0.4, and a Q equation that uses gm2 in place of gm1 goes unseen if prediction takes a separate path.
      - high
      - The equations of the sizing engine serve both the solver and the prediction, and the sizing report prints gm1, gm2 and their ratio, 0.424 at tt for the committed target.
-     - The faults q_uses_gm2_derivation (the sympy derivation tests, run by ``make derivation``, with gm1 and gm2 unequal in both orders) and q_uses_gm2_prediction (spec:q_prediction, 136 to 138 % at the three bound corners) of the sign-off run. Both are caught.
+     - The faults q_uses_gm2_derivation (the sympy derivation tests, run by ``make derivation``, with gm1 and gm2 unequal in both orders) and q_uses_gm2_prediction (spec:q_prediction, 136 to 138 % at the three bound corners) of the sign-off run of 25 December 2026. Both are caught.
    * - R3
      - A quarter-width M1 with the replica at full width moves f0 only to 0.80 of its value, so the centre-frequency row can miss it.
      - high
      - The fault entry m1_quarter_width fails spec:q_prediction, and a second entry against spec:centre_frequency is to stay as a listed miss if it passes.
-     - Fault m1_quarter_width, caught by spec:q_prediction in the sign-off run (116 to 391 % at the three bound corners). The entry against spec:centre_frequency is not built yet (band-pass cell).
+     - Fault m1_quarter_width, caught by spec:q_prediction in the sign-off run of 25 December 2026 (116 to 391 % at the three bound corners). The entry against spec:centre_frequency is not built yet (band-pass cell).
    * - R4
      - M2's source-to-body voltage reaches 1.2 V and M1 sits at VDS of 2.4 V, outside the planned table ranges, and a MOS-cap reads 20 to 28 % above Cgg of a saturated device.
      - medium
@@ -38,7 +38,7 @@ First review
    * - R5
      - A fully-on nfet_g5v0d10v5 with its drain at its source gives NaN or negative thermal noise, so .noise reads low.
      - medium
-     - The inductor cell has no switch. Its only NMOS with drain at source is the MOS-cap C1, which carries no channel current. Its noise terms are finite and positive at all eleven process and temperature points of the trial noise run in the hand sizing note. Code switches are to be PMOS or saturated NMOS.
+     - The inductor cell has no switch. Its only NMOS with drain at source is the MOS-cap C1, which carries no channel current. Its noise terms were finite and not negative in every noise run of the trial over the tuning code (runs A to D, all eleven corners, on the hand-sized cell). Code switches are to be PMOS or saturated NMOS.
      - The dynamic-range bench's rule that fails on any NaN or negative noise term, not built yet.
    * - R6
      - At gm/ID of 7 (Vov1 0.23 V) THD at 60 mV was 1.5 %, above the 1 % stretch row.

@@ -66,6 +66,9 @@ proc read_design {path} {
         fail "cannot read design file '$path': $message"
     }
     set child [interp create -safe]
+    # Bound the file's work by a command count, so that a design file that
+    # loops fails instead of hanging the emitter.
+    interp limit $child commands -value 1000000
     if {[catch {$child eval $text} message]} {
         interp delete $child
         fail "design file '$path' is not valid Tcl: $message"

@@ -28,11 +28,14 @@ proc duiren::sizing::fail {message} {
     return -code error -errorcode {DUIREN SIZING} $message
 }
 
-# Tell whether a value is a finite number
-# Tcl reads Inf and NaN as numbers, and NaN <= 0 is false, so NaN would
-# pass as a positive value.
+# Tell whether a value is a finite decimal number
+# Tcl alone reads Inf, NaN, hex and an overflow such as 1e400 as numbers,
+# and NaN <= 0 is false, so NaN would pass as a positive value.
 proc duiren::sizing::finite {value} {
-    return [expr {[string is double -strict $value] && ![string match -nocase *n* $value]}]
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        return 0
+    }
+    return [expr {abs(double($value)) <= 1.7976931348623157e308}]
 }
 
 # Read a target file
@@ -43,6 +46,9 @@ proc duiren::sizing::read_target {path} {
         fail "cannot read the target $path"
     }
     set interp [interp create -safe]
+    # Bound the file's work by a command count, so that a file that loops
+    # fails instead of hanging the run.
+    interp limit $interp commands -value 1000000
     try {
         set channel [open $path r]
         set text [read $channel]
@@ -426,9 +432,9 @@ proc duiren::sizing::output_noise {design tables op p filter} {
     set gm2 [dict get $p gm2]
     set gm_mb1 [dict get $p gm_mb1]
     set gm_mb2 [dict get $p gm_mb2]
-    set gm_md [expr {[dict get $op MD gm_id_per_v] * $unit}]
-    set gm_mn [expr {[dict get $op MN gm_id_per_v] * $unit}]
-    set gm_mp [expr {[dict get $op MP gm_id_per_v] * $unit}]
+    set gm_md [dict get $p gm_md]
+    set gm_mn [dict get $p gm_mn]
+    set gm_mp [dict get $p gm_mp]
     set density_n [expr {$unit / $nfet_finger * 1e6}]
     set density_p [expr {$unit / $pfet_finger * 1e6}]
 
@@ -527,7 +533,7 @@ proc duiren::sizing::dynamic_range {design tables code filter} {
     lassign [output_noise $design $tables $op $p $filter] vn terms
     set vov1 [dict get $op vov1]
     if {$vov1 <= 0} {
-        fail "M1 is not in strong inversion at [dict get $tables corner], code $code"
+        fail "M1 has no overdrive at [dict get $tables corner], code $code (Vov1 = $vov1 V)"
     }
-    return [dict create dr_db [expr {20 * log10(0.14 * $vov1 / $vn)}] vn_out $vn vov1 $vov1 terms $terms]
+    return [dict create dr_db [expr {20 * log10(0.14 * $vov1 / $vn)}] vn_out $vn vov1 $vov1 terms $terms op $op]
 }

@@ -12,6 +12,7 @@ namespace eval duiren::sizing {
 proc duiren::sizing::corner_names {root} {
     set path [file join $root char corners.tcl]
     set interp [interp create -safe]
+    interp limit $interp commands -value 1000000
     try {
         set channel [open $path r]
         $interp eval [read $channel]
@@ -155,7 +156,7 @@ proc duiren::sizing::main {argv} {
                         set problem "$corner, code $code: $dr"
                         break
                     }
-                    set op [operating_point $design [dict get $tables $corner] $code]
+                    set op [dict get $dr op]
                     if {$worst eq "" || [dict get $dr dr_db] < [lindex $worst 0]} {
                         set worst [list [dict get $dr dr_db] $corner $code]
                     }

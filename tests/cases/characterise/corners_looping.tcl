@@ -1,0 +1,2 @@
+# Test input: a corner list whose loop never ends; every pass runs a command.
+while 1 {incr passes}

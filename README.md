@@ -6,7 +6,7 @@ Duiren sizes gyrator-C active inductors on SKY130 and builds tunable band-pass f
 
 | Cell | Contents | State |
 | --- | --- | --- |
-| `duiren_inductor` | Grounded inductor at the nominal tuning code 4, `vcm` replica, bias mirror | Sized by the engine from `targets/bandpass_5mhz.tcl`, laid out, clean in DRC, LVS and extraction, L and Q predicted within 3 % and 6 % of the extracted cell |
+| `duiren_inductor` | Grounded inductor at the nominal tuning code 4, `vcm` replica, bias mirror | Sized by the engine from `targets/bandpass_5mhz.tcl`, laid out, clean in DRC, LVS and extraction, L and Q predicted within 3.3 % and 6.0 % of the extracted cell at every corner (runs in the sizing guide) |
 | `duiren_bandpass` | Band-pass filter built on the inductor | Not built yet |
 
 The open items stand in `signoff/pending`, one row each. Until that list is empty, sign-off ends SIGNOFF OPEN and no release is cut. The sizing engine is described in `doc/sizing.md`, the device tables that it reads in `doc/characterisation.md`, and the first hand sizing of the inductor in `doc/hand_sizing.md`.

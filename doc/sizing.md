@@ -98,7 +98,7 @@ Across the corners at code 4, L at 1 MHz runs from 203.6 uH (ff_cold) to 455.4 u
 | 8 | 4 | 4 | 14 | 44.7 dB (ff_cold, code 0) | 0.338 V (fs_cold, code 7) |
 | 8 | 8 | 4 | 13 | 46.2 dB (ff_cold, code 0) | 0.280 V (fs_cold, code 7) |
 
-No pair meets the 54 dB budget, nor the 50 dB limit of the dynamic-range row. The worst case of every pair is code 0, where I1 is one unit and Vov1 falls to 0.10 to 0.14 V. The 4/8 um pair lies within 0.5 dB of the best (8/8 um) and is shorter, so it was chosen. At code 4 the estimate is 50.2 to 51.9 dB.
+No pair meets the 54 dB budget, nor the 50 dB limit of the dynamic-range row. The worst case of every pair is code 0, where I1 is one unit and Vov1 falls to 0.10 to 0.14 V. The 4/8 um pair lies within 0.5 dB of the best (8/8 um) and is shorter, so it was chosen. At code 4 the estimate is 50.2 to 51.7 dB.
 
 ## Prediction against the extracted cell
 
