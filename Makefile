@@ -5,52 +5,109 @@ PDK ?= sky130A
 PYTHON_EXE ?= python3
 JOBS ?= 2
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-XSCHEMRC := $(CURDIR)/xschem/xschemrc
 VENV ?= build/venv
 
 CELLS := duiren_inductor
 BENCHES := inductor_ac operating_point
+SIZING := sizing/size.tcl sizing/engine.tcl sizing/equations.tcl sizing/tables.tcl
 
-.PHONY: all size schematics refresh-schematics netlist benches layout characterise refresh-char char-plots test venv derivation signoff sim op-report clean
+# Choose the target and its build folder
+# The committed target builds into build/ and netlists the committed copies
+# of its schematics in xschem/. Any other target builds into
+# build/targets/NAME, netlists its own emitted schematics there and signs
+# off with a configuration written there, so that no committed file changes.
+COMMITTED_TARGET := targets/bandpass_5mhz.tcl
+TARGET ?= $(COMMITTED_TARGET)
+TARGET_NAME := $(basename $(notdir $(TARGET)))
+ifeq ($(abspath $(TARGET)),$(abspath $(COMMITTED_TARGET)))
+OWN_TARGET :=
+BUILD := build
+SCHEMATICS := xschem
+SCHEMATIC_INPUTS := $(wildcard xschem/*.sch xschem/*.sym)
+CONFIG := signoff/duiren.toml
+else
+OWN_TARGET := yes
+BUILD := build/targets/$(TARGET_NAME)
+SCHEMATICS := $(BUILD)/xschem
+SCHEMATIC_INPUTS := $(BUILD)/xschem/emitted
+CONFIG := $(BUILD)/duiren.toml
+endif
+WIRING := $(wildcard $(BUILD)/wiring.tcl)
+BENCH ?= inductor_ac
+CORNER ?= tt
+
+.PHONY: all size schematics refresh-schematics netlist benches layout characterise refresh-char char-plots test venv derivation signoff sim lvs signoff-sim wiring config op-report clean
 
 all: size schematics netlist benches layout characterise
 
 # Size the design
-size: build/sizing/design.tcl
+# A wiring file from make wiring takes the place of the target's wiring_ff.
+size: $(BUILD)/sizing/design.tcl
 
-build/sizing/design.tcl: targets/bandpass_5mhz.tcl sizing/size.tcl sizing/engine.tcl sizing/equations.tcl sizing/tables.tcl char/corners.tcl $(wildcard tests/cases/char/*.tsv)
-	tclsh sizing/size.tcl targets/bandpass_5mhz.tcl tests/cases/char build/sizing
+$(BUILD)/sizing/design.tcl: $(TARGET) $(SIZING) char/corners.tcl $(wildcard tests/cases/char/*.tsv) $(WIRING)
+	tclsh sizing/size.tcl $(if $(WIRING),--wiring $(WIRING)) $(TARGET) tests/cases/char $(BUILD)/sizing
 
 # Emit the schematics
-# The netlists are made from the committed copies in xschem/, which sign-off
-# holds equal to this emission. Refresh them after a change of the design.
-schematics: build/sizing/design.tcl
-	rm -rf build/xschem
-	tclsh sizing/emit_schematics.tcl build/sizing/design.tcl build/xschem
+# The committed target's netlists are made from the committed copies in
+# xschem/, which sign-off holds equal to this emission. Refresh them after a
+# change of the design.
+schematics: $(BUILD)/xschem/emitted
+
+$(BUILD)/xschem/emitted: $(BUILD)/sizing/design.tcl sizing/emit_schematics.tcl
+	rm -rf $(BUILD)/xschem
+	tclsh sizing/emit_schematics.tcl $(BUILD)/sizing/design.tcl $(BUILD)/xschem
+	touch $@
 
 refresh-schematics: schematics
+	@test -z "$(OWN_TARGET)" || { echo "make: refresh-schematics copies the committed target's schematics only" >&2; exit 1; }
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 
 # Netlist the cells
-netlist: $(CELLS:%=build/netlist/%.spice)
+netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-build/netlist/%.spice: xschem/%.sch xschem/*.sch xschem/*.sym xschem/netlist.tcl xschem/xschemrc
+$(BUILD)/netlist/%.spice: $(SCHEMATIC_INPUTS) xschem/netlist.tcl xschem/xschemrc
 	mkdir -p $(@D)
-	tclsh xschem/netlist.tcl cell $< $@
+	DUIREN_SCHEMATICS=$(if $(OWN_TARGET),$(SCHEMATICS)) tclsh xschem/netlist.tcl cell $(SCHEMATICS)/$*.sch $@
 
 # Netlist the testbenches
-benches: $(BENCHES:%=build/benches/%.spice)
+# Each deck includes sizing.spice from its own folder, which gives the
+# frequency of the sized design.
+benches: $(BENCHES:%=$(BUILD)/benches/%.spice) $(BUILD)/benches/sizing.spice
 
-build/benches/%.spice: xschem/tb/%.sch xschem/*.sch xschem/*.sym xschem/netlist.tcl xschem/xschemrc
+$(BUILD)/benches/%.spice: xschem/tb/%.sch $(SCHEMATIC_INPUTS) xschem/netlist.tcl xschem/xschemrc
 	mkdir -p $(@D)
-	tclsh xschem/netlist.tcl bench $< $@
+	DUIREN_SCHEMATICS=$(if $(OWN_TARGET),$(SCHEMATICS)) tclsh xschem/netlist.tcl bench $< $@
+
+$(BUILD)/benches/sizing.spice: $(BUILD)/sizing/design.tcl
+	mkdir -p $(@D)
+	cp $(BUILD)/sizing/bench.spice $@
 
 # Draw the layout
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(CELLS:%=$(BUILD)/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl layout/*.tcl build/sizing/design.tcl
-	mkdir -p build/layout build/gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
+$(BUILD)/gds/%.gds: layout/%.tcl layout/*.tcl $(BUILD)/sizing/design.tcl
+	mkdir -p $(BUILD)/layout $(BUILD)/gds
+	cd $(BUILD)/layout && DUIREN_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
+
+# Write the sign-off configuration of a user's target
+config: $(CONFIG)
+
+$(BUILD)/duiren.toml: signoff/target.toml.in
+	mkdir -p $(@D)
+	sed -e 's|@BUILD@|$(BUILD)|g' -e 's|@NAME@|$(TARGET_NAME)|g' $< > $@
+
+# Check the layout in DRC and LVS and extract it
+lvs: layout netlist benches $(CONFIG)
+	signoff run $(CONFIG) --only drc,lvs,pex
+
+# Run one bench on the extracted netlist
+signoff-sim: layout netlist benches $(CONFIG)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Extract the wiring capacitance for the next sizing
+wiring: layout netlist $(CONFIG)
+	signoff extract $(CONFIG) duiren_inductor
+	tclsh sizing/wiring.tcl build/extracted/duiren_inductor.spice $(BUILD)/wiring.tcl
 
 # Characterise the 5 V devices
 # The tables in tests/cases/char are committed, and sign-off holds them equal
@@ -71,8 +128,10 @@ refresh-char: characterise
 char-plots:
 	tclsh char/plot.tcl --tables tests/cases/char --out doc/char --corner tt
 
-# Run the project's own tests (they need the netlists and decks, not the layout)
-test: size schematics netlist benches venv
+# Run the project's own tests
+# They read the committed target's netlists and decks, not the layout.
+test: venv
+	$(MAKE) --no-print-directory TARGET=$(COMMITTED_TARGET) size schematics netlist benches
 	tclsh tests/all.tcl
 	$(MAKE) --no-print-directory derivation
 
@@ -96,16 +155,17 @@ derivation:
 
 # Run every bench at tt with plain ngspice
 sim: benches
-	tclsh xschem/tb/run_bench.tcl $(BENCHES:%=build/benches/%.spice)
+	SIM_DIR=$(BUILD)/sim tclsh xschem/tb/run_bench.tcl $(BENCHES:%=$(BUILD)/benches/%.spice)
 
 # Report the operating point at every corner
 op-report: build/sizing/design.tcl build/netlist/duiren_inductor.spice build/benches/operating_point.spice
 	tclsh xschem/tb/op_report.tcl signoff/duiren.toml signoff/duiren.limits.toml build/sizing/design.tcl doc/reports/operating_point.md
 
-# Sign off
+# Sign off the committed target
 # The fault q_uses_gm2_derivation runs the derivation tests in a copy, so the
 # venv is made first.
 signoff: all venv
+	@test -z "$(OWN_TARGET)" || { echo "make: signoff runs on the committed target; use make TARGET=$(TARGET) lvs or signoff-sim" >&2; exit 1; }
 	signoff run signoff/duiren.toml
 
 clean:

@@ -9,7 +9,15 @@ proc layout_main {cellname} {
         error "cannot find the project root from [info script]"
     }
     source $root/layout/duiren_draw.tcl
-    set sized $root/build/sizing/design.tcl
+
+    # Find the build folder
+    # DUIREN_BUILD names it relative to the project root, so that a user's
+    # own target builds apart from the committed one.
+    set build [file join $root build]
+    if {[info exists ::env(DUIREN_BUILD)] && $::env(DUIREN_BUILD) ne ""} {
+        set build [file join $root $::env(DUIREN_BUILD)]
+    }
+    set sized $build/sizing/design.tcl
     if {![file readable $sized]} {
         error "missing $sized: run `make size` first"
     }
@@ -37,10 +45,10 @@ proc layout_main {cellname} {
 
     # Delete the old views
     # A failed run then leaves no stale view behind.
-    file mkdir $root/build/layout $root/build/gds $root/build/lef
-    file delete -force $root/build/gds/$cellname.gds $root/build/lef/$cellname.lef
-    foreach f [glob -nocomplain $root/build/layout/*.mag] {file delete $f}
-    cd $root/build/layout
+    file mkdir $build/layout $build/gds $build/lef
+    file delete -force $build/gds/$cellname.gds $build/lef/$cellname.lef
+    foreach f [glob -nocomplain $build/layout/*.mag] {file delete $f}
+    cd $build/layout
 
     # Open the top cell
     drc off
@@ -270,10 +278,10 @@ proc layout_main {cellname} {
     puts "duiren_inductor: [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}] x\
         [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}] um"
     save $cellname
-    gds write $root/build/gds/$cellname.gds
-    lef write $root/build/lef/$cellname.lef -hide
-    foreach f [list build/layout/$cellname.mag build/gds/$cellname.gds build/lef/$cellname.lef] {
-        if {![file exists $root/$f] || [file size $root/$f] == 0} {error "Magic did not write $f"}
+    gds write $build/gds/$cellname.gds
+    lef write $build/lef/$cellname.lef -hide
+    foreach f [list $build/layout/$cellname.mag $build/gds/$cellname.gds $build/lef/$cellname.lef] {
+        if {![file exists $f] || [file size $f] == 0} {error "Magic did not write $f"}
     }
 }
 

@@ -13,11 +13,17 @@ namespace eval duiren::sizing {
     variable mim_density 2.0e-15
 
     # Name the target keys
+    # The filter keys come all together for a band-pass target and are all
+    # left out for an inductor alone. The optional keys take the defaults
+    # below.
     variable target_keys {
-        cell l_uh q frequency_hz f0_mhz code c1 iref_ua i1_units i2_units
-        supply_budget_ua vdd rf_kohm c_load_ff dr_budget_db core_lengths
-        mirror_lengths vov1_min_v wiring_ff
+        cell l_uh q frequency_hz code c1 iref_ua i1_units i2_units
+        supply_budget_ua vdd core_lengths mirror_lengths vov1_min_v wiring_ff
     }
+    variable filter_keys {f0_mhz rf_kohm c_load_ff dr_budget_db}
+    variable optional_keys {tolerance_pct headroom_min_v}
+    variable default_tolerance_pct {l 5 q 10 f0 2}
+    variable default_headroom_min_v 0.1
 }
 
 source [file join $duiren::sizing::here equations.tcl]
@@ -26,6 +32,18 @@ source [file join $duiren::sizing::here tables.tcl]
 # Stop with a message
 proc duiren::sizing::fail {message} {
     return -code error -errorcode {DUIREN SIZING} $message
+}
+
+# Refuse a target or a pair of lengths
+# The stage names the step of the sizing that could not be met, so that the
+# caller can tell a refusal from a fault of the code.
+proc duiren::sizing::refuse {stage message {score 0}} {
+    return -code error -errorcode [list DUIREN REFUSED $stage $score] $message
+}
+
+# Format a figure in engineering units
+proc duiren::sizing::figure {value {digits 4}} {
+    return [format %.${digits}g $value]
 }
 
 # Tell whether a value is a finite decimal number
@@ -38,10 +56,21 @@ proc duiren::sizing::finite {value} {
     return [expr {abs(double($value)) <= 1.7976931348623157e308}]
 }
 
+# Tell whether a target sizes a band-pass
+proc duiren::sizing::has_filter {target} {
+    return [dict exists $target f0_mhz]
+}
+
 # Read a target file
-# The file is run in a safe interpreter and must set the dict target.
+# The file is run in a safe interpreter and must set the dict target. The
+# result holds the optional keys too, with their defaults where the file
+# leaves them out.
 proc duiren::sizing::read_target {path} {
     variable target_keys
+    variable filter_keys
+    variable optional_keys
+    variable default_tolerance_pct
+    variable default_headroom_min_v
     if {![file readable $path]} {
         fail "cannot read the target $path"
     }
@@ -66,17 +95,27 @@ proc duiren::sizing::read_target {path} {
     if {[catch {dict size $target}]} {
         fail "the target in $path is not a dict"
     }
+
+    # Check the keys
     foreach key $target_keys {
         if {![dict exists $target $key]} {
             fail "the target in $path has no $key"
         }
     }
     foreach key [dict keys $target] {
-        if {$key ni $target_keys} {
+        if {$key ni [concat $target_keys $filter_keys $optional_keys]} {
             fail "the target in $path has the unknown key $key"
         }
     }
+    set given [lmap key $filter_keys {expr {[dict exists $target $key] ? $key : [continue]}}]
+    if {[llength $given] > 0 && [llength $given] < [llength $filter_keys]} {
+        set missing [lmap key $filter_keys {expr {$key in $given ? [continue] : $key}}]
+        fail "the target in $path gives [join $given {, }] but not [join $missing {, }]: a band-pass target gives all of [join $filter_keys {, }], and an inductor target none"
+    }
+
+    # Check the values
     foreach key {l_uh q frequency_hz f0_mhz iref_ua supply_budget_ua vdd rf_kohm c_load_ff vov1_min_v} {
+        if {![dict exists $target $key]} continue
         set value [dict get $target $key]
         if {![finite $value] || $value <= 0} {
             fail "the target's $key is '$value', not a positive number"
@@ -97,12 +136,14 @@ proc duiren::sizing::read_target {path} {
     if {[dict get $target c1] ni {moscap mim}} {
         fail "the target's c1 is '[dict get $target c1]', not moscap or mim"
     }
-    if {![finite [dict get $target dr_budget_db]]} {
+    if {[dict exists $target dr_budget_db] && ![finite [dict get $target dr_budget_db]]} {
         fail "the target's dr_budget_db is not a number"
     }
     set wiring [dict get $target wiring_ff]
-    if {[catch {dict size $wiring}] || [lsort [dict keys $wiring]] ne {ind x}} {
-        fail "the target's wiring_ff must give x and ind"
+    if {[catch {dict size $wiring}] || [llength $wiring] != 2 * [dict size $wiring]
+            || [lsort [lmap key [dict keys $wiring] {expr {$key eq "xi" ? [continue] : $key}}]] ne {ind x}
+            || [dict size $wiring] > 3} {
+        fail "the target's wiring_ff must give x and ind, and may give xi"
     }
     dict for {node value} $wiring {
         if {![finite $value] || $value < 0} {
@@ -119,7 +160,84 @@ proc duiren::sizing::read_target {path} {
             }
         }
     }
+
+    # Fill in the optional keys
+    set tolerance $default_tolerance_pct
+    if {[dict exists $target tolerance_pct]} {
+        set given [dict get $target tolerance_pct]
+        if {[catch {dict size $given}] || [llength $given] != 2 * [dict size $given]} {
+            fail "the target's tolerance_pct is not a dict of figures (l, q, f0) and percentages"
+        }
+        dict for {name value} $given {
+            if {![dict exists $default_tolerance_pct $name]} {
+                fail "the target's tolerance_pct names '$name', not one of l, q and f0"
+            }
+            if {![finite $value] || $value <= 0 || $value >= 100} {
+                fail "the target's tolerance_pct of $name is '$value', not a percentage above 0 and below 100"
+            }
+            dict set tolerance $name $value
+        }
+    }
+    dict set target tolerance_pct $tolerance
+    if {![dict exists $target headroom_min_v]} {
+        dict set target headroom_min_v $default_headroom_min_v
+    }
+    set value [dict get $target headroom_min_v]
+    if {![finite $value] || $value < 0} {
+        fail "the target's headroom_min_v is '$value', not a voltage of 0 or more"
+    }
     return $target
+}
+
+# Read a wiring file
+# The file is run in a safe interpreter and must set the dict wiring_ff of
+# x, ind and xi in fF, as sizing/wiring.tcl writes it.
+proc duiren::sizing::read_wiring {path} {
+    if {![file readable $path]} {
+        fail "cannot read the wiring file $path"
+    }
+    set interp [interp create -safe]
+    interp limit $interp commands -value 1000000
+    try {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {[catch {$interp eval $text} message]} {
+            fail "cannot read the wiring file $path: $message"
+        }
+        if {![$interp eval {info exists wiring_ff}]} {
+            fail "the wiring file $path does not set the variable wiring_ff"
+        }
+        set wiring [$interp eval {set wiring_ff}]
+    } finally {
+        interp delete $interp
+    }
+    if {[catch {dict size $wiring}] || [lsort [dict keys $wiring]] ne {ind x xi}
+            || [llength $wiring] != 6} {
+        fail "the wiring file $path must give x, ind and xi"
+    }
+    dict for {node value} $wiring {
+        if {![finite $value] || $value < 0} {
+            fail "the wiring file $path gives $node as '$value', not a capacitance in fF"
+        }
+    }
+    return $wiring
+}
+
+# Check the lengths against the tables
+# The engine reads the tables at their own lengths only, so any other
+# length is refused before the sizing starts.
+proc duiren::sizing::check_lengths {target tables} {
+    foreach {key devices} {core_lengths {nfet} mirror_lengths {nfet pfet}} {
+        foreach device $devices {
+            set lengths [dict get $tables $device lengths]
+            foreach value [dict get $target $key] {
+                if {[lsearch -exact -real $lengths $value] < 0} {
+                    fail "the target's $key holds $value um, which is not a length of the $device tables ([join $lengths {, }] um)"
+                }
+            }
+        }
+    }
 }
 
 # Give the mirror currents at a code
@@ -141,45 +259,72 @@ proc duiren::sizing::supply_current {target code} {
 
 # Find the DC operating point at one corner and code
 # V(ind) is VGS1 and V(x) is V(ind) + VGS2, with M2's body effect and M1's
-# VDS at V(x). A VDS outside the tables' 1.0 to 2.5 V (M1 and M2 above,
-# MB1 below) is read at the table edge.
+# VDS at V(x). Every device is read at its own VDS, and a bias that leaves
+# a current source below the tables' least VDS is refused as a loss of
+# headroom, because no table row can describe it.
 proc duiren::sizing::operating_point {design tables code} {
     variable nfet_finger
     variable pfet_finger
     set target [dict get $design target]
     set vdd [dict get $target vdd]
+    set corner [dict get $tables corner]
     lassign [currents $target $code] i1 i2 unit
     set core [dict get $design core_l]
     set mirror [dict get $design mirror_l]
     set w1 [expr {[dict get $design nf1] * $nfet_finger}]
     set w2 [expr {[dict get $design nf2] * $nfet_finger}]
+    set least_p [lindex [dict get $tables pfet vds] 0]
+    set least_n [lindex [dict get $tables nfet vds] 0]
 
     # Solve the core
-    set vx 2.5
-    for {set pass 0} {$pass < 4} {incr pass} {
-        set m1 [duiren::tables::at_current $tables nfet $core $vx 0 [expr {$i1 / $w1 * 1e6}] 1]
+    # Only M1's output conductance ties V(ind) to V(x), so the passes
+    # settle fast. A bias that has not settled to 1 uV after 20 passes
+    # fails.
+    set vx [expr {$vdd / 2.0}]
+    set settled 0
+    for {set pass 0} {$pass < 20 && !$settled} {incr pass} {
+        set m1 [duiren::tables::at_current $tables nfet $core $vx 0 [expr {$i1 / $w1 * 1e6}]]
         set vind [dict get $m1 vgs_v]
         set m2 [duiren::tables::at_current $tables nfet $core [expr {$vdd - $vind}] $vind \
-            [expr {$i2 / $w2 * 1e6}] 1]
+            [expr {$i2 / $w2 * 1e6}]]
+        set previous $vx
         set vx [expr {$vind + [dict get $m2 vgs_v]}]
+        if {$vdd - $vx < $least_p} {
+            refuse headroom "at $corner, code $code, V(x) = VGS1 + VGS2 = [figure $vind 3] + [figure [dict get $m2 vgs_v] 3] V = [figure $vx 3] V leaves MB1 [figure [expr {$vdd - $vx}] 3] V of the [figure $vdd 3] V supply, below the [figure $least_p 3] V at which it can still act as a current source"
+        }
+        set settled [expr {abs($vx - $previous) < 1e-6}]
+    }
+    if {!$settled} {
+        fail "the operating point at $corner, code $code did not settle in 20 passes (V(x) moved by [figure [expr {$vx - $previous}] 3] V in the last)"
+    }
+    if {$vind < $least_n} {
+        refuse headroom "at $corner, code $code, V(ind) = VGS1 = [figure $vind 3] V leaves MB2 below the [figure $least_n 3] V at which it can still act as a current source"
     }
 
     # Bias the mirrors
     set unit_n [expr {$unit / $nfet_finger * 1e6}]
     set unit_p [expr {$unit / $pfet_finger * 1e6}]
-    set md [duiren::tables::at_current $tables nfet $mirror 1.0 0 $unit_n 1]
-    set md [duiren::tables::at_current $tables nfet $mirror [dict get $md vgs_v] 0 $unit_n 1]
-    set mp [duiren::tables::at_current $tables pfet $mirror 1.0 0 $unit_p 1]
-    set mp [duiren::tables::at_current $tables pfet $mirror [dict get $mp vgs_v] 0 $unit_p 1]
-    set mn [duiren::tables::at_current $tables nfet $mirror [expr {$vdd - [dict get $mp vgs_v]}] 0 $unit_n 1]
-    set mb1 [duiren::tables::at_current $tables pfet $mirror [expr {$vdd - $vx}] 0 $unit_p 1]
-    set mb2 [duiren::tables::at_current $tables nfet $mirror $vind 0 $unit_n 1]
+    set md [duiren::tables::at_current $tables nfet $mirror 1.0 0 $unit_n]
+    set md [duiren::tables::at_current $tables nfet $mirror [dict get $md vgs_v] 0 $unit_n]
+    set mp [duiren::tables::at_current $tables pfet $mirror 1.0 0 $unit_p]
+    set mp [duiren::tables::at_current $tables pfet $mirror [dict get $mp vgs_v] 0 $unit_p]
+    set mn [duiren::tables::at_current $tables nfet $mirror [expr {$vdd - [dict get $mp vgs_v]}] 0 $unit_n]
+    set mb1 [duiren::tables::at_current $tables pfet $mirror [expr {$vdd - $vx}] 0 $unit_p]
+    set mb2 [duiren::tables::at_current $tables nfet $mirror $vind 0 $unit_n]
 
     return [dict create code $code vind $vind vx $vx i1 $i1 i2 $i2 unit $unit \
         M1 $m1 M2 $m2 MD $md MN $mn MP $mp MB1 $mb1 MB2 $mb2 \
         headroom_mb1 [expr {$vdd - $vx - [dict get $mb1 vdsat_v]}] \
         headroom_mb2 [expr {$vind - [dict get $mb2 vdsat_v]}] \
         vov1 [expr {$vind - [dict get $m1 vth_v]}]]
+}
+
+# Give the least headroom of the current sources
+# The result is {volts device}, for MB1 or MB2, whichever is less.
+proc duiren::sizing::least_headroom {op} {
+    set mb1 [dict get $op headroom_mb1]
+    set mb2 [dict get $op headroom_mb2]
+    return [expr {$mb2 < $mb1 ? [list $mb2 MB2] : [list $mb1 MB1]}]
 }
 
 # Give the capacitance of C1
@@ -242,7 +387,7 @@ proc duiren::sizing::small_signal {design tables op} {
         g_x [expr {$gm_mb1 / [dict get $mb1 gm_gds]}] \
         g_ind [expr {$gm_mb2 / [dict get $mb2 gm_gds]}] \
         c_x [expr {$c1 + $cgd2 + $cgb2 + $cgd_mb1 + [dict get $parasitic x]}] \
-        c_xi [expr {$cgs2 + $cgd1}] \
+        c_xi [expr {$cgs2 + $cgd1 + ([dict exists $parasitic xi] ? [dict get $parasitic xi] : 0.0)}] \
         c_ind [expr {$cgs1 + $cgb1 + $cgd_mb2 + [dict get $parasitic ind]}] \
         gm_mb1 $gm_mb1 cgd_mb1 $cgd_mb1 c_pbias $c_pbias \
         gm_mp [expr {[dict get $op MP gm_id_per_v] * $unit}] \
@@ -260,26 +405,54 @@ proc duiren::sizing::predict {design tables code} {
     return [dict merge $figures [dict create op $op p $p]]
 }
 
+# Run a step that may refuse
+# The result is {1 value} or {0 message score stage}. Only the engine's own
+# refusals and the table range errors are caught; any other error is a
+# fault of the code and goes on up.
+proc duiren::sizing::attempt {script} {
+    try {
+        return [list 1 [uplevel 1 $script]]
+    } trap {DUIREN REFUSED} {message options} {
+        lassign [dict get $options -errorcode] - - stage score
+        return [list 0 $message [expr {$score eq "" ? 0 : $score}] $stage]
+    } trap {DUIREN TABLE} {message} {
+        return [list 0 $message 0 table]
+    }
+}
+
+# Give the capacitance of C1 in pF at a finger width
+proc duiren::sizing::c1_at_width {design tables width} {
+    dict set design c1_w $width
+    set op [operating_point $design $tables [dict get $design target code]]
+    return [expr {[c1_value $design $tables [dict get $op vx]] * 1e12}]
+}
+
 # Size C1 for the target L at tt
-# L at 1 MHz rises with C1, so the width of its fingers is bisected.
+# L at the target frequency rises with C1, so the width of its fingers is
+# bisected on the rising branch. A target L that no width reaches is
+# refused with the largest L seen and the reason.
 proc duiren::sizing::solve_c1 {design tables} {
     set target [dict get $design target]
+    set code [dict get $target code]
     set goal [expr {[dict get $target l_uh] * 1e-6}]
+    set megahertz [figure [expr {[dict get $target frequency_hz] / 1e6}]]
 
     # Bracket the width on the rising branch
-    # L at 1 MHz peaks where Q falls to about 1 and then falls, so the width
-    # grows in steps until L passes the goal, and a fall ends the search.
+    # L peaks where Q falls to about 1 and then falls, so the width grows in
+    # steps until L passes the goal, and a fall ends the search.
     set low ""
     set high ""
     set last 0.0
-    for {set width 1.0} {$width <= 400.0} {set width [expr {$width * 1.25}]} {
+    set widest 400.0
+    for {set width 1.0} {$width <= $widest} {set width [expr {$width * 1.25}]} {
         dict set design c1_w $width
-        if {[catch {predict $design $tables [dict get $target code]} result]} {
-            return {}
-        }
-        set l [dict get $result l_h]
+        set l [dict get [predict $design $tables $code] l_h]
         if {$l < $last} {
-            return {}
+            dict set design c1_w $low
+            set p [dict get [predict $design $tables $code] p]
+            set load [expr {[dict get $p gm2] + [dict get $p gmb2]}]
+            set bound [expr {1e6 / (4 * acos(-1) * [dict get $target frequency_hz] * $load)}]
+            refuse inductance "L at $megahertz MHz peaks at [figure [expr {$last * 1e6}]] uH (C1 [figure [c1_at_width $design $tables $low] 3] pF, Q near 1), below the target [dict get $target l_uh] uH: the conductance gm2 + gmb2 = [figure [expr {$load * 1e6}] 3] uS at ind holds L under 1/(2*w*(gm2 + gmb2)) = [figure $bound] uH, so a larger L needs a smaller I2 (i2_units) or a lower frequency" [expr {abs(log($goal / $last))}]
         }
         if {$l >= $goal} {
             set high $width
@@ -288,13 +461,16 @@ proc duiren::sizing::solve_c1 {design tables} {
         set low $width
         set last $l
     }
-    if {$low eq "" || $high eq ""} {
-        return {}
+    if {$high eq ""} {
+        refuse inductance "C1 at its largest ([dict get $design c1_nf] fingers of [figure $low] by [dict get $design c1_l] um, [figure [c1_at_width $design $tables $low] 3] pF) gives L at $megahertz MHz of [figure [expr {$last * 1e6}]] uH, below the target [dict get $target l_uh] uH" [expr {abs(log($goal / $last))}]
+    }
+    if {$low eq ""} {
+        refuse inductance "C1 at its least (1 um fingers, [figure [c1_at_width $design $tables 1.0] 3] pF with the device capacitance at x) already gives L at $megahertz MHz of [figure [expr {$l * 1e6}]] uH, above the target [dict get $target l_uh] uH: gm1*gm2 is too small for this L" [expr {abs(log($l / $goal))}]
     }
     for {set i 0} {$i < 40} {incr i} {
         set middle [expr {($low + $high) / 2.0}]
         dict set design c1_w $middle
-        set result [predict $design $tables [dict get $target code]]
+        set result [predict $design $tables $code]
         if {[dict get $result l_h] < $goal} {
             set low $middle
         } else {
@@ -307,62 +483,108 @@ proc duiren::sizing::solve_c1 {design tables} {
 
 # Size the core for one pair of lengths
 # M1 takes the most fingers that keep Vov1 at its least value at tt, M2 the
-# finger count whose Q at the target L lies nearest the target Q.
+# finger count whose Q at the target L lies nearest the target Q. The
+# result notes why Q can come no nearer, for the tolerance check.
 proc duiren::sizing::solve_core {target tables core mirror} {
     variable moscap_length
     variable moscap_fingers
+    variable nfet_finger
+    set wiring [dict get $target wiring_ff]
     set design [dict create target $target core_l $core mirror_l $mirror \
         nf1 1 nf2 1 c1_w 10.0 c1_l $moscap_length c1_nf $moscap_fingers \
-        parasitic [dict create x [expr {[dict get $target wiring_ff x] * 1e-15}] \
-            ind [expr {[dict get $target wiring_ff ind] * 1e-15}]]]
+        parasitic [dict create x [expr {[dict get $wiring x] * 1e-15}] \
+            ind [expr {[dict get $wiring ind] * 1e-15}] \
+            xi [expr {([dict exists $wiring xi] ? [dict get $wiring xi] : 0) * 1e-15}]]]
     if {[dict get $target c1] eq "mim"} {
         dict set design c1_l 30.0
         dict set design c1_nf 1
     }
     set code [dict get $target code]
+    lassign [currents $target $code] i1
 
     # Choose the M1 fingers
+    # One finger gives the most overdrive, so a first finger that misses
+    # Vov1 refuses the pair; a later one ends the search. M2 stands in with
+    # three times M1's fingers, or with its widest 32 where that narrow an
+    # M2 leaves MB1 no headroom, because V(x) moves Vov1 only through M1's
+    # VDS.
     set nf1 0
     for {set n 1} {$n <= 16} {incr n} {
         dict set design nf1 $n
         dict set design nf2 [expr {3 * $n}]
-        if {[catch {operating_point $design $tables $code} op]} {
-            break
+        lassign [attempt {operating_point $design $tables $code}] ok op
+        if {!$ok} {
+            dict set design nf2 32
+            if {$n == 1} {
+                set op [operating_point $design $tables $code]
+            } else {
+                lassign [attempt {operating_point $design $tables $code}] ok op
+                if {!$ok} break
+            }
         }
         if {[dict get $op vov1] < [dict get $target vov1_min_v]} {
+            if {$n == 1} {
+                refuse overdrive "one M1 finger of $nfet_finger/$core um at I1 = [figure [expr {$i1 * 1e6}] 3] uA (code $code) has Vov1 = [figure [dict get $op vov1] 3] V at tt, below the target's [dict get $target vov1_min_v] V: I1 is too small for this core length"
+            }
             break
         }
         set nf1 $n
     }
-    if {$nf1 == 0} {
-        fail "no M1 of L $core um keeps Vov1 at [dict get $target vov1_min_v] V at tt"
-    }
     dict set design nf1 $nf1
 
     # Choose the M2 fingers and C1
+    # One M2 finger gives the least gm2 and so the largest L, so its refusal
+    # is the one that explains an L out of reach.
     set best {}
+    set first_refusal ""
+    set reached {}
     set goal [dict get $target q]
     for {set n 1} {$n <= 32} {incr n} {
         dict set design nf2 $n
-        if {[catch {solve_c1 $design $tables} sized] || $sized eq ""} {
+        lassign [attempt {solve_c1 $design $tables}] ok sized score stage
+        if {!$ok} {
+            if {$first_refusal eq ""} {
+                set first_refusal [list "with $n M2 finger[expr {$n > 1 ? "s" : ""}], $sized" $score $stage]
+            }
             continue
         }
         set figures [predict $sized $tables $code]
-        set miss [expr {abs([dict get $figures q] / $goal - 1)}]
+        set q [dict get $figures q]
+        lappend reached $n $q
+        set miss [expr {abs($q / $goal - 1)}]
         if {$best eq "" || $miss < [lindex $best 0]} {
-            set best [list $miss $sized]
+            set best [list $miss $sized $figures]
         }
 
         # Stop below the target
         # Q falls as M2 widens, so no wider M2 comes nearer.
-        if {[dict get $figures q] < $goal} {
+        if {$q < $goal} {
             break
         }
     }
     if {$best eq ""} {
-        fail "no M2 and C1 of L $core um reach L = [dict get $target l_uh] uH at tt"
+        lassign $first_refusal message score stage
+        refuse [expr {$stage eq "headroom" ? "headroom" : "inductance"}] \
+            "no M2 of L $core um and C1 reach L = [dict get $target l_uh] uH at tt; $message" $score
     }
-    return [lindex $best 1]
+    lassign $best miss design figures
+
+    # Note why Q comes no nearer
+    set counts [dict keys $reached]
+    set n [dict get $design nf2]
+    set q [dict get $figures q]
+    set p [dict get $figures p]
+    set load [expr {([dict get $p gm2] + [dict get $p gmb2]) * 1e6}]
+    if {$q < $goal && $n == [lindex $counts 0]} {
+        set note "the fewest M2 fingers that reach the target L ($n) still load ind with gm2 + gmb2 = [figure $load 3] uS against gm1 = [figure [expr {[dict get $p gm1] * 1e6}] 3] uS, so a higher Q needs more gm1 (a larger I1, i1_units) or a lower L or Q"
+    } elseif {$q > $goal && $n == 32} {
+        set note "even 32 M2 fingers leave Q above the target, so a lower Q needs a larger I2 (i2_units)"
+    } else {
+        set steps [lmap {count value} $reached {expr {abs($count - $n) <= 1 ? "[figure $value 3] with $count" : [continue]}}]
+        set note "Q moves in steps with the M2 finger count ([join $steps {, }] fingers), and the target lies between two steps"
+    }
+    dict set design q_note $note
+    return $design
 }
 
 # Size CF for the centre frequency at tt
@@ -374,9 +596,11 @@ proc duiren::sizing::solve_cf {design tables} {
     set rf [expr {[dict get $target rf_kohm] * 1e3}]
     set c_load [expr {[dict get $target c_load_ff] * 1e-15}]
     set f0 [expr {[dict get $target f0_mhz] * 1e6}]
-    set low 0.1e-12
-    set high 50e-12
-    for {set i 0} {$i < 50} {incr i} {
+    set least 0.1e-12
+    set largest 50e-12
+    set low $least
+    set high $largest
+    for {set i 0} {$i < 30} {incr i} {
         set cf [expr {sqrt($low * $high)}]
         set peak [bandpass_peak $p $rf $cf $c_load $f0]
         if {[lindex $peak 0] > $f0} {
@@ -389,26 +613,64 @@ proc duiren::sizing::solve_cf {design tables} {
     lassign [bandpass_peak $p $rf $cf $c_load $f0] f_peak gain
 
     # Refuse a centre frequency out of reach
-    # The peak search steps by 0.8 %, so a peak more than 2 % from f0 means
-    # that CF's range cannot reach it.
-    if {abs($f_peak / $f0 - 1) > 0.02} {
-        fail "no CF from 0.1 to 50 pF puts the peak at [dict get $target f0_mhz] MHz (it lies at [format %.4g [expr {$f_peak / 1e6}]] MHz)"
+    set tolerance [dict get $target tolerance_pct f0]
+    set miss [expr {abs($f_peak / $f0 - 1) * 100}]
+    if {$miss > $tolerance} {
+        set nearest "[figure [expr {$f_peak / 1e6}]] MHz with CF of [figure [expr {$cf * 1e12}] 3] pF"
+        if {$f_peak > $f0} {
+            set cause "CF would have to exceed [figure [expr {$largest * 1e12}]] pF, so L is too small for this centre frequency"
+        } else {
+            set cause "the inductor with the [dict get $target c_load_ff] fF load and the least CF of [figure [expr {$least * 1e12}]] pF already peaks below it, so L is too large for this centre frequency"
+        }
+        refuse centre_frequency "the centre frequency reaches [figure $miss 3] % from the target [dict get $target f0_mhz] MHz at best ($nearest), outside the tolerance of $tolerance %: $cause"
     }
     return [dict create rf $rf cf $cf c_load $c_load f_peak $f_peak gain $gain]
 }
 
 # Find the peak of the band-pass near a frequency
+# A grid of 3.9 % steps over a decade each side of f0 finds the highest
+# point, and a golden-section search between its neighbours refines it to
+# 1e-5 in frequency. The result is {frequency gain}.
 proc duiren::sizing::bandpass_peak {p rf cf c_load f0} {
-    set best {0 0}
-    for {set i -300} {$i <= 300} {incr i} {
-        set f [expr {$f0 * 10.0 ** ($i / 300.0)}]
-        set h [duiren::equations::magnitude \
-            [duiren::equations::bandpass $p $rf $cf $c_load [expr {2 * acos(-1) * $f}]]]
-        if {$h > [lindex $best 1]} {
-            set best [list $f $h]
+    set gain {{p rf cf c_load f} {
+        duiren::equations::magnitude [duiren::equations::bandpass $p $rf $cf $c_load [expr {2 * acos(-1) * $f}]]
+    }}
+
+    # Search the grid
+    set best {}
+    for {set i -60} {$i <= 60} {incr i} {
+        set h [apply $gain $p $rf $cf $c_load [expr {$f0 * 10.0 ** ($i / 60.0)}]]
+        if {$best eq "" || $h > [lindex $best 1]} {
+            set best [list $i $h]
         }
     }
-    return $best
+
+    # Refine between the neighbours
+    # The search runs on log10(f), where the grid is even.
+    set low [expr {log10($f0) + ([lindex $best 0] - 1) / 60.0}]
+    set high [expr {log10($f0) + ([lindex $best 0] + 1) / 60.0}]
+    set ratio [expr {(sqrt(5.0) - 1) / 2}]
+    set a [expr {$high - $ratio * ($high - $low)}]
+    set b [expr {$low + $ratio * ($high - $low)}]
+    set ha [apply $gain $p $rf $cf $c_load [expr {10.0 ** $a}]]
+    set hb [apply $gain $p $rf $cf $c_load [expr {10.0 ** $b}]]
+    while {$high - $low > 4e-6} {
+        if {$ha < $hb} {
+            set low $a
+            set a $b
+            set ha $hb
+            set b [expr {$low + $ratio * ($high - $low)}]
+            set hb [apply $gain $p $rf $cf $c_load [expr {10.0 ** $b}]]
+        } else {
+            set high $b
+            set b $a
+            set hb $ha
+            set a [expr {$high - $ratio * ($high - $low)}]
+            set ha [apply $gain $p $rf $cf $c_load [expr {10.0 ** $a}]]
+        }
+    }
+    set f [expr {10.0 ** (($low + $high) / 2)}]
+    return [list $f [apply $gain $p $rf $cf $c_load $f]]
 }
 
 # Estimate the output noise of the band-pass at one corner and code
@@ -491,6 +753,7 @@ proc duiren::sizing::output_noise {design tables op p filter} {
             rf [list [duiren::equations::complex 1.0] $zero]]
 
         # Add up the sources
+        set injection [duiren::equations::injection $p $rf $cf $c_load $omega]
         set powers {}
         foreach source $sources {
             lassign $source name device l density width path
@@ -500,7 +763,7 @@ proc duiren::sizing::output_noise {design tables op p filter} {
                 set vn [duiren::tables::noise_at $tables $device $l $density $f $width]
             }
             lassign [dict get $gains $path] gain_out gain_x
-            set v [duiren::equations::injected $p $rf $cf $c_load $omega \
+            set v [duiren::equations::injected_by $injection \
                 [duiren::equations::multiply $gain_out [duiren::equations::complex $vn]] \
                 [duiren::equations::multiply $gain_x [duiren::equations::complex $vn]]]
             dict set powers $name [expr {[duiren::equations::magnitude $v] ** 2}]

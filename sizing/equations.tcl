@@ -209,7 +209,8 @@ proc duiren::equations::inductor_figures {p frequency} {
     set z [divide [complex 1.0] [admittance $p $omega]]
     lassign $z re im
     if {$re <= 0.0 || $im <= 0.0} {
-        error "the core is not inductive at $frequency Hz (Z = $re + j$im)"
+        return -code error -errorcode {DUIREN REFUSED inductance} \
+            "the core is not inductive at [format %.4g $frequency] Hz (Z = [format %.4g $re] + j[format %.4g $im] Ohm)"
     }
     return [dict create l_h [expr {$im / $omega}] q [expr {$im / $re}] z $z]
 }
@@ -230,12 +231,21 @@ proc duiren::equations::bandpass {p rf cf c_load omega} {
 # join row ind of the nodal matrix. This is the transfer of every noise
 # current of the core and the mirrors.
 proc duiren::equations::injected {p rf cf c_load omega i_out i_x} {
+    return [injected_by [injection $p $rf $cf $c_load $omega] $i_out $i_x]
+}
+
+# Prepare the injection at one frequency
+# The result {b d determinant} serves every source at that frequency.
+proc duiren::equations::injection {p rf cf c_load omega} {
     set s [complex 0.0 $omega]
     set load [add [complex [expr {1.0 / $rf}]] [multiply $s [complex [expr {$cf + $c_load}]]]]
     lassign [nodal $p $omega $load] a b c d
+    return [list $b $d [subtract [multiply $a $d] [multiply $b $c]]]
+}
 
-    # Solve by Cramer's rule
-    set determinant [subtract [multiply $a $d] [multiply $b $c]]
+# Solve the injection by Cramer's rule
+proc duiren::equations::injected_by {injection i_out i_x} {
+    lassign $injection b d determinant
     set numerator [subtract [multiply $i_out $d] [multiply $b $i_x]]
     return [divide $numerator $determinant]
 }

@@ -74,29 +74,29 @@ proc duiren::sizing::write_design {design path target_path} {
     close $channel
 }
 
-# Format a number for the outputs
-proc duiren::sizing::figure {value {digits 4}} {
-    return [format %.${digits}g $value]
-}
-
 # Choose a design among the candidates
-# Only candidates with MB1 saturated everywhere count. Where some meet the
-# DR budget, the shortest lengths among them win. Where none does, every
-# candidate within 0.5 dB of the best worst-case DR counts as equal, and
-# the shortest lengths among those win, because the estimate is not finer
-# than that.
-proc duiren::sizing::choose {candidates budget} {
+# Only candidates whose current sources keep the least headroom count. With
+# no DR budget (an inductor target) the shortest lengths win. Where some meet
+# the DR budget, the shortest lengths among them win. Where none does, every
+# candidate within 0.5 dB of the best worst-case DR counts as equal, and the
+# shortest lengths among those win, because the estimate is not finer than
+# that.
+proc duiren::sizing::choose {candidates budget {headroom_min 0.0}} {
     set saturated [lmap design $candidates {
-        expr {[lindex [dict get $design worst_headroom] 0] > 0 ? $design : [continue]}
+        expr {[lindex [dict get $design worst_headroom] 0] >= $headroom_min ? $design : [continue]}
     }]
     if {[llength $saturated] == 0} {
-        fail "every candidate leaves MB1 out of saturation at some corner and code"
+        fail "every candidate leaves a current source less than $headroom_min V above VDS,sat at some corner and code"
     }
-    set best [tcl::mathfunc::max {*}[lmap design $saturated {lindex [dict get $design worst_dr] 0}]]
-    set floor [expr {$best >= $budget ? $budget : $best - 0.5}]
+    if {$budget eq ""} {
+        set floor ""
+    } else {
+        set best [tcl::mathfunc::max {*}[lmap design $saturated {lindex [dict get $design worst_dr] 0}]]
+        set floor [expr {$best >= $budget ? $budget : $best - 0.5}]
+    }
     set chosen {}
     foreach design $saturated {
-        if {[lindex [dict get $design worst_dr] 0] < $floor} continue
+        if {$floor ne "" && [lindex [dict get $design worst_dr] 0] < $floor} continue
         set length [expr {[dict get $design core_l] + [dict get $design mirror_l]}]
         if {$chosen eq "" || $length < [lindex $chosen 0]} {
             set chosen [list $length $design]
@@ -105,18 +105,127 @@ proc duiren::sizing::choose {candidates budget} {
     return [lindex $chosen 1]
 }
 
+# Give the stage rank of a refusal
+# A pair refused at a later step of the sizing came nearer to the target,
+# so its refusal is the one that the final message gives.
+proc duiren::sizing::stage_rank {stage} {
+    return [dict get {overdrive 1 headroom_tt 1 inductance 2 tolerance 3 headroom 4 centre_frequency 5} $stage]
+}
+
+# Size one pair of lengths
+# The result is {1 design} for a candidate, or {0 refusal} with the refusal
+# a dict of stage, score and message. Of two refusals at one stage, the one
+# with the lower score came nearer.
+proc duiren::sizing::size_pair {target tables core mirror} {
+    variable corner_order
+    variable report_codes
+    set tt [dict get $tables tt]
+    set frequency [figure [expr {[dict get $target frequency_hz] / 1e6}]]
+    set tolerance [dict get $target tolerance_pct]
+
+    # Solve the core at tt
+    try {
+        set design [solve_core $target $tt $core $mirror]
+    } trap {DUIREN REFUSED} {message options} {
+        lassign [dict get $options -errorcode] - - stage score
+        if {$stage eq "headroom"} {
+            set stage headroom_tt
+        }
+        return [list 0 [dict create stage $stage score [expr {$score eq "" ? 0 : $score}] message $message]]
+    } trap {DUIREN TABLE} {message} {
+        return [list 0 [dict create stage inductance score 0 message $message]]
+    }
+
+    # Hold L and Q to the tolerance
+    set figures [predict $design $tt [dict get $target code]]
+    set misses {}
+    foreach {name key value goal unit} [list l l [expr {[dict get $figures l_h] * 1e6}] [dict get $target l_uh] " uH" \
+            q q [dict get $figures q] [dict get $target q] ""] {
+        set miss [expr {abs($value / $goal - 1) * 100}]
+        if {$miss > [dict get $tolerance $key]} {
+            set message "[string toupper $name] at $frequency MHz reaches [figure $value]$unit at best, [figure $miss 3] % from the target [figure $goal]$unit, outside the tolerance of [dict get $tolerance $key] %"
+            if {$key eq "q"} {
+                append message ": [dict get $design q_note]"
+            }
+            return [list 0 [dict create stage tolerance score $miss message $message]]
+        }
+    }
+
+    # Size CF for the centre frequency
+    set filter ""
+    if {[has_filter $target]} {
+        try {
+            set filter [solve_cf $design $tt]
+        } trap {DUIREN REFUSED} {message} {
+            return [list 0 [dict create stage centre_frequency score 0 message $message]]
+        }
+        dict set design filter $filter
+    }
+
+    # Find the least headroom and the worst DR over the corners
+    set worst {}
+    set headroom {}
+    foreach corner $corner_order {
+        foreach code $report_codes {
+            set corner_tables [dict get $tables $corner]
+            try {
+                set op [operating_point $design $corner_tables $code]
+                if {$filter ne ""} {
+                    set dr [dynamic_range $design $corner_tables $code $filter]
+                    if {$worst eq "" || [dict get $dr dr_db] < [lindex $worst 0]} {
+                        set worst [list [dict get $dr dr_db] $corner $code]
+                    }
+                }
+            } trap {DUIREN REFUSED} {message} {
+                return [list 0 [dict create stage headroom score 1.0 message $message]]
+            } trap {DUIREN TABLE} {message} {
+                return [list 0 [dict create stage headroom score 1.0 message "at $corner, code $code: $message"]]
+            }
+            lassign [least_headroom $op] volts device
+            if {$headroom eq "" || $volts < [lindex $headroom 0]} {
+                set headroom [list $volts $corner $code $device [dict get $op vx] [dict get $op vind]]
+            }
+        }
+    }
+    lassign $headroom volts corner code device vx vind
+    set least [dict get $target headroom_min_v]
+    if {$volts < $least} {
+        set node [expr {$device eq "MB1" ? "V(x) = [figure $vx 3] V" : "V(ind) = [figure $vind 3] V"}]
+        set message "$device keeps only [figure $volts 3] V above VDS,sat at $corner, code $code ($node), less than the least headroom of $least V: "
+        if {$device eq "MB1"} {
+            append message "VGS1 + VGS2 takes too much of the [dict get $target vdd] V supply, so lower I1 and I2 (i1_units, i2_units) or the target L"
+        } else {
+            append message "VGS1 is too small to hold MB2 in saturation, so raise I1 or lengthen the core"
+        }
+        return [list 0 [dict create stage headroom score [expr {-$volts}] message $message]]
+    }
+    dict set design worst_dr $worst
+    dict set design worst_headroom [lrange $headroom 0 3]
+    return [list 1 $design]
+}
+
 # Size and predict
 proc duiren::sizing::main {argv} {
     variable corner_order
     variable report_codes
-    variable nfet_finger
-    variable pfet_finger
-    if {[llength $argv] != 3} {
-        fail "usage: size.tcl TARGET TABLES OUT"
+
+    # Read the arguments
+    set arguments $argv
+    set wiring_path ""
+    if {[lindex $arguments 0] eq "--wiring"} {
+        set wiring_path [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
     }
-    lassign $argv target_path table_folder out
+    if {[llength $arguments] != 3 || $wiring_path eq "" && [lindex $argv 0] eq "--wiring"} {
+        fail "usage: size.tcl ?--wiring WIRING? TARGET TABLES OUT"
+    }
+    lassign $arguments target_path table_folder out
     set root [file dirname [file dirname [file normalize [info script]]]]
     set target [read_target $target_path]
+    if {$wiring_path ne ""} {
+        dict set target wiring_ff [read_wiring $wiring_path]
+        puts "size: wiring capacitance from $wiring_path: [dict get $target wiring_ff] fF"
+    }
     set corners [corner_names $root]
     if {[lsort $corners] ne [lsort $corner_order]} {
         fail "the corner list of the characterisation is not the eleven sign-off corners"
@@ -128,67 +237,66 @@ proc duiren::sizing::main {argv} {
         dict set tables $corner [duiren::tables::load $table_folder $corner]
     }
     puts "size: tables of [llength $corner_order] corners loaded from $table_folder"
+    check_lengths $target [dict get $tables tt]
 
     # Check the supply budget
     set supply7 [supply_current $target 7]
     if {$supply7 * 1e6 > [dict get $target supply_budget_ua]} {
-        fail "the supply current at code 7 is [figure [expr {$supply7 * 1e6}]] uA, over the budget of [dict get $target supply_budget_ua] uA"
+        refuse supply "the supply current at code 7 is [figure [expr {$supply7 * 1e6}]] uA, over the budget of [dict get $target supply_budget_ua] uA"
     }
 
     # Size each pair of lengths
     set candidates {}
+    set refusals {}
     foreach core [dict get $target core_lengths] {
         foreach mirror [dict get $target mirror_lengths] {
-            if {[catch {solve_core $target [dict get $tables tt] $core $mirror} design]} {
-                puts "size: core L $core, mirror L $mirror: $design"
+            lassign [size_pair $target $tables $core $mirror] ok result
+            if {!$ok} {
+                puts "size: core L $core, mirror L $mirror: refused: [dict get $result message]"
+                lappend refusals [dict merge $result [dict create core $core mirror $mirror]]
                 continue
             }
-            set filter [solve_cf $design [dict get $tables tt]]
-            dict set design filter $filter
-
-            # Find the worst dynamic range and MB1 headroom
-            set worst {}
-            set headroom {}
-            set problem ""
-            foreach corner $corner_order {
-                foreach code $report_codes {
-                    if {[catch {dynamic_range $design [dict get $tables $corner] $code $filter} dr]} {
-                        set problem "$corner, code $code: $dr"
-                        break
-                    }
-                    set op [dict get $dr op]
-                    if {$worst eq "" || [dict get $dr dr_db] < [lindex $worst 0]} {
-                        set worst [list [dict get $dr dr_db] $corner $code]
-                    }
-                    if {$headroom eq "" || [dict get $op headroom_mb1] < [lindex $headroom 0]} {
-                        set headroom [list [dict get $op headroom_mb1] $corner $code]
-                    }
-                }
-                if {$problem ne ""} break
+            set design $result
+            set worst [dict get $design worst_dr]
+            set headroom [dict get $design worst_headroom]
+            set line "size: core L $core, mirror L $mirror: M1 [dict get $design nf1] and M2 [dict get $design nf2] fingers, C1 [dict get $design c1_w] um"
+            if {$worst ne ""} {
+                append line ", worst DR [figure [lindex $worst 0]] dB ([lrange $worst 1 2])"
             }
-            if {$problem ne ""} {
-                puts "size: core L $core, mirror L $mirror: $problem"
-                continue
-            }
-            dict set design worst_dr $worst
-            dict set design worst_headroom $headroom
-            puts "size: core L $core, mirror L $mirror: M1 [dict get $design nf1] and M2 [dict get $design nf2] fingers, C1 [dict get $design c1_w] um, worst DR [figure [lindex $worst 0]] dB ([lrange $worst 1 2]), least MB1 headroom [figure [lindex $headroom 0] 3] V ([lrange $headroom 1 2])"
+            append line ", least headroom [figure [lindex $headroom 0] 3] V ([lindex $headroom 3], [lrange $headroom 1 2])"
+            puts $line
             lappend candidates $design
         }
     }
+
+    # Refuse a target that no pair meets
+    # The refusal of the pair that came furthest names the cause.
     if {[llength $candidates] == 0} {
-        fail "no pair of core and mirror lengths gives a design within the tables"
+        set nearest {}
+        foreach refusal $refusals {
+            set key [list [stage_rank [dict get $refusal stage]] [expr {-[dict get $refusal score]}]]
+            if {$nearest eq "" || [lindex $key 0] > [lindex $nearest 0 0]
+                    || [lindex $key 0] == [lindex $nearest 0 0] && [lindex $key 1] > [lindex $nearest 0 1]} {
+                set nearest [list $key $refusal]
+            }
+        }
+        set refusal [lindex $nearest 1]
+        refuse [dict get $refusal stage] "no pair of lengths meets the target; the nearest, core L [dict get $refusal core] um and mirror L [dict get $refusal mirror] um, was refused: [dict get $refusal message]"
     }
 
     # Choose the design
-    set design [choose $candidates [dict get $target dr_budget_db]]
+    set budget [expr {[has_filter $target] ? [dict get $target dr_budget_db] : ""}]
+    set design [choose $candidates $budget [dict get $target headroom_min_v]]
     puts "size: chose core L [dict get $design core_l] um and mirror L [dict get $design mirror_l] um"
+    if {$budget ne "" && [lindex [dict get $design worst_dr] 0] < $budget} {
+        puts "size: note: no pair meets the dynamic-range budget of $budget dB; the chosen pair gives [figure [lindex [dict get $design worst_dr] 0] 3] dB at [lindex [dict get $design worst_dr] 1], code [lindex [dict get $design worst_dr] 2]"
+    }
 
     # Write the outputs
     file mkdir $out
     write_design $design [file join $out design.tcl] $target_path
     write_prediction $design $tables [file join $out prediction.tsv] $target_path
-    write_report $design $tables $candidates [file join $out report.md] $target_path
+    write_report $design $tables $candidates $refusals [file join $out report.md] $target_path
     puts "size: wrote design.tcl, prediction.tsv and report.md in $out"
 }
 
@@ -208,26 +316,33 @@ proc duiren::sizing::write_prediction {design tables path target_path} {
 }
 
 # Write the sizing report
-proc duiren::sizing::write_report {design tables candidates path target_path} {
+proc duiren::sizing::write_report {design tables candidates refusals path target_path} {
     variable corner_order
     variable report_codes
-    variable nfet_finger
-    variable pfet_finger
     set target [dict get $design target]
     set code [dict get $target code]
     set tt [dict get $tables tt]
     set prediction [predict $design $tt $code]
     set op [dict get $prediction op]
     set p [dict get $prediction p]
-    set filter [dict get $design filter]
+    set bandpass [has_filter $target]
+    set megahertz [figure [expr {[dict get $target frequency_hz] / 1e6}]]
+    set tolerance [dict get $target tolerance_pct]
 
     set text "# Sizing report of [dict get $target cell]\n\n"
     append text "Generated by sizing/size.tcl from $target_path and the characterisation tables. Do not edit.\n\n"
-    append text "## Target\n\n| Figure | Target | Predicted at tt |\n| --- | --- | --- |\n"
-    append text "| L at [figure [expr {[dict get $target frequency_hz] / 1e6}]] MHz | [dict get $target l_uh] uH | [figure [expr {[dict get $prediction l_h] * 1e6}]] uH |\n"
-    append text "| Q at [figure [expr {[dict get $target frequency_hz] / 1e6}]] MHz | [dict get $target q] | [figure [dict get $prediction q]] |\n"
-    append text "| Centre frequency | [dict get $target f0_mhz] MHz | [figure [expr {[dict get $filter f_peak] / 1e6}]] MHz |\n"
-    append text "| Supply current at code 7 | [dict get $target supply_budget_ua] uA at most | [figure [expr {[supply_current $target 7] * 1e6}]] uA |\n\n"
+    if {!$bandpass} {
+        append text "The target is an inductor alone, so no CF, RF or dynamic-range estimate is sized or reported.\n\n"
+    }
+    append text "## Target\n\n| Figure | Target | Tolerance | Predicted at tt |\n| --- | --- | --- | --- |\n"
+    append text "| L at $megahertz MHz | [dict get $target l_uh] uH | [dict get $tolerance l] % | [figure [expr {[dict get $prediction l_h] * 1e6}]] uH |\n"
+    append text "| Q at $megahertz MHz | [dict get $target q] | [dict get $tolerance q] % | [figure [dict get $prediction q]] |\n"
+    if {$bandpass} {
+        set filter [dict get $design filter]
+        append text "| Centre frequency | [dict get $target f0_mhz] MHz | [dict get $tolerance f0] % | [figure [expr {[dict get $filter f_peak] / 1e6}]] MHz |\n"
+    }
+    append text "| Supply current at code 7 | [dict get $target supply_budget_ua] uA at most | | [figure [expr {[supply_current $target 7] * 1e6}]] uA |\n"
+    append text "| Headroom of MB1 and MB2 | [dict get $target headroom_min_v] V at least | | [figure [lindex [dict get $design worst_headroom] 0] 3] V ([lindex [dict get $design worst_headroom] 3] at [lindex [dict get $design worst_headroom] 1], code [lindex [dict get $design worst_headroom] 2]) |\n\n"
 
     append text "## Transconductances at tt, code $code\n\n| Figure | Value |\n| --- | --- |\n"
     append text "| gm1 | [figure [expr {[dict get $p gm1] * 1e6}]] uS |\n"
@@ -237,55 +352,83 @@ proc duiren::sizing::write_report {design tables candidates path target_path} {
     append text "| C1 | [figure [expr {[dict get $p c1] * 1e12}]] pF |\n"
     append text "| Capacitance at x, C1 included | [figure [expr {([dict get $p c_x] + [dict get $p c_xi]) * 1e12}]] pF |\n"
     append text "| Series loss 1/(gm1*gm2*rds1) | [figure [duiren::equations::series_loss $p]] Ohm |\n"
-    append text "| RF, CF | [figure [expr {[dict get $filter rf] / 1e3}]] kOhm, [figure [expr {[dict get $filter cf] * 1e12}]] pF |\n"
-    append text "| Peak gain at tt | [figure [dict get $filter gain] 3] |\n\n"
+    if {$bandpass} {
+        append text "| RF, CF | [figure [expr {[dict get $filter rf] / 1e3}]] kOhm, [figure [expr {[dict get $filter cf] * 1e12}]] pF |\n"
+        append text "| Peak gain at tt | [figure [dict get $filter gain] 3] |\n"
+    }
+    append text "\n"
 
     append text "## Devices at tt, code $code\n\n"
-    append text "| Device | W (um) | L (um) | ID (uA) | gm/ID (1/V) | VDS,sat (V) | Headroom (V) |\n| --- | --- | --- | --- | --- | --- | --- |\n"
-    set k [expr {$code + 1}]
+    append text "| Device | W (um) | L (um) | ID (uA) | gm/ID (1/V) | VDS (V) | VDS,sat (V) | Headroom (V) |\n| --- | --- | --- | --- | --- | --- | --- | --- |\n"
     set vdd [dict get $target vdd]
     foreach {name device} [device_list $design] {
         if {$name eq "C1"} continue
         set w [expr {[dict get $device w] * [dict get $device nf]}]
         set row [dict get $op [expr {$name in {MR} ? "M1" : ($name eq "MBR" ? "MB1" : $name)}]]
         switch -- $name {
-            M1 - MR {set id [dict get $op i1]; set vds [dict get $op vx]}
+            M1 {set id [dict get $op i1]; set vds [dict get $op vx]}
+            MR {set id [dict get $op i1]; set vds [dict get $op vind]}
             M2 {set id [dict get $op i2]; set vds [expr {$vdd - [dict get $op vind]}]}
-            MB1 - MBR {set id [dict get $op i1]; set vds [expr {$vdd - [dict get $op vx]}]}
+            MB1 {set id [dict get $op i1]; set vds [expr {$vdd - [dict get $op vx]}]}
+            MBR {set id [dict get $op i1]; set vds [expr {$vdd - [dict get $op vind]}]}
             MB2 {set id [dict get $op i2]; set vds [dict get $op vind]}
-            MP {set id [dict get $op unit]; set vds [dict get $row vgs_v]}
-            MD {set id [dict get $op unit]; set vds [dict get $row vgs_v]}
+            MP - MD {set id [dict get $op unit]; set vds [dict get $row vgs_v]}
             MN {set id [dict get $op unit]; set vds [expr {$vdd - [dict get $op MP vgs_v]}]}
         }
-        if {$name eq "MR"} {set vds [dict get $op vind]}
-        if {$name eq "MBR"} {set vds [expr {$vdd - [dict get $op vind]}]}
-        append text "| $name | [figure $w] | [dict get $device l] | [figure [expr {$id * 1e6}]] | [figure [dict get $row gm_id_per_v] 3] | [figure [dict get $row vdsat_v] 3] | [figure [expr {$vds - [dict get $row vdsat_v]}] 3] |\n"
+        append text "| $name | [figure $w] | [dict get $device l] | [figure [expr {$id * 1e6}]] | [figure [dict get $row gm_id_per_v] 3] | [figure $vds 3] | [figure [dict get $row vdsat_v] 3] | [figure [expr {$vds - [dict get $row vdsat_v]}] 3] |\n"
     }
-    append text "\nThe headroom is VDS minus VDS,sat, both from the tables. MB1's VDS lies below the tables' 1.0 V, so its figures are read from the 1.0 V rows, and M1's VDS above 2.5 V from the 2.5 V rows.\n\n"
+    append text "\nThe headroom is VDS minus VDS,sat. MR and MBR share the table rows of M1 and MB1, although they sit at their own VDS.\n\n"
 
-    append text "## Every corner at codes 0, 4 and 7\n\n"
-    append text "| Corner | Code | L (uH) | Q | V(x) (V) | Vov1 (V) | MB1 headroom (V) | Output noise (uV) | DR estimate (dB) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- |\n"
+    append text "## Every corner at codes [join $report_codes {, }]\n\n"
+    if {$bandpass} {
+        append text "| Corner | Code | L (uH) | Q | V(x) (V) | Vov1 (V) | MB1 headroom (V) | MB2 headroom (V) | Output noise (uV) | DR estimate (dB) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n"
+    } else {
+        append text "| Corner | Code | L (uH) | Q | V(x) (V) | Vov1 (V) | MB1 headroom (V) | MB2 headroom (V) |\n| --- | --- | --- | --- | --- | --- | --- | --- |\n"
+    }
     foreach corner $corner_order {
         foreach c $report_codes {
             set t [dict get $tables $corner]
             set figures [predict $design $t $c]
             set o [dict get $figures op]
-            set dr [dynamic_range $design $t $c $filter]
-            append text "| $corner | $c | [figure [expr {[dict get $figures l_h] * 1e6}]] | [figure [dict get $figures q] 3] | [figure [dict get $o vx] 3] | [figure [dict get $o vov1] 3] | [figure [dict get $o headroom_mb1] 3] | [figure [expr {[dict get $dr vn_out] * 1e6}] 3] | [figure [dict get $dr dr_db] 3] |\n"
+            append text "| $corner | $c | [figure [expr {[dict get $figures l_h] * 1e6}]] | [figure [dict get $figures q] 3] | [figure [dict get $o vx] 3] | [figure [dict get $o vov1] 3] | [figure [dict get $o headroom_mb1] 3] | [figure [dict get $o headroom_mb2] 3] |"
+            if {$bandpass} {
+                set dr [dynamic_range $design $t $c $filter]
+                append text " [figure [expr {[dict get $dr vn_out] * 1e6}] 3] | [figure [dict get $dr dr_db] 3] |"
+            }
+            append text "\n"
         }
     }
-    append text "\nThe dynamic range is the estimate 20*log10(0.14*Vov1/vn_out), with the output noise integrated from 10 kHz to 1 GHz over every device of the core and the mirrors. It is not the dynamic-range bench.\n\n"
+    if {$bandpass} {
+        append text "\nThe dynamic range is the estimate 20*log10(0.14*Vov1/vn_out), with the output noise integrated from 10 kHz to 1 GHz over every device of the core and the mirrors. It is not the dynamic-range bench.\n"
+    }
+    append text "\n"
 
-    append text "## Lengths tried\n\n| Core L (um) | Mirror L (um) | M1 fingers | M2 fingers | C1 finger W (um) | Worst DR estimate (dB) | Least MB1 headroom (V) |\n| --- | --- | --- | --- | --- | --- | --- |\n"
+    append text "## Lengths tried\n\n| Core L (um) | Mirror L (um) | M1 fingers | M2 fingers | C1 finger W (um) |"
+    append text [expr {$bandpass ? " Worst DR estimate (dB) |" : ""}] " Least headroom (V) |\n"
+    append text [string repeat "| --- " [expr {$bandpass ? 7 : 6}]] "|\n"
     foreach candidate $candidates {
         set worst [dict get $candidate worst_dr]
         set headroom [dict get $candidate worst_headroom]
-        append text "| [dict get $candidate core_l] | [dict get $candidate mirror_l] | [dict get $candidate nf1] | [dict get $candidate nf2] | [dict get $candidate c1_w] | [figure [lindex $worst 0] 3] ([lindex $worst 1], code [lindex $worst 2]) | [figure [lindex $headroom 0] 3] ([lindex $headroom 1], code [lindex $headroom 2]) |\n"
+        append text "| [dict get $candidate core_l] | [dict get $candidate mirror_l] | [dict get $candidate nf1] | [dict get $candidate nf2] | [dict get $candidate c1_w] |"
+        if {$bandpass} {
+            append text " [figure [lindex $worst 0] 3] ([lindex $worst 1], code [lindex $worst 2]) |"
+        }
+        append text " [figure [lindex $headroom 0] 3] ([lindex $headroom 3], [lindex $headroom 1], code [lindex $headroom 2]) |\n"
     }
-    set worst [dict get $design worst_dr]
-    if {[lindex $worst 0] < [dict get $target dr_budget_db]} {
-        set best [tcl::mathfunc::max {*}[lmap candidate $candidates {lindex [dict get $candidate worst_dr] 0}]]
-        append text "\nNo pair of lengths meets the dynamic-range budget of [dict get $target dr_budget_db] dB at every corner and code. The chosen pair, core L [dict get $design core_l] um and mirror L [dict get $design mirror_l] um, gives [figure [lindex $worst 0] 3] dB at [lindex $worst 1] and code [lindex $worst 2], within 0.5 dB of the best worst case of the pairs tried ([figure $best 3] dB), and has the shortest lengths among those.\n"
+    if {[llength $refusals]} {
+        append text "\n## Lengths refused\n\n| Core L (um) | Mirror L (um) | Reason |\n| --- | --- | --- |\n"
+        foreach refusal $refusals {
+            append text "| [dict get $refusal core] | [dict get $refusal mirror] | [dict get $refusal message] |\n"
+        }
+    }
+    if {$bandpass} {
+        set worst [dict get $design worst_dr]
+        if {[lindex $worst 0] < [dict get $target dr_budget_db]} {
+            set best [tcl::mathfunc::max {*}[lmap candidate $candidates {lindex [dict get $candidate worst_dr] 0}]]
+            append text "\nNo pair of lengths meets the dynamic-range budget of [dict get $target dr_budget_db] dB at every corner and code. The chosen pair, core L [dict get $design core_l] um and mirror L [dict get $design mirror_l] um, gives [figure [lindex $worst 0] 3] dB at [lindex $worst 1] and code [lindex $worst 2], within 0.5 dB of the best worst case of the pairs tried ([figure $best 3] dB), and has the shortest lengths among those.\n"
+        }
+    } else {
+        append text "\nWith no dynamic-range budget, the pair with the shortest total length among those that hold the headroom was chosen.\n"
     }
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -293,8 +436,13 @@ proc duiren::sizing::write_report {design tables candidates path target_path} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {duiren::sizing::main $argv} message]} {
+    try {
+        duiren::sizing::main $argv
+    } trap {DUIREN} {message} {
         puts stderr "size: $message"
         exit 1
+    } on error {message options} {
+        puts stderr "size: internal error: $message\n[dict get $options -errorinfo]"
+        exit 2
     }
 }

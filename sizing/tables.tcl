@@ -17,6 +17,12 @@ proc duiren::tables::fail {message} {
     return -code error -errorcode {DUIREN TABLE} $message
 }
 
+# Format a value for a message
+# Four digits are as many as a bias or a density needs in a refusal.
+proc duiren::tables::shown {value} {
+    return [format %.4g $value]
+}
+
 # Read a table file
 # The result is {width rows temperature}: the width in um and the
 # temperature in C from the second header line (0 and empty where it names
@@ -120,7 +126,7 @@ proc duiren::tables::bracket {values value what {clamp 0}} {
     set last [lindex $values end]
     if {$value < $first - 1e-9 || $value > $last + 1e-9} {
         if {!$clamp} {
-            fail "$what of $value lies outside the tables' range $first to $last"
+            fail "$what of [shown $value] lies outside the tables' range $first to $last"
         }
         set value [expr {$value < $first ? $first : $last}]
     }
@@ -143,7 +149,7 @@ proc duiren::tables::bracket {values value what {clamp 0}} {
 proc duiren::tables::sweep_at_current {sweep id_w what} {
     variable floor_ua_um
     if {$id_w < $floor_ua_um} {
-        fail "$what asks for $id_w uA/um, below the tables' floor of $floor_ua_um uA/um"
+        fail "$what asks for [shown $id_w] uA/um, below the tables' floor of $floor_ua_um uA/um"
     }
     set previous {}
     foreach row $sweep {
@@ -153,7 +159,7 @@ proc duiren::tables::sweep_at_current {sweep id_w what} {
                 return $row
             }
             if {$previous eq ""} {
-                fail "$what asks for $id_w uA/um, below the least density [lindex $row 4] of the sweep"
+                fail "$what asks for [shown $id_w] uA/um, below the least density [lindex $row 4] of the sweep"
             }
             set low [lindex $previous 4]
             set t [expr {(log($id_w) - log($low)) / (log($density) - log($low))}]
@@ -161,7 +167,7 @@ proc duiren::tables::sweep_at_current {sweep id_w what} {
         }
         set previous $row
     }
-    fail "$what asks for $id_w uA/um, above the greatest density [lindex $previous 4] of the sweep"
+    fail "$what asks for [shown $id_w] uA/um, above the greatest density [lindex $previous 4] of the sweep"
 }
 
 # Look up a device at a current density
@@ -178,7 +184,7 @@ proc duiren::tables::at_current {tables device l vds vsb id_w {clamp_vds 0}} {
         fail "$device L of $l um is not a table length ([join [dict get $table lengths] {, }])"
     }
     set l [lindex [dict get $table lengths] $index]
-    set what "$device at [dict get $tables corner], L $l, VDS $vds, VSB $vsb"
+    set what "$device at [dict get $tables corner], L $l um, VDS [shown $vds] V, VSB [shown $vsb] V"
     lassign [bracket [dict get $table vds] $vds "$device VDS" $clamp_vds] i u
     lassign [bracket [dict get $table vsb] $vsb "$device VSB"] j v
     set values [dict get $table vds]
@@ -229,7 +235,7 @@ proc duiren::tables::noise_at {tables device l id_w frequency total_width} {
                 break
             }
             if {$previous eq ""} {
-                fail "$what asks for $id_w uA/um, below the noise table's least density"
+                fail "$what asks for [shown $id_w] uA/um, below the noise table's least density"
             }
             set a [lindex $previous 2]
             set t [expr {(log($id_w) - log($a)) / (log([lindex $row 2]) - log($a))}]
@@ -241,10 +247,10 @@ proc duiren::tables::noise_at {tables device l id_w frequency total_width} {
         set previous $row
     }
     if {$found eq ""} {
-        fail "$what asks for $id_w uA/um, above the noise table's greatest density"
+        fail "$what asks for [shown $id_w] uA/um, above the noise table's greatest density"
     }
     if {$frequency < [lindex $noise_frequencies 0]} {
-        fail "$what is asked at $frequency Hz, below the table's 10 kHz"
+        fail "$what is asked at [shown $frequency] Hz, below the table's 10 kHz"
     }
     set density [lindex $found end]
     for {set k 0} {$k < 2} {incr k} {

@@ -15,6 +15,12 @@ source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
 # schematics and symbols, duiren_inductor.sym, and tb/ beneath it.
 append XSCHEM_LIBRARY_PATH :[file normalize [file dirname [info script]]]
 
+# A user's own target: its emitted schematics and symbols, ahead of the
+# committed ones, from the folder that DUIREN_SCHEMATICS names.
+if {[info exists env(DUIREN_SCHEMATICS)] && $env(DUIREN_SCHEMATICS) ne {}} {
+    set XSCHEM_LIBRARY_PATH [file normalize $env(DUIREN_SCHEMATICS)]:$XSCHEM_LIBRARY_PATH
+}
+
 set netlist_type spice
 # Undo in memory: with undo on disk, many xschem runs started in one second
 # can clash over their undo folders.

@@ -1,0 +1,20 @@
+# Sizing case: an inductor alone
+# No filter keys are given, so no CF, RF or dynamic-range estimate is
+# sized, and an f0 out of CF's reach can't refuse the inductor.
+set target {
+    cell duiren_inductor
+    l_uh 400
+    q 2.2
+    frequency_hz 1e6
+    code 4
+    c1 moscap
+    iref_ua 2.0
+    i1_units 1
+    i2_units 2
+    supply_budget_ua 100
+    vdd 3.3
+    core_lengths {4}
+    mirror_lengths {8}
+    vov1_min_v 0.3
+    wiring_ff {x 72 ind 42}
+}

@@ -1,0 +1,5 @@
+* Wiring case: a capacitor with a parameter after its value
+.subckt duiren_inductor vdd vss ind vcm iref
+X0 ind x vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
+C0 x vdd 10f m=2
+.ends
