@@ -18,7 +18,7 @@ namespace eval char {
     variable vgs_start 0.30
     variable vgs_stop 2.50
     variable vgs_step 0.05
-    variable vds_values {1.0 1.65 2.5}
+    variable vds_values {0.25 0.5 0.75 1.0 1.65 2.5 3.3}
     variable vsb_values {0 0.25 0.5 0.75 1.0 1.25 1.5}
 
     # Set the noise grid
