@@ -17,6 +17,19 @@ vpd pd 0 dc @pfet_vd@
 vpb pb 0 dc @pfet_vb@
 xp pd pg ps pb sky130_fd_pr__pfet_g5v0d10v5 l=@pfet_l@ w=@pfet_w@ nf=1
 
+* Bias four pfets at the low VDS rows of one L and VGS
+* They share the gate and differ only in the drain voltage, so that the fall
+* of gm/gds below VDS,sat is met outside the sweep.
+vsg sg 0 dc @sat_vg@
+vsd1 sd1 0 dc @sat_vd1@
+vsd2 sd2 0 dc @sat_vd2@
+vsd3 sd3 0 dc @sat_vd3@
+vsd4 sd4 0 dc @sat_vd4@
+xs1 sd1 sg dd dd sky130_fd_pr__pfet_g5v0d10v5 l=@sat_l@ w=@pfet_w@ nf=1
+xs2 sd2 sg dd dd sky130_fd_pr__pfet_g5v0d10v5 l=@sat_l@ w=@pfet_w@ nf=1
+xs3 sd3 sg dd dd sky130_fd_pr__pfet_g5v0d10v5 l=@sat_l@ w=@pfet_w@ nf=1
+xs4 sd4 sg dd dd sky130_fd_pr__pfet_g5v0d10v5 l=@sat_l@ w=@pfet_w@ nf=1
+
 * Build a common-source stage of each device with a noiseless load
 * A copy with its drain held at the table's VDS gives the drain current, from
 * which the supply of the load is set before the small-signal runs.
@@ -53,6 +66,24 @@ let pfet_gds = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let pfet_gmbs = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gmbs]
 print nfet_id nfet_gm nfet_gds nfet_gmbs
 print pfet_id pfet_gm pfet_gds pfet_gmbs
+let sat_id_1 = @m.xs1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let sat_gm_1 = @m.xs1.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let sat_gds_1 = @m.xs1.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let sat_vdsat_1 = @m.xs1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let sat_id_2 = @m.xs2.msky130_fd_pr__pfet_g5v0d10v5[id]
+let sat_gm_2 = @m.xs2.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let sat_gds_2 = @m.xs2.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let sat_vdsat_2 = @m.xs2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let sat_id_3 = @m.xs3.msky130_fd_pr__pfet_g5v0d10v5[id]
+let sat_gm_3 = @m.xs3.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let sat_gds_3 = @m.xs3.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let sat_vdsat_3 = @m.xs3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let sat_id_4 = @m.xs4.msky130_fd_pr__pfet_g5v0d10v5[id]
+let sat_gm_4 = @m.xs4.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let sat_gds_4 = @m.xs4.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let sat_vdsat_4 = @m.xs4.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+print sat_id_1 sat_gm_1 sat_gds_1 sat_vdsat_1 sat_id_2 sat_gm_2 sat_gds_2 sat_vdsat_2
+print sat_id_3 sat_gm_3 sat_gds_3 sat_vdsat_3 sat_id_4 sat_gm_4 sat_gds_4 sat_vdsat_4
 
 * Set the supplies of the common-source stages
 let nfet_supply = @cs_nfet_vd@ + abs(@m.xcr.msky130_fd_pr__nfet_g5v0d10v5[id]) * @load@
