@@ -34,7 +34,7 @@ First review
      - M2's source-to-body voltage reaches 1.2 V and M1 sits at VDS of 2.4 V, outside the planned table ranges, and a MOS-cap reads 20 to 28 % above Cgg of a saturated device.
      - medium
      - The characterisation is to sweep VSB to 1.5 V, VDS of 1.0, 1.65 and 2.5 V, L to 8 um, and a separate MOS-cap C-V curve.
-     - The characterisation sweeps VSB from 0 to 1.5 V, VDS of 1.0, 1.65 and 2.5 V and L from 0.5 to 8 um, and writes a separate MOS-cap C-V table. Its tests (char-3.x) check every grid point of every table at all eleven corners. At tt the saturated nfet at L = 8 um (VDS 1.65 V, VSB 0) reads 20.6 to 22.4 % below the MOS-cap at the same gate voltage over 0.8 to 2.5 V, for all three MOS-cap sizes, both with the overlap included. spec:inductance_prediction and spec:q_prediction are not built yet (sizing engine).
+     - The characterisation sweeps VSB from 0 to 1.5 V, VDS of 0.25, 0.5, 0.75, 1.0, 1.65, 2.5 and 3.3 V and L from 0.5 to 8 um, and writes a separate MOS-cap C-V table. Its tests (char-3.x) check every grid point of every table at all eleven corners. At tt the saturated nfet at L = 8 um (VDS 1.65 V, VSB 0) reads 20.6 to 22.4 % below the MOS-cap at the same gate voltage over 0.8 to 2.5 V, for all three MOS-cap sizes, both with the overlap included. spec:inductance_prediction and spec:q_prediction are not built yet (sizing engine).
    * - R5
      - A fully-on nfet_g5v0d10v5 with its drain at its source gives NaN or negative thermal noise, so .noise reads low.
      - medium

@@ -21,14 +21,16 @@ Every device table covers the full grid below. The devices have one finger each,
 | Device width W | 4 um (nfet), 16 um (pfet), nf 1 | 1 |
 | Length L | 0.5, 1, 2, 4, 8 um | 5 |
 | VGS | 0.30 to 2.50 V in steps of 0.05 V | 45 |
-| VDS | 1.0, 1.65, 2.5 V | 3 |
+| VDS | 0.25, 0.5, 0.75, 1.0, 1.65, 2.5 and 3.3 V | 7 |
 | VSB | 0 to 1.5 V in steps of 0.25 V | 7 |
 | Noise, VGS | 0.4 to 2.4 V in steps of 0.1 V, at VDS 1.65 V and VSB 0 V | 21 |
 | Noise, frequency | 10 kHz, 100 kHz and 1 MHz | 3 |
 | MOS-cap, W/L | 5/5, 10/10 and 22.5/20 um | 3 |
 | MOS-cap, VG | -1.00 to 3.30 V in steps of 0.05 V | 87 |
 
-The rows are not limited to saturation. At VDS 1.0 V and a high VGS the long devices are in the linear region, where gm/gds falls to a few (2.2 for the nfet at L 8 um and VGS 2.5 V, where `vdsat_v` is 1.29 V). Read the saturated figures of a device only from the rows where `vds_v` exceeds `vdsat_v`.
+The VDS values reach down to the bias of the current sources MB1 and MB2 and up to the supply, so that M1, whose VDS is V(x) and reaches about 2.9 V, lies inside the grid.
+
+The rows are not limited to saturation. At VDS 0.25 V and a high VGS the long devices are deep in the linear region, where gm/gds falls below 1 (0.165 for the nfet at L 8 um and VGS 2.5 V, where `vdsat_v` is 1.29 V). Read the saturated figures of a device only from the rows where `vds_v` exceeds `vdsat_v`, and note that gm/gds falls well before VDS reaches `vdsat_v`. The pfet at L 8 um and VGS 1.25 V, the bias of the PMOS mirror units at tt (`pfet_tt.tsv`, VSB 0), has a `vdsat_v` of 0.211 V. Its row at VDS 0.25 V lies only 39 mV above that and gives gm/gds 22.6, against 275 at 0.5 V and 370 at 1.0 V. A headroom VDS - VDS,sat of a few tens of millivolts therefore leaves a current source with a small part of its output resistance. Near 0.3 V of headroom (the row at 0.5 V) it keeps about three quarters of its gm/gds at 1.0 V.
 
 ## Table files
 
@@ -36,13 +38,13 @@ For each corner C there are five tables. Each begins with two header lines start
 
 | File | Contents | Rows |
 | --- | --- | --- |
-| `nfet_C.tsv` | nfet_g5v0d10v5 over the full grid, sorted by L, VDS, VSB and VGS | 4725 |
-| `pfet_C.tsv` | pfet_g5v0d10v5 over the full grid, in the same order | 4725 |
+| `nfet_C.tsv` | nfet_g5v0d10v5 over the full grid, sorted by L, VDS, VSB and VGS | 11025 |
+| `pfet_C.tsv` | pfet_g5v0d10v5 over the full grid, in the same order | 11025 |
 | `nfet_C_noise.tsv` | Input-referred noise of the nfet, sorted by L and VGS | 105 |
 | `pfet_C_noise.tsv` | Input-referred noise of the pfet, in the same order | 105 |
 | `moscap_C.tsv` | C-V curve of the nfet_g5v0d10v5 MOS-cap, sorted by size and VG | 261 |
 
-A corner therefore has 9921 rows, and the eleven corners 109131 rows.
+A corner therefore has 22521 rows, and the eleven corners 247731 rows.
 
 | Column | Unit | Meaning |
 | --- | --- | --- |
@@ -65,6 +67,8 @@ A corner therefore has 9921 rows, and the eleven corners 109131 rows.
 The noise tables repeat `id_w_ua_um` and `gm_id_per_v` from the row of the device table at the same L and VGS with VDS 1.65 V and VSB 0 V.
 
 The characterisation tests compare one row of each table at tt with a separate ngspice run, which takes the gate capacitance from the AC gate current. In the `make test` run of 25 December 2026, Cgg/W agreed within 0.1 % for the nfet and 0.2 % for the pfet (tests char-6.1 and char-6.2), and Cgs/W and Cgd/W, taken from the gate current when the source or the drain is driven, agreed within 1 % in the same tests, and the MOS-cap gave 2.892 fF/um² in the table and in the AC run at 22.5/20 um and VG 2.55 V (test char-8.1).
+
+The low-VDS rows are checked in the same way. Test char-9.2 compares the rows of the pfet at L 8 um and VGS 1.4 V at VDS 0.25, 0.5, 0.75 and 1.0 V with four operating points of the same reference run. `vdsat_v` is 0.3325 V there, so the first of these rows lies in the linear region. In the `make test` run of 25 December 2026 after the grid was extended, ID/W, gm/ID, gm/gds and VDS,sat agreed within 1 %, and gm/gds was equal to four digits in table and simulation (2.537, 119.3, 284.1 and 327.6). Test char-9.1 checks at every corner that gm/gds of the pfet at L 8 um and VGS 1.55 V rises with VDS and, below `vdsat_v`, stays under a tenth of its least value at or above `vdsat_v`.
 
 ### Current floor
 
@@ -152,11 +156,11 @@ Over VG 0.8 to 2.5 V, from the threshold upward, the saturated nfet at L 8 um (`
 
 ## Known limits
 
-- The lowest VDS is 1.0 V. MB1 runs at a VDS of 0.56 to 0.96 V over the corners (0.742 V at tt), so its gds can only be read off the 1.0 V rows, which lie above its bias at every corner.
-- Below the current floor the currents fall to 2.6e-22 uA/um (`pfet_sf_cold.tsv`, L 2, VGS 0.3, VDS 1.0, VSB 1.5). gm/ID lies above q/kT (38.7 /V at 27 C) in 573 rows of the nfet tables and in none of the pfet tables. These rows all lie below 4e-8 uA/um at VSB 1.25 and 1.5 V, and 54 of them are in `nfet_tt.tsv`.
+- The lowest VDS is 0.25 V, so the tables hold MB1 at its own bias, but the grid is coarse there. MB1 carries 0.125 uA/um at L 8 um. In the `make size` run of 25 December 2026 it sat at VDS 0.77 V at tt and code 4, and at 0.42 V at fs_cold and code 7, its lowest. At tt the rows at VGS 1.25 V (`pfet_tt.tsv`, L 8, VSB 0) give gm/gds 275, 351 and 370 at VDS 0.5, 0.75 and 1.0 V, so the 1.0 V rows, from which MB1 was read before the grid reached below 1.0 V, put its gm/gds 5 % high. At fs_cold the rows at VGS 1.25 and 1.3 V (`pfet_fs_cold.tsv`, L 8, VSB 0) give gm/gds 52.1 and 21.1 at VDS 0.25 V, 296 and 260 at 0.5 V, and 359 and 350 at 1.0 V, with `vdsat_v` 0.173 and 0.212 V. Between the 0.25 and 0.5 V rows gm/gds changes six- to twelvefold, so a figure interpolated linearly in VDS between them is rough. In an ngspice run at fs_cold outside the repository on 25 December 2026, a 16/8 um pfet at VGS 1.26 V gave gm/gds 243 at VDS 0.42 V and 358 at 1.0 V, where the sizing engine interpolated 216 from the tables. A device below VDS 0.25 V lies outside the tables.
+- Below the current floor the currents fall to 2.1e-22 uA/um (`pfet_sf_cold.tsv`, L 2, VGS 0.3, VDS 0.25, VSB 1.5). gm/ID lies above q/kT (38.7 /V at 27 C) in 1337 rows of the nfet tables and in none of the pfet tables. These rows all lie below 4e-8 uA/um at VSB 1.25 and 1.5 V, and 126 of them are in `nfet_tt.tsv`.
 - Below about 2e-6 uA/um the density at 1 MHz can exceed that at 10 kHz, because a term that rises with frequency swamps the channel noise there. This holds in 110 rows of the noise tables, 9 of them in `pfet_tt_noise.tsv`, and reaches 100 times in `pfet_sf_cold_noise.tsv` (L 2, VGS 0.4).
 - gm is the internal gm of the model, which lies about 0.5 % above the gm that a circuit sees through the source resistance, so the input-referred noise reads about 0.5 % low (test char-7.1 of the `make test` run of 25 December 2026).
 
 ## Time of the sweep
 
-The full sweep of the eleven corners took 8.1 s, run as `rm -rf build/char` followed by `time make characterise JOBS=2` on 25 December 2026, on a machine with 8 cores. Of that, `characterise.tcl` reported 3.4 s of simulation, and each corner simulated in 0.54 to 0.64 s. The 55 tables of that run were equal byte for byte to the committed tables (`cmp`).
+The full sweep of the eleven corners took 21.7 s, run as `rm -rf build/char` followed by `time make characterise JOBS=2` on 25 December 2026, on a machine with 8 cores that other jobs shared (load average 2.7). Of that, `characterise.tcl` reported 9.1 s of simulation, and each corner simulated in 1.1 to 1.9 s in one ngspice process with one thread. Building and writing the tables takes most of the rest. The 55 tables of that run were equal byte for byte to the committed tables (`cmp`). Before the grid was extended from three VDS values to seven, the same command took 8.1 s.
