@@ -120,16 +120,14 @@ proc duiren::tables::load {folder corner} {
 
 # Find the bracket of a value in a sorted list
 # The result is {index fraction} of the lower neighbour. A value outside the
-# list fails unless clamp is set, which pins it to the nearest end.
-proc duiren::tables::bracket {values value what {clamp 0}} {
+# list fails.
+proc duiren::tables::bracket {values value what} {
     set first [lindex $values 0]
     set last [lindex $values end]
     if {$value < $first - 1e-9 || $value > $last + 1e-9} {
-        if {!$clamp} {
-            fail "$what of [shown $value] lies outside the tables' range $first to $last"
-        }
-        set value [expr {$value < $first ? $first : $last}]
+        fail "$what of [shown $value] lies outside the tables' range $first to $last"
     }
+    set value [expr {min(max($value, $first), $last)}]
     if {[llength $values] == 1} {
         return [list 0 0.0]
     }
@@ -173,7 +171,7 @@ proc duiren::tables::sweep_at_current {sweep id_w what} {
 # Look up a device at a current density
 # L must be one of the table lengths. The result is a dict of the columns,
 # interpolated in VDS and VSB between the four bracketing sweeps.
-proc duiren::tables::at_current {tables device l vds vsb id_w {clamp_vds 0}} {
+proc duiren::tables::at_current {tables device l vds vsb id_w} {
     variable device_columns
     set table [dict get $tables $device]
 
@@ -185,7 +183,7 @@ proc duiren::tables::at_current {tables device l vds vsb id_w {clamp_vds 0}} {
     }
     set l [lindex [dict get $table lengths] $index]
     set what "$device at [dict get $tables corner], L $l um, VDS [shown $vds] V, VSB [shown $vsb] V"
-    lassign [bracket [dict get $table vds] $vds "$device VDS" $clamp_vds] i u
+    lassign [bracket [dict get $table vds] $vds "$device VDS"] i u
     lassign [bracket [dict get $table vsb] $vsb "$device VSB"] j v
     set values [dict get $table vds]
     set bodies [dict get $table vsb]
