@@ -39,7 +39,13 @@ build/netlist/%.spice: xschem/%.sch xschem/*.sch xschem/*.sym xschem/netlist.tcl
 	tclsh xschem/netlist.tcl cell $< $@
 
 # Netlist the testbenches
-benches: $(BENCHES:%=build/benches/%.spice)
+# inductor_ac includes sizing.spice from its own folder, for the frequency
+# of the sized design.
+benches: build/benches/sizing.spice $(BENCHES:%=build/benches/%.spice)
+
+build/benches/sizing.spice: build/sizing/design.tcl
+	mkdir -p $(@D)
+	cp build/sizing/bench.spice $@
 
 build/benches/%.spice: xschem/tb/%.sch xschem/*.sch xschem/*.sym xschem/netlist.tcl xschem/xschemrc
 	mkdir -p $(@D)

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Testbench inductor_ac gives the impedance Z = V(ind) / 1 A of duiren_inductor at 1 MHz, with L = Im(Z)/w and Q = Im(Z)/Re(Z).} -560 -360 0 0 0.3 0.3 {}
+T {Testbench inductor_ac gives the impedance Z = V(ind) / 1 A of duiren_inductor at frequency_hz, with L = Im(Z)/w and Q = Im(Z)/Re(Z). frequency_hz is that of the sized design, from sizing.spice beside the deck (make benches copies it there).} -560 -360 0 0 0.3 0.3 {}
 T {The ideal sources are placed here only. Vdd gives \{vdd\}, which signoff sets per corner, Iref drives 2 uA into iref and Iac drives 1 A AC into ind. vcm is left open.} -560 -320 0 0 0.25 0.25 {}
 C {duiren_inductor.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l1 sig_type=std_logic lab=vdd}
@@ -26,27 +26,32 @@ C {devices/code_shown.sym} -560 160 0 0 {name=bench only_toplevel=false value="
 * corner, and its .param vdd comes after this one (the last .param wins).
 .param vdd=3.3
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+* The frequency of the sized design, as .param and .csparam frequency_hz
+.include sizing.spice
 .ac dec 50 10k 100meg
 .control
 set num_threads=1
 run
-let z_re = real(v(ind))
-let z_im = imag(v(ind))
-meas ac z_re_1mhz find z_re at=1meg
-meas ac z_im_1mhz find z_im at=1meg
+let real_z = real(v(ind))
+let imag_z = imag(v(ind))
+* Give at= the vector by name, because meas reads a named vector to seven
+* digits and a substituted value has six.
+meas ac z_re find real_z at=frequency_hz
+meas ac z_im find imag_z at=frequency_hz
 * A measure that failed leaves no vector: then no figure, and an error.
 set figures = 0
-if length(z_re_1mhz) > 0
-  if length(z_im_1mhz) > 0
-    let l_1mhz_uh = z_im_1mhz / (2 * pi * 1e6) * 1e6
-    let q_1mhz = z_im_1mhz / z_re_1mhz
-    print l_1mhz_uh
-    print q_1mhz
+if length(z_re) > 0
+  if length(z_im) > 0
+    let l_uh = z_im / (2 * pi * frequency_hz) * 1e6
+    let q = z_im / z_re
+    print l_uh
+    print q
+    print frequency_hz
     set figures = 1
   end
 end
 if $figures = 0
-  echo Error: inductor_ac: Z at 1 MHz could not be measured and no figure is printed
+  echo Error: inductor_ac: Z at frequency_hz could not be measured and no figure is printed
 end
 .endc
 "}

@@ -6,7 +6,8 @@
 # that a copy of the project reads its own build.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set prediction [file join $root build sizing prediction.tsv]
-set columns {corner l_uh q}
+set columns {corner frequency_hz l_uh q}
+set frequency_tolerance 1e-6
 set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
 # Report progress on stderr
@@ -107,12 +108,12 @@ proc prediction_row {text corner path} {
         if {[llength $fields] != [llength $columns]} {
             fail "$path line $number: a row needs [llength $columns] fields separated by tabs, not \"$shown\""
         }
-        lassign $fields name l_uh q
+        set name [lindex $fields 0]
         if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
             fail "$path line $number: \"$name\" is not a corner name"
         }
         set values {}
-        foreach column {l_uh q} word [list $l_uh $q] {
+        foreach column [lrange $columns 1 end] word [lrange $fields 1 end] {
             set value [to_number $word]
             if {$value eq "" || $value <= 0} {
                 fail "$path line $number: $column of $name is \"$word\", not a number above zero"
@@ -168,13 +169,22 @@ set log [file join $env(SIGNOFF_DIR) run.log]
 
 # Read the simulated figures
 set text [read_text $log "run log"]
-set simulated_l [log_figure $text l_1mhz_uh $log]
-set simulated_q [log_figure $text q_1mhz $log]
+set simulated_l [log_figure $text l_uh $log]
+set simulated_q [log_figure $text q $log]
+set simulated_frequency [log_figure $text frequency_hz $log]
 
 # Read the predicted figures
-lassign [prediction_row [read_text $prediction "prediction file"] $corner $prediction] predicted_l predicted_q
-say "$corner: L at 1 MHz predicted $predicted_l uH and simulated $simulated_l uH"
-say "$corner: Q at 1 MHz predicted $predicted_q and simulated $simulated_q"
+lassign [prediction_row [read_text $prediction "prediction file"] $corner $prediction] \
+    predicted_frequency predicted_l predicted_q
+
+# Refuse figures of two frequencies
+if {abs($simulated_frequency - $predicted_frequency) > $frequency_tolerance * $predicted_frequency} {
+    fail [format "%s: the bench measured at %.10g Hz and %s predicts at %.10g Hz, which differ by more than %g of it" \
+        $corner $simulated_frequency $prediction $predicted_frequency $frequency_tolerance]
+}
+set shown [format %.7g $predicted_frequency]
+say "$corner: L at $shown Hz predicted $predicted_l uH and simulated $simulated_l uH"
+say "$corner: Q at $shown Hz predicted $predicted_q and simulated $simulated_q"
 
 # Print the figures
 puts [format "l_error_pct = %.4f" [error_pct $predicted_l $simulated_l]]
