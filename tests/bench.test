@@ -6,11 +6,18 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 # Find the netlisted decks
 set deck [file join $duiren::root build benches inductor_ac.spice]
+set deck_sizing [file join $duiren::root build benches sizing.spice]
 set cell_netlist [file join $duiren::root build netlist duiren_inductor.spice]
+set testbench [file join $duiren::root xschem tb inductor_ac.sch]
+set cell_symbol [file join $duiren::root xschem duiren_inductor.sym]
 set sim_dir [file join $duiren::work sim]
-testConstraint decks [file exists $deck]
-if {![file exists $deck]} {
-    puts "bench.test: no $deck: run make benches first"
+set sizing_1mhz [file join $duiren::cases bench sizing_1mhz.spice]
+set sizing_2mhz [file join $duiren::cases bench sizing_2mhz.spice]
+testConstraint decks [expr {[file exists $deck] && [file exists $deck_sizing] && [file exists $cell_netlist]}]
+foreach path [list $deck $deck_sizing $cell_netlist] {
+    if {![file exists $path]} {
+        puts "bench.test: no $path: run make netlist benches first"
+    }
 }
 
 # Run decks with their run folders under build/tests
@@ -21,9 +28,25 @@ proc run_bench {args} {
     return $result
 }
 
+# Write a deck into a folder of its own under build/tests/bench
+# The bench parameters SIZING go beside it as sizing.spice, which the deck
+# includes from its own folder. SIZING none leaves them out.
+proc place_deck {name text sizing} {
+    set folder [duiren::fresh bench/$name]
+    set path [file join $folder $name.spice]
+    duiren::spit $path $text
+    if {$sizing ne "none"} {
+        file copy $sizing [file join $folder sizing.spice]
+    }
+    return $path
+}
+
 # Replace the definition of duiren_inductor in the deck
 # The text from the .subckt line to its .ends line gives way to TEXT.
-proc with_cell {name text} {
+proc with_cell {name text {sizing ""}} {
+    if {$sizing eq ""} {
+        set sizing $::deck_sizing
+    }
     set deck [duiren::slurp $::deck]
     set start [string first "\n.subckt duiren_inductor " $deck]
     set stop [string first "\n.ends" $deck $start]
@@ -31,22 +54,20 @@ proc with_cell {name text} {
         error "the deck does not define .subckt duiren_inductor exactly once"
     }
     set stop [string first "\n" $deck [expr {$stop + 1}]]
-    set new [string range $deck 0 $start]$text[string range $deck [expr {$stop + 1}] end]
-    set path [file join $duiren::work bench $name.spice]
-    duiren::spit $path $new
-    return $path
+    return [place_deck $name [string range $deck 0 $start]$text[string range $deck [expr {$stop + 1}] end] $sizing]
 }
 
 # Replace one line of the deck
-proc with_line {name old new} {
+proc with_line {name old new {sizing ""}} {
+    if {$sizing eq ""} {
+        set sizing $::deck_sizing
+    }
     set deck [duiren::slurp $::deck]
     set at [string first "\n$old\n" $deck]
     if {$at < 0} {
         error "the deck has no line '$old'"
     }
-    set path [file join $duiren::work bench $name.spice]
-    duiren::spit $path [string replace $deck [expr {$at + 1}] [expr {$at + [string length $old]}] $new]
-    return $path
+    return [place_deck $name [string replace $deck [expr {$at + 1}] [expr {$at + [string length $old]}] $new] $sizing]
 }
 
 # Give the closed-form impedance of the ideal parallel RLC
@@ -64,40 +85,97 @@ proc with_line {name old new} {
 #   Q     = Im(Z)/Re(Z) = -B/G    = 2.0973
 # A factor of 2 in L, Q inverted (0.477), a sign swapped (-2.10) or Re and
 # Im exchanged (L 147 uH, Q 0.477) are all far outside 1 %.
-set rlc_l_uh 309.15
-set rlc_q 2.0973
-set rlc_re 926.17
-set rlc_im 1942.44
+set rlc_1mhz {l_uh 309.15 q 2.0973 z_re 926.17 z_im 1942.44 frequency_hz 1e6}
 
-test bench-1.1 {inductor_ac with an ideal parallel RLC gives the closed-form L and Q at 1 MHz, within 1 %} -constraints decks -body {
-    set path [with_cell rlc [duiren::slurp [file join $duiren::cases bench rlc_inductor.spice]]]
-    lassign [run_bench $path] code stdout stderr
+# The same RLC at f = 2 MHz:
+#   w     = 2*pi*2e6             = 1.256637e7 rad/s
+#   1/wL  = 1/(1.256637e7*330e-6) = 2.411439e-4 S
+#   wC    = 1.256637e7*10e-12     = 1.256637e-4 S
+#   B     = wC - 1/wL             = -1.154801e-4 S   (still inductive)
+#   G^2 + B^2 = 4.0e-8 + 1.333566e-8 = 5.333566e-8 S^2
+#   Re(Z) = 2.0e-4/5.333566e-8     = 3749.84 Ohm
+#   Im(Z) = 1.154801e-4/5.333566e-8 = 2165.16 Ohm
+#   L     = 2165.16/1.256637e7     = 172.30 uH
+#   Q     = 1.154801e-4/2.0e-4     = 0.57740
+# A bench that stayed at 1 MHz would give 309.15 uH and 2.0973, and one
+# that took w at 1 MHz with Z at 2 MHz would give 344.60 uH.
+set rlc_2mhz {l_uh 172.30 q 0.57740 z_re 3749.84 z_im 2165.16 frequency_hz 2e6}
+
+# Compare the figures of a run with the worked values within 1 %
+proc rlc_misses {stdout wants} {
     set figures [duiren::figures $stdout]
-    set result [list $code]
-    foreach {name want} [list l_1mhz_uh $rlc_l_uh q_1mhz $rlc_q z_re_1mhz $rlc_re z_im_1mhz $rlc_im] {
+    set misses {}
+    dict for {name want} $wants {
         if {![dict exists $figures $name]} {
-            lappend result "$name missing"
+            lappend misses "$name missing"
         } elseif {![duiren::near [dict get $figures $name] $want 0.01]} {
-            lappend result "$name = [dict get $figures $name], not $want"
+            lappend misses "$name = [dict get $figures $name], not $want"
         }
     }
-    set result
+    return $misses
+}
+
+test bench-1.1 {inductor_ac with an ideal parallel RLC gives the closed-form L and Q at 1 MHz, within 1 %} -constraints decks -body {
+    set path [with_cell rlc [duiren::slurp [file join $duiren::cases bench rlc_inductor.spice]] $sizing_1mhz]
+    lassign [run_bench $path] code stdout stderr
+    list $code {*}[rlc_misses $stdout $rlc_1mhz]
 } -result 0
 
 test bench-1.2 {the RLC deck holds the real deck's sources, sweep and figures, and no transistor of the cell} -constraints decks -body {
-    set text [duiren::slurp [file join $duiren::work bench rlc.spice]]
+    set text [duiren::slurp [file join $duiren::work bench rlc rlc.spice]]
     set start [string first ".subckt duiren_inductor " $text]
     set cell [string range $text $start [string first "\n.ends" $text $start]]
     list [regexp -line {^x1 vdd 0 ind vcm iref duiren_inductor$} $text] \
         [regexp -line {^Iac 0 ind dc 0 ac 1$} $text] [regexp -line {^\.ac dec 50 10k 100meg$} $text] \
+        [regexp -line {^\.include sizing\.spice$} $text] \
         [regexp -nocase -line {^x} $cell] [regexp -line {^R1 ind vss 5k$} $cell]
-} -result {1 1 1 0 1}
+} -result {1 1 1 1 0 1}
 
-test bench-2.1 {a deck whose sweep never reaches 1 MHz fails, with an error and no figure} -constraints decks -body {
-    set path [with_line short_sweep {.ac dec 50 10k 100meg} {.ac dec 50 10k 500k}]
+test bench-1.3 {inductor_ac with the RLC and a design sized at 2 MHz gives the closed-form L and Q at 2 MHz, within 1 %} -constraints decks -body {
+    set path [with_cell rlc_2mhz [duiren::slurp [file join $duiren::cases bench rlc_inductor.spice]] $sizing_2mhz]
+    lassign [run_bench $path] code stdout stderr
+    list $code {*}[rlc_misses $stdout $rlc_2mhz]
+} -result 0
+
+# The run log of bench-1.3 goes to the prediction error as signoff's run.log
+# would. Against the case prediction at 2 MHz (tt: L 299.79 uH, Q 2.5351)
+# the errors are worked from the figures that the run printed:
+#   100 * |299.79 - L|/L and 100 * |2.5351 - Q|/Q, near 74.0 % and 339 %.
+test bench-1.4 {the prediction error takes the 2 MHz run against a prediction at 2 MHz, and refuses it against one at 1 MHz} -constraints decks -body {
+    set figures [duiren::figures [lindex [run_bench [file join $duiren::work bench rlc_2mhz rlc_2mhz.spice]] 1]]
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) [file join $sim_dir rlc_2mhz]
+    set ::env(SIGNOFF_CORNER) tt
+    set cases [file join $duiren::cases prediction_error]
+    lassign [duiren::tcl xschem/tb/prediction_error.tcl --prediction [file join $cases prediction_2mhz.tsv]] code stdout stderr
+    set refusal [duiren::tcl xschem/tb/prediction_error.tcl --prediction [file join $cases prediction.tsv]]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    set errors [duiren::figures $stdout]
+    set want_l [expr {100.0 * abs(299.79 - [dict get $figures l_uh]) / [dict get $figures l_uh]}]
+    set want_q [expr {100.0 * abs(2.5351 - [dict get $figures q]) / [dict get $figures q]}]
+    list $code [duiren::near [dict get $errors l_error_pct] $want_l 1e-4] [duiren::near [dict get $errors q_error_pct] $want_q 1e-4] \
+        [lindex $refusal 0] [lindex $refusal 1] \
+        [regexp {the bench measured at 2000000 Hz and .*prediction.tsv predicts at 1000000 Hz} [lindex $refusal 2]]
+} -result {0 1 1 1 {} 1}
+
+test bench-1.5 {the deck's sizing.spice gives the frequency of the sized design} -constraints decks -body {
+    # Read the target's frequency_hz as the engine reads the target
+    set child [interp create -safe]
+    $child eval [duiren::slurp [file join $duiren::root targets bandpass_5mhz.tcl]]
+    set frequency [dict get [$child eval {set target}] frequency_hz]
+    interp delete $child
+    set text [duiren::slurp $deck_sizing]
+    list [regexp -line {^\.param frequency_hz=(\S+)$} $text -> written] [expr {$written == $frequency}] \
+        [regexp -line {^\.csparam frequency_hz=\{frequency_hz\}$} $text] \
+        [regexp {^\* generated by sizing/size.tcl } $text]
+} -result {1 1 1 1}
+
+test bench-2.1 {a deck whose sweep never reaches the frequency fails, with an error and no figure} -constraints decks -body {
+    set path [with_line short_sweep {.ac dec 50 10k 100meg} {.ac dec 50 10k 500k} $sizing_1mhz]
     lassign [run_bench $path] code stdout stderr
     list $code [string trim $stdout] [regexp {error: short_sweep failed} $stderr] \
-        [regexp {Z at 1 MHz could not be measured} $stderr]
+        [regexp {Z at frequency_hz could not be measured} $stderr]
 } -result {1 {} 1 1}
 
 test bench-2.2 {a missing deck fails} -body {
@@ -119,9 +197,9 @@ test bench-2.4 {a deck at another corner than tt is refused} -constraints decks 
 } -result {1 {} 1}
 
 test bench-2.5 {a deck whose figure cannot be computed fails} -constraints decks -body {
-    set path [with_line bad_figure {    let q_1mhz = z_im_1mhz / z_re_1mhz} {    let q_1mhz = sqrt(-1 * z_re_1mhz) / 0}]
+    set path [with_line bad_figure {    let q = z_im / z_re} {    let q = sqrt(-1 * z_re) / 0}]
     lassign [run_bench $path] code stdout stderr
-    list $code [string trim $stdout] [regexp {log has no 'q_1mhz = value'} $stderr]
+    list $code [string trim $stdout] [regexp {log has no 'q = value'} $stderr]
 } -result {1 {} 1}
 
 test bench-2.7 {a deck that prints a figure that is not a number fails (committed case)} -body {
@@ -135,36 +213,256 @@ test bench-2.8 {a garbled deck fails (committed case)} -body {
 } -result {1 {} 1}
 
 test bench-2.6 {one failing deck among good ones makes the run fail} -constraints decks -body {
-    lassign [run_bench [file join $duiren::work bench rlc.spice] [file join $duiren::cases bench no_such_deck.spice]] code stdout stderr
-    list $code [dict exists [duiren::figures $stdout] l_1mhz_uh] [regexp {1 of 2 decks failed} $stderr]
+    lassign [run_bench [file join $duiren::work bench rlc rlc.spice] [file join $duiren::cases bench no_such_deck.spice]] code stdout stderr
+    list $code [dict exists [duiren::figures $stdout] l_uh] [regexp {1 of 2 decks failed} $stderr]
 } -result {1 1 1}
 
-test bench-3.1 {the netlisted deck feeds the cell as the bench says} -constraints decks -body {
-    set text [duiren::slurp $::deck]
-    set found {}
-    foreach pattern {
-        {^x1 vdd 0 ind vcm iref duiren_inductor$}
-        {^Vdd vdd 0 \{vdd\}$}
-        {^Iref 0 iref 2u$}
-        {^Iac 0 ind dc 0 ac 1$}
-        {^\.param vdd=3\.3$}
-        {^\.lib \$PDK_ROOT/sky130A/libs\.tech/combined/sky130\.lib\.spice tt$}
-        {^\.ac dec 50 10k 100meg$}
-        {^set num_threads=1$}
-        {^\.control$}
-    } {
-        lappend found [regexp -line -- $pattern $text]
-    }
-    # Check that vcm is open, with x1's pin as its only connection outside the cells
-    set top [string range $text 0 [string first "\n.subckt" $text]]
-    lappend found [llength [regexp -all -inline {\mvcm\M} [regsub -all {\*[^\n]*} $top {}]]]
-    set found
-} -result {1 1 1 1 1 1 1 1 1 1}
+test bench-2.9 {a deck without sizing.spice beside it fails, with no figure} -constraints decks -body {
+    set path [with_cell no_sizing [duiren::slurp [file join $duiren::cases bench rlc_inductor.spice]] none]
+    lassign [run_bench $path] code stdout stderr
+    list $code [string trim $stdout] [regexp {error: no_sizing failed} $stderr] [regexp {sizing\.spice} $stderr]
+} -result {1 {} 1 1}
 
-test bench-3.2 {the deck's duiren_inductor has the ports of the cell netlist} -constraints decks -body {
-    regexp -line {^\.subckt duiren_inductor .*$} [duiren::slurp $::deck] in_deck
-    regexp -line {^\.subckt duiren_inductor .*$} [duiren::slurp $::cell_netlist] in_cell
-    list $in_deck [expr {$in_deck eq $in_cell}]
-} -result {{.subckt duiren_inductor vdd vss ind vcm iref} 1}
+test bench-2.10 {bench parameters without the vector frequency_hz fail, with no figure (committed case)} -constraints decks -body {
+    set path [with_cell no_vector [duiren::slurp [file join $duiren::cases bench rlc_inductor.spice]] \
+        [file join $duiren::cases bench sizing_no_vector.spice]]
+    lassign [run_bench $path] code stdout stderr
+    list $code [string trim $stdout] [regexp {error: no_vector failed} $stderr]
+} -result {1 {} 1}
+
+# Read an xschem file into its records
+# A record is one object line, or several where a brace spans lines.
+proc xschem_records {text} {
+    set records {}
+    set record ""
+    foreach line [split $text \n] {
+        append record $line \n
+        if {[info complete $record]} {
+            if {[string trim $record] ne ""} {
+                lappend records [string trim $record]
+            }
+            set record ""
+        }
+    }
+    if {[string trim $record] ne ""} {
+        error "an xschem record does not close: [string range $record 0 60]"
+    }
+    return $records
+}
+
+# Read the attributes of an xschem object
+# Values are plain words or double-quoted, with xschem's escapes undone.
+proc xschem_attributes {text} {
+    set attributes {}
+    foreach {- name value} [regexp -all -inline {(\w+)=("(?:[^"\\]|\\.)*"|\S+)} $text] {
+        if {[string index $value 0] eq "\""} {
+            set value [string range $value 1 end-1]
+        }
+        dict set attributes $name [string map {\\\\ \\ \\\{ \{ \\\} \} \\\" \"} $value]
+    }
+    return $attributes
+}
+
+# Give the deck's lines that the testbench's own text asks for
+# The element lines come from each instance's attributes and the labels at
+# its pins. All instances but the labels stand unrotated. The pins of the sources lie 30
+# above (p) and below (m) their origin, as in xschem's devices library, and
+# those of duiren_inductor are the pin boxes of its symbol, in its order.
+proc expected_deck {sch_text sym_text} {
+    set labels {}
+    set instances {}
+    set code {}
+    foreach record [xschem_records $sch_text] {
+        if {[lindex $record 0] ne "C"} continue
+        lassign $record - symbol x y rotation flip attributes
+        set attributes [xschem_attributes $attributes]
+        # Allow labels to turn, because their one pin sits at their origin
+        if {$symbol ne "devices/lab_pin.sym" && ($rotation != 0 || $flip != 0)} {
+            error "instance [dict get $attributes name] is rotated or flipped"
+        }
+        switch -- $symbol {
+            devices/lab_pin.sym {dict set labels "$x $y" [dict get $attributes lab]}
+            devices/code_shown.sym {set code [dict get $attributes value]}
+            default {lappend instances [list $symbol $x $y $attributes]}
+        }
+    }
+    set pins {}
+    foreach record [xschem_records $sym_text] {
+        if {[lindex $record 0] eq "B" && [lindex $record 1] == 5} {
+            lassign $record - - x1 y1 x2 y2 attributes
+            lappend pins [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+        }
+    }
+    set elements {}
+    foreach instance $instances {
+        lassign $instance symbol x y attributes
+        switch -- $symbol {
+            devices/vsource.sym - devices/isource.sym {
+                set offsets {0 -30 0 30}
+                set tail [dict get $attributes value]
+            }
+            duiren_inductor.sym {
+                set offsets $pins
+                set tail duiren_inductor
+            }
+            default {error "the testbench holds a $symbol, which this test does not know"}
+        }
+        set nets {}
+        foreach {dx dy} $offsets {
+            set at "[expr {int($x + $dx)}] [expr {int($y + $dy)}]"
+            if {![dict exists $labels $at]} {
+                error "no label at pin $at of [dict get $attributes name]"
+            }
+            lappend nets [dict get $labels $at]
+        }
+        lappend elements [join [list [dict get $attributes name] {*}$nets $tail]]
+    }
+    set lines {}
+    foreach line [split $code \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines [string trim $line]
+        }
+    }
+    return [list $elements $lines]
+}
+
+# Compare a bench deck with its testbench
+# The top level, up to the first .subckt, must hold exactly the elements
+# of the testbench, and the user code must hold its code lines in order.
+proc deck_misses {deck_text sch_text sym_text} {
+    lassign [expected_deck $sch_text $sym_text] elements code
+    set top [string range $deck_text 0 [string first "\n.subckt" $deck_text]]
+    set found {}
+    set inside 0
+    set user {}
+    foreach line [split $top \n] {
+        set line [string trim $line]
+        if {$line eq "**** begin user architecture code"} {
+            set inside 1
+        } elseif {$line eq "**** end user architecture code"} {
+            set inside 0
+        } elseif {$inside} {
+            if {$line ne ""} {
+                lappend user $line
+            }
+        } elseif {$line ne "" && [string index $line 0] ni {* .}} {
+            lappend found $line
+        }
+    }
+    set misses {}
+    foreach element $elements {
+        if {[llength [lsearch -all -exact $found $element]] != 1} {
+            lappend misses "element '$element' is not in the deck once"
+        }
+    }
+    foreach line $found {
+        if {$line ni $elements} {
+            lappend misses "the deck holds '$line', which the testbench does not"
+        }
+    }
+    if {$user ne $code} {
+        lappend misses "the deck's user code differs from the testbench's"
+    }
+    return $misses
+}
+
+test bench-3.1 {the netlisted deck holds the testbench's sources, cell and code, and nothing else at the top} -constraints decks -body {
+    deck_misses [duiren::slurp $deck] [duiren::slurp $testbench] [duiren::slurp $cell_symbol]
+} -result {}
+
+test bench-3.2 {a copy of the deck with Iac reversed, a control line changed or an extra element fails bench-3.1} -constraints decks -body {
+    set text [duiren::slurp $deck]
+    set sch [duiren::slurp $testbench]
+    set sym [duiren::slurp $cell_symbol]
+    set result {}
+    foreach {old new} {
+        "\nIac 0 ind dc 0 ac 1\n" "\nIac ind 0 dc 0 ac 1\n"
+        "meas ac z_im find imag_z at=frequency_hz" "meas ac z_im find imag_z at=1meg"
+        "\nIref 0 iref 2u\n" "\nIref 0 iref 2u\nRvcm vcm 0 1meg\n"
+    } {
+        set garbled [string map [list $old $new] $text]
+        if {$garbled eq $text} {
+            error "the deck has no '[string trim $old]'"
+        }
+        lappend result [expr {[llength [deck_misses $garbled $sch $sym]] > 0}]
+    }
+    set result
+} -result {1 1 1}
+
+# Give the subcircuits of a netlist
+# Each name maps to its .subckt line and element lines, with continuations
+# joined, comments dropped and spaces made single.
+proc subcircuits {text} {
+    set found {}
+    set name ""
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set line [join [regexp -all -inline {\S+} $line]]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set word [string tolower [lindex $line 0]]
+        if {$word eq ".subckt"} {
+            set name [string tolower [lindex $line 1]]
+            if {[dict exists $found $name]} {
+                error "the netlist defines $name twice"
+            }
+            dict set found $name [list $line]
+        } elseif {$word eq ".ends"} {
+            set name ""
+        } elseif {$name ne ""} {
+            dict lappend found $name $line
+        }
+    }
+    return $found
+}
+
+# Compare the deck's cells with the cell netlist and the symbol
+# Every subcircuit of either must be in both with equal lines, and
+# duiren_inductor's ports must be the symbol's pins in order.
+proc cell_misses {deck_text cell_text sym_text} {
+    set in_deck [subcircuits $deck_text]
+    set in_cell [subcircuits $cell_text]
+    set misses {}
+    foreach name [lsort -unique [concat [dict keys $in_deck] [dict keys $in_cell]]] {
+        if {![dict exists $in_deck $name] || ![dict exists $in_cell $name]} {
+            lappend misses "$name is not in both netlists"
+        } elseif {[dict get $in_deck $name] ne [dict get $in_cell $name]} {
+            lappend misses "$name differs between the deck and the cell netlist"
+        }
+    }
+    set pins {}
+    foreach record [xschem_records $sym_text] {
+        if {[lindex $record 0] eq "B" && [lindex $record 1] == 5} {
+            lappend pins [dict get [xschem_attributes [lindex $record 6]] name]
+        }
+    }
+    if {![dict exists $in_deck duiren_inductor]
+            || [lrange [lindex [dict get $in_deck duiren_inductor] 0] 2 end] ne $pins} {
+        lappend misses "the deck's duiren_inductor does not have the symbol's pins $pins"
+    }
+    return $misses
+}
+
+test bench-3.3 {the deck's cells equal those of the cell netlist, with the symbol's pins} -constraints decks -body {
+    cell_misses [duiren::slurp $deck] [duiren::slurp $cell_netlist] [duiren::slurp $cell_symbol]
+} -result {}
+
+test bench-3.4 {a deck with M1's width changed, ports swapped or the bias block left out fails bench-3.3} -constraints decks -body {
+    set text [duiren::slurp $deck]
+    set cell [duiren::slurp $cell_netlist]
+    set sym [duiren::slurp $cell_symbol]
+    set result {}
+    regexp -line {^XM1 .* W=(\S+) } $text line width
+    set m1 [string map [list " W=$width " " W=[expr {2 * $width}] "] $line]
+    set start [string first "\n.subckt duiren_bias " $text]
+    set stop [string first "\n.ends" $text $start]
+    foreach garbled [list [string map [list $line $m1] $text] \
+            [string map {".subckt duiren_inductor vdd vss ind vcm iref" ".subckt duiren_inductor vss vdd ind vcm iref"} $text] \
+            [string replace $text $start [expr {$stop + 5}]]] {
+        if {$garbled eq $text} {
+            error "a garbled copy equals the deck"
+        }
+        lappend result [expr {[llength [cell_misses $garbled $cell $sym]] > 0}]
+    }
+    set result
+} -result {1 1 1}
 
 cleanupTests
