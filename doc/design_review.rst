@@ -19,11 +19,11 @@ First review
      - With core and mirror lengths of 1 um, flicker noise of M1 held the dynamic range at 47 to 50 dB.
      - high
      - The sizing engine picks the core and mirror lengths from a 54 dB budget. It estimates the output noise of the band-pass from the characterisation's noise tables for every device of the core and the mirrors, with the pole of each mirror gate line, and the dynamic range as 20*log10(0.14*Vov1/vn_out) at all eleven corners and codes 0, 4 and 7. No pair of lengths reaches 54 dB. The chosen pair (core 4 um, mirror 8 um) gives 45.8 dB at ff_cold and code 0 and 50.2 to 51.7 dB at code 4 in the sizing report of the committed target (``make size`` of 25 December 2026).
-     - spec:dynamic_range at all eleven corners, not built yet (the band-pass cell and its noise bench come in a later issue). The engine's noise estimate is compared with an ngspice noise run of the band-pass trial around the hand-sized cell in the sizing tests (within 5 %), and the characterisation's noise tables (``make characterise``) give the input-referred density at 10 kHz, 100 kHz and 1 MHz against ID/W and L at every corner. The characterisation's noise tables (``make characterise``) give the input-referred density at 10 kHz, 100 kHz and 1 MHz against ID/W and L at every corner, for the engine to choose L from. At tt and L = 4 um near M1's bias (VGS 1.1 V, 1.19 uA/um) the nfet reads 102.4, 45.7 and 31.7 nV/sqrt(Hz), so flicker noise still leads at 100 kHz. The test char-7.1 compares one noise row with a common-source stage with a noiseless load, within 2 %.
+     - spec:dynamic_range at all eleven corners, not built yet (the band-pass cell and its noise bench come in a later issue). The engine's noise estimate is compared with an ngspice noise run of the band-pass trial around the hand-sized cell in the sizing tests sizing-5.2 and sizing-5.3 (within 5 %). The characterisation's noise tables (``make characterise``) give the input-referred density at 10 kHz, 100 kHz and 1 MHz against ID/W and L at every corner, for the engine to choose L from. At tt and L = 4 um near M1's bias (VGS 1.1 V, 1.19 uA/um) the committed tt noise table reads 102.4, 45.7 and 31.7 nV/sqrt(Hz), so flicker noise still leads at 100 kHz. The test char-7.1 compares one noise row with a common-source stage with a noiseless load, within 2 %.
    * - R2
      - gm1/gm2 is Q^2*w^2*L*C1, about 0.4, and a Q equation that uses gm2 in place of gm1 goes unseen if prediction takes a separate path.
      - high
-     - The equations of the sizing engine serve both the solver and the prediction, and the sizing report prints gm1, gm2 and their ratio, 0.424 at tt for the committed target.
+     - The equations of the sizing engine serve both the solver and the prediction, and the sizing report prints gm1, gm2 and their ratio, 0.424 at tt for the committed target in the ``make size`` run of 25 December 2026.
      - The faults q_uses_gm2_derivation (the sympy derivation tests, run by ``make derivation``, with gm1 and gm2 unequal in both orders) and q_uses_gm2_prediction (spec:q_prediction, 136 to 138 % at the three bound corners) of the sign-off run of 25 December 2026. Both are caught.
    * - R3
      - A quarter-width M1 with the replica at full width moves f0 only to 0.80 of its value, so the centre-frequency row can miss it.
@@ -34,7 +34,7 @@ First review
      - M2's source-to-body voltage reaches 1.2 V and M1 sits at VDS of 2.4 V, outside the planned table ranges, and a MOS-cap reads 20 to 28 % above Cgg of a saturated device.
      - medium
      - The characterisation is to sweep VSB to 1.5 V, VDS of 1.0, 1.65 and 2.5 V, L to 8 um, and a separate MOS-cap C-V curve.
-     - The characterisation sweeps VSB from 0 to 1.5 V, VDS of 1.0, 1.65 and 2.5 V and L from 0.5 to 8 um, and writes a separate MOS-cap C-V table. Its tests (char-3.x) check every grid point of every table at all eleven corners. At tt the saturated nfet at L = 8 um (VDS 1.65 V, VSB 0) reads 20.6 to 22.4 % below the MOS-cap at the same gate voltage over 0.8 to 2.5 V, for all three MOS-cap sizes, both with the overlap included. spec:inductance_prediction and spec:q_prediction are not built yet (sizing engine).
+     - The characterisation sweeps VSB from 0 to 1.5 V, VDS of 1.0, 1.65 and 2.5 V and L from 0.5 to 8 um, and writes a separate MOS-cap C-V table. Its tests (char-3.x) check every grid point of every table at all eleven corners. In the committed tt tables the saturated nfet at L = 8 um (VDS 1.65 V, VSB 0) reads 20.6 to 22.4 % below the MOS-cap at the same gate voltage over 0.8 to 2.5 V, for all three MOS-cap sizes, both with the overlap included. The sizing engine reads C1 from the MOS-cap table. spec:inductance_prediction and spec:q_prediction judge the prediction at tt, ss_hot and ff_cold against 25 %. In the inductor_ac runs of ``signoff sim`` on the extracted cell of 25 December 2026 (sizing guide, section Prediction against the extracted cell) the L error there was 1.6 to 3.0 % and the Q error 4.0 to 5.2 %.
    * - R5
      - A fully-on nfet_g5v0d10v5 with its drain at its source gives NaN or negative thermal noise, so .noise reads low.
      - medium
@@ -43,13 +43,13 @@ First review
    * - R6
      - At gm/ID of 7 (Vov1 0.23 V) THD at 60 mV was 1.5 %, above the 1 % stretch row.
      - medium
-     - M1 runs at Vov1 = 0.33 V and gm/ID = 5.6 at tt in the hand sizing.
+     - M1 runs at Vov1 = 0.33 V and gm/ID = 5.6 at tt in the hand sizing (its trial deck, in the hand sizing note). The sizing engine holds Vov1 at 0.3 V or more at tt and code 4, and gives 0.305 V and gm/ID = 5.99 for the committed target in the ``make size`` run of 25 December 2026.
      - spec:thd and the stretch row thd_low, not built yet (THD bench).
    * - R7
      - The 5 V NMOS has its highest threshold at fs, so fs_cold is the worst corner for the headroom of MB1.
      - medium
-     - The PMOS mirror units are 16/8 um. The sizing engine accepts a pair of lengths only when MB1 stays saturated at every corner and at codes 0, 4 and 7 by its table estimate, which for the committed target is least at fs_cold and code 7 (0.246 V over VDS,sat).
-     - The operating-point report over all eleven corners (``make op-report``), at code 4 only until the tuning code is built. For the engine-sized cell the least headroom of MB1 there is 0.403 V over VDS,sat at fs_cold. The trial over the tuning code, run on the hand-sized cell, gave 0.186 V at fs_cold and 0.172 V at fs_hot with code-7 currents, so fs_hot needs the same watch at code 7.
+     - The PMOS mirror units are 16/8 um. The sizing engine accepts a pair of lengths only when MB1 stays saturated at every corner and at codes 0, 4 and 7 by its table estimate, which for the committed target is least at fs_cold and code 7 (0.246 V over VDS,sat in the ``make size`` run of 25 December 2026).
+     - The operating-point report over all eleven corners (``make op-report``), at code 4 only until the tuning code is built. For the engine-sized cell the least headroom of MB1 in the operating-point report that ``make op-report`` writes is 0.403 V over VDS,sat at fs_cold. The trial over the tuning code, run on the hand-sized cell, gave 0.186 V at fs_cold and 0.172 V at fs_hot with code-7 currents (run D), so fs_hot needs the same watch at code 7.
    * - R8
      - If THD at 60 mV already exceeds 5 %, the bisection for the 5 % level settles near 60 mV with no warning.
      - medium

@@ -1,5 +1,11 @@
 * Duiren hand sizing trial of the inductor core at tt
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+* Load the kit's models
+* ngspice 45 takes PDK_ROOT from the environment in this path. Run the deck
+* as ngspice -b hand_sizing_trial.spice, with PDK_ROOT set and a .spiceinit
+* of set ngbehavior=hsa and set ng_nomodcheck in the folder it is run from,
+* because the kit's models need both.
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * Core with ideal bias currents at code 4
 vvdd vdd 0 3.3

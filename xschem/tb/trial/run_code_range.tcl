@@ -1,8 +1,18 @@
 # Band-pass trial over the tuning code
 
 # Find the decks and the kit's models
+# The path of the models goes into each run's setup.spice, so the kit is
+# found under PDK_ROOT from the environment.
 set here [file dirname [file normalize [info script]]]
-set kit /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    puts stderr "trial: PDK_ROOT is not set; it must name the folder that holds sky130A"
+    exit 2
+}
+set kit [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+if {![file isfile $kit]} {
+    puts stderr "trial: no models at $kit"
+    exit 2
+}
 
 # Scale iref as the code scales every mirror leg
 set codes {0 0.4u 4 2u 7 3.2u}

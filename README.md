@@ -1,12 +1,12 @@
 # Duiren
 
-Duiren sizes gyrator-C active inductors on SKY130 and builds tunable band-pass filters from them. The inductor is the MOSFET-only grounded inductor of the paper on a MOSFET-based parallel inductance simulator. Two thick-oxide NMOS transconductors and a grounded MOS capacitor make the gyrator, and a mirror from an external 2 uA reference biases it from a 3.3 V supply. Every block is drawn in Magic, checked in DRC and LVS, extracted, and simulated over the eleven sign-off corners.
+Duiren sizes gyrator-C active inductors on SKY130 and builds tunable band-pass filters from them. The inductor is the MOSFET-only grounded inductor of the paper on a MOSFET-based parallel inductance simulator. Two thick-oxide NMOS transconductors and a grounded MOS capacitor make the gyrator, and a mirror from an external 2 uA reference biases it from a 3.3 V supply. The inductor cell is drawn in Magic, checked in DRC and LVS, extracted, and simulated over the eleven sign-off corners. The band-pass cell is not built yet.
 
 ## State of the project
 
 | Cell | Contents | State |
 | --- | --- | --- |
-| `duiren_inductor` | Grounded inductor at the nominal tuning code 4, `vcm` replica, bias mirror | Sized by the engine from `targets/bandpass_5mhz.tcl`, laid out, clean in DRC, LVS and extraction, L and Q predicted within 3.3 % and 6.0 % of the extracted cell at every corner (runs in the sizing guide) |
+| `duiren_inductor` | Grounded inductor at the nominal tuning code 4, `vcm` replica, bias mirror | Sized by the engine from `targets/bandpass_5mhz.tcl`, laid out, clean in DRC, LVS and extraction, L and Q predicted within 3.3 % and 6.0 % of the extracted cell at every corner (the inductor_ac runs of `signoff sim` at each corner on 25 December 2026, in the sizing guide, section Prediction against the extracted cell) |
 | `duiren_bandpass` | Band-pass filter built on the inductor | Not built yet |
 
 The open items stand in `signoff/pending`, one row each. Until that list is empty, sign-off ends SIGNOFF OPEN and no release is cut. The sizing engine is described in `doc/sizing.md`, the device tables that it reads in `doc/characterisation.md`, and the first hand sizing of the inductor in `doc/hand_sizing.md`.

@@ -29,7 +29,7 @@ The code pins are not built yet, so the cell holds no switch. No nfet_g5v0d10v5 
 
 ## Hand calculation at tt
 
-The device figures come from an operating point of the core with ideal bias currents (`doc/reports/hand_sizing_trial.spice`, run as `ngspice -b hand_sizing_trial.spice` at tt, 27 C).
+The device figures come from an operating point of the core with ideal bias currents (`doc/reports/hand_sizing_trial.spice`, run as `ngspice -b hand_sizing_trial.spice` at tt, 27 C). ngspice takes the kit's path from `PDK_ROOT`, and the folder it runs in needs a `.spiceinit` of `set ngbehavior=hsa` and `set ng_nomodcheck`. A run of the deck in that form on 25 December 2026 gave the same L and Q as below (303.0 uH and 2.590).
 
 | Figure | Value | Source |
 | --- | --- | --- |

@@ -23,7 +23,7 @@ The measurements are these:
 - a5 is found by eight steps of bisection between 60 mV and 1 V, as the bench plans. The dynamic range is 20*log10(a5/sqrt(2)/vn_in).
 - Because THD turned out not to rise steadily with the amplitude at code 0, a second a5 is also found. THD is scanned at 70, 80, 100, 130, 170, 220, 300, 400, 530 and 700 mV and 1 V up to the first point over 5 %, and six steps of bisection are made between that point and the one before it.
 
-The runs were made with these commands from the project root. Each run folder is `build/trial_code_range/CORNER_codeN/`.
+The runs were made with these commands from the project root. The runner takes the kit's models from `$PDK_ROOT/sky130A` and stops when `PDK_ROOT` is not set. Each run folder is `build/trial_code_range/CORNER_codeN/`.
 
 | Run | Command | Corners |
 | --- | --- | --- |
