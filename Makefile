@@ -72,7 +72,7 @@ $(BUILD)/netlist/%.spice: $(SCHEMATIC_INPUTS) xschem/netlist.tcl xschem/xschemrc
 # Netlist the testbenches
 # Each deck includes sizing.spice from its own folder, which gives the
 # frequency of the sized design.
-benches: $(BENCHES:%=$(BUILD)/benches/%.spice) $(BUILD)/benches/sizing.spice
+benches: $(BUILD)/benches/sizing.spice $(BENCHES:%=$(BUILD)/benches/%.spice)
 
 $(BUILD)/benches/%.spice: xschem/tb/%.sch $(SCHEMATIC_INPUTS) xschem/netlist.tcl xschem/xschemrc
 	mkdir -p $(@D)
