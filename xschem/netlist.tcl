@@ -32,6 +32,13 @@ set out [file normalize $out]
 set name [file rootname [file tail $sch]]
 set netlist_name [file rootname [file tail $out]].spice
 
+# Put the cell's own folder first
+# A cell emitted outside xschem/ must find its own block schematics ahead
+# of the committed ones, which xschemrc finds otherwise.
+if {$mode eq "cell" && (![info exists env(DUIREN_SCHEMATICS)] || $env(DUIREN_SCHEMATICS) eq "")} {
+    set env(DUIREN_SCHEMATICS) [file dirname $sch]
+}
+
 # Make an empty run folder
 # xschem gets a HOME of its own there, with an empty .xschem folder, so that
 # neither a missing nor a user's ~/.xschem can change the netlist.

@@ -58,13 +58,18 @@ Both make the Python venv of the derivation tests in `build/venv` first, from Py
 
 | Step | Command | Writes |
 | --- | --- | --- |
-| Size from the target | `make size` | `build/sizing/design.tcl`, `prediction.tsv`, `report.md` |
+| Size from the target | `make size` | `build/sizing/design.tcl`, `prediction.tsv`, `bench.spice`, `report.md` |
 | Emit schematics | `make schematics` | `build/xschem/` (committed copies in `xschem/`) |
 | Netlist | `make netlist benches` | `build/netlist/`, `build/benches/` |
-| Layout | `make layout` | `build/layout/`, `build/gds/` |
+| Layout | `make layout` | `build/layout/`, `build/gds/`, `build/lef/` |
+| Check DRC and LVS, and extract | `make lvs` | `build/signoff/duiren/` |
+| Run one bench on the extracted cell | `make signoff-sim BENCH=inductor_ac CORNER=tt` | `build/signoff/duiren.sim.inductor_ac/` |
+| Extract the wiring capacitance | `make wiring` | `build/wiring.tcl` |
 | Characterise the 5 V devices | `make characterise` | `build/char/` (committed copies in `tests/cases/char/`) |
 | Simulate at tt | `make sim` | `build/sim/` |
 | Plot the tables at tt | `make char-plots` | `doc/char/` |
 | Report the operating point | `make op-report` | `doc/reports/operating_point.md` |
 | Make the venv of the derivation tests | `make venv` | `build/venv/` |
 | Sign off | `make signoff` | `build/signoff/duiren/` |
+
+The steps from `make size` to `make wiring`, and `make sim`, take `TARGET=targets/mine.tcl` to size your own target instead of the committed one. It then builds into `build/targets/mine/` and leaves every committed file as it is. The sizing guide (`doc/sizing.md`) describes the target keys, the tolerances and the refusals.

@@ -1,39 +1,66 @@
 # Sizing guide
 
-The sizing engine sizes `duiren_inductor` and the RF-CF band-pass around it from a target. It reads the characterisation tables of the 5 V devices, solves the gyrator at tt and the target's tuning code, and predicts L, Q, the headroom of MB1 and a dynamic-range estimate at every sign-off corner. The sized cell then feeds the schematic emitter and the layout.
+The sizing engine sizes `duiren_inductor`, and the RF-CF band-pass around it where the target asks for one. It reads the characterisation tables of the 5 V devices, solves the gyrator at tt and the target's tuning code, and predicts L, Q, the headroom of the current sources and a dynamic-range estimate at every sign-off corner. The sized cell then feeds the schematic emitter and the layout. A target that the engine cannot meet within its tolerances is refused with its physical cause, and nothing is written.
 
-You run it on the committed target with `make size`, or on your own target with
+## Sizing your own target
 
-    tclsh sizing/size.tcl TARGET TABLES OUT
+Write your target as a Tcl file (the keys are listed below), for example `targets/mine.tcl`, and name it to make with `TARGET`. Every step then builds into `build/targets/mine/` and no committed file changes.
 
-where TABLES is the folder of the characterisation tables (`tests/cases/char` for the committed ones) and OUT the folder that receives the outputs. A refused target, a missing or garbled table, a supply current over the budget or a target out of reach ends the run with exit code 1 and one line on stderr beginning with `size:`. The run on the committed target takes about 20 s.
+| Command | What it does | Writes under `build/targets/mine/` |
+| --- | --- | --- |
+| `make TARGET=targets/mine.tcl size` | Sizes the cell and predicts it at every corner | `sizing/design.tcl`, `prediction.tsv`, `bench.spice`, `report.md` |
+| `make TARGET=targets/mine.tcl sim` | Emits and netlists the schematics and runs every bench at tt with plain ngspice | `xschem/`, `netlist/`, `benches/`, `sim/` |
+| `make TARGET=targets/mine.tcl layout` | Draws the layout in Magic | `layout/`, `gds/`, `lef/` |
+| `make TARGET=targets/mine.tcl lvs` | Runs `signoff run` on DRC, LVS and extraction of the cell | `duiren.toml`, and `build/signoff/duiren-mine/` |
+| `make TARGET=targets/mine.tcl signoff-sim CORNER=ss_hot` | Runs one bench (`BENCH`, default `inductor_ac`) on the extracted netlist with `signoff sim` | `build/signoff/duiren-mine.sim.inductor_ac/` |
+| `make TARGET=targets/mine.tcl wiring` | Extracts the layout and writes its wiring capacitance for the next sizing | `wiring.tcl` |
+
+Each command runs the steps that it needs first. The sign-off configuration `duiren.toml` in the build folder is written from `signoff/target.toml.in` and includes the locked limits, so `signoff-sim` judges the prediction rows against the same 25 % as the committed cell. The committed target (`targets/bandpass_5mhz.tcl`) builds into `build/` as before, and its schematics are netlisted from the committed copies in `xschem/`, which sign-off holds equal to a new emission. `make signoff` runs on the committed target only.
+
+You can run the engine alone with
+
+    tclsh sizing/size.tcl ?--wiring WIRING? TARGET TABLES OUT
+
+where TABLES is the folder of the characterisation tables (`tests/cases/char` for the committed ones) and OUT the folder that receives the outputs. A refused target, a missing or garbled table or a target out of reach ends the run with exit code 1 and one line on stderr beginning with `size:`, and writes nothing. A fault in the engine itself ends it with exit code 2 and a stack trace.
 
 ## The target
 
-A target file is a Tcl script that sets the dict `target`. It is run in a safe interpreter, so it cannot run programs or read files. The dict must hold exactly the keys below.
+A target file is a Tcl script that sets the dict `target`. It is run in a safe interpreter, so it cannot run programs or read files.
 
 | Key | Unit | Meaning |
 | --- | --- | --- |
 | `cell` | | Name of the sized cell (`duiren_inductor`) |
 | `l_uh` | uH | L at `frequency_hz`, at tt and the tuning code |
 | `q` | | Q at `frequency_hz`, at tt and the tuning code |
-| `frequency_hz` | Hz | Frequency at which L and Q are taken, as the inductor_ac bench measures them |
-| `f0_mhz` | MHz | Centre frequency of the band-pass at tt and the tuning code |
+| `frequency_hz` | Hz | Frequency at which L and Q are taken, and at which the inductor_ac bench measures them |
 | `code` | | Tuning code of the sizing, 0 to 7 |
 | `c1` | | `moscap` or `mim` |
 | `iref_ua` | uA | Reference current, which is also the current of one unit leg |
 | `i1_units`, `i2_units` | | Unit legs per code step in I1 and I2 |
 | `supply_budget_ua` | uA | Most supply current allowed at code 7, `iref` included |
 | `vdd` | V | Supply voltage |
-| `rf_kohm` | kOhm | RF of the band-pass |
-| `c_load_ff` | fF | Load at `out` |
-| `dr_budget_db` | dB | Dynamic-range estimate wanted at every corner and at codes 0, 4 and 7 |
 | `core_lengths` | um | Lengths tried for M1, M2 and MR |
 | `mirror_lengths` | um | Lengths tried for the mirror devices MD, MN, MP, MB1, MB2 and MBR |
 | `vov1_min_v` | V | Least overdrive of M1 at tt and the tuning code |
-| `wiring_ff` | fF | Wiring capacitance to ground at `x` and at `ind`, as a dict with the keys `x` and `ind` |
+| `wiring_ff` | fF | Wiring capacitance to ground at `x` and at `ind`, and optionally the coupling `xi` between them, as a dict |
 
-Every number must be finite, and all but `dr_budget_db` and `wiring_ff` must be positive. The code, `i1_units` and `i2_units` must be whole numbers, with at least one leg in I1 and in I2. The lengths must be table lengths (0.5, 1, 2, 4 or 8 um), because the engine does not interpolate in L.
+A band-pass target adds all four filter keys below. An inductor target leaves out all four, and then no CF, RF or dynamic-range estimate is sized. A target that gives some of them is refused.
+
+| Key | Unit | Meaning |
+| --- | --- | --- |
+| `f0_mhz` | MHz | Centre frequency of the band-pass at tt and the tuning code |
+| `rf_kohm` | kOhm | RF of the band-pass |
+| `c_load_ff` | fF | Load at `out` |
+| `dr_budget_db` | dB | Dynamic-range estimate wanted at every corner and at codes 0, 4 and 7 |
+
+Two keys are optional.
+
+| Key | Default | Meaning |
+| --- | --- | --- |
+| `tolerance_pct` | `{l 5 q 10 f0 2}` | Largest miss in percent of L, Q and the centre frequency at tt against the target. A dict may give some of the three, and the others keep their defaults. |
+| `headroom_min_v` | 0.1 | Least VDS above VDS,sat that MB1 and MB2 must keep at every corner and at codes 0, 4 and 7 |
+
+Every number must be finite, and all but `dr_budget_db`, `wiring_ff` and `headroom_min_v` must be positive. The code, `i1_units` and `i2_units` must be whole numbers, with at least one leg in I1 and in I2. The lengths must be lengths of the tables (0.5, 1, 2, 4 or 8 um), because the engine does not interpolate in L, and any other length is refused before the sizing starts.
 
 At a tuning code c each mirror carries k = c + 1 steps of its unit legs, so I1 = k * `i1_units` * `iref_ua` and I2 = k * `i2_units` * `iref_ua`. The supply carries I1 twice (MB1 and MBR), I2 once, the unit of MP and `iref` itself. The engine checks this current at code 7 against `supply_budget_ua` before it sizes anything. For the committed target it is 2 * 16 + 32 + 2 * 2 = 68 uA.
 
@@ -45,24 +72,54 @@ For each pair of a core length and a mirror length the engine sizes the core at 
 
 | Choice | Rule |
 | --- | --- |
-| M1 fingers | The most fingers, up to 16, that keep Vov1 at `vov1_min_v` or more. M2 has three times as many fingers during this search. |
+| M1 fingers | The most fingers, up to 16, that keep Vov1 at `vov1_min_v` or more. M2 stands in with three times as many fingers during this search, or with 32 where that narrow an M2 leaves MB1 no headroom. |
 | C1 finger width | Bisected until L at `frequency_hz` meets `l_uh`, on the rising branch of L against C1, and rounded to 0.05 um |
 | M2 fingers | The count, up to 32, whose Q at the target L lies nearest `q`, with C1 sized again for each count |
-| CF | Bisected between 0.1 and 50 pF until the peak of the band-pass sits at `f0_mhz`. A peak more than 2 % from it is refused. |
+| CF | Bisected between 0.1 and 50 pF until the peak of the band-pass sits at `f0_mhz`. The peak is found on a grid of 3.9 % steps and refined by a golden-section search to 1e-5 in frequency. |
 
-The operating point comes from the tables alone. V(ind) is VGS1, and V(x) is V(ind) plus VGS2 with the body effect of M2. MB1 and MB2 are read at their own VDS.
+The operating point comes from the tables alone. V(ind) is VGS1, and V(x) is V(ind) plus VGS2 with the body effect of M2, iterated until V(x) settles to 1 uV. Every device is read at its own VDS. The tables run from VDS 0.25 to 3.3 V, and a bias that would leave MB1 or MB2 below 0.25 V is refused as lost headroom, because no row describes it.
 
-The engine then estimates the dynamic range at codes 0, 4 and 7 at all eleven corners as 20*log10(0.14*Vov1/vn_out). The output noise vn_out is integrated from 10 kHz to 1 GHz over M1, M2, MB1, MB2, MP, MN, MD and RF, each reaching `out` through its own path. A pair counts only if MB1 keeps VDS above VDS,sat at every corner and code. Among the pairs that meet `dr_budget_db` everywhere, the one with the shortest total length wins. Where none meets it, every pair within 0.5 dB of the best worst-case estimate counts as equal, because the estimate is not finer than that, and the shortest of those wins.
+A pair is then held to the target.
+
+| Check | Refused when |
+| --- | --- |
+| L and Q at tt | The miss exceeds `tolerance_pct` of `l` or `q` |
+| Centre frequency at tt | The peak lies further from `f0_mhz` than `tolerance_pct` of `f0` |
+| Headroom | MB1 or MB2 keeps less than `headroom_min_v` above VDS,sat at any corner at codes 0, 4 and 7 |
+
+In a band-pass target the engine estimates the dynamic range at codes 0, 4 and 7 at all eleven corners as 20*log10(0.14*Vov1/vn_out). The output noise vn_out is integrated from 10 kHz to 1 GHz over M1, M2, MB1, MB2, MP, MN, MD and RF, each reaching `out` through its own path. Among the pairs that meet `dr_budget_db` everywhere, the one with the shortest total length wins. Where none meets it, every pair within 0.5 dB of the best worst-case estimate counts as equal, because the estimate is not finer than that, and the shortest of those wins. The run then prints a note that the budget is not met, and the report says so. The budget is a preference, so it refuses no target. In an inductor target the pair with the shortest total length wins.
+
+## Refusals
+
+Where no pair of lengths passes, the run ends with the refusal of the pair that came furthest through the steps above, with the figure, its target, the best value reached and the physical cause, in engineering units and to three or four digits. Every pair's own refusal is printed on stdout as the run goes. The causes are these.
+
+| Refusal | Cause given |
+| --- | --- |
+| Vov1 | One M1 finger at the target's I1 already has less overdrive than `vov1_min_v`, so I1 is too small for the core length |
+| L out of reach | L at `frequency_hz` peaks below the target, where Q falls to about 1. The conductance gm2 + gmb2 at `ind` holds L under 1/(2*w*(gm2 + gmb2)), so a larger L needs a smaller I2. Or C1 at its largest gives too little L, or at its least too much. |
+| Q outside its tolerance | The fewest M2 fingers that reach L still load `ind` too much for the gm1 that I1 gives, or the widest M2 still leaves Q too high, or Q moves in steps with the M2 finger count and the target lies between two steps |
+| Headroom | V(x) = VGS1 + VGS2 leaves MB1 too little of the supply, with the corner, the code and the voltages |
+| Centre frequency | CF would have to exceed 50 pF (L too small), or the inductor with the load and the least CF already peaks below f0 (L too large) |
+| Supply | The current at code 7 is over `supply_budget_ua` |
+
+For example, a band-pass at 3 MHz with L = 600 uH and Q = 2.4 at core and mirror lengths of 2 and 4 um is refused with "Q at 1 MHz reaches 1.751 at best, 27.1 % from the target 2.4, outside the tolerance of 10 %: the fewest M2 fingers that reach the target L (1) still load ind with gm2 + gmb2 = 110 uS against gm1 = 60.1 uS, so a higher Q needs more gm1 (a larger I1, i1_units) or a lower L or Q". This case and the others of this section are kept in `tests/cases/sizing/` and run by the targets tests.
 
 ## Outputs
 
 | File | Contents |
 | --- | --- |
 | `design.tcl` | Device list of the sized cell at the tuning code, read by the schematic emitter and the layout |
-| `prediction.tsv` | L and Q at `frequency_hz` and the tuning code at every corner |
-| `report.md` | Target against prediction at tt, the transconductances, the devices at tt, every corner at codes 0, 4 and 7, and every pair of lengths tried |
+| `prediction.tsv` | Frequency, L and Q at the tuning code at every corner |
+| `bench.spice` | The frequency as `.param` and `.csparam` lines, which make copies beside the bench decks as `sizing.spice` |
+| `report.md` | Target, tolerance and prediction at tt, the transconductances, the devices at tt with their VDS and headroom, every corner at codes 0, 4 and 7, and every pair of lengths tried or refused |
 
-Each file says that it is generated by `sizing/size.tcl` and from which target.
+Each file says that it is generated by `sizing/size.tcl` and from which target. The inductor_ac bench includes `sizing.spice` and measures L and Q at that frequency, and its post step refuses to compare a bench frequency that differs from the prediction's.
+
+## Wiring capacitance
+
+The engine adds `wiring_ff` to the capacitance at `x` and at `ind`, and `xi` between them. The committed target holds the sums that Magic extracted from an earlier layout of its sizing. For your own target, size and lay it out once, then run `make TARGET=targets/mine.tcl wiring`. It extracts the cell with `signoff extract` and writes `build/targets/mine/wiring.tcl`, which holds every extracted capacitance from `x` and from `ind` to another net, with the `x`-`ind` coupling apart as `xi`. While that file exists, `make size` passes it to the engine with `--wiring`, in place of the target's `wiring_ff`, and the run prints the values that it took. Size and draw again after it, because C1 then shrinks by the added capacitance. One more pass is enough in practice, because the wiring moves little with C1.
+
+For the committed layout the extraction gives x 78.1 fF, ind 41.67 fF and xi 7.324 fF (`signoff extract` and `sizing/wiring.tcl` on the layout of the `make all` run of 25 December 2026), against the x 72 and ind 42 of the committed target. The committed target keeps its own values, so that its views stay as committed. Note that `make wiring` without `TARGET` writes `build/wiring.tcl`, which the next `make size` of the committed target then takes, so that its views no longer match the committed copies until you delete the file.
 
 ## The committed target
 
@@ -70,35 +127,34 @@ The figures below come from the `make size` run of 25 December 2026 on the commi
 
 | Figure | Target | Predicted at tt, code 4 |
 | --- | --- | --- |
-| L at 1 MHz | 300 uH | 300.1 uH |
-| Q at 1 MHz | 2.4 | 2.418 |
+| L at 1 MHz | 300 uH | 300.0 uH |
+| Q at 1 MHz | 2.4 | 2.411 |
 | Centre frequency | 5 MHz | 5.000 MHz |
 | Supply current at code 7 | 100 uA at most | 68 uA |
 | Vov1 | 0.3 V at least | 0.305 V |
+| Least headroom | 0.1 V at least | 0.244 V (MB1, fs_cold, code 7) |
 
 | Device | Size |
 | --- | --- |
 | M1 | 2 fingers of 4/4 um |
 | M2 | 5 fingers of 4/4 um |
 | C1 | 2 fingers of 22.75/20 um MOS-cap, 2.631 pF |
-| CF | 2.587 pF |
+| CF | 2.611 pF |
 | MB1 | 5 fingers of 16/8 um |
 | MB2 | 10 fingers of 4/8 um |
 
-At tt and code 4, gm1 is 59.89 uS and gm2 141.3 uS (gm1/gm2 = 0.424), and the peak gain of the band-pass is 0.220. Four, five and six M2 fingers give Q of 2.72, 2.42 and 2.17.
+At tt and code 4, gm1 is 59.9 uS and gm2 141.3 uS (gm1/gm2 = 0.424), and the peak gain of the band-pass is 0.220. Across the corners at code 4, L at 1 MHz runs from 203.6 uH (ff_cold) to 455.2 uH (ss_hot) and Q from 1.91 (ss_hot) to 2.93 (ff_cold).
 
-Across the corners at code 4, L at 1 MHz runs from 203.6 uH (ff_cold) to 455.4 uH (ss_hot) and Q from 1.92 (ss_hot) to 2.93 (ff_cold).
+| Core L (um) | Mirror L (um) | Outcome |
+| --- | --- | --- |
+| 2 | 4 | Refused, Q 2.125 at best (11.5 % from 2.4), between 2 and 3 M2 fingers |
+| 2 | 8 | Refused, Q 2.643 at best (10.1 % from 2.4), between 2 and 3 M2 fingers |
+| 4 | 4 | 2 and 5 fingers, worst DR 44.3 dB (ff_cold, code 0), least headroom 0.294 V (fs_cold, code 7) |
+| 4 | 8 | 2 and 5 fingers, worst DR 45.8 dB (ff_cold, code 0), least headroom 0.244 V (fs_cold, code 7) |
+| 8 | 4 | 4 and 13 fingers, worst DR 44.7 dB (ff_cold, code 0), least headroom 0.328 V (fs_cold, code 7) |
+| 8 | 8 | 4 and 13 fingers, worst DR 46.2 dB (ff_cold, code 0), least headroom 0.278 V (fs_cold, code 7) |
 
-| Core L (um) | Mirror L (um) | M1 fingers | M2 fingers | Worst DR estimate | Least MB1 headroom |
-| --- | --- | --- | --- | --- | --- |
-| 2 | 4 | 1 | 3 | 43.7 dB (ff_cold, code 0) | 0.329 V (fs_cold, code 7) |
-| 2 | 8 | 1 | 2 | 44.5 dB (ff_cold, code 0) | 0.196 V (fs_hot, code 7) |
-| 4 | 4 | 2 | 5 | 44.3 dB (ff_cold, code 0) | 0.295 V (fs_cold, code 7) |
-| 4 | 8 | 2 | 5 | 45.8 dB (ff_cold, code 0) | 0.246 V (fs_cold, code 7) |
-| 8 | 4 | 4 | 14 | 44.7 dB (ff_cold, code 0) | 0.338 V (fs_cold, code 7) |
-| 8 | 8 | 4 | 13 | 46.2 dB (ff_cold, code 0) | 0.280 V (fs_cold, code 7) |
-
-No pair meets the 54 dB budget, nor the 50 dB limit of the dynamic-range row. The worst case of every pair is code 0, where I1 is one unit and Vov1 falls to 0.10 to 0.14 V. The 4/8 um pair lies within 0.5 dB of the best (8/8 um) and is shorter, so it was chosen. At code 4 the estimate is 50.2 to 51.7 dB.
+No pair meets the 54 dB budget, nor the 50 dB limit of the dynamic-range row. The worst case of every pair is code 0, where I1 is one unit and Vov1 falls to 0.10 to 0.14 V. The 4/8 um pair lies within 0.5 dB of the best (8/8 um) and is shorter, so it was chosen. At code 4 the estimate is 50.3 to 51.7 dB.
 
 ## Prediction against the extracted cell
 
@@ -106,28 +162,26 @@ The table compares `prediction.tsv` with the inductor_ac bench on the netlist th
 
 | Corner | L predicted (uH) | L simulated (uH) | L error | Q predicted | Q simulated | Q error |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 300.06 | 306.63 | 2.1 % | 2.418 | 2.313 | 4.6 % |
-| tt_cold | 206.45 | 212.83 | 3.0 % | 2.925 | 2.773 | 5.5 % |
-| tt_hot | 449.37 | 455.70 | 1.4 % | 1.924 | 1.855 | 3.7 % |
-| ss_cold | 208.84 | 215.93 | 3.3 % | 2.916 | 2.755 | 5.9 % |
-| ss_hot | 455.40 | 462.71 | 1.6 % | 1.915 | 1.842 | 4.0 % |
-| ff_cold | 203.61 | 209.82 | 3.0 % | 2.934 | 2.789 | 5.2 % |
-| ff_hot | 442.44 | 448.81 | 1.4 % | 1.934 | 1.868 | 3.5 % |
-| sf_cold | 205.77 | 212.39 | 3.1 % | 2.923 | 2.777 | 5.3 % |
+| tt | 299.97 | 306.63 | 2.2 % | 2.412 | 2.313 | 4.3 % |
+| tt_cold | 206.38 | 212.83 | 3.0 % | 2.908 | 2.773 | 4.9 % |
+| tt_hot | 449.22 | 455.70 | 1.4 % | 1.920 | 1.855 | 3.5 % |
+| ss_cold | 208.75 | 215.93 | 3.3 % | 2.891 | 2.755 | 4.9 % |
+| ss_hot | 455.17 | 462.71 | 1.6 % | 1.910 | 1.842 | 3.7 % |
+| ff_cold | 203.57 | 209.82 | 3.0 % | 2.925 | 2.789 | 4.9 % |
+| ff_hot | 442.37 | 448.81 | 1.4 % | 1.932 | 1.868 | 3.4 % |
+| sf_cold | 205.75 | 212.39 | 3.1 % | 2.916 | 2.777 | 5.0 % |
 | sf_hot | 446.23 | 452.68 | 1.4 % | 1.925 | 1.859 | 3.6 % |
-| fs_cold | 207.16 | 213.32 | 2.9 % | 2.927 | 2.762 | 6.0 % |
-| fs_hot | 452.43 | 458.61 | 1.3 % | 1.922 | 1.849 | 3.9 % |
+| fs_cold | 207.02 | 213.32 | 3.0 % | 2.893 | 2.762 | 4.7 % |
+| fs_hot | 452.12 | 458.61 | 1.4 % | 1.915 | 1.849 | 3.5 % |
 
-The engine predicts L a little low and Q a little high at every corner. The feedback of the mirror gate lines matters here. MB1's Cgd couples `x` into the pbias line, which MP holds only through its own gm against a gate capacitance of about 2 pF, so the line moves and MB1's current follows, which acts as a loss at `x`. Without this term the Q prediction of the same cell was 9 to 12 % high at the three bound corners, and with it 4.0 to 5.2 %. In an ngspice run of the schematic outside the repository, with both gate lines held at AC ground by 1 uF to their supplies, the cell of an earlier sizing gave Q 2.532 at tt, where the engine without the term gave 2.535 and the unchanged schematic 2.395.
+The engine predicts L a little low and Q a little high at every corner. The feedback of the mirror gate lines matters here. MB1's Cgd couples `x` into the pbias line, which MP holds only through its own gm against a gate capacitance of about 2 pF, so the line moves and MB1's current follows, which acts as a loss at `x`. Without this term the Q prediction of an earlier sizing of the same cell was 9 to 12 % high at the three bound corners. In an ngspice run of the schematic outside the repository, with both gate lines held at AC ground by 1 uF to their supplies, the cell of an earlier sizing gave Q 2.532 at tt, where the engine without the term gave 2.535 and the unchanged schematic 2.395.
 
 ## Known limits
 
-The tables cover VDS from 1.0 to 2.5 V. M1's VDS above 2.5 V is read at the 2.5 V rows, and MB1's VDS below 1.0 V at the 1.0 V rows, so MB1's output conductance and VDS,sat are those of 1.0 V. A VSB above 1.5 V, or a current density outside a sweep or below the floor of 1e-6 uA/um, stops the sizing of that pair. The noise of every device is read at VDS 1.65 V and VSB 0 V, although M2 sits at a VSB near 1.1 V. Above 1 MHz the noise density of 1 MHz holds. The MOS-cap is read from the table size with the nearest length, whatever its width.
+The tables run from VDS 0.25 to 3.3 V in seven steps. Between 0.25 and 0.5 V the output conductance of a pfet changes 6 to 12 times, so the gm/gds of MB1 near its worst bias is interpolated coarsely (216 from the tables against 243 from a single ngspice operating point at fs_cold and code 7, a run outside the repository). A VSB above 1.5 V, or a current density outside a sweep or below the floor of 1e-6 uA/um, refuses the pair. The noise of every device is read at VDS 1.65 V and VSB 0 V, although M2 sits at a VSB near 1.1 V. Above 1 MHz the noise density of 1 MHz holds. The MOS-cap is read from the table size with the nearest length, whatever its width.
 
-The dynamic range is an estimate, not the dynamic-range bench. It assumes that HD2 of M1 sets the 5 % level. Its noise part was compared with an ngspice noise analysis of the band-pass trial around the hand-sized inductor at tt, code 4, in the run of the sizing tests of 25 December 2026 (tests sizing-5.2 and sizing-5.3). The totals were 125.0 uV from the engine and 124.4 uV from ngspice, and every device's share agreed within 5 %, except that of M2, which the engine puts 14 % high.
+The dynamic range is an estimate, not the dynamic-range bench. It assumes that HD2 of M1 sets the 5 % level. Its noise part is compared with an ngspice noise analysis of the band-pass trial around the hand-sized inductor at tt, code 4, in every run of the sizing tests (tests sizing-5.2 and sizing-5.3). In the run of 25 December 2026 the totals were 124.8 uV from the engine and 124.4 uV from ngspice, and every device's share agreed within 5 %, except that of M2, which the engine puts 14 % high.
 
-No junction capacitance is counted. Node `x` holds C1, the gate capacitance of M2, Cgd of M1 and of MB1 and the wiring allowance, and node `ind` the gate capacitance of M1, Cgd of MB2 and its own wiring allowance. Cgs of M2 and Cgd of M1 couple `x` to `ind`. The partial capacitances are treated as reciprocal, although the model's are not. In a calculation outside the repository, from the capacitance matrices that ngspice printed at the tt operating point of an earlier sizing, the full matrices changed Q by 1.4 % against reciprocal ones.
+No junction capacitance is counted. Node `x` holds C1, the gate capacitance of M2, Cgd of M1 and of MB1 and the wiring allowance, and node `ind` the gate capacitance of M1, Cgd of MB2 and its own wiring allowance. Cgs of M2, Cgd of M1 and the `xi` wiring couple `x` to `ind`. The partial capacitances are treated as reciprocal, although the model's are not. In a calculation outside the repository, from the capacitance matrices that ngspice printed at the tt operating point of an earlier sizing, the full matrices changed Q by 1.4 % against reciprocal ones.
 
-The wiring allowance `wiring_ff` is the sum that Magic extracted from an earlier layout of this sizing. After a change that moves the layout, take it again from a new extraction.
-
-The peak of the band-pass is found on steps of 0.77 % in frequency, so the centre frequency lands within about 0.8 % of `f0_mhz` (5.039 MHz for 5 MHz). Where two pairs with the same total length qualify, the one listed first in the target wins.
+Q moves in steps with the count of M2 fingers, 10 to 13 % apart near five fingers and more at fewer, so a Q tolerance much under 6 % can refuse a target that a finer M2 would meet. Where two pairs with the same total length qualify, the one listed first in the target wins.
