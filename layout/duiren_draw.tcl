@@ -27,6 +27,11 @@ proc duiren::u {um} {
     return [expr {int(round($um * 200.0))}]
 }
 
+# Convert internal units to um
+proc duiren::um {units} {
+    return [expr {$units / 200.0}]
+}
+
 # Paint one box
 proc duiren::paint_box {layer x0 y0 x1 y1} {
     if {$x1 < $x0} {set t $x0; set x0 $x1; set x1 $t}

@@ -29,9 +29,9 @@ proc layout_main {cellname} {
                 error "design.tcl: device $key has no $field"
             }
         }
-        set nf [dict get $devices $key nf]
-        if {![string is integer -strict $nf] || $nf < 1} {
-            error "design.tcl: device $key has nf $nf"
+        set fingers [dict get $devices $key nf]
+        if {![string is integer -strict $fingers] || $fingers < 1} {
+            error "design.tcl: device $key has nf $fingers"
         }
     }
 
@@ -39,7 +39,7 @@ proc layout_main {cellname} {
     # A failed run then leaves no stale view behind.
     file mkdir $root/build/layout $root/build/gds $root/build/lef
     file delete -force $root/build/gds/$cellname.gds $root/build/lef/$cellname.lef
-    foreach f [glob -nocomplain $root/build/layout/*.mag] {file delete $f}
+    foreach path [glob -nocomplain $root/build/layout/*.mag] {file delete $path}
     cd $root/build/layout
 
     # Open the top cell
@@ -51,26 +51,26 @@ proc layout_main {cellname} {
     box values 0 0 0 0
 
     # Draw the unit finger of a device
-    proc unit_cell {dev} {
+    proc unit_cell {name} {
         upvar 1 devices devices
-        dict with devices $dev {}
+        dict with devices $name {}
         return [duiren::device_cell duiren_ind $model $w $l 1 1 0]
     }
 
     # List the fingers of a row in common-centroid order
-    proc row_units {rowname devs tie} {
+    proc row_units {rowname names tie} {
         upvar 1 devices devices
         set counts {}
-        foreach d $devs {lappend counts [list $d [dict get $devices $d nf]]}
+        foreach name $names {lappend counts [list $name [dict get $devices $name nf]]}
         set order [duiren::centroid_order $counts]
         set units {}
         set seen [dict create]
-        foreach d $order {
-            set k [expr {[dict exists $seen $d] ? [dict get $seen $d] : 0}]
-            dict set seen $d [expr {$k + 1}]
-            lappend units [dict create name $d inst ${d}_f$k cell [unit_cell $d] \
-                d [dict get $devices $d d] g [dict get $devices $d g] \
-                s [dict get $devices $d s] dummy 0]
+        foreach name $order {
+            set k [expr {[dict exists $seen $name] ? [dict get $seen $name] : 0}]
+            dict set seen $name [expr {$k + 1}]
+            lappend units [dict create name $name inst ${name}_f$k cell [unit_cell $name] \
+                d [dict get $devices $name d] g [dict get $devices $name g] \
+                s [dict get $devices $name s] dummy 0]
         }
         set left [dict create name dummy inst ${rowname}_dummy_l \
             cell [dict get [lindex $units 0] cell] d $tie g $tie s $tie dummy 1]
@@ -83,17 +83,17 @@ proc layout_main {cellname} {
     # The source and drain tracks are listed from the gate bars down. x and ind
     # each lie between quiet nets, to keep the coupling into them small.
     set gap [duiren::u 0.35]
-    set core [duiren::row_plan core [row_units core {M1 M2 MR} vss] $gap vss \
+    set core_row [duiren::row_plan core [row_units core {M1 M2 MR} vss] $gap vss \
         {vdd x vss ind vcm}]
-    set nmir [duiren::row_plan nmir [row_units nmir {MD MN MB2} vss] $gap vss \
+    set nmos_row [duiren::row_plan nmir [row_units nmir {MD MN MB2} vss] $gap vss \
         {pbias iref vss ind}]
-    set pmir [duiren::row_plan pmir [row_units pmir {MP MB1 MBR} vdd] $gap vdd \
+    set pmos_row [duiren::row_plan pmir [row_units pmir {MP MB1 MBR} vdd] $gap vdd \
         {vdd x pbias vcm}]
 
     # Report the finger order
-    foreach row [list $core $nmir $pmir] {
+    foreach row [list $core_row $nmos_row $pmos_row] {
         set names {}
-        foreach un [dict get $row units] {lappend names [dict get $un name]}
+        foreach unit [dict get $row units] {lappend names [dict get $unit name]}
         puts "row [dict get $row name]: $names"
     }
 
@@ -111,106 +111,111 @@ proc layout_main {cellname} {
     set ring_width      $duiren::ring_width
 
     # Place C1 at the bottom left
-    lassign [dict get $c1 diff] cdx0 cdy0 cdx1 cdy1
-    lassign [dict get $c1 bbox] cbx0 cby0 cbx1 cby1
-    set c1x [expr {$margin - $cdx0}]
-    set c1y [expr {$margin - $cby0}]
-    duiren::place $c1 $c1x $c1y C1
-    set c1right [expr {$c1x + $cdx1}]
+    set c1_diffusion [dict get $c1 diff]
+    set c1_bottom [lindex [dict get $c1 bbox] 1]
+    set c1_top [lindex [dict get $c1 bbox] 3]
+    set c1_x [expr {$margin - [lindex $c1_diffusion 0]}]
+    set c1_y [expr {$margin - $c1_bottom}]
+    duiren::place $c1 $c1_x $c1_y C1
+    set c1_right [expr {$c1_x + [lindex $c1_diffusion 2]}]
 
     # Lay out the spine channel right of C1
-    set chan {}
+    set channel {}
     set k 0
     foreach net {x vdd vcm ind} {
-        dict set chan $net [expr {$c1right + [duiren::u 1.0] + $k * $spine_pitch}]
+        dict set channel $net [expr {$c1_right + [duiren::u 1.0] + $k * $spine_pitch}]
         incr k
     }
-    set corex0 [expr {[dict get $chan ind] + [duiren::u 1.0]}]
+    set core_left [expr {[dict get $channel ind] + [duiren::u 1.0]}]
 
     # Draw the core row
     # It sits at the top of the band, next to the mirrors, which keeps the x
     # and vdd spines short.
-    set coreh [expr {[dict get $core top] - [dict get $core bot]}]
-    set bandtop [expr {max($c1y + $cby1, $margin + $coreh)}]
-    set core [duiren::row_draw $core $corex0 [expr {$bandtop - [dict get $core top]}]]
+    set core_height [expr {[dict get $core_row top] - [dict get $core_row bot]}]
+    set band_top [expr {max($c1_y + $c1_top, $margin + $core_height)}]
+    set core_row [duiren::row_draw $core_row $core_left [expr {$band_top - [dict get $core_row top]}]]
 
     # Draw the NMOS mirror row
     # A tap bar of the P+ ring lies between the band and this row, because no
     # N-diffusion of C1 may lie 15 um or more from a P+ tap (latch-up).
-    set pbar [expr {$bandtop + $margin}]
-    set nmir [duiren::row_draw $nmir $margin \
-        [expr {$pbar + $ring_width + $margin - [dict get $nmir bot]}]]
+    set tap_bar_y [expr {$band_top + $margin}]
+    set nmos_row [duiren::row_draw $nmos_row $margin \
+        [expr {$tap_bar_y + $ring_width + $margin - [dict get $nmos_row bot]}]]
 
-    set xi1 [expr {max([dict get $core x1], [dict get $nmir x1]) + $margin}]
-    set yi1 [expr {[dict get $nmir ybar] + [dict get $nmir top] + $margin}]
-    set pring [dict create type p x0 0 y0 0 x1 $xi1 y1 $yi1]
+    set ptap_right [expr {max([dict get $core_row x1], [dict get $nmos_row x1]) + $margin}]
+    set ptap_top [expr {[dict get $nmos_row ybar] + [dict get $nmos_row top] + $margin}]
+    set ptap_ring [dict create type p x0 0 y0 0 x1 $ptap_right y1 $ptap_top]
 
     # Draw the PMOS mirror row in the N-well above
-    set ny0 [expr {$yi1 + $ring_width + $nwell_gap + $nwell_enclosure + $ring_width}]
-    set pmir [duiren::row_draw $pmir $margin [expr {$ny0 + $margin - [dict get $pmir bot]}]]
-    set ny1 [expr {[dict get $pmir ybar] + [dict get $pmir top] + $margin}]
-    set nx1 [expr {[dict get $pmir x1] + $margin}]
-    set nring [dict create type n x0 0 y0 $ny0 x1 $nx1 y1 $ny1]
+    set ntap_bottom [expr {$ptap_top + $ring_width + $nwell_gap + $nwell_enclosure + $ring_width}]
+    set pmos_row [duiren::row_draw $pmos_row $margin \
+        [expr {$ntap_bottom + $margin - [dict get $pmos_row bot]}]]
+    set ntap_top [expr {[dict get $pmos_row ybar] + [dict get $pmos_row top] + $margin}]
+    set ntap_right [expr {[dict get $pmos_row x1] + $margin}]
+    set ntap_ring [dict create type n x0 0 y0 $ntap_bottom x1 $ntap_right y1 $ntap_top]
 
     # Draw the P+ guard ring around the NMOS devices, tied to vss
-    duiren::ring_side $pring bottom
-    duiren::ring_side $pring top
-    duiren::ring_side $pring left
-    duiren::ring_side $pring right
-    duiren::ring_bar $pring $pbar
+    duiren::ring_side $ptap_ring bottom
+    duiren::ring_side $ptap_ring top
+    duiren::ring_side $ptap_ring left
+    duiren::ring_side $ptap_ring right
+    duiren::ring_bar $ptap_ring $tap_bar_y
 
     # Draw the N+ guard ring around the PMOS devices, tied to vdd
-    duiren::ring_side $nring bottom
-    duiren::ring_side $nring top
-    duiren::ring_side $nring left
-    duiren::ring_side $nring right
+    duiren::ring_side $ntap_ring bottom
+    duiren::ring_side $ntap_ring top
+    duiren::ring_side $ntap_ring left
+    duiren::ring_side $ntap_ring right
 
     # Paint the N-well over the PMOS row and the N+ ring
-    lassign [duiren::ring_outer $nring] wx0 wy0 wx1 wy1
-    duiren::paint_box nwell [expr {$wx0 - $nwell_enclosure}] [expr {$wy0 - $nwell_enclosure}] \
-        [expr {$wx1 + $nwell_enclosure}] [expr {$wy1 + $nwell_enclosure}]
+    lassign [duiren::ring_outer $ntap_ring] well_left well_bottom well_right well_top
+    duiren::paint_box nwell [expr {$well_left - $nwell_enclosure}] [expr {$well_bottom - $nwell_enclosure}] \
+        [expr {$well_right + $nwell_enclosure}] [expr {$well_top + $nwell_enclosure}]
 
     # Tie C1's source and drain to the ring's bottom side
-    set ringbot [duiren::ring_mid $pring bottom]
-    foreach s [dict get $c1 stripes] {
-        lassign [duiren::shift $s $c1x $c1y] sx0 sy0 sx1 sy1
-        duiren::paint_box metal1 $sx0 [expr {$ringbot - 20}] $sx1 $sy0
+    set ring_bottom_y [duiren::ring_mid $ptap_ring bottom]
+    foreach stripe [dict get $c1 stripes] {
+        lassign [duiren::shift $stripe $c1_x $c1_y] stripe_left stripe_bottom stripe_right
+        duiren::paint_box metal1 $stripe_left [expr {$ring_bottom_y - [duiren::u 0.1]}] \
+            $stripe_right $stripe_bottom
     }
 
     # Join C1's gate contacts on metal1
     set bars {}
-    foreach b [dict get $c1 bars] {lappend bars [duiren::shift $b $c1x $c1y]}
-    lassign [duiren::bbox_of $bars] gx0 gy0 gx1 gy1
-    duiren::paint_box metal1 $gx0 $gy0 $gx1 $gy1
-    set c1gx [expr {$gx1 - 60}]
-    set c1gy [expr {$gy0 + 26}]
-    duiren::via1 $c1gx $c1gy h h
-    duiren::via2 [dict get $chan x] $c1gy h
+    foreach bar [dict get $c1 bars] {lappend bars [duiren::shift $bar $c1_x $c1_y]}
+    lassign [duiren::bbox_of $bars] gate_left gate_bottom gate_right gate_top
+    duiren::paint_box metal1 $gate_left $gate_bottom $gate_right $gate_top
+    set c1_join_x [expr {$gate_right - [duiren::u 0.3]}]
+    set c1_join_y [expr {$gate_bottom + [duiren::u 0.13]}]
+    duiren::via1 $c1_join_x $c1_join_y h h
+    duiren::via2 [dict get $channel x] $c1_join_y h
 
     # Join C1's gate to the x spine
-    duiren::paint_box metal2 $c1gx [expr {$c1gy - 40}] [dict get $chan x] [expr {$c1gy + 40}]
+    duiren::paint_box metal2 $c1_join_x [expr {$c1_join_y - [duiren::u 0.2]}] \
+        [dict get $channel x] [expr {$c1_join_y + [duiren::u 0.2]}]
 
     # Draw the metal3 spines between the rows
     set bottom [expr {-$ring_width}]
     proc span {keys {from {}}} {
-        set ys {}
-        foreach k $keys {lappend ys [duiren::track_y $k]}
-        if {$from ne ""} {lappend ys $from}
-        set ys [lsort -integer $ys]
-        return [list [expr {[lindex $ys 0] - 53}] [expr {[lindex $ys end] + 53}]]
+        set levels {}
+        foreach key $keys {lappend levels [duiren::track_y $key]}
+        if {$from ne ""} {lappend levels $from}
+        set levels [lsort -integer $levels]
+        set pad [duiren::u 0.265]
+        return [list [expr {[lindex $levels 0] - $pad}] [expr {[lindex $levels end] + $pad}]]
     }
     set keys {core.sd.x core.g.x pmir.sd.x}
-    lassign [span $keys $c1gy] y0 y1
-    duiren::spine [dict get $chan x] $y0 $y1 $keys
+    lassign [span $keys $c1_join_y] y0 y1
+    duiren::spine [dict get $channel x] $y0 $y1 $keys
     set keys {core.sd.vdd pmir.sd.vdd}
     lassign [span $keys] y0 y1
-    duiren::spine [dict get $chan vdd] $y0 $y1 $keys
+    duiren::spine [dict get $channel vdd] $y0 $y1 $keys
     set keys {core.sd.vcm core.g.vcm pmir.sd.vcm}
     lassign [span $keys] y0 y1
-    duiren::spine [dict get $chan vcm] $bottom $y1 $keys
+    duiren::spine [dict get $channel vcm] $bottom $y1 $keys
     set keys {core.sd.ind core.g.ind nmir.sd.ind}
     lassign [span $keys] y0 y1
-    duiren::spine [dict get $chan ind] $bottom $y1 $keys
+    duiren::spine [dict get $channel ind] $bottom $y1 $keys
 
     # Draw the iref and pbias spines
     # iref runs beside MD's finger down to the bottom edge, and pbias beside
@@ -218,62 +223,63 @@ proc layout_main {cellname} {
     proc clear_x {x avoid} {
         set step [duiren::u 1.0]
         for {set k 0} {$k < 40} {incr k} {
-            foreach cand [list [expr {$x + $k * $step}] [expr {$x - $k * $step}]] {
-                set ok 1
-                foreach a $avoid {if {abs($cand - $a) < $step} {set ok 0}}
-                if {$ok} {return $cand}
+            foreach candidate [list [expr {$x + $k * $step}] [expr {$x - $k * $step}]] {
+                set free 1
+                foreach taken $avoid {if {abs($candidate - $taken) < $step} {set free 0}}
+                if {$free} {return $candidate}
             }
         }
         error "no room for a spine near $x"
     }
-    set avoid [dict values $chan]
-    set xiref [clear_x [expr {[dict get [duiren::row_unit $nmir MD] x] + [duiren::u 1.5]}] $avoid]
-    lappend avoid $xiref
-    set xpbias [clear_x [expr {[dict get [duiren::row_unit $nmir MN] x] + [duiren::u 1.5]}] $avoid]
+    set avoid [dict values $channel]
+    set iref_x [clear_x [expr {[dict get [duiren::row_unit $nmos_row MD] x] + [duiren::u 1.5]}] $avoid]
+    lappend avoid $iref_x
+    set pbias_x [clear_x [expr {[dict get [duiren::row_unit $nmos_row MN] x] + [duiren::u 1.5]}] $avoid]
     set keys {nmir.g.iref nmir.sd.iref}
     lassign [span $keys] y0 y1
-    duiren::spine $xiref $bottom $y1 $keys
+    duiren::spine $iref_x $bottom $y1 $keys
     set keys {nmir.sd.pbias pmir.g.pbias pmir.sd.pbias}
     lassign [span $keys] y0 y1
-    duiren::spine $xpbias $y0 $y1 $keys
+    duiren::spine $pbias_x $y0 $y1 $keys
 
     # Join the supply tracks to the rings' right sides
-    set xr [duiren::ring_mid $pring right]
+    set ring_right_x [duiren::ring_mid $ptap_ring right]
     foreach key {core.sd.vss nmir.sd.vss} {
-        duiren::via1 $xr [duiren::track_y $key] v h
-        duiren::track_reach $key $xr
+        duiren::via1 $ring_right_x [duiren::track_y $key] v h
+        duiren::track_reach $key $ring_right_x
     }
-    set xr [duiren::ring_mid $nring right]
-    duiren::via1 $xr [duiren::track_y pmir.sd.vdd] v h
-    duiren::track_reach pmir.sd.vdd $xr
+    set ring_right_x [duiren::ring_mid $ntap_ring right]
+    duiren::via1 $ring_right_x [duiren::track_y pmir.sd.vdd] v h
+    duiren::track_reach pmir.sd.vdd $ring_right_x
 
     # Paint the tracks
     duiren::tracks_paint
 
     # Place the pins on metal in this cell
-    set h [expr {$duiren::spine_width / 2}]
-    lassign [duiren::ring_band $nring top] x0 y0 x1 y1
-    duiren::pin vdd metal1 [expr {$x0 + 200}] $y0 [expr {$x0 + 400}] $y1 1 power inout
-    lassign [duiren::ring_band $pring bottom] x0 y0 x1 y1
-    duiren::pin vss metal1 [expr {$x0 + 200}] $y0 [expr {$x0 + 400}] $y1 2 ground inout
+    set half_width [expr {$duiren::spine_width / 2}]
+    lassign [duiren::ring_band $ntap_ring top] x0 y0 x1 y1
+    duiren::pin vdd metal1 [expr {$x0 + [duiren::u 1.0]}] $y0 [expr {$x0 + [duiren::u 2.0]}] $y1 \
+        1 power inout
+    lassign [duiren::ring_band $ptap_ring bottom] x0 y0 x1 y1
+    duiren::pin vss metal1 [expr {$x0 + [duiren::u 1.0]}] $y0 [expr {$x0 + [duiren::u 2.0]}] $y1 \
+        2 ground inout
     set k 3
-    foreach {net x class} [list ind [dict get $chan ind] inout \
-                               vcm [dict get $chan vcm] output iref $xiref input] {
-        duiren::pin $net metal3 [expr {$x - $h}] $bottom [expr {$x + $h}] [expr {$bottom + 80}] \
-            $k signal $class
+    foreach {net x class} [list ind [dict get $channel ind] inout \
+                               vcm [dict get $channel vcm] output iref $iref_x input] {
+        duiren::pin $net metal3 [expr {$x - $half_width}] $bottom [expr {$x + $half_width}] \
+            [expr {$bottom + [duiren::u 0.4]}] $k signal $class
         incr k
     }
 
     # Write the views
     select top cell
-    set bb [box values]
-    puts "duiren_inductor: [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}] x\
-        [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}] um"
+    lassign [box values] x0 y0 x1 y1
+    puts "duiren_inductor: [duiren::um [expr {$x1 - $x0}]] x [duiren::um [expr {$y1 - $y0}]] um"
     save $cellname
     gds write $root/build/gds/$cellname.gds
     lef write $root/build/lef/$cellname.lef -hide
-    foreach f [list build/layout/$cellname.mag build/gds/$cellname.gds build/lef/$cellname.lef] {
-        if {![file exists $root/$f] || [file size $root/$f] == 0} {error "Magic did not write $f"}
+    foreach view [list build/layout/$cellname.mag build/gds/$cellname.gds build/lef/$cellname.lef] {
+        if {![file exists $root/$view] || [file size $root/$view] == 0} {error "Magic did not write $view"}
     }
 }
 
