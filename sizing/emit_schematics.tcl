@@ -15,12 +15,14 @@ set known_ports {
 set port_dirs {iref in vcm out}
 set device_fields {block model d g s b w l nf}
 
-# Give the kit's symbols and least sizes
+# Give the kit's symbols and sizes
 # wmin and lmin are the finger width and length in um that the kit's fet_drc
-# checks.
+# checks. The MIM's limits are those of the kit's Magic generator, which
+# clamps a finger outside them.
 set models {
-    nfet_g5v0d10v5 {symbol sky130_fd_pr/nfet_g5v0d10v5.sym wmin 0.42 lmin 0.5}
-    pfet_g5v0d10v5 {symbol sky130_fd_pr/pfet_g5v0d10v5.sym wmin 0.42 lmin 0.5}
+    nfet_g5v0d10v5 {symbol sky130_fd_pr/nfet_g5v0d10v5.sym kind fet wmin 0.42 lmin 0.5}
+    pfet_g5v0d10v5 {symbol sky130_fd_pr/pfet_g5v0d10v5.sym kind fet wmin 0.42 lmin 0.5}
+    cap_mim_m3_1   {symbol sky130_fd_pr/cap_mim_m3_1.sym kind mim wmin 2 lmin 2 wmax 30 lmax 30}
 }
 
 # Stop with an error
@@ -205,10 +207,15 @@ proc check_design {design path} {
         if {![dict exists $models $model]} {
             fail "in '$path': device '$name' has model '$model'; the emitter draws only: [dict keys $models]"
         }
+        set kind [dict get $models $model kind]
         foreach terminal {d g s b} {
             set net [dict get $info $terminal]
             if {![is_net $net]} {
                 fail "in '$path': device '$name' has terminal $terminal on '$net', which is not a plain net name"
+            }
+            # Count a MIM's two plates only
+            if {$kind eq "mim" && $terminal in {s b}} {
+                continue
             }
             dict lappend terminals $block $net
         }
@@ -231,9 +238,24 @@ proc check_design {design path} {
         if {$l < [dict get $limits lmin]} {
             fail "in '$path': device '$name' has a length of $l um, under the kit's [dict get $limits lmin] um for $model"
         }
-        dict set normal_devices $name [list block $block model $model \
+        if {$kind eq "fet"} {
+            set W [num [expr {double($w) * $nf}]]
+        } else {
+            # Check a MIM finger against the generator
+            if {$w > [dict get $limits wmax]} {
+                fail "in '$path': device '$name' has a finger width of $w um, over the generator's [dict get $limits wmax] um for $model"
+            }
+            if {$l > [dict get $limits lmax]} {
+                fail "in '$path': device '$name' has a length of $l um, over the generator's [dict get $limits lmax] um for $model"
+            }
+            if {[dict get $info s] ne [dict get $info d] || [dict get $info b] ne [dict get $info d]} {
+                fail "in '$path': device '$name' is a MIM, so its s and b must be its d (the bottom plate)"
+            }
+            set W [num $w]
+        }
+        dict set normal_devices $name [list block $block model $model kind $kind \
             d [dict get $info d] g [dict get $info g] s [dict get $info s] b [dict get $info b] \
-            W [num [expr {double($w) * $nf}]] L [num $l] nf [expr {int($nf)}]]
+            W $W L [num $l] nf [expr {int($nf)}]]
     }
 
     # Check the nets of each block
@@ -307,6 +329,12 @@ set fet_pins {
     pfet_g5v0d10v5 {d {20 30 right} g {-20 0 left} s {20 -30 right} b {20 0 right}}
 }
 
+# Give the pin places of the kit's MIM symbol
+# The gate net takes the top plate (c0) and the drain net the bottom plate
+# (c1), because the bottom plate lies nearer the substrate and carries most
+# of the parasitic capacitance, which then sits on vss and not on x.
+set mim_pins {g {0 -30 right} d {0 30 right}}
+
 # Draw a net label
 proc label {x y side net n} {
     set flip [expr {$side eq "right" ? 1 : 0}]
@@ -315,7 +343,7 @@ proc label {x y side net n} {
 
 # Draw the schematic of a block
 proc block_schematic {design block} {
-    global models fet_pins
+    global models fet_pins mim_pins
     set cell [dict get $design cell]
     set info [dict get $design blocks $block]
     set subcell [dict get $info cell]
@@ -329,6 +357,21 @@ proc block_schematic {design block} {
             continue
         }
         set model [dict get $device model]
+        if {[dict get $device kind] eq "mim"} {
+            # Repeat the MIM finger
+            for {set k 0} {$k < [dict get $device nf]} {incr k} {
+                set x [expr {($i % 4) * 320}]
+                set y [expr {($i / 4) * 240 - 200}]
+                incr i
+                append text "C {[dict get $models $model symbol]} $x $y 0 0 {name=${name}_$k\nW=[dict get $device W]\nL=[dict get $device L]\nMF=1\nmodel=$model\nspiceprefix=X\n}\n"
+                foreach terminal {g d} {
+                    lassign [dict get $mim_pins $terminal] dx dy side
+                    incr n
+                    append text [label [expr {$x + $dx}] [expr {$y + $dy}] $side [dict get $device $terminal] $n]
+                }
+            }
+            continue
+        }
         set x [expr {($i % 4) * 320}]
         set y [expr {($i / 4) * 240 - 200}]
         incr i

@@ -50,7 +50,7 @@ test netlist-1.1 {the cell netlist has .subckt duiren_inductor with its five por
         [dict get $parts duiren_inductor_core ports] [dict get $parts duiren_bias ports]
 } -result {{vdd vss ind vcm iref} {{x1 vdd vss ind x vcm duiren_inductor_core} {x2 vdd vss iref x ind vcm duiren_bias}} {vdd vss ind x vcm} {vdd vss iref x ind vcm}}
 
-test netlist-1.2 {every device of the design, and no other, is in its block with its nets and W = w*nf, L, nf, m=1} -constraints built -body {
+test netlist-1.2 {every device of the design, and no other, is in its block with its nets and W = w*nf, L, nf, m=1, and a MIM once for each finger} -constraints built -body {
     set design [duiren::design $design_file]
     set parts [subckts $cell_netlist]
     set wrong {}
@@ -58,6 +58,17 @@ test netlist-1.2 {every device of the design, and no other, is in its block with
     dict for {name device} [dict get $design devices] {
         dict with device {}
         set subckt [dict get {core duiren_inductor_core bias duiren_bias} $block]
+        if {$model eq "cap_mim_m3_1"} {
+            # Find one instance for each MIM finger, top plate first
+            for {set k 0} {$k < $nf} {incr k} {
+                set want "X${name}_$k $g $d sky130_fd_pr__$model W=[format %g $w] L=[format %g $l] MF=1 m=1"
+                if {[lsearch -exact [dict get $parts $subckt lines] $want] < 0} {
+                    lappend wrong "$name: want '$want'"
+                }
+                incr count
+            }
+            continue
+        }
         set want "X$name $d $g $s $b sky130_fd_pr__$model L=[format %g $l] W=[format %g [expr {$w * $nf}]] nf=$nf "
         set lines [lsearch -all -inline -glob [dict get $parts $subckt lines] "X$name *"]
         if {[llength $lines] != 1 || ![string match "$want*" [lindex $lines 0]]
