@@ -7,6 +7,7 @@ JOBS ?= 2
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(CURDIR)/xschem/xschemrc
 VENV ?= build/venv
+export PDK_ROOT PDK
 
 CELLS := duiren_inductor
 BENCHES := inductor_ac operating_point
@@ -18,7 +19,7 @@ all: size schematics netlist benches layout characterise
 # Size the design
 size: build/sizing/design.tcl
 
-build/sizing/design.tcl: targets/bandpass_5mhz.tcl sizing/size.tcl sizing/engine.tcl sizing/equations.tcl sizing/tables.tcl char/corners.tcl $(wildcard tests/cases/char/*.tsv)
+build/sizing/design.tcl: targets/bandpass_5mhz.tcl sizing/size.tcl sizing/engine.tcl sizing/kit.tcl sizing/equations.tcl sizing/tables.tcl char/corners.tcl $(wildcard tests/cases/char/*.tsv)
 	tclsh sizing/size.tcl targets/bandpass_5mhz.tcl tests/cases/char build/sizing
 
 # Emit the schematics

@@ -10,7 +10,14 @@ namespace eval duiren::sizing {
     variable pfet_finger 16.0
     variable moscap_length 20.0
     variable moscap_fingers 2
-    variable mim_density 2.0e-15
+
+    # Set the limits of the kit's MIM generator
+    # They are those of its defaults in the Magic device Tcl, which clamps a
+    # wider or longer finger. C1 is made of equal fingers of the greatest
+    # length.
+    variable mim_width_min 2.0
+    variable mim_width_max 30.0
+    variable mim_length 30.0
 
     # Name the target keys
     variable target_keys {
@@ -183,13 +190,45 @@ proc duiren::sizing::operating_point {design tables code} {
 }
 
 # Give the capacitance of C1
+# A MIM takes the kit's figures of the corner, with the fringe on each
+# finger's width and length.
 proc duiren::sizing::c1_value {design tables vx} {
-    variable mim_density
-    set area [expr {[dict get $design c1_w] * [dict get $design c1_l] * [dict get $design c1_nf]}]
+    set w [dict get $design c1_w]
+    set l [dict get $design c1_l]
+    set fingers [dict get $design c1_nf]
     if {[dict get $design target c1] eq "mim"} {
-        return [expr {$mim_density * $area}]
+        if {![dict exists $tables mim area_f_um2] || ![dict exists $tables mim fringe_um]} {
+            fail "the tables of [dict get $tables corner] carry no MIM figures of the kit"
+        }
+        set fringe [dict get $tables mim fringe_um]
+        return [expr {[dict get $tables mim area_f_um2] * ($w + $fringe) * ($l + $fringe) * $fingers}]
     }
-    return [expr {[duiren::tables::moscap_at $tables [dict get $design c1_l] $vx] * $area}]
+    set area [expr {$w * $l * $fingers}]
+    return [expr {[duiren::tables::moscap_at $tables $l $vx] * $area}]
+}
+
+# Give C1 its width
+# A MOS-cap takes the width for each of its fingers. A MIM takes it as the
+# sum of its fingers and is split into the fewest equal fingers that the
+# generator draws. A grid in steps per um rounds the finger width, and a MIM
+# finger that is still too narrow then fails.
+proc duiren::sizing::c1_width {design width {grid 0}} {
+    variable mim_width_min
+    variable mim_width_max
+    set mim [expr {[dict get $design target c1] eq "mim"}]
+    if {$mim} {
+        set fingers [expr {max(1, int(ceil($width / $mim_width_max)))}]
+        dict set design c1_nf $fingers
+        set width [expr {double($width) / $fingers}]
+    }
+    if {$grid > 0} {
+        set width [expr {round($width * $grid) / $grid}]
+        if {$mim && $width < $mim_width_min} {
+            fail "C1 needs a MIM finger of $width um, narrower than the generator's $mim_width_min um"
+        }
+    }
+    dict set design c1_w $width
+    return $design
 }
 
 # Give the small-signal parameters of the core
@@ -273,7 +312,7 @@ proc duiren::sizing::solve_c1 {design tables} {
     set high ""
     set last 0.0
     for {set width 1.0} {$width <= 400.0} {set width [expr {$width * 1.25}]} {
-        dict set design c1_w $width
+        set design [c1_width $design $width]
         if {[catch {predict $design $tables [dict get $target code]} result]} {
             return {}
         }
@@ -293,7 +332,7 @@ proc duiren::sizing::solve_c1 {design tables} {
     }
     for {set i 0} {$i < 40} {incr i} {
         set middle [expr {($low + $high) / 2.0}]
-        dict set design c1_w $middle
+        set design [c1_width $design $middle]
         set result [predict $design $tables [dict get $target code]]
         if {[dict get $result l_h] < $goal} {
             set low $middle
@@ -301,7 +340,7 @@ proc duiren::sizing::solve_c1 {design tables} {
             set high $middle
         }
     }
-    dict set design c1_w [expr {round(($low + $high) / 2.0 * 20.0) / 20.0}]
+    set design [c1_width $design [expr {($low + $high) / 2.0}] 20.0]
     return $design
 }
 
@@ -311,12 +350,13 @@ proc duiren::sizing::solve_c1 {design tables} {
 proc duiren::sizing::solve_core {target tables core mirror} {
     variable moscap_length
     variable moscap_fingers
+    variable mim_length
     set design [dict create target $target core_l $core mirror_l $mirror \
         nf1 1 nf2 1 c1_w 10.0 c1_l $moscap_length c1_nf $moscap_fingers \
         parasitic [dict create x [expr {[dict get $target wiring_ff x] * 1e-15}] \
             ind [expr {[dict get $target wiring_ff ind] * 1e-15}]]]
     if {[dict get $target c1] eq "mim"} {
-        dict set design c1_l 30.0
+        dict set design c1_l $mim_length
         dict set design c1_nf 1
     }
     set code [dict get $target code]

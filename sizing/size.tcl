@@ -2,6 +2,7 @@
 # Duiren sizing from a target
 
 source [file join [file dirname [file normalize [info script]]] engine.tcl]
+source [file join [file dirname [file normalize [info script]]] kit.tcl]
 
 namespace eval duiren::sizing {
     variable corner_order {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot sf_cold sf_hot fs_cold fs_hot}
@@ -9,7 +10,7 @@ namespace eval duiren::sizing {
 }
 
 # Read the corner list of the characterisation
-proc duiren::sizing::corner_names {root} {
+proc duiren::sizing::corner_table {root} {
     set path [file join $root char corners.tcl]
     set interp [interp create -safe]
     interp limit $interp commands -value 1000000
@@ -17,12 +18,28 @@ proc duiren::sizing::corner_names {root} {
         set channel [open $path r]
         $interp eval [read $channel]
         close $channel
-        return [dict keys [$interp eval {set corners}]]
+        set corners [$interp eval {set corners}]
+        dict size $corners
+        return $corners
     } on error {message} {
         fail "cannot read the corner list $path: $message"
     } finally {
         interp delete $interp
     }
+}
+
+# Give the corner names
+proc duiren::sizing::corner_names {root} {
+    return [dict keys [corner_table $root]]
+}
+
+# Give the capacitor setting of a corner
+proc duiren::sizing::corner_cap {root corner} {
+    set corners [corner_table $root]
+    if {![dict exists $corners $corner cap]} {
+        fail "the corner list gives no capacitor setting for $corner"
+    }
+    return [dict get $corners $corner cap]
 }
 
 # Give the device list of the sized cell
@@ -126,6 +143,7 @@ proc duiren::sizing::main {argv} {
     set tables {}
     foreach corner $corner_order {
         dict set tables $corner [duiren::tables::load $table_folder $corner]
+        dict set tables $corner mim [duiren::kit::mim [corner_cap $root $corner]]
     }
     puts "size: tables of [llength $corner_order] corners loaded from $table_folder"
 
