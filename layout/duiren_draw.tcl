@@ -12,6 +12,8 @@ namespace eval duiren {
     variable via2_size           56   ;# via2 region (0.20 cut + 2 x 0.04)
     variable via2_metal2_overlap 45   ;# metal2 overlap of via2 in one direction
     variable via2_metal3_overlap 25   ;# metal3 overlap of via2 on all sides
+    variable via3_size           64   ;# via3 region (0.20 cut + 2 x 0.06)
+    variable via3_metal4_overlap  1   ;# metal4 overlap of via3 on all sides (0.005 um)
     variable spine_width         80   ;# metal3 spine width (0.40 um)
     variable ring_width         100   ;# guard-ring tap width (0.50 um)
     variable contact_width       34   ;# licon / mcon width (0.17 um)
@@ -171,6 +173,75 @@ proc duiren::device_cell {prefix model w l nf topc botc} {
     set cells($name) [dict create name $name model $model w $w l $l nf $nf \
         diff [bbox_of $diffs] bbox [bbox_of $all] stripes $stripes bars $bars]
     return $cells($name)
+}
+
+# Draw a MIM capacitor in a cell of its own
+# The kit's generator stacks the fingers in a column and joins their top
+# plates and their bottom plates. The returned dict gives the cell's bbox,
+# the top-plate contact of each finger from the lowest up and the extent of
+# the bottom plates' metal3, in the cell's frame.
+proc duiren::mim_cell {prefix w l fingers} {
+    variable cells
+    set name [string map {. p} "${prefix}_mim_w${w}_l${l}_n${fingers}"]
+    if {[info exists cells($name)]} {return $cells($name)}
+
+    # Check the generator's parameters
+    set generator sky130_fd_pr__cap_mim_m3_1
+    if {[info commands ::sky130::${generator}_draw] eq ""} {
+        error "no device generator ::sky130::${generator}_draw"
+    }
+    set parameters [dict merge [::sky130::${generator}_defaults] \
+        [dict create w $w l $l nx 1 ny $fingers]]
+    set parameters [::sky130::${generator}_check $parameters]
+    foreach {key value} [list w $w l $l ny $fingers] {
+        if {[dict get $parameters $key] != $value} {
+            error "$generator: the generator changed $key from $value to [dict get $parameters $key]"
+        }
+    }
+
+    # Draw and save the cell
+    # The generator fixes the cell's bbox to one finger, so the property is
+    # cleared and placement takes the drawn extent.
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    ::sky130::${generator}_draw $parameters
+    property FIXED_BBOX {}
+    property library sky130
+    property gencell $generator
+    property parameters $parameters
+    save $name
+    set rects [read_mag $name.mag]
+
+    # Find the plates
+    foreach layer {mimcap mimcapcontact metal3 metal4} {
+        if {![dict exists $rects $layer]} {
+            error "$name: the generator drew no $layer"
+        }
+    }
+    set all {}
+    dict for {layer boxes} $rects {
+        if {$layer ne "checkpaint"} {lappend all {*}$boxes}
+    }
+    set contacts [lsort -integer -index 3 [dict get $rects mimcapcontact]]
+    if {[llength $contacts] != $fingers} {
+        error "$name: expected $fingers top-plate contacts, found [llength $contacts]"
+    }
+    set cells($name) [dict create name $name model cap_mim_m3_1 w $w l $l nf $fingers \
+        bbox [bbox_of $all] plates $contacts \
+        bottom_plate [bbox_of [dict get $rects metal3]]]
+    return $cells($name)
+}
+
+# Paint a via3
+# The metal3 below must reach 0.03 um past the via region in one direction.
+proc duiren::via3 {x y} {
+    variable via3_size
+    variable via3_metal4_overlap
+    set half [expr {$via3_size / 2}]
+    set cover [expr {$half + $via3_metal4_overlap}]
+    paint_box metal4 [expr {$x - $cover}] [expr {$y - $cover}] [expr {$x + $cover}] [expr {$y + $cover}]
+    paint_box via3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Place a cell with its origin at x, y

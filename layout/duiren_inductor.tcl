@@ -97,9 +97,28 @@ proc layout_main {cellname} {
         puts "row [dict get $row name]: $names"
     }
 
+    # Check C1's nets
+    # The layout joins a MOS-cap's gate or a MIM's top plate to x, and the
+    # rest to vss.
+    foreach {terminal net} {g x d vss s vss b vss} {
+        if {[dict get $devices C1 $terminal] ne $net} {
+            error "design.tcl: C1 has $terminal on [dict get $devices C1 $terminal], where the layout draws $net"
+        }
+    }
+
     # Draw C1
-    dict with devices C1 {}
-    set c1 [duiren::device_cell duiren_ind $model $w $l $nf 1 0]
+    set c1_model [dict get $devices C1 model]
+    if {$c1_model ni {nfet_g5v0d10v5 cap_mim_m3_1}} {
+        error "design.tcl: C1 is a $c1_model, and the layout draws only a MOS-cap or a MIM"
+    }
+    set c1_mim [expr {$c1_model eq "cap_mim_m3_1"}]
+    if {$c1_mim} {
+        set c1 [duiren::mim_cell duiren_ind [dict get $devices C1 w] [dict get $devices C1 l] \
+            [dict get $devices C1 nf]]
+    } else {
+        dict with devices C1 {}
+        set c1 [duiren::device_cell duiren_ind $model $w $l $nf 1 0]
+    }
     load $cellname
 
     # Set the floorplan spacings
@@ -111,13 +130,14 @@ proc layout_main {cellname} {
     set ring_width      $duiren::ring_width
 
     # Place C1 at the bottom left
-    set c1_diffusion [dict get $c1 diff]
+    # A MOS-cap's diffusion and a MIM's metal keep the margin from the ring.
+    set c1_extent [dict get $c1 [expr {$c1_mim ? "bbox" : "diff"}]]
     set c1_bottom [lindex [dict get $c1 bbox] 1]
     set c1_top [lindex [dict get $c1 bbox] 3]
-    set c1_x [expr {$margin - [lindex $c1_diffusion 0]}]
+    set c1_x [expr {$margin - [lindex $c1_extent 0]}]
     set c1_y [expr {$margin - $c1_bottom}]
     duiren::place $c1 $c1_x $c1_y C1
-    set c1_right [expr {$c1_x + [lindex $c1_diffusion 2]}]
+    set c1_right [expr {$c1_x + [lindex $c1_extent 2]}]
 
     # Lay out the spine channel right of C1
     set channel {}
@@ -172,27 +192,54 @@ proc layout_main {cellname} {
     duiren::paint_box nwell [expr {$well_left - $nwell_enclosure}] [expr {$well_bottom - $nwell_enclosure}] \
         [expr {$well_right + $nwell_enclosure}] [expr {$well_top + $nwell_enclosure}]
 
-    # Tie C1's source and drain to the ring's bottom side
-    set ring_bottom_y [duiren::ring_mid $ptap_ring bottom]
-    foreach stripe [dict get $c1 stripes] {
-        lassign [duiren::shift $stripe $c1_x $c1_y] stripe_left stripe_bottom stripe_right
-        duiren::paint_box metal1 $stripe_left [expr {$ring_bottom_y - [duiren::u 0.1]}] \
-            $stripe_right $stripe_bottom
+    if {$c1_mim} {
+        # Tie each MIM finger's bottom plate to the ring's left side
+        # Each bottom plate reaches the ring on metal3 at the height of its
+        # finger and drops to the ring's metal1.
+        set plate_left [expr {$c1_x + [lindex [dict get $c1 bottom_plate] 0]}]
+        set ring_left_x [duiren::ring_mid $ptap_ring left]
+        foreach plate [dict get $c1 plates] {
+            set tie_y [expr {$c1_y + ([lindex $plate 1] + [lindex $plate 3]) / 2}]
+            duiren::paint_box metal3 [expr {$ring_left_x - [duiren::u 0.265]}] [expr {$tie_y - [duiren::u 0.5]}] \
+                [expr {$plate_left + [duiren::u 1.0]}] [expr {$tie_y + [duiren::u 0.5]}]
+            duiren::via2 $ring_left_x $tie_y v
+            duiren::via1 $ring_left_x $tie_y v v
+        }
+
+        # Join the MIM's top plate to the x spine
+        # A metal4 riser leaves the highest finger's top plate and crosses
+        # above the bottom plate's contacts, and a via3 drops onto the spine.
+        set top_plate [duiren::shift [lindex [dict get $c1 plates] end] $c1_x $c1_y]
+        set riser_x [expr {([lindex $top_plate 0] + [lindex $top_plate 2]) / 2}]
+        set c1_join_y [expr {$c1_y + $c1_top + [duiren::u 0.6]}]
+        duiren::paint_box metal4 [expr {$riser_x - [duiren::u 0.3]}] [expr {[lindex $top_plate 3] - [duiren::u 0.3]}] \
+            [expr {$riser_x + [duiren::u 0.3]}] [expr {$c1_join_y + [duiren::u 0.2]}]
+        duiren::paint_box metal4 [expr {$riser_x - [duiren::u 0.3]}] [expr {$c1_join_y - [duiren::u 0.2]}] \
+            [expr {[dict get $channel x] + [duiren::u 0.2]}] [expr {$c1_join_y + [duiren::u 0.2]}]
+        duiren::via3 [dict get $channel x] $c1_join_y
+    } else {
+        # Tie C1's source and drain to the ring's bottom side
+        set ring_bottom_y [duiren::ring_mid $ptap_ring bottom]
+        foreach stripe [dict get $c1 stripes] {
+            lassign [duiren::shift $stripe $c1_x $c1_y] stripe_left stripe_bottom stripe_right
+            duiren::paint_box metal1 $stripe_left [expr {$ring_bottom_y - [duiren::u 0.1]}] \
+                $stripe_right $stripe_bottom
+        }
+
+        # Join C1's gate contacts on metal1
+        set bars {}
+        foreach bar [dict get $c1 bars] {lappend bars [duiren::shift $bar $c1_x $c1_y]}
+        lassign [duiren::bbox_of $bars] gate_left gate_bottom gate_right gate_top
+        duiren::paint_box metal1 $gate_left $gate_bottom $gate_right $gate_top
+        set c1_join_x [expr {$gate_right - [duiren::u 0.3]}]
+        set c1_join_y [expr {$gate_bottom + [duiren::u 0.13]}]
+        duiren::via1 $c1_join_x $c1_join_y h h
+        duiren::via2 [dict get $channel x] $c1_join_y h
+
+        # Join C1's gate to the x spine
+        duiren::paint_box metal2 $c1_join_x [expr {$c1_join_y - [duiren::u 0.2]}] \
+            [dict get $channel x] [expr {$c1_join_y + [duiren::u 0.2]}]
     }
-
-    # Join C1's gate contacts on metal1
-    set bars {}
-    foreach bar [dict get $c1 bars] {lappend bars [duiren::shift $bar $c1_x $c1_y]}
-    lassign [duiren::bbox_of $bars] gate_left gate_bottom gate_right gate_top
-    duiren::paint_box metal1 $gate_left $gate_bottom $gate_right $gate_top
-    set c1_join_x [expr {$gate_right - [duiren::u 0.3]}]
-    set c1_join_y [expr {$gate_bottom + [duiren::u 0.13]}]
-    duiren::via1 $c1_join_x $c1_join_y h h
-    duiren::via2 [dict get $channel x] $c1_join_y h
-
-    # Join C1's gate to the x spine
-    duiren::paint_box metal2 $c1_join_x [expr {$c1_join_y - [duiren::u 0.2]}] \
-        [dict get $channel x] [expr {$c1_join_y + [duiren::u 0.2]}]
 
     # Draw the metal3 spines between the rows
     set bottom [expr {-$ring_width}]
