@@ -101,3 +101,35 @@ proc duiren::figures {text} {
 proc duiren::near {value want fraction} {
     return [expr {[string is double -strict $value] && abs($value - $want) <= $fraction * abs($want)}]
 }
+
+# Start a program in the background
+# The result is {status pipe-or-message}, for duiren::collect.
+proc duiren::start {folder args} {
+    set home [pwd]
+    cd $folder
+    try {
+        return [list 0 [open "|[list {*}$args] < /dev/null 2>@1" r]]
+    } on error {message} {
+        return [list 1 $message]
+    } finally {
+        cd $home
+    }
+}
+
+# Collect a program started in the background
+# The result is {exit-code output}.
+proc duiren::collect {started} {
+    lassign $started status pipe
+    if {$status} {
+        error "cannot start the program: $pipe"
+    }
+    set output [read $pipe]
+    if {[catch {close $pipe} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            return [list [lindex $code 2] $output]
+        }
+        error "the program failed: $message"
+    }
+    return [list 0 $output]
+}
