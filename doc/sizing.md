@@ -39,7 +39,7 @@ At a tuning code c each mirror carries k = c + 1 steps of its unit legs, so I1 =
 
 ## What the engine chooses
 
-Every finger has the width of its table (4 um for the nfet devices, 16 um for the pfet devices), so that no look-up leaves the model bin of the characterisation. Each mirror leg is one finger carrying one unit. C1 is two MOS-cap fingers of L 20 um, or one MIM finger of L 30 um at 2 fF/um².
+Every finger has the width of its table (4 um for the nfet devices, 16 um for the pfet devices), so that no look-up leaves the model bin of the characterisation. Each mirror leg is one finger carrying one unit. C1 is two MOS-cap fingers of L 20 um, or a cap_mim_m3_1 of L 30 um whose summed width is split into the fewest equal fingers of 2 to 30 um, the limits of the kit's Magic generator. A MIM takes its capacitance per area and its fringe at each corner from the kit's parameter file for that corner's capacitor setting in the corner list, as the sign-off decks do.
 
 For each pair of a core length and a mirror length the engine sizes the core at tt and the target's code, in this order.
 
