@@ -6,10 +6,11 @@ PYTHON_EXE ?= python3
 JOBS ?= 2
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 VENV ?= build/venv
+export PDK_ROOT PDK
 
 CELLS := duiren_inductor
 BENCHES := inductor_ac operating_point
-SIZING := sizing/size.tcl sizing/engine.tcl sizing/equations.tcl sizing/tables.tcl
+SIZING := sizing/size.tcl sizing/engine.tcl sizing/kit.tcl sizing/equations.tcl sizing/tables.tcl
 
 # Choose the target and its build folder
 # The committed target builds into build/ and netlists the committed copies

@@ -10,7 +10,14 @@ namespace eval duiren::sizing {
     variable pfet_finger 16.0
     variable moscap_length 20.0
     variable moscap_fingers 2
-    variable mim_density 2.0e-15
+
+    # Set the limits of the kit's MIM generator
+    # They are those of its defaults in the Magic device Tcl, which clamps a
+    # wider or longer finger. C1 is made of equal fingers of the greatest
+    # length.
+    variable mim_width_min 2.0
+    variable mim_width_max 30.0
+    variable mim_length 30.0
 
     # Name the target keys
     # The filter keys come all together for a band-pass target and are all
@@ -328,13 +335,45 @@ proc duiren::sizing::least_headroom {op} {
 }
 
 # Give the capacitance of C1
+# A MIM takes the kit's figures of the corner, with the fringe on each
+# finger's width and length.
 proc duiren::sizing::c1_value {design tables vx} {
-    variable mim_density
-    set area [expr {[dict get $design c1_w] * [dict get $design c1_l] * [dict get $design c1_nf]}]
+    set w [dict get $design c1_w]
+    set l [dict get $design c1_l]
+    set fingers [dict get $design c1_nf]
     if {[dict get $design target c1] eq "mim"} {
-        return [expr {$mim_density * $area}]
+        if {![dict exists $tables mim area_f_um2] || ![dict exists $tables mim fringe_um]} {
+            fail "the tables of [dict get $tables corner] carry no MIM figures of the kit"
+        }
+        set fringe [dict get $tables mim fringe_um]
+        return [expr {[dict get $tables mim area_f_um2] * ($w + $fringe) * ($l + $fringe) * $fingers}]
     }
-    return [expr {[duiren::tables::moscap_at $tables [dict get $design c1_l] $vx] * $area}]
+    set area [expr {$w * $l * $fingers}]
+    return [expr {[duiren::tables::moscap_at $tables $l $vx] * $area}]
+}
+
+# Give C1 its width
+# A MOS-cap takes the width for each of its fingers. A MIM takes it as the
+# sum of its fingers and is split into the fewest equal fingers that the
+# generator draws. A grid in steps per um rounds the finger width, and a MIM
+# finger that is still too narrow then fails.
+proc duiren::sizing::c1_width {design width {grid 0}} {
+    variable mim_width_min
+    variable mim_width_max
+    set mim [expr {[dict get $design target c1] eq "mim"}]
+    if {$mim} {
+        set fingers [expr {max(1, int(ceil($width / $mim_width_max)))}]
+        dict set design c1_nf $fingers
+        set width [expr {double($width) / $fingers}]
+    }
+    if {$grid > 0} {
+        set width [expr {round($width * $grid) / $grid}]
+        if {$mim && $width < $mim_width_min} {
+            refuse inductance "C1 needs a MIM finger of [figure $width] um, narrower than the generator's $mim_width_min um, so the target L needs less capacitance than the least MIM gives"
+        }
+    }
+    dict set design c1_w $width
+    return $design
 }
 
 # Give the small-signal parameters of the core
@@ -420,9 +459,9 @@ proc duiren::sizing::attempt {script} {
     }
 }
 
-# Give the capacitance of C1 in pF at a finger width
+# Give the capacitance of C1 in pF at a width
 proc duiren::sizing::c1_at_width {design tables width} {
-    dict set design c1_w $width
+    set design [c1_width $design $width]
     set op [operating_point $design $tables [dict get $design target code]]
     return [expr {[c1_value $design $tables [dict get $op vx]] * 1e12}]
 }
@@ -445,10 +484,10 @@ proc duiren::sizing::solve_c1 {design tables} {
     set last 0.0
     set widest 400.0
     for {set width 1.0} {$width <= $widest} {set width [expr {$width * 1.25}]} {
-        dict set design c1_w $width
+        set design [c1_width $design $width]
         set l [dict get [predict $design $tables $code] l_h]
         if {$l < $last} {
-            dict set design c1_w $low
+            set design [c1_width $design $low]
             set p [dict get [predict $design $tables $code] p]
             set load [expr {[dict get $p gm2] + [dict get $p gmb2]}]
             set bound [expr {1e6 / (4 * acos(-1) * [dict get $target frequency_hz] * $load)}]
@@ -462,14 +501,15 @@ proc duiren::sizing::solve_c1 {design tables} {
         set last $l
     }
     if {$high eq ""} {
-        refuse inductance "C1 at its largest ([dict get $design c1_nf] fingers of [figure $low] by [dict get $design c1_l] um, [figure [c1_at_width $design $tables $low] 3] pF) gives L at $megahertz MHz of [figure [expr {$last * 1e6}]] uH, below the target [dict get $target l_uh] uH" [expr {abs(log($goal / $last))}]
+        set design [c1_width $design $low]
+        refuse inductance "C1 at its largest ([dict get $design c1_nf] fingers of [figure [dict get $design c1_w]] by [dict get $design c1_l] um, [figure [c1_at_width $design $tables $low] 3] pF) gives L at $megahertz MHz of [figure [expr {$last * 1e6}]] uH, below the target [dict get $target l_uh] uH" [expr {abs(log($goal / $last))}]
     }
     if {$low eq ""} {
-        refuse inductance "C1 at its least (1 um fingers, [figure [c1_at_width $design $tables 1.0] 3] pF with the device capacitance at x) already gives L at $megahertz MHz of [figure [expr {$l * 1e6}]] uH, above the target [dict get $target l_uh] uH: gm1*gm2 is too small for this L" [expr {abs(log($l / $goal))}]
+        refuse inductance "C1 at its least ([figure [dict get [c1_width $design 1.0] c1_w]] um fingers, [figure [c1_at_width $design $tables 1.0] 3] pF with the device capacitance at x) already gives L at $megahertz MHz of [figure [expr {$l * 1e6}]] uH, above the target [dict get $target l_uh] uH: gm1*gm2 is too small for this L" [expr {abs(log($l / $goal))}]
     }
     for {set i 0} {$i < 40} {incr i} {
         set middle [expr {($low + $high) / 2.0}]
-        dict set design c1_w $middle
+        set design [c1_width $design $middle]
         set result [predict $design $tables $code]
         if {[dict get $result l_h] < $goal} {
             set low $middle
@@ -477,7 +517,7 @@ proc duiren::sizing::solve_c1 {design tables} {
             set high $middle
         }
     }
-    dict set design c1_w [expr {round(($low + $high) / 2.0 * 20.0) / 20.0}]
+    set design [c1_width $design [expr {($low + $high) / 2.0}] 20.0]
     return $design
 }
 
@@ -489,6 +529,7 @@ proc duiren::sizing::solve_core {target tables core mirror} {
     variable moscap_length
     variable moscap_fingers
     variable nfet_finger
+    variable mim_length
     set wiring [dict get $target wiring_ff]
     set design [dict create target $target core_l $core mirror_l $mirror \
         nf1 1 nf2 1 c1_w 10.0 c1_l $moscap_length c1_nf $moscap_fingers \
@@ -496,7 +537,7 @@ proc duiren::sizing::solve_core {target tables core mirror} {
             ind [expr {[dict get $wiring ind] * 1e-15}] \
             xi [expr {([dict exists $wiring xi] ? [dict get $wiring xi] : 0) * 1e-15}]]]
     if {[dict get $target c1] eq "mim"} {
-        dict set design c1_l 30.0
+        dict set design c1_l $mim_length
         dict set design c1_nf 1
     }
     set code [dict get $target code]
