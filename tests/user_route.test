@@ -1,0 +1,109 @@
+# A user's target through to sign-off
+
+package require tcltest 2.5
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
+# Name the case and its build folder
+# The case is the 7 MHz band-pass with a MIM C1. It builds into
+# build/targets/bandpass_7mhz_mim, which is emptied first so that every
+# step runs.
+set case tests/cases/sizing/bandpass_7mhz_mim.tcl
+set build [file join $duiren::root build targets bandpass_7mhz_mim]
+file delete -force $build
+
+# Fingerprint the committed views
+# The route must leave every committed file as it is.
+proc committed_views {} {
+    set found {}
+    foreach pattern {xschem/*.sch xschem/*.sym lef/*.lef targets/*.tcl signoff/*} {
+        foreach path [lsort [glob -nocomplain -directory $duiren::root $pattern]] {
+            lappend found [file tail $path] [duiren::slurp $path]
+        }
+    }
+    return $found
+}
+set before [committed_views]
+
+# Run make on the case
+# The result is {exit-code output}, with stderr joined to stdout.
+proc route {args} {
+    global case
+    puts "user_route.test: make TARGET=$case $args"
+    set status [catch {exec make -C $duiren::root --no-print-directory TARGET=$case {*}$args < /dev/null 2>@1} output options]
+    set code 0
+    if {$status} {
+        set errorcode [dict get $options -errorcode]
+        set code [expr {[lindex $errorcode 0] eq "CHILDSTATUS" ? [lindex $errorcode 2] : 127}]
+    }
+    return [list $code $output]
+}
+
+# Read the figures that signoff sim printed for a bench at a corner
+proc bench_figures {output corner} {
+    if {![regexp -line "^inductor_ac $corner: (.*)$" $output -> line]} {
+        return {}
+    }
+    set found {}
+    foreach pair [split $line ,] {
+        if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+# Read the predicted L and Q of a corner
+proc predicted {corner} {
+    foreach line [split [duiren::slurp [file join $::build sizing prediction.tsv]] \n] {
+        set fields [split $line \t]
+        if {[lindex $fields 0] eq $corner} {
+            return [lrange $fields 1 end]
+        }
+    }
+    return {}
+}
+
+test user_route-1.1 {make lvs on a user's MIM target sizes, draws and passes DRC, LVS and extraction in its own folder} -body {
+    lassign [route lvs] code output
+    list $code [regexp -line {^PASS\s+lvs\s} $output] [regexp -line {^PASS\s+drc\s} $output] \
+        [regexp -line {^PASS\s+pex\s} $output] [regexp -line {^SIGNOFF PARTIAL duiren-bandpass_7mhz_mim } $output] \
+        [file exists [file join $build gds duiren_inductor.gds]] \
+        [regexp {cap_mim_m3_1} [duiren::slurp [file join $build netlist duiren_inductor.spice]]]
+} -result {0 1 1 1 1 1 1}
+
+# Run the inductor_ac bench at the three bound corners
+foreach corner {tt ss_hot ff_cold} {
+    test user_route-2.$corner "make signoff-sim at $corner meets both prediction rows on the extracted MIM cell" -body {
+        lassign [route signoff-sim CORNER=$corner] code output
+        set figures [bench_figures $output $corner]
+        lassign [predicted $corner] frequency l q
+        if {![dict exists $figures l_error_pct] || ![dict exists $figures q_error_pct]} {
+            error "no prediction errors at $corner in:\n$output"
+        }
+        puts "user_route.test:   $corner: L [dict get $figures l_uh] uH simulated, $l uH predicted; Q [dict get $figures q] simulated, $q predicted"
+
+        # Work the errors again from the printed L and Q
+        set l_error [expr {abs($l - [dict get $figures l_uh]) / [dict get $figures l_uh] * 100}]
+        set q_error [expr {abs($q - [dict get $figures q]) / [dict get $figures q] * 100}]
+        list $code [regexp -line "^row inductance_prediction, met: .* at $corner$" $output] \
+            [regexp -line "^row q_prediction, met: .* at $corner$" $output] \
+            [duiren::near [dict get $figures l_error_pct] $l_error 1e-3] [duiren::near [dict get $figures q_error_pct] $q_error 1e-3] \
+            [duiren::near [dict get $figures frequency_hz] $frequency 1e-6]
+    } -result {0 1 1 1 1 1}
+}
+
+test user_route-3.1 {make wiring writes the extracted wiring of the MIM cell for the next sizing} -body {
+    lassign [route wiring] code output
+    set child [interp create -safe]
+    $child eval [duiren::slurp [file join $build wiring.tcl]]
+    set wiring [$child eval {set wiring_ff}]
+    interp delete $child
+    list $code [dict keys $wiring] [expr {[dict get $wiring x] > 0 && [dict get $wiring ind] > 0}]
+} -result {0 {x ind xi} 1}
+
+test user_route-4.1 {the route leaves every committed view, target and sign-off file as it was} -body {
+    expr {[committed_views] eq $before}
+} -result 1
+
+cleanupTests
