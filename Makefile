@@ -71,8 +71,8 @@ $(BUILD)/netlist/%.spice: $(SCHEMATIC_INPUTS) xschem/netlist.tcl xschem/xschemrc
 	DUIREN_SCHEMATICS=$(if $(OWN_TARGET),$(SCHEMATICS)) tclsh xschem/netlist.tcl cell $(SCHEMATICS)/$*.sch $@
 
 # Netlist the testbenches
-# Each deck includes sizing.spice from its own folder, which gives the
-# frequency of the sized design.
+# The decks include sizing.spice and c1_probe.spice from their own folder,
+# which give the frequency and the C1 probes of the sized design.
 benches: $(BUILD)/benches/sizing.spice $(BENCHES:%=$(BUILD)/benches/%.spice)
 
 $(BUILD)/benches/%.spice: xschem/tb/%.sch $(SCHEMATIC_INPUTS) xschem/netlist.tcl xschem/xschemrc
@@ -82,6 +82,7 @@ $(BUILD)/benches/%.spice: xschem/tb/%.sch $(SCHEMATIC_INPUTS) xschem/netlist.tcl
 $(BUILD)/benches/sizing.spice: $(BUILD)/sizing/design.tcl
 	mkdir -p $(@D)
 	cp $(BUILD)/sizing/bench.spice $@
+	cp $(BUILD)/sizing/c1_probe.spice $(@D)/c1_probe.spice
 
 # Draw the layout
 layout: $(CELLS:%=$(BUILD)/gds/%.gds)

@@ -59,14 +59,9 @@ print mr_vgs
 print mr_vth
 
 * Print C1
-let c1_vds = @m.x1.x1.xc1.msky130_fd_pr__nfet_g5v0d10v5[vds]
-let c1_vdsat = @m.x1.x1.xc1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let c1_vgs = @m.x1.x1.xc1.msky130_fd_pr__nfet_g5v0d10v5[vgs]
-let c1_vth = @m.x1.x1.xc1.msky130_fd_pr__nfet_g5v0d10v5[vth]
-print c1_vds
-print c1_vdsat
-print c1_vgs
-print c1_vth
+* The sizing writes these lines, because a MOS-cap C1 has an operating
+* point and a MIM C1 has none.
+.include c1_probe.spice
 
 * Print MD
 let md_vds = @m.x1.x2.xmd.msky130_fd_pr__nfet_g5v0d10v5[vds]
