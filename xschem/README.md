@@ -6,12 +6,12 @@
 | `duiren_inductor.sch` | emitted | the top cell: x1 (core) and x2 (bias), joined by the net x |
 | `duiren_inductor.sym` | emitted | the top cell's symbol (vdd vss ind vcm iref), used by the testbenches |
 | `tb/inductor_ac.sch` | hand-drawn | the impedance bench, at the `frequency_hz` of the sized design, which it includes from `sizing.spice` beside its deck (`make benches` copies it from `build/sizing/bench.spice`); `tb/run_bench.tcl` runs its deck for `make sim` |
-| `tb/operating_point.sch` | hand-drawn | VDS, VDS,sat, VGS and VTH of every device; run it with `signoff sim ... --schematic` |
+| `tb/operating_point.sch` | hand-drawn | VDS, VDS,sat, VGS and VTH of every device; run it with `signoff sim ... --schematic`. The C1 lines come from `c1_probe.spice` beside its deck, which the sizing writes, because a MIM C1 has no operating point |
 | `tb/prediction_error.tcl` | hand-written | run by sign-off after each run of `inductor_ac`, it prints `l_error_pct` and `q_error_pct`, the errors of the sizing prediction against the simulated L and Q at the run's corner. It fails, and prints no figure, when the bench's `frequency_hz` and that of `prediction.tsv` differ by more than 1e-6 of it |
 | `tb/op_report.tcl` | hand-written | `make op-report`: runs `operating_point` at every corner and writes the operating-point report |
 | `tb/trial/` | hand-written | the band-pass trial over the tuning code, run by `tb/trial/run_code_range.tcl` |
-| `xschemrc` | hand-written | the kit's xschemrc plus this folder |
-| `netlist.tcl` | hand-written | `tclsh xschem/netlist.tcl cell|bench SCH OUT`, xschem in batch |
+| `xschemrc` | hand-written | the kit's xschemrc plus this folder, with the folder that `DUIREN_SCHEMATICS` names ahead of it (a user's own target) |
+| `netlist.tcl` | hand-written | `tclsh xschem/netlist.tcl cell|bench SCH OUT`, xschem in batch. A cell is netlisted with its own folder ahead of this one |
 
 Do not edit the emitted files. They are committed so that every change of the
 design shows in the diff, and they are refreshed from the sized design like this:
@@ -20,7 +20,10 @@ design shows in the diff, and they are refreshed from the sized design like this
     make refresh-schematics   # copies build/xschem/*.sch *.sym here; commit them
 
 `make netlist` and `make benches` netlist the committed copies, and sign-off
-fails while they differ from a fresh emission. The emission depends on the
+fails while they differ from a fresh emission. A target of your own
+(`make TARGET=targets/mine.tcl ...`) is emitted into
+`build/targets/mine/xschem` and netlisted from there, and nothing here
+changes. The emission depends on the
 design dict alone, so the same dict always gives byte-identical files.
 
 To open a schematic by hand: `xschem --rcfile xschem/xschemrc xschem/duiren_inductor.sch`.
