@@ -71,3 +71,41 @@ Second review
      - The THD and dynamic-range rows name no tuning code. At code 0 every bias current falls to a fifth, so the overdrives and the dynamic range fall, while the row passes at code 4.
      - Holds, in a stronger form. In a trial of the band-pass around the hand-sized inductor with ideal RF and CF (the trial over the tuning code in ``doc/reports/``, runs A and B), THD at 60 mV at code 0 is 4.68 % at tt and 5.29 % at ss_cold, and the dynamic range at code 0 and tt is 45.2 dB against 50.4 dB at code 4. At code 4 and ss_cold it is 49.6 dB, with the bias mirror leading the noise.
      - Not built yet. The THD and dynamic-range benches must run at codes 0, 4 and 7 at every corner and report the worst figure to the locked rows thd and dynamic_range, and the sizing must hold overdrive and noise at code 0. Both rows stay in ``signoff/pending`` with this rule until the benches are built.
+
+Review of the first build
+-------------------------
+
+The landed inductor cell and the sizing engine were reviewed by a circuit reviewer and by a run of sizing cases that the project had not seen. Findings B1 to B5 belong to the tuning code, the band-pass cell and its benches, which are not built yet. B6 is handled by the sizing repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - #
+     - Finding
+     - Handling
+     - Covered by
+   * - B1
+     - The sized filter barely selects (Q of 0.28 to 0.44 with RF 20 kOhm and CF 2.587 pF).
+     - Not built yet. The committed target is to be chosen again for a larger gm1/gm2 with CF above C1.
+     - The q and gain_db figures of the bandpass_ac bench, not built yet (pending row spec:centre_frequency).
+   * - B2
+     - The input's DC level sets the inductor's bias, so an offset of 50 mV moves f0 by -35 % and +18 % at code 0.
+     - Not built yet.
+     - The offset figures of bandpass_ac, not built yet.
+   * - B3
+     - The code range does not reach 5 MHz at 125 C.
+     - Not built yet.
+     - The inductor_code bench, not built yet (pending row spec:tuning_ratio).
+   * - B4
+     - THD at 60 mV fails at code 0 (5.19 % at ss_cold, 5.25 % at ff_cold).
+     - Not built yet.
+     - The bandpass_thd and bandpass_dr benches at the ends of the code map, not built yet (pending rows spec:thd and spec:dynamic_range).
+   * - B5
+     - The bias mirror sets most of the output noise.
+     - Not built yet.
+     - The engine's noise estimate against a per-device noise run, and the bandpass_dr bench, not built yet.
+   * - B6
+     - The sizing tool fails away from its own target. A Q out of reach was sized with exit 0, the MIM branch of C1 stopped after the engine, out-of-reach messages blamed the tables, no documented command took a user's target to layout, an inductor alone needed made-up filter keys, an MB1 headroom of 0.046 V read from the wrong VDS was accepted, and a length off the table grid was accepted.
+     - The engine holds L, Q and f0 to the target's tolerances (defaults 5, 10 and 2 %) and the current sources to a least headroom (default 0.1 V), and refuses a target with the figure, its target, the best value and the physical cause. A MIM C1 is split into fingers within the generator's limits, with the kit's figures at each corner, and is emitted and laid out. The tables run from VDS 0.25 to 3.3 V and every device is read at its own VDS. An inductor target gives no filter keys. Lengths off the grid are refused, and only the engine's own refusals are caught. ``make TARGET=...`` builds a user's target into its own folder through LVS and ``signoff sim``, and ``make wiring`` extracts the wiring capacitance for the next sizing.
+     - The targets tests with the cases in ``tests/cases/sizing/``, the MIM and kit tests, and the user route test, which takes the 7 MHz band-pass with a MIM C1 through DRC, LVS, extraction, inductor_ac at tt, ss_hot and ff_cold and the wiring extraction, in every run of ``make test``. In its run of 25 December 2026 the L and Q errors at 1 MHz were 2.2 and 4.5 % at tt, 1.4 and 3.5 % at ss_hot and 3.4 and 5.8 % at ff_cold.

@@ -277,7 +277,7 @@ proc duiren::sizing::main {argv} {
             set design $result
             set worst [dict get $design worst_dr]
             set headroom [dict get $design worst_headroom]
-            set line "size: core L $core, mirror L $mirror: M1 [dict get $design nf1] and M2 [dict get $design nf2] fingers, C1 [dict get $design c1_w] um"
+            set line "size: core L $core, mirror L $mirror: M1 [dict get $design nf1] and M2 [dict get $design nf2] fingers, C1 [dict get $design c1_nf] of [dict get $design c1_w] um"
             if {$worst ne ""} {
                 append line ", worst DR [figure [lindex $worst 0]] dB ([lrange $worst 1 2])"
             }
@@ -463,13 +463,13 @@ proc duiren::sizing::write_report {design tables candidates refusals path target
     }
     append text "\n"
 
-    append text "## Lengths tried\n\n| Core L (um) | Mirror L (um) | M1 fingers | M2 fingers | C1 finger W (um) |"
+    append text "## Lengths tried\n\n| Core L (um) | Mirror L (um) | M1 fingers | M2 fingers | C1 fingers | C1 finger W (um) |"
     append text [expr {$bandpass ? " Worst DR estimate (dB) |" : ""}] " Least headroom (V) |\n"
-    append text [string repeat "| --- " [expr {$bandpass ? 7 : 6}]] "|\n"
+    append text [string repeat "| --- " [expr {$bandpass ? 8 : 7}]] "|\n"
     foreach candidate $candidates {
         set worst [dict get $candidate worst_dr]
         set headroom [dict get $candidate worst_headroom]
-        append text "| [dict get $candidate core_l] | [dict get $candidate mirror_l] | [dict get $candidate nf1] | [dict get $candidate nf2] | [dict get $candidate c1_w] |"
+        append text "| [dict get $candidate core_l] | [dict get $candidate mirror_l] | [dict get $candidate nf1] | [dict get $candidate nf2] | [dict get $candidate c1_nf] | [dict get $candidate c1_w] |"
         if {$bandpass} {
             append text " [figure [lindex $worst 0] 3] ([lindex $worst 1], code [lindex $worst 2]) |"
         }

@@ -176,6 +176,18 @@ The table compares `prediction.tsv` with the inductor_ac bench on the netlist th
 
 The engine predicts L a little low and Q a little high at every corner. The feedback of the mirror gate lines matters here. MB1's Cgd couples `x` into the pbias line, which MP holds only through its own gm against a gate capacitance of about 2 pF, so the line moves and MB1's current follows, which acts as a loss at `x`. Without this term the Q prediction of an earlier sizing of the same cell was 9 to 12 % high at the three bound corners. In an ngspice run of the schematic outside the repository, with both gate lines held at AC ground by 1 uF to their supplies, the cell of an earlier sizing gave Q 2.532 at tt, where the engine without the term gave 2.535 and the unchanged schematic 2.395.
 
+## A MIM target
+
+The case `tests/cases/sizing/bandpass_7mhz_mim.tcl` sizes a 7 MHz band-pass with L = 300 uH and Q = 2.4 at 1 MHz and a MIM C1. Its wiring allowance at `x` (162 fF) is mostly the metal4 of the MIM's top plate over its bottom plate, which the extraction counts on top of the MIM itself. The engine chose a core L of 4 um and a mirror L of 8 um, C1 as two MIM fingers of 20.9 by 30 um (2.54 pF at tt) and CF of 1.15 pF. The cell measures 127.15 by 91.425 um (11651 um², against 6579 um² with the MOS-cap). The user route test takes it through DRC, LVS and extraction and runs inductor_ac on the extracted cell, and in its run of 25 December 2026 it gave these figures.
+
+| Corner | L predicted (uH) | L simulated (uH) | L error | Q predicted | Q simulated | Q error |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 299.77 | 306.64 | 2.2 % | 2.413 | 2.309 | 4.5 % |
+| ss_hot | 483.70 | 490.39 | 1.4 % | 1.731 | 1.673 | 3.5 % |
+| ff_cold | 185.49 | 192.01 | 3.4 % | 3.202 | 3.025 | 5.8 % |
+
+Note that the MIM's capacitance follows the corner's capacitor setting, so L spreads wider over the corners than with the MOS-cap (185 to 484 uH against 204 to 455 uH).
+
 ## Known limits
 
 The tables run from VDS 0.25 to 3.3 V in seven steps. Between 0.25 and 0.5 V the output conductance of a pfet changes 6 to 12 times, so the gm/gds of MB1 near its worst bias is interpolated coarsely (216 from the tables against 243 from a single ngspice operating point at fs_cold and code 7, a run outside the repository). A VSB above 1.5 V, or a current density outside a sweep or below the floor of 1e-6 uA/um, refuses the pair. The noise of every device is read at VDS 1.65 V and VSB 0 V, although M2 sits at a VSB near 1.1 V. Above 1 MHz the noise density of 1 MHz holds. The MOS-cap is read from the table size with the nearest length, whatever its width.
