@@ -68,6 +68,32 @@ proc duiren::sizing::has_filter {target} {
     return [dict exists $target f0_mhz]
 }
 
+# Run a Tcl input file and take one variable
+# The file runs in a safe interpreter, so that it can set variables but
+# can neither touch files nor run programs. Its work is bounded by a command
+# count, so that a file that loops fails instead of hanging the run.
+proc duiren::sizing::read_script {path what variable} {
+    if {![file readable $path]} {
+        fail "cannot read $what $path"
+    }
+    set interp [interp create -safe]
+    interp limit $interp commands -value 1000000
+    try {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {[catch {$interp eval $text} message]} {
+            fail "cannot read $what $path: $message"
+        }
+        if {![$interp eval [list info exists $variable]]} {
+            fail "$what $path does not set the variable $variable"
+        }
+        return [$interp eval [list set $variable]]
+    } finally {
+        interp delete $interp
+    }
+}
+
 # Read a target file
 # The file is run in a safe interpreter and must set the dict target. The
 # result holds the optional keys too, with their defaults where the file
@@ -78,27 +104,7 @@ proc duiren::sizing::read_target {path} {
     variable optional_keys
     variable default_tolerance_pct
     variable default_headroom_min_v
-    if {![file readable $path]} {
-        fail "cannot read the target $path"
-    }
-    set interp [interp create -safe]
-    # Bound the file's work by a command count, so that a file that loops
-    # fails instead of hanging the run.
-    interp limit $interp commands -value 1000000
-    try {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        if {[catch {$interp eval $text} message]} {
-            fail "cannot read the target $path: $message"
-        }
-        if {![$interp eval {info exists target}]} {
-            fail "the target $path does not set the variable target"
-        }
-        set target [$interp eval {set target}]
-    } finally {
-        interp delete $interp
-    }
+    set target [read_script $path "the target" target]
     if {[catch {dict size $target}]} {
         fail "the target in $path is not a dict"
     }
@@ -200,25 +206,7 @@ proc duiren::sizing::read_target {path} {
 # The file is run in a safe interpreter and must set the dict wiring_ff of
 # x, ind and xi in fF, as sizing/wiring.tcl writes it.
 proc duiren::sizing::read_wiring {path} {
-    if {![file readable $path]} {
-        fail "cannot read the wiring file $path"
-    }
-    set interp [interp create -safe]
-    interp limit $interp commands -value 1000000
-    try {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        if {[catch {$interp eval $text} message]} {
-            fail "cannot read the wiring file $path: $message"
-        }
-        if {![$interp eval {info exists wiring_ff}]} {
-            fail "the wiring file $path does not set the variable wiring_ff"
-        }
-        set wiring [$interp eval {set wiring_ff}]
-    } finally {
-        interp delete $interp
-    }
+    set wiring [read_script $path "the wiring file" wiring_ff]
     if {[catch {dict size $wiring}] || [lsort [dict keys $wiring]] ne {ind x xi}
             || [llength $wiring] != 6} {
         fail "the wiring file $path must give x, ind and xi"
