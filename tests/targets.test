@@ -162,11 +162,20 @@ test targets-2.1 {a Q out of reach is refused by its figure, target, best value 
 } -result {1 0 1 1 1}
 
 test targets-2.2 {an L out of reach is refused by the bound that gm2 + gmb2 sets} -body {
+    # A parallel R = 1/(gm2 + gmb2) with a lossless L has Im(Z) of at most
+    # R/2, so L at 1 MHz stays under 1/(2*w*(gm2 + gmb2)). The bound is
+    # worked again here from the conductance that the message prints, and
+    # the peak must lie under it.
     lassign [outcome l_out_of_reach] code line wrote
+    regexp {peaks at ([0-9.]+) uH} $line -> peak
+    regexp {gm2 \+ gmb2 = ([0-9.]+) uS} $line -> conductance
+    regexp {\)\) = ([0-9.]+) uH} $line -> bound
+    set hand [expr {1e6 / (2 * 2 * acos(-1) * 1e6 * $conductance * 1e-6)}]
     list $code $wrote [short_figures $line] \
         [regexp {L at 1 MHz peaks at [0-9.]+ uH \(C1 [0-9.]+ pF, Q near 1\), below the target 1500 uH} $line] \
-        [regexp {holds L under 1/\(2\*w\*\(gm2 \+ gmb2\)\) = [0-9.]+ uH, so a larger L needs a smaller I2} $line]
-} -result {1 0 1 1 1}
+        [regexp {holds L under 1/\(2\*w\*\(gm2 \+ gmb2\)\) = [0-9.]+ uH, so a larger L needs a smaller I2} $line] \
+        [duiren::near $bound $hand 0.002] [expr {$peak < $bound}]
+} -result {1 0 1 1 1 1 1}
 
 test targets-2.3 {a stack that leaves MB1 no headroom is refused by V(x) and the supply} -body {
     lassign [outcome headroom_lost] code line wrote
