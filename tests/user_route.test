@@ -109,6 +109,31 @@ test user_route-3.1 {make wiring writes the extracted wiring of the MIM cell for
     list $code [dict keys $wiring] [expr {[dict get $wiring x] > 0 && [dict get $wiring ind] > 0}]
 } -result {0 {x ind xi} 1}
 
+test user_route-3.2 {make sim on an inductor target at 2 MHz measures at 2 MHz, near the prediction} -body {
+    # The schematic at tt against the engine's prediction at tt, a second
+    # simulation of the sized cell. 10 % is the design target of the
+    # prediction error. By the engine's own equations this cell has L 238 uH
+    # and Q 3.34 at 1 MHz, 19 % and 80 % above its figures at 2 MHz, so a
+    # bench left at 1 MHz fails here.
+    set frequency_case tests/cases/sizing/inductor_2mhz.tcl
+    set frequency_build [file join $duiren::root build targets inductor_2mhz]
+    file delete -force $frequency_build
+    puts "user_route.test: make TARGET=$frequency_case sim"
+    set status [catch {exec make -C $duiren::root --no-print-directory TARGET=$frequency_case sim < /dev/null 2>@1} output]
+    set log [duiren::slurp [file join $frequency_build sim inductor_ac run.log]]
+    set figures [duiren::figures $log]
+    set row {}
+    foreach line [split [duiren::slurp [file join $frequency_build sizing prediction.tsv]] \n] {
+        if {[lindex [split $line \t] 0] eq "tt"} {
+            set row [lrange [split $line \t] 1 end]
+        }
+    }
+    lassign $row frequency l q
+    puts "user_route.test:   tt at 2 MHz: L [dict get $figures l_uh] uH simulated, $l uH predicted; Q [dict get $figures q] simulated, $q predicted"
+    list $status [duiren::near [dict get $figures frequency_hz] 2e6 1e-9] [duiren::near $frequency 2e6 1e-9] \
+        [duiren::near [dict get $figures l_uh] $l 0.1] [duiren::near [dict get $figures q] $q 0.1]
+} -result {0 1 1 1 1}
+
 test user_route-4.1 {the route leaves every committed view, target and sign-off file as it was} -body {
     expr {[committed_views] eq $before}
 } -result 1
