@@ -52,7 +52,7 @@ Run the project's own tests (the Tcl tests, then the sympy derivation of the sma
 
 Both make the Python venv of the derivation tests in `build/venv` first, from PyPI at the versions in `tests/derivation/requirements.txt`, because the fault `q_uses_gm2_derivation` of sign-off runs the derivation tests too.
 
-`.ci/run` does both, after installing what it needs, and prints the pending list. A run of `.ci/run` on a clean clone, with an empty HOME and held to two cores by `taskset -c 0,1`, took 5 min 2 s on 25 December 2026. The fault check, with its four faults, took 100 s of it, the derivation tests about 40 s each time they run, and the sizing about 20 s.
+`.ci/run` does both, after installing what it needs, and prints the pending list. A run of `.ci/run` on a clean clone, with an empty HOME and held to two cores by `taskset -c 0,1`, took 6 min 34 s on 25 December 2026 (commit 7b6cde8). The fault check, with its four faults, took 120 s of it, and the derivation tests took 50 s in `make test`. The user route test, which takes two targets of its own through sizing, layout, LVS and the inductor_ac bench, takes about 35 s of the tests on an unloaded machine.
 
 ## Build steps
 
