@@ -68,7 +68,7 @@ netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 $(BUILD)/netlist/%.spice: $(SCHEMATIC_INPUTS) xschem/netlist.tcl xschem/xschemrc
 	mkdir -p $(@D)
-	DUIREN_SCHEMATICS=$(if $(OWN_TARGET),$(SCHEMATICS)) tclsh xschem/netlist.tcl cell $(SCHEMATICS)/$*.sch $@
+	tclsh xschem/netlist.tcl cell $(SCHEMATICS)/$*.sch $@
 
 # Netlist the testbenches
 # The decks include sizing.spice and c1_probe.spice from their own folder,

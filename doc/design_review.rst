@@ -75,7 +75,7 @@ Second review
 Review of the first build
 -------------------------
 
-The landed inductor cell and the sizing engine were reviewed by a circuit reviewer and by a run of sizing cases that the project had not seen. Findings B1 to B5 belong to the tuning code, the band-pass cell and its benches, which are not built yet. B6 is handled by the sizing repairs.
+The findings below are those of the design review of the first plan, section Review of the first build, which covers the landed inductor cell and the sizing engine. Findings B1 to B5 belong to the tuning code, the band-pass cell and its benches, which are not built yet. B6 is handled by the sizing repairs.
 
 .. list-table::
    :header-rows: 1

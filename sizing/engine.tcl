@@ -154,8 +154,7 @@ proc duiren::sizing::read_target {path} {
     }
     set wiring [dict get $target wiring_ff]
     if {[catch {dict size $wiring}] || [llength $wiring] != 2 * [dict size $wiring]
-            || [lsort [lmap key [dict keys $wiring] {expr {$key eq "xi" ? [continue] : $key}}]] ne {ind x}
-            || [dict size $wiring] > 3} {
+            || [lsort [dict keys $wiring]] ni {{ind x} {ind x xi}}} {
         fail "the target's wiring_ff must give x and ind, and may give xi"
     }
     dict for {node value} $wiring {

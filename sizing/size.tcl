@@ -12,20 +12,11 @@ namespace eval duiren::sizing {
 # Read the corner list of the characterisation
 proc duiren::sizing::corner_table {root} {
     set path [file join $root char corners.tcl]
-    set interp [interp create -safe]
-    interp limit $interp commands -value 1000000
-    try {
-        set channel [open $path r]
-        $interp eval [read $channel]
-        close $channel
-        set corners [$interp eval {set corners}]
-        dict size $corners
-        return $corners
-    } on error {message} {
-        fail "cannot read the corner list $path: $message"
-    } finally {
-        interp delete $interp
+    set corners [read_script $path "the corner list" corners]
+    if {[catch {dict size $corners}]} {
+        fail "the corner list $path is not a dict"
     }
+    return $corners
 }
 
 # Give the corner names
@@ -155,7 +146,6 @@ proc duiren::sizing::size_pair {target tables core mirror} {
 
     # Hold L and Q to the tolerance
     set figures [predict $design $tt [dict get $target code]]
-    set misses {}
     foreach {name key value goal unit} [list l l [expr {[dict get $figures l_h] * 1e6}] [dict get $target l_uh] " uH" \
             q q [dict get $figures q] [dict get $target q] ""] {
         set miss [expr {abs($value / $goal - 1) * 100}]
