@@ -7,12 +7,12 @@ set xschem_version 3.4.7
 
 # List the pins of the known cells in port order
 set known_ports {
-    duiren_inductor {vdd vss ind vcm iref}
+    duiren_inductor {vdd vss ind vcm iref code0 code1 code2}
 }
 
 # Give the port directions
 # A net that is not listed is inout.
-set port_dirs {iref in vcm out}
+set port_dirs {iref in vcm out code0 in code1 in code2 in}
 set device_fields {block model d g s b w l nf}
 
 # Give the kit's symbols and sizes
@@ -23,6 +23,7 @@ set models {
     nfet_g5v0d10v5 {symbol sky130_fd_pr/nfet_g5v0d10v5.sym kind fet wmin 0.42 lmin 0.5}
     pfet_g5v0d10v5 {symbol sky130_fd_pr/pfet_g5v0d10v5.sym kind fet wmin 0.42 lmin 0.5}
     cap_mim_m3_1   {symbol sky130_fd_pr/cap_mim_m3_1.sym kind mim wmin 2 lmin 2 wmax 30 lmax 30}
+    res_xhigh_po_0p35 {symbol sky130_fd_pr/res_xhigh_po_0p35.sym kind res wmin 0.35 lmin 0.5 wmax 0.35}
 }
 
 # Stop with an error
@@ -213,8 +214,8 @@ proc check_design {design path} {
             if {![is_net $net]} {
                 fail "in '$path': device '$name' has terminal $terminal on '$net', which is not a plain net name"
             }
-            # Count a MIM's two plates only
-            if {$kind eq "mim" && $terminal in {s b}} {
+            # Count a MIM's two plates and a resistor's ends and body only
+            if {($kind eq "mim" && $terminal in {s b}) || ($kind eq "res" && $terminal eq "g")} {
                 continue
             }
             dict lappend terminals $block $net
@@ -240,6 +241,15 @@ proc check_design {design path} {
         }
         if {$kind eq "fet"} {
             set W [num [expr {double($w) * $nf}]]
+        } elseif {$kind eq "res"} {
+            # Check a resistor against its model's width
+            if {$w > [dict get $limits wmax]} {
+                fail "in '$path': device '$name' is $w um wide, where $model is [dict get $limits wmax] um"
+            }
+            if {[dict get $info g] ne [dict get $info d]} {
+                fail "in '$path': device '$name' is a resistor, so its g must be its d (it has no gate)"
+            }
+            set W [num $w]
         } else {
             # Check a MIM finger against the generator
             if {$w > [dict get $limits wmax]} {
@@ -335,6 +345,10 @@ set fet_pins {
 # of the parasitic capacitance, which then sits on vss and not on x.
 set mim_pins {g {0 -30 right} d {0 30 right}}
 
+# Give the pin places of the kit's resistor symbol
+# d takes the end P and s the end M, and b the body.
+set res_pins {d {0 -30 right} s {0 30 right} b {-20 0 left}}
+
 # Draw a net label
 proc label {x y side net n} {
     set flip [expr {$side eq "right" ? 1 : 0}]
@@ -343,7 +357,7 @@ proc label {x y side net n} {
 
 # Draw the schematic of a block
 proc block_schematic {design block} {
-    global models fet_pins mim_pins
+    global models fet_pins mim_pins res_pins
     set cell [dict get $design cell]
     set info [dict get $design blocks $block]
     set subcell [dict get $info cell]
@@ -369,6 +383,21 @@ proc block_schematic {design block} {
                     incr n
                     append text [label [expr {$x + $dx}] [expr {$y + $dy}] $side [dict get $device $terminal] $n]
                 }
+            }
+            continue
+        }
+        if {[dict get $device kind] eq "res"} {
+            # Draw the resistor as one bar of its whole length
+            # The layout splits it into nf segments in series, which LVS
+            # merges into one.
+            set x [expr {($i % 4) * 320}]
+            set y [expr {($i / 4) * 240 - 200}]
+            incr i
+            append text "C {[dict get $models $model symbol]} $x $y 0 0 {name=$name\nL=[dict get $device L]\nmodel=$model\nspiceprefix=X\nmult=1}\n"
+            foreach terminal {d s b} {
+                lassign [dict get $res_pins $terminal] dx dy side
+                incr n
+                append text [label [expr {$x + $dx}] [expr {$y + $dy}] $side [dict get $device $terminal] $n]
             }
             continue
         }

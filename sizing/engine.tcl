@@ -31,6 +31,31 @@ namespace eval duiren::sizing {
     variable optional_keys {tolerance_pct headroom_min_v}
     variable default_tolerance_pct {l 5 q 10 f0 2}
     variable default_headroom_min_v 0.1
+
+    # Set the code legs of the bias
+    # Each code bit switches a group of diode units in or out of one of two
+    # PMOS diodes, and each unit has its own series switch, so that every
+    # unit carries the same current. A bit at 1 opens its switch, so the
+    # diode narrows and the currents rise. code2 acts on stage A, whose
+    # output feeds stage B through an NMOS mirror, and code0 and code1 act on
+    # stage B, which drives the output legs. The unit counts give the
+    # currents of every code as ratios; the unit is a pfet of the diode width.
+    variable stage_a {fixed 3 code2 4}
+    variable stage_b {fixed 7 code0 2 code1 4}
+    variable stage_a_output 3
+    variable stage_b_mirror 3
+    variable diode_width 4.0
+    variable switch_width 4.0
+    variable switch_length 0.5
+
+    # Set the gate-line filters
+    # Each is an xhigh_po bar of this length in segments, and a MOS-cap
+    # finger of this width and length.
+    variable filter_resistor_length 350.0
+    variable filter_resistor_segments 10
+    variable filter_resistor_width 0.35
+    variable filter_cap_width 17.0
+    variable filter_cap_length 20.0
 }
 
 source [file join $duiren::sizing::here equations.tcl]
@@ -234,21 +259,58 @@ proc duiren::sizing::check_lengths {target tables} {
     }
 }
 
+# Give the diode units of a stage at a code
+# A group switched by a bit counts while its bit is 0.
+proc duiren::sizing::stage_units {stage code} {
+    set units 0
+    dict for {group count} $stage {
+        if {$group eq "fixed" || !(($code >> [string index $group end]) & 1)} {
+            incr units $count
+        }
+    }
+    return $units
+}
+
 # Give the mirror currents at a code
-# k = code + 1 unit legs each, with i1_units and i2_units legs a step.
+# The result is {I1 I2 unit}, with unit the current of one output finger
+# (a pfet of the table width) and I1 and I2 i1_units and i2_units of them.
+# Stage A takes iref through MN, its output MAO feeds stage B through MDB
+# and MNB, and MQ feeds MD2, which MB2 mirrors finger for finger.
 proc duiren::sizing::currents {target code} {
-    set k [expr {$code + 1}]
-    set unit [expr {[dict get $target iref_ua] * 1e-6}]
-    return [list [expr {$k * [dict get $target i1_units] * $unit}] \
-        [expr {$k * [dict get $target i2_units] * $unit}] $unit]
+    variable stage_a
+    variable stage_b
+    variable stage_a_output
+    variable stage_b_mirror
+    variable diode_width
+    variable pfet_finger
+    set iref [expr {[dict get $target iref_ua] * 1e-6}]
+    set stage_a_current [expr {$iref * $stage_a_output / [stage_units $stage_a $code]}]
+    set diode_unit [expr {$stage_a_current * $stage_b_mirror / [stage_units $stage_b $code]}]
+    set unit [expr {$diode_unit * $pfet_finger / $diode_width}]
+    return [list [expr {[dict get $target i1_units] * $unit}] \
+        [expr {[dict get $target i2_units] * $unit}] $unit]
+}
+
+# Give the currents of the reference chain at a code
+# The result is {MN MAO MNB MQ}: iref in MN, stage A's output, the current
+# into stage B, and MQ's current into MD2.
+proc duiren::sizing::chain_currents {target code} {
+    variable stage_a
+    variable stage_a_output
+    variable stage_b_mirror
+    set iref [expr {[dict get $target iref_ua] * 1e-6}]
+    set stage_a_current [expr {$iref * $stage_a_output / [stage_units $stage_a $code]}]
+    lassign [currents $target $code] i1 i2 unit
+    return [list $iref $stage_a_current [expr {$stage_a_current * $stage_b_mirror}] $unit]
 }
 
 # Give the supply current at a code
-# vdd carries I1 through MB1 and MBR, I2, and the unit of MN; iref adds the
-# unit of MD.
+# vdd carries MN's, MAO's and MNB's currents, I1 through MB1 and MBR, MQ's
+# and I2; iref adds its own.
 proc duiren::sizing::supply_current {target code} {
     lassign [currents $target $code] i1 i2 unit
-    return [expr {2 * $i1 + $i2 + 2 * $unit}]
+    lassign [chain_currents $target $code] mn mao mnb mq
+    return [expr {[dict get $target iref_ua] * 1e-6 + $mn + $mao + $mnb + 2 * $i1 + $mq + $i2}]
 }
 
 # Find the DC operating point at one corner and code

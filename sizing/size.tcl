@@ -34,29 +34,70 @@ proc duiren::sizing::corner_cap {root corner} {
 }
 
 # Give the device list of the sized cell
+# The bias is the same at every code: the code pins switch the diode units
+# of stages A and B, each unit behind its own pfet switch, and a fixed
+# unit's switch has its gate on vss, so that it matches the others.
 proc duiren::sizing::device_list {design} {
     variable nfet_finger
     variable pfet_finger
+    variable stage_a
+    variable stage_b
+    variable stage_a_output
+    variable stage_b_mirror
+    variable diode_width
+    variable switch_width
+    variable switch_length
+    variable filter_resistor_length
+    variable filter_resistor_segments
+    variable filter_resistor_width
+    variable filter_cap_width
+    variable filter_cap_length
     set target [dict get $design target]
-    set k [expr {[dict get $target code] + 1}]
     set core [dict get $design core_l]
     set mirror [dict get $design mirror_l]
     set n $nfet_finger
     set p $pfet_finger
-    set legs1 [expr {$k * [dict get $target i1_units]}]
-    set legs2 [expr {$k * [dict get $target i2_units]}]
     set c1 [expr {[dict get $target c1] eq "mim" ? "cap_mim_m3_1" : "nfet_g5v0d10v5"}]
-    return [list \
-        M1  [list block core model nfet_g5v0d10v5 d x     g ind   s vss b vss w $n l $core nf [dict get $design nf1]] \
-        M2  [list block core model nfet_g5v0d10v5 d vdd   g x     s ind b vss w $n l $core nf [dict get $design nf2]] \
-        MR  [list block core model nfet_g5v0d10v5 d vcm   g vcm   s vss b vss w $n l $core nf [dict get $design nf1]] \
+    set nfet nfet_g5v0d10v5
+    set pfet pfet_g5v0d10v5
+    set resistor res_xhigh_po_0p35
+    set devices [list \
+        M1  [list block core model $nfet d x     g ind   s vss b vss w $n l $core nf [dict get $design nf1]] \
+        M2  [list block core model $nfet d vdd   g x     s ind b vss w $n l $core nf [dict get $design nf2]] \
+        MR  [list block core model $nfet d vcm   g vcm   s vss b vss w $n l $core nf [dict get $design nf1]] \
         C1  [list block core model $c1 d vss g x s vss b vss w [dict get $design c1_w] l [dict get $design c1_l] nf [dict get $design c1_nf]] \
-        MD  [list block bias model nfet_g5v0d10v5 d iref  g iref  s vss b vss w $n l $mirror nf 1] \
-        MN  [list block bias model nfet_g5v0d10v5 d pbias g iref  s vss b vss w $n l $mirror nf 1] \
-        MB2 [list block bias model nfet_g5v0d10v5 d ind   g iref  s vss b vss w $n l $mirror nf $legs2] \
-        MP  [list block bias model pfet_g5v0d10v5 d pbias g pbias s vdd b vdd w $p l $mirror nf 1] \
-        MB1 [list block bias model pfet_g5v0d10v5 d x     g pbias s vdd b vdd w $p l $mirror nf $legs1] \
-        MBR [list block bias model pfet_g5v0d10v5 d vcm   g pbias s vdd b vdd w $p l $mirror nf $legs1]]
+        MD  [list block bias model $nfet d iref  g iref  s vss b vss w $n l $mirror nf 1] \
+        MN  [list block bias model $nfet d abias g iref  s vss b vss w $n l $mirror nf 1]]
+
+    # List the switched diodes
+    foreach {stage line prefix} [list $stage_a abias A $stage_b pbias P] {
+        dict for {group count} $stage {
+            set suffix [expr {$group eq "fixed" ? "F" : "C[string index $group end]"}]
+            set gate [expr {$group eq "fixed" ? "vss" : $group}]
+            set source "s[string tolower $prefix]_$group"
+            lappend devices M$prefix$suffix [list block bias model $pfet d $line g $line s $source b vdd \
+                w $diode_width l $mirror nf $count]
+            lappend devices S$prefix$suffix [list block bias model $pfet d $source g $gate s vdd b vdd \
+                w $switch_width l $switch_length nf $count]
+        }
+    }
+
+    # List the chain and the output legs
+    set filter [list w $filter_resistor_width l $filter_resistor_length nf $filter_resistor_segments]
+    lappend devices \
+        MAO [list block bias model $pfet d nmid  g abias s vdd b vdd w $diode_width l $mirror nf $stage_a_output] \
+        MDB [list block bias model $nfet d nmid  g nmid  s vss b vss w $n l $mirror nf 1] \
+        MNB [list block bias model $nfet d pbias g nmid  s vss b vss w $n l $mirror nf $stage_b_mirror] \
+        RP  [list block bias model $resistor d pbias g pbias s pbias_f b vss {*}$filter] \
+        CP  [list block bias model $nfet d vss g pbias_f s vss b vss w $filter_cap_width l $filter_cap_length nf 1] \
+        MB1 [list block bias model $pfet d x     g pbias_f s vdd b vdd w $p l $mirror nf [dict get $target i1_units]] \
+        MBR [list block bias model $pfet d vcm   g pbias_f s vdd b vdd w $p l $mirror nf [dict get $target i1_units]] \
+        MQ  [list block bias model $pfet d nbias g pbias_f s vdd b vdd w $p l $mirror nf 1] \
+        MD2 [list block bias model $nfet d nbias g nbias s vss b vss w $n l $mirror nf 1] \
+        RN  [list block bias model $resistor d nbias g nbias s nbias_f b vss {*}$filter] \
+        CN  [list block bias model $pfet d vdd g nbias_f s vdd b vdd w $filter_cap_width l $filter_cap_length nf 1] \
+        MB2 [list block bias model $nfet d ind   g nbias_f s vss b vss w $n l $mirror nf [dict get $target i2_units]]
+    return $devices
 }
 
 # Write the sized design
@@ -70,11 +111,11 @@ proc duiren::sizing::write_design {design path target_path} {
         "    iref_ua [dict get $target iref_ua]" \
         "    blocks \{" \
         "        core \{ports \{vdd vss ind x vcm\}\}" \
-        "        bias \{ports \{vdd vss iref x ind vcm\}\}" \
+        "        bias \{ports \{vdd vss iref x ind vcm code0 code1 code2\}\}" \
         "    \}" \
         "    devices \{"]
     foreach {name device} [device_list $design] {
-        lappend lines [format "        %-3s \{%s\}" $name $device]
+        lappend lines [format "        %-4s \{%s\}" $name $device]
     }
     lappend lines "    \}" "\}"
     set channel [open $path w]
