@@ -313,24 +313,84 @@ proc duiren::sizing::supply_current {target code} {
     return [expr {[dict get $target iref_ua] * 1e-6 + $mn + $mao + $mnb + 2 * $i1 + $mq + $i2}]
 }
 
+# Give the on-resistance of a code switch
+# The tables stop at VGS of 2.5 V, so the switch, fully on at VDS near 0,
+# is taken as a square-law device in triode: beta from gm/Vov of the
+# saturated row at the greatest VGS and the least length, and
+# R = 1/(beta*(vdd - Vth)).
+proc duiren::sizing::switch_resistance {tables vdd} {
+    variable switch_width
+    variable switch_length
+    set table [dict get $tables pfet]
+    set index [lsearch -exact -real [dict get $table lengths] $switch_length]
+    if {$index < 0} {
+        fail "the pfet tables have no length of $switch_length um for the code switches"
+    }
+    set l [lindex [dict get $table lengths] $index]
+    set key [list $l [lindex [dict get $table vds] end] [lindex [dict get $table vsb] 0]]
+    set row [lindex [dict get $table sweeps $key] end]
+    lassign $row - vgs - - id_w gm_id - - - vth
+    set beta_per_um [expr {$gm_id * $id_w * 1e-6 / ($vgs - $vth)}]
+    return [expr {1.0 / ($beta_per_um * $switch_width * ($vdd - $vth))}]
+}
+
 # Find the DC operating point at one corner and code
-# V(ind) is VGS1 and V(x) is V(ind) + VGS2, with M2's body effect and M1's
-# VDS at V(x). Every device is read at its own VDS, and a bias that leaves
-# a current source below the tables' least VDS is refused as a loss of
-# headroom, because no table row can describe it.
+# The bias comes first: every diode and mirror device of the chain at its
+# own current density and VDS, and the switch drop, which lowers each diode
+# unit's VSG and so raises the currents of the legs that mirror it. V(ind)
+# is then VGS1 and V(x) is V(ind) + VGS2, with M2's body effect and M1's
+# VDS at V(x). A bias that leaves a current source below the tables' least
+# VDS is refused as a loss of headroom, because no table row can describe
+# it.
 proc duiren::sizing::operating_point {design tables code} {
     variable nfet_finger
     variable pfet_finger
+    variable diode_width
+    variable stage_a_output
     set target [dict get $design target]
     set vdd [dict get $target vdd]
     set corner [dict get $tables corner]
-    lassign [currents $target $code] i1 i2 unit
     set core [dict get $design core_l]
     set mirror [dict get $design mirror_l]
     set w1 [expr {[dict get $design nf1] * $nfet_finger}]
     set w2 [expr {[dict get $design nf2] * $nfet_finger}]
     set least_p [lindex [dict get $tables pfet vds] 0]
     set least_n [lindex [dict get $tables nfet vds] 0]
+
+    # Bias the chain
+    # Each diode is read at its own VGS as VDS, from a first guess of 1 V.
+    set diode {{tables device l id_w} {
+        set row [duiren::tables::at_current $tables $device $l 1.0 0 $id_w]
+        duiren::tables::at_current $tables $device $l [dict get $row vgs_v] 0 $id_w
+    }}
+    lassign [currents $target $code] i1 i2 unit
+    lassign [chain_currents $target $code] iref stage_a_current stage_b_current
+    set unit_a [expr {$stage_a_current / $stage_a_output}]
+    set unit_b [expr {$unit * $diode_width / $pfet_finger}]
+    set md [apply $diode $tables nfet $mirror [expr {$iref / $nfet_finger * 1e6}]]
+    set diode_a [apply $diode $tables pfet $mirror [expr {$unit_a / $diode_width * 1e6}]]
+    set diode_b [apply $diode $tables pfet $mirror [expr {$unit_b / $diode_width * 1e6}]]
+    set mdb [apply $diode $tables nfet $mirror [expr {$stage_a_current / $nfet_finger * 1e6}]]
+    set mn [duiren::tables::at_current $tables nfet $mirror [expr {$vdd - [dict get $diode_a vgs_v]}] 0 \
+        [expr {$iref / $nfet_finger * 1e6}]]
+    set mao [duiren::tables::at_current $tables pfet $mirror [expr {$vdd - [dict get $mdb vgs_v]}] 0 \
+        [expr {$unit_a / $diode_width * 1e6}]]
+    set mnb [duiren::tables::at_current $tables nfet $mirror [expr {$vdd - [dict get $diode_b vgs_v]}] 0 \
+        [expr {$stage_a_current / $nfet_finger * 1e6}]]
+
+    # Raise the leg currents by the switch drop
+    # Every diode unit has its own switch, so the ratios hold, but the legs
+    # that mirror a diode have no switch and see its VSG plus the drop.
+    set r_switch [switch_resistance $tables $vdd]
+    set drop_a [expr {$unit_a * $r_switch}]
+    set drop_b [expr {$unit_b * $r_switch}]
+    set gain [expr {(1 + [dict get $diode_a gm_id_per_v] * $drop_a) * (1 + [dict get $diode_b gm_id_per_v] * $drop_b)}]
+    set i1 [expr {$i1 * $gain}]
+    set i2 [expr {$i2 * $gain}]
+    set unit [expr {$unit * $gain}]
+    set md2 [apply $diode $tables nfet $mirror [expr {$unit / $nfet_finger * 1e6}]]
+    set mq [duiren::tables::at_current $tables pfet $mirror [expr {$vdd - [dict get $md2 vgs_v]}] 0 \
+        [expr {$unit / $pfet_finger * 1e6}]]
 
     # Solve the core
     # Only M1's output conductance ties V(ind) to V(x), so the passes
@@ -357,19 +417,15 @@ proc duiren::sizing::operating_point {design tables code} {
         refuse headroom "at $corner, code $code, V(ind) = VGS1 = [figure $vind 3] V leaves MB2 below the [figure $least_n 3] V at which it can still act as a current source"
     }
 
-    # Bias the mirrors
-    set unit_n [expr {$unit / $nfet_finger * 1e6}]
-    set unit_p [expr {$unit / $pfet_finger * 1e6}]
-    set md [duiren::tables::at_current $tables nfet $mirror 1.0 0 $unit_n]
-    set md [duiren::tables::at_current $tables nfet $mirror [dict get $md vgs_v] 0 $unit_n]
-    set mp [duiren::tables::at_current $tables pfet $mirror 1.0 0 $unit_p]
-    set mp [duiren::tables::at_current $tables pfet $mirror [dict get $mp vgs_v] 0 $unit_p]
-    set mn [duiren::tables::at_current $tables nfet $mirror [expr {$vdd - [dict get $mp vgs_v]}] 0 $unit_n]
-    set mb1 [duiren::tables::at_current $tables pfet $mirror [expr {$vdd - $vx}] 0 $unit_p]
-    set mb2 [duiren::tables::at_current $tables nfet $mirror $vind 0 $unit_n]
+    # Bias the output legs
+    set mb1 [duiren::tables::at_current $tables pfet $mirror [expr {$vdd - $vx}] 0 [expr {$unit / $pfet_finger * 1e6}]]
+    set mb2 [duiren::tables::at_current $tables nfet $mirror $vind 0 [expr {$unit / $nfet_finger * 1e6}]]
 
     return [dict create code $code vind $vind vx $vx i1 $i1 i2 $i2 unit $unit \
-        M1 $m1 M2 $m2 MD $md MN $mn MP $mp MB1 $mb1 MB2 $mb2 \
+        unit_a $unit_a unit_b $unit_b stage_a $stage_a_current r_switch $r_switch \
+        stage_b_total [expr {$stage_b_current * (1 + [dict get $diode_a gm_id_per_v] * $drop_a)}] \
+        M1 $m1 M2 $m2 MD $md MN $mn MAD $diode_a MAO $mao MDB $mdb MNB $mnb MPD $diode_b \
+        MQ $mq MD2 $md2 MB1 $mb1 MB2 $mb2 \
         headroom_mb1 [expr {$vdd - $vx - [dict get $mb1 vdsat_v]}] \
         headroom_mb2 [expr {$vind - [dict get $mb2 vdsat_v]}] \
         vov1 [expr {$vind - [dict get $m1 vth_v]}]]
@@ -425,22 +481,39 @@ proc duiren::sizing::c1_width {design width {grid 0}} {
     return $design
 }
 
+# Give the filter resistance
+# One ngspice operating point of the kit's res_xhigh_po_0p35 model, 350 um
+# long, gave 2.581 MOhm at tt at -40, 27 and 125 C, so the resistance
+# scales with the length from that figure. The res corners move it, and so
+# only the filters' corner frequency.
+proc duiren::sizing::filter_resistance {} {
+    variable filter_resistor_length
+    return [expr {2.581363e6 * $filter_resistor_length / 350.0}]
+}
+
 # Give the small-signal parameters of the core
 # The names are those of the equations. Each device's figures scale from its
 # table row with its total width.
 proc duiren::sizing::small_signal {design tables op} {
     variable nfet_finger
     variable pfet_finger
+    variable diode_width
+    variable stage_b
+    variable filter_cap_width
+    variable filter_cap_length
+    set target [dict get $design target]
+    set vdd [dict get $target vdd]
     set w1 [expr {[dict get $design nf1] * $nfet_finger * 1e-6}]
     set w2 [expr {[dict get $design nf2] * $nfet_finger * 1e-6}]
-    lassign [currents [dict get $design target] [dict get $op code]] i1 i2 unit
+    set i1 [dict get $op i1]
+    set i2 [dict get $op i2]
+    set unit [dict get $op unit]
     set m1 [dict get $op M1]
     set m2 [dict get $op M2]
     set mb1 [dict get $op MB1]
     set mb2 [dict get $op MB2]
-    set k [expr {[dict get $op code] + 1}]
-    set legs1 [expr {$k * [dict get $design target i1_units]}]
-    set legs2 [expr {$k * [dict get $design target i2_units]}]
+    set legs1 [dict get $target i1_units]
+    set legs2 [dict get $target i2_units]
 
     # Scale the table rows
     set gm1 [expr {[dict get $m1 gm_id_per_v] * $i1}]
@@ -459,15 +532,25 @@ proc duiren::sizing::small_signal {design tables op} {
     set c1 [c1_value $design $tables [dict get $op vx]]
     set parasitic [dict get $design parasitic]
 
-    # Load the mirror gate lines
-    # The gate capacitance of each line and its diode set a pole, and MB1's
-    # and MB2's Cgd couple x and ind into them.
-    set nfet_unit [expr {$nfet_finger * 1e-6}]
-    set pfet_unit [expr {$pfet_finger * 1e-6}]
-    set c_iref [expr {[apply $cap [dict get $op MD] $nfet_unit cgg] + [apply $cap [dict get $op MN] $nfet_unit cgg]
-        + [apply $cap $mb2 [expr {$legs2 * $nfet_unit}] cgg]}]
-    set c_pbias [expr {[apply $cap [dict get $op MP] $pfet_unit cgg]
-        + 2 * [apply $cap $mb1 [expr {$legs1 * $pfet_unit}] cgg]}]
+    # Load the filtered gate lines
+    # pbias_f carries the gates of MB1, MBR and MQ and the MOS-cap CP, and
+    # nbias_f those of MB2 and CN. CN is a pfet MOS-cap, read from the nfet
+    # MOS-cap curve at its own gate voltage magnitude, because both share
+    # the gate oxide and sit in strong inversion there.
+    set units_b [stage_units $stage_b [dict get $op code]]
+    set diode_b [dict get $op MPD]
+    set gm_pd [expr {[dict get $diode_b gm_id_per_v] * [dict get $op stage_b_total]}]
+    set c_pd [apply $cap $diode_b [expr {$units_b * $diode_width * 1e-6}] cgg]
+    set pbias_f [expr {$vdd - [dict get $mb1 vgs_v]}]
+    set c_cp [expr {[duiren::tables::moscap_at $tables $filter_cap_length $pbias_f] * $filter_cap_width * $filter_cap_length}]
+    set c_pf [expr {$c_cp + [apply $cap $mb1 [expr {(2 * $legs1 + 1) * $pfet_finger * 1e-6}] cgg]}]
+    set md2 [dict get $op MD2]
+    set gm_md2 [expr {[dict get $md2 gm_id_per_v] * $unit}]
+    set c_nb [apply $cap $md2 [expr {$nfet_finger * 1e-6}] cgg]
+    set nbias_f [dict get $mb2 vgs_v]
+    set c_cn [expr {[duiren::tables::moscap_at $tables $filter_cap_length [expr {$vdd - $nbias_f}]] * $filter_cap_width * $filter_cap_length}]
+    set c_nf [expr {$c_cn + [apply $cap $mb2 [expr {$legs2 * $nfet_finger * 1e-6}] cgg]}]
+    set g_filter [expr {1.0 / [filter_resistance]}]
 
     return [dict create \
         gm1 $gm1 gds1 [expr {$gm1 / [dict get $m1 gm_gds]}] \
@@ -477,11 +560,10 @@ proc duiren::sizing::small_signal {design tables op} {
         c_x [expr {$c1 + $cgd2 + $cgb2 + $cgd_mb1 + [dict get $parasitic x]}] \
         c_xi [expr {$cgs2 + $cgd1 + ([dict exists $parasitic xi] ? [dict get $parasitic xi] : 0.0)}] \
         c_ind [expr {$cgs1 + $cgb1 + $cgd_mb2 + [dict get $parasitic ind]}] \
-        gm_mb1 $gm_mb1 cgd_mb1 $cgd_mb1 c_pbias $c_pbias \
-        gm_mp [expr {[dict get $op MP gm_id_per_v] * $unit}] \
-        gm_mn [expr {[dict get $op MN gm_id_per_v] * $unit}] \
-        gm_mb2 $gm_mb2 cgd_mb2 $cgd_mb2 c_iref $c_iref \
-        gm_md [expr {[dict get $op MD gm_id_per_v] * $unit}] \
+        gm_mb1 $gm_mb1 cgd_mb1 $cgd_mb1 gm_pd $gm_pd c_pd $c_pd g_p $g_filter c_pf $c_pf \
+        gm_mq [expr {[dict get $op MQ gm_id_per_v] * $unit}] \
+        gm_md2 $gm_md2 c_nb $c_nb g_n $g_filter c_nf $c_nf \
+        gm_mb2 $gm_mb2 cgd_mb2 $cgd_mb2 \
         c1 $c1]
 }
 
@@ -765,97 +847,133 @@ proc duiren::sizing::bandpass_peak {p rf cf c_load f0} {
 
 # Estimate the output noise of the band-pass at one corner and code
 # Every device's input-referred noise from the tables becomes a current at
-# out or x, and the mirror inputs reach both through their mirrors, with the
-# sign and the gate-line pole of each path. The band runs from 10 kHz to
-# 1 GHz.
+# out or x. The chain ahead of stage B's diode reaches the pbias line
+# through its mirrors, and pbias reaches MB1 and, through MQ, MD2 and the
+# nbias line, MB2, each through its filter. The poles of the chain's inner
+# nodes (iref, abias, nmid) are left out, because the filters lie far below
+# them. The band runs from 10 kHz to 1 GHz. MBR drives vcm only, and the
+# switches and MOS-caps are left out.
 proc duiren::sizing::output_noise {design tables op p filter} {
     variable nfet_finger
     variable pfet_finger
+    variable diode_width
+    variable stage_a
+    variable stage_b
+    variable stage_a_output
+    variable stage_b_mirror
     set target [dict get $design target]
     set core [dict get $design core_l]
     set mirror [dict get $design mirror_l]
-    set k [expr {[dict get $op code] + 1}]
-    set legs1 [expr {$k * [dict get $target i1_units]}]
-    set legs2 [expr {$k * [dict get $target i2_units]}]
+    set code [dict get $op code]
+    set legs1 [dict get $target i1_units]
+    set legs2 [dict get $target i2_units]
     set unit [dict get $op unit]
+    set iref [expr {[dict get $target iref_ua] * 1e-6}]
+    set stage_a_current [dict get $op stage_a]
     set w1 [expr {[dict get $design nf1] * $nfet_finger}]
     set w2 [expr {[dict get $design nf2] * $nfet_finger}]
+    set units_a [stage_units $stage_a $code]
+    set units_b [stage_units $stage_b $code]
+    set gm {{op name current} {expr {[dict get $op $name gm_id_per_v] * $current}}}
     set gm1 [dict get $p gm1]
     set gm2 [dict get $p gm2]
     set gm_mb1 [dict get $p gm_mb1]
     set gm_mb2 [dict get $p gm_mb2]
-    set gm_md [dict get $p gm_md]
-    set gm_mn [dict get $p gm_mn]
-    set gm_mp [dict get $p gm_mp]
-    set density_n [expr {$unit / $nfet_finger * 1e6}]
-    set density_p [expr {$unit / $pfet_finger * 1e6}]
+    set gm_mq [dict get $p gm_mq]
+    set gm_md2 [dict get $p gm_md2]
+    set gm_pd [dict get $p gm_pd]
+    set gm_mn [apply $gm $op MN $iref]
+    set gm_ad [apply $gm $op MAD $iref]
+    set gm_mao [apply $gm $op MAO $stage_a_current]
+    set gm_mdb [apply $gm $op MDB $stage_a_current]
+    set gm_mnb [apply $gm $op MNB [dict get $op stage_b_total]]
 
-    # Read the mirror gate lines
-    # The pole of each line stops the noise of the mirror inputs from
-    # reaching the legs above it.
-    set c_iref [dict get $p c_iref]
-    set c_pbias [dict get $p c_pbias]
+    # Give each chain device's current into pbias per volt
+    set into_nmid [expr {$gm_mnb / $gm_mdb}]
+    set into_abias [expr {$gm_mao * $into_nmid / $gm_ad}]
+    set chain [dict create MPD $gm_pd MNB $gm_mnb MDB $gm_mnb MAO [expr {$gm_mao * $into_nmid}] \
+        MAD [expr {$gm_ad * $into_abias}] MN [expr {$gm_mn * $into_abias}] MD [expr {$gm_mn * $into_abias}]]
 
     # List the sources
-    # Each is {device L density width path}: the path names how the noise
-    # voltage reaches out and x.
+    # Each is {name device L density width path}, with the density in
+    # uA/um, and the path naming how the noise reaches out and x.
+    set density {{current width} {expr {$current / $width * 1e6}}}
     set sources [list \
-        [list M1 nfet $core [expr {[dict get $op i1] / $w1 * 1e6}] $w1 core_x] \
-        [list M2 nfet $core [expr {[dict get $op i2] / $w2 * 1e6}] $w2 core_out] \
-        [list MB1 pfet $mirror $density_p [expr {$legs1 * $pfet_finger}] leg_x] \
-        [list MB2 nfet $mirror $density_n [expr {$legs2 * $nfet_finger}] leg_out] \
-        [list MP pfet $mirror $density_p $pfet_finger pbias] \
-        [list MN nfet $mirror $density_n $nfet_finger pbias_from_mn] \
-        [list MD nfet $mirror $density_n $nfet_finger iref]]
+        [list M1 nfet $core [apply $density [dict get $op i1] $w1] $w1 core_x] \
+        [list M2 nfet $core [apply $density [dict get $op i2] $w2] $w2 core_out] \
+        [list MB1 pfet $mirror [apply $density $unit $pfet_finger] [expr {$legs1 * $pfet_finger}] leg_x] \
+        [list MB2 nfet $mirror [apply $density $unit $nfet_finger] [expr {$legs2 * $nfet_finger}] leg_out] \
+        [list MQ pfet $mirror [apply $density $unit $pfet_finger] $pfet_finger nbias_mq] \
+        [list MD2 nfet $mirror [apply $density $unit $nfet_finger] $nfet_finger nbias_md2] \
+        [list MPD pfet $mirror [apply $density [dict get $op unit_b] $diode_width] [expr {$units_b * $diode_width}] pbias] \
+        [list MNB nfet $mirror [apply $density [dict get $op stage_b_total] [expr {$stage_b_mirror * $nfet_finger}]] \
+            [expr {$stage_b_mirror * $nfet_finger}] pbias] \
+        [list MDB nfet $mirror [apply $density $stage_a_current $nfet_finger] $nfet_finger pbias] \
+        [list MAO pfet $mirror [apply $density [dict get $op unit_a] $diode_width] [expr {$stage_a_output * $diode_width}] pbias] \
+        [list MAD pfet $mirror [apply $density [expr {$iref / $units_a}] $diode_width] [expr {$units_a * $diode_width}] pbias] \
+        [list MN nfet $mirror [apply $density $iref $nfet_finger] $nfet_finger pbias] \
+        [list MD nfet $mirror [apply $density $iref $nfet_finger] $nfet_finger pbias] \
+        [list RP {} {} {} {} filter_p] \
+        [list RN {} {} {} {} filter_n] \
+        [list RF {} {} {} {} rf]]
 
     # Integrate the output noise
     # Each source is integrated on its own, with the trapezoid rule on a
-    # logarithmic grid, and RF's thermal noise is added as a current at out.
+    # logarithmic grid.
     set rf [dict get $filter rf]
     set cf [dict get $filter cf]
     set c_load [dict get $filter c_load]
     set boltzmann [expr {1.380649e-23 * ([dict get $tables temp] + 273.15)}]
-    lappend sources [list RF {} {} {} {} rf]
+    set g_filter [expr {1.0 / [filter_resistance]}]
     set per_decade 40
     set terms {}
     set previous {}
     for {set i 0} {$i <= 5 * $per_decade} {incr i} {
         set f [expr {1e4 * 10.0 ** (double($i) / $per_decade)}]
         set omega [expr {2 * acos(-1) * $f}]
+        lassign [duiren::equations::line_impedances $p $omega] z_pf t_pf z_nf t_nf
 
         # Give the gains of the paths
-        # Each is {into out, into x} per volt of noise.
-        set iref_line [duiren::equations::divide [duiren::equations::complex $gm_md] \
-            [duiren::equations::complex $gm_md [expr {$omega * $c_iref}]]]
-        set pbias_line [duiren::equations::divide [duiren::equations::complex [expr {-$gm_mb1}]] \
-            [duiren::equations::complex $gm_mp [expr {$omega * $c_pbias}]]]
+        # Each is {into out, into x} per volt of gate noise, or per ampere
+        # for a resistor. A current into pbias_f moves MB1 and, through MQ,
+        # MB2; a current into nbias_f moves MB2.
         set zero [duiren::equations::complex 0.0]
+        set m duiren::equations::multiply
+        set c duiren::equations::complex
+        set x_per_pf [$c [expr {-$gm_mb1}]]
+        set out_per_nf [$c [expr {-$gm_mb2}]]
+        set out_per_pf [$m [$m $out_per_nf $t_nf] [$c [expr {-$gm_mq}]]]
+        set lines {{x_per_pf out_per_pf v_pf} {list [duiren::equations::multiply $out_per_pf $v_pf] [duiren::equations::multiply $x_per_pf $v_pf]}}
         set gains [dict create \
-            core_x [list $zero [duiren::equations::complex $gm1]] \
-            core_out [list [duiren::equations::complex $gm2] $zero] \
-            leg_x [list $zero [duiren::equations::complex $gm_mb1]] \
-            leg_out [list [duiren::equations::complex $gm_mb2] $zero] \
-            pbias [list $zero [duiren::equations::multiply $pbias_line [duiren::equations::complex $gm_mp]]] \
-            pbias_from_mn [list $zero [duiren::equations::multiply $pbias_line [duiren::equations::complex [expr {-$gm_mn}]]]] \
-            iref [list [duiren::equations::multiply $iref_line [duiren::equations::complex [expr {-$gm_mb2}]]] \
-                [duiren::equations::multiply [duiren::equations::multiply $iref_line $pbias_line] \
-                    [duiren::equations::complex [expr {-$gm_mn}]]]] \
-            rf [list [duiren::equations::complex 1.0] $zero]]
+            core_x [list $zero [$c $gm1]] \
+            core_out [list [$c $gm2] $zero] \
+            leg_x [list $zero [$c $gm_mb1]] \
+            leg_out [list [$c $gm_mb2] $zero] \
+            nbias_mq [list [$m [$m $out_per_nf $t_nf] [$c $gm_mq]] $zero] \
+            nbias_md2 [list [$m [$m $out_per_nf $t_nf] [$c $gm_md2]] $zero] \
+            filter_n [list [$m $out_per_nf [duiren::equations::subtract $z_nf $t_nf]] $zero] \
+            filter_p [apply $lines $x_per_pf $out_per_pf [duiren::equations::subtract $z_pf $t_pf]] \
+            rf [list [$c 1.0] $zero]]
+        foreach name [dict keys $chain] {
+            dict set gains chain_$name [apply $lines $x_per_pf $out_per_pf [$m $t_pf [$c [dict get $chain $name]]]]
+        }
 
         # Add up the sources
         set injection [duiren::equations::injection $p $rf $cf $c_load $omega]
         set powers {}
         foreach source $sources {
-            lassign $source name device l density width path
-            if {$name eq "RF"} {
-                set vn [expr {sqrt(4 * $boltzmann / $rf)}]
-            } else {
-                set vn [duiren::tables::noise_at $tables $device $l $density $f $width]
+            lassign $source name device l source_density width path
+            switch -- $name {
+                RF {set vn [expr {sqrt(4 * $boltzmann / $rf)}]}
+                RP - RN {set vn [expr {sqrt(4 * $boltzmann * $g_filter)}]}
+                default {set vn [duiren::tables::noise_at $tables $device $l $source_density $f $width]}
+            }
+            if {$path eq "pbias"} {
+                set path chain_$name
             }
             lassign [dict get $gains $path] gain_out gain_x
             set v [duiren::equations::injected_by $injection \
-                [duiren::equations::multiply $gain_out [duiren::equations::complex $vn]] \
-                [duiren::equations::multiply $gain_x [duiren::equations::complex $vn]]]
+                [$m $gain_out [$c $vn]] [$m $gain_x [$c $vn]]]
             dict set powers $name [expr {[duiren::equations::magnitude $v] ** 2}]
         }
         if {$previous ne ""} {

@@ -129,23 +129,24 @@ proc duiren::equations::ideal_q {p omega} {
 }
 
 # Give the feedback of the mirror gate lines
-# MB1's Cgd couples x into the pbias line and MB2's Cgd couples ind into the
-# iref line. Each line is held only by its diode (MP, MD) and its gate
-# capacitance, so it moves and the leg current follows, and MN carries the
-# iref line's movement into pbias. The optional keys are
-#   gm_mb1 cgd_mb1 gm_mp c_pbias gm_mn   the pbias line and MB1
-#   gm_mb2 cgd_mb2 gm_md c_iref          the iref line and MB2
-# and without them both lines are AC ground. Like c_x and c_ind, c_pbias and
-# c_iref hold the Cgd of their leg as capacitance to ground, so the lines add
+# MB1's Cgd couples x into the filtered pbias line and MB2's Cgd couples
+# ind into the filtered nbias line. Each line is a node behind its filter
+# resistor: pbias_f is held through RP by stage B's diode, and nbias_f
+# through RN by MD2, which MQ drives from pbias_f. So x reaches ind through
+# MQ, and ind reaches neither x nor pbias_f. The optional keys are
+#   gm_mb1 cgd_mb1 gm_pd c_pd g_p c_pf      MB1, stage B's diode and RP
+#   gm_mq gm_md2 c_nb g_n c_nf gm_mb2 cgd_mb2  MQ, MD2, RN and MB2
+# and without them both lines are AC ground. Like c_x and c_ind, c_pf and
+# c_nf hold the Cgd of their leg as capacitance to ground, so the lines add
 # only -s*Cgd*v_gate and the leg currents. The result is the extra current
-# leaving x and ind per volt, {y_xx y_xi y_ii}: y_xx from v_x into x, y_xi
-# from v_ind into x, y_ii from v_ind into ind.
+# leaving x and ind per volt, {y_xx y_xi y_ii y_ix}: y_xx from v_x into x,
+# y_xi from v_ind into x, y_ii from v_ind into ind, y_ix from v_x into ind.
 proc duiren::equations::bias_lines {p omega} {
     set zero [complex 0.0]
-    set names {gm_mb1 cgd_mb1 gm_mp c_pbias gm_mn gm_mb2 cgd_mb2 gm_md c_iref}
+    set names {gm_mb1 cgd_mb1 gm_pd c_pd g_p c_pf gm_mq gm_md2 c_nb g_n c_nf gm_mb2 cgd_mb2}
     set present [lmap name $names {dict exists $p $name}]
     if {[lsearch -exact $present 1] < 0} {
-        return [list $zero $zero $zero]
+        return [list $zero $zero $zero $zero]
     }
     if {[lsearch -exact $present 0] >= 0} {
         error "the small-signal parameters give only part of the gate lines ([join $names { }])"
@@ -153,41 +154,66 @@ proc duiren::equations::bias_lines {p omega} {
     foreach name $names {
         set $name [checked $name [dict get $p $name]]
     }
+    foreach name {g_p g_n} {
+        if {[set $name] == 0} {
+            error "the small-signal parameter $name is 0, so the filter resistor would be open"
+        }
+    }
     set s [complex 0.0 $omega]
-
-    # Solve the iref line
-    # (gm_md + s*C_iref) * v_iref = s*Cgd_MB2 * v_ind
-    set iref_per_ind [divide [multiply $s [complex $cgd_mb2]] \
-        [add [complex $gm_md] [multiply $s [complex $c_iref]]]]
-
-    # Solve the pbias line
-    # (gm_mp + s*C_pbias) * v_pbias = s*Cgd_MB1 * v_x - gm_mn * v_iref
-    set pbias_line [add [complex $gm_mp] [multiply $s [complex $c_pbias]]]
-    set pbias_per_x [divide [multiply $s [complex $cgd_mb1]] $pbias_line]
-    set pbias_per_ind [divide [multiply [complex [expr {-$gm_mn}]] $iref_per_ind] $pbias_line]
+    lassign [line_impedances $p $omega] z_pf t_pf z_nf t_nf
 
     # Turn the lines into leg currents
-    # MB1 (pfet) sends gm_mb1*(v_vdd - v_pbias) into x, and its Cgd carries
-    # s*Cgd*(v_x - v_pbias) out of x; MB2 sinks gm_mb2*v_iref from ind.
+    # MB1 (pfet) sends gm_mb1*(v_vdd - v_pbias_f) into x, and its Cgd
+    # carries s*Cgd*(v_x - v_pbias_f) out of x; MB2 sinks gm_mb2*v_nbias_f
+    # from ind, and MQ sends gm_mq*(v_vdd - v_pbias_f) into nbias.
+    set pf_per_x [multiply $z_pf [multiply $s [complex $cgd_mb1]]]
+    set nf_per_ind [multiply $z_nf [multiply $s [complex $cgd_mb2]]]
+    set nf_per_x [multiply [multiply $t_nf [complex [expr {-$gm_mq}]]] $pf_per_x]
     set leg1 [subtract [complex $gm_mb1] [multiply $s [complex $cgd_mb1]]]
     set leg2 [subtract [complex $gm_mb2] [multiply $s [complex $cgd_mb2]]]
-    return [list [multiply $leg1 $pbias_per_x] [multiply $leg1 $pbias_per_ind] \
-        [multiply $leg2 $iref_per_ind]]
+    return [list [multiply $leg1 $pf_per_x] $zero [multiply $leg2 $nf_per_ind] \
+        [multiply $leg2 $nf_per_x]]
+}
+
+# Give the impedances of the filtered lines
+# Each line is two nodes joined by its filter resistor: the diode's node
+# (admittance gm + s*C) and the filtered node (s*C). The result is
+# {z_pf t_pf z_nf t_nf}: the voltage at pbias_f per current into pbias_f
+# and per current into pbias (the diode's node), and the same two of
+# nbias_f, per current into nbias_f and into nbias (MD2's node).
+proc duiren::equations::line_impedances {p omega} {
+    foreach name {gm_pd c_pd g_p c_pf gm_md2 c_nb g_n c_nf} {
+        set $name [checked $name [dict get $p $name]]
+    }
+    set s [complex 0.0 $omega]
+    set z {{gm c_node g c_filtered s} {
+        set a [duiren::equations::add [duiren::equations::complex [expr {$gm + $g}]] \
+            [duiren::equations::multiply $s [duiren::equations::complex $c_node]]]
+        set b [duiren::equations::add [duiren::equations::complex $g] \
+            [duiren::equations::multiply $s [duiren::equations::complex $c_filtered]]]
+        set determinant [duiren::equations::subtract [duiren::equations::multiply $a $b] \
+            [duiren::equations::complex [expr {$g * $g}]]]
+        list [duiren::equations::divide $a $determinant] \
+            [duiren::equations::divide [duiren::equations::complex $g] $determinant]
+    }}
+    lassign [apply $z $gm_pd $c_pd $g_p $c_pf $s] z_pf t_pf
+    lassign [apply $z $gm_md2 $c_nb $g_n $c_nf $s] z_nf t_nf
+    return [list $z_pf $t_pf $z_nf $t_nf]
 }
 
 # Write the nodal matrix of the core
 # With the input of the band-pass at AC ground and v = {v_ind v_x}:
-#   row ind: (G_ind + s*C_ind' + y_ii + g_load) * v_ind - (gm2 + s*C_xi) * v_x
+#   row ind: (G_ind + s*C_ind' + y_ii + g_load) * v_ind - (gm2 + s*C_xi - y_ix) * v_x
 #   row x:   (gm1 - s*C_xi + y_xi) * v_ind + (G_x + s*(C_x + C_xi) + y_xx) * v_x
 # with G_ind = gm2 + gmb2 + gds2 + g_ind and C_ind' = C_ind + C_xi. The
 # load at ind, y_load, is zero for the inductor alone.
 proc duiren::equations::nodal {p omega y_load} {
     lassign [core_parameters $p] gm1 gds1 gm2 gmb2 gds2 g_x g_ind c_x c_xi c_ind
-    lassign [bias_lines $p $omega] y_xx y_xi y_ii
+    lassign [bias_lines $p $omega] y_xx y_xi y_ii y_ix
     set s [complex 0.0 $omega]
     set a [add [complex [parallel_conductance $p]] \
         [multiply $s [complex [expr {$c_ind + $c_xi}]]] $y_ii $y_load]
-    set b [subtract [complex 0.0] [add [complex $gm2] [multiply $s [complex $c_xi]]]]
+    set b [add [subtract [complex 0.0] [add [complex $gm2] [multiply $s [complex $c_xi]]]] $y_ix]
     set c [add [subtract [complex $gm1] [multiply $s [complex $c_xi]]] $y_xi]
     set d [add [complex [x_conductance $p]] [multiply $s [complex [expr {$c_x + $c_xi}]]] $y_xx]
     return [list $a $b $c $d]

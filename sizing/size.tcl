@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] kit.tcl]
 
 namespace eval duiren::sizing {
     variable corner_order {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot sf_cold sf_hot fs_cold fs_hot}
-    variable report_codes {0 4 7}
+    variable report_codes {0 1 2 3 4 5 6 7}
 }
 
 # Read the corner list of the characterisation
@@ -410,6 +410,10 @@ proc duiren::sizing::write_c1_probe {design path target_path} {
 proc duiren::sizing::write_report {design tables candidates refusals path target_path} {
     variable corner_order
     variable report_codes
+    variable switch_width
+    variable switch_length
+    variable filter_cap_width
+    variable filter_cap_length
     set target [dict get $design target]
     set code [dict get $target code]
     set tt [dict get $tables tt]
@@ -453,9 +457,13 @@ proc duiren::sizing::write_report {design tables candidates refusals path target
     append text "| Device | W (um) | L (um) | ID (uA) | gm/ID (1/V) | VDS (V) | VDS,sat (V) | Headroom (V) |\n| --- | --- | --- | --- | --- | --- | --- | --- |\n"
     set vdd [dict get $target vdd]
     foreach {name device} [device_list $design] {
-        if {$name eq "C1"} continue
+        if {$name eq "C1" || [string match {S[AP]*} $name] || $name in {RP RN CP CN}} continue
         set w [expr {[dict get $device w] * [dict get $device nf]}]
-        set row [dict get $op [expr {$name in {MR} ? "M1" : ($name eq "MBR" ? "MB1" : $name)}]]
+        set nf [dict get $device nf]
+        set key [dict get {M1 M1 MR M1 M2 M2 MB1 MB1 MBR MB1 MB2 MB2 MD MD MN MN MAO MAO MDB MDB MNB MNB MQ MQ MD2 MD2
+            MAF MAD MAC2 MAD MPF MPD MPC0 MPD MPC1 MPD} $name]
+        set row [dict get $op $key]
+        set diode_vds [dict get $row vgs_v]
         switch -- $name {
             M1 {set id [dict get $op i1]; set vds [dict get $op vx]}
             MR {set id [dict get $op i1]; set vds [dict get $op vind]}
@@ -463,12 +471,28 @@ proc duiren::sizing::write_report {design tables candidates refusals path target
             MB1 {set id [dict get $op i1]; set vds [expr {$vdd - [dict get $op vx]}]}
             MBR {set id [dict get $op i1]; set vds [expr {$vdd - [dict get $op vind]}]}
             MB2 {set id [dict get $op i2]; set vds [dict get $op vind]}
-            MP - MD {set id [dict get $op unit]; set vds [dict get $row vgs_v]}
-            MN {set id [dict get $op unit]; set vds [expr {$vdd - [dict get $op MP vgs_v]}]}
+            MD {set id [expr {[dict get $target iref_ua] * 1e-6}]; set vds $diode_vds}
+            MN {set id [expr {[dict get $target iref_ua] * 1e-6}]; set vds [expr {$vdd - [dict get $op MAD vgs_v]}]}
+            MAO {set id [dict get $op stage_a]; set vds [expr {$vdd - [dict get $op MDB vgs_v]}]}
+            MDB {set id [dict get $op stage_a]; set vds $diode_vds}
+            MNB {set id [dict get $op stage_b_total]; set vds [expr {$vdd - [dict get $op MPD vgs_v]}]}
+            MQ {set id [dict get $op unit]; set vds [expr {$vdd - [dict get $op MD2 vgs_v]}]}
+            MD2 {set id [dict get $op unit]; set vds $diode_vds}
+            MAF - MAC2 - MPF - MPC0 - MPC1 {
+                # Show a switched group at the code's own state
+                set unit [dict get $op [expr {[string index $name 1] eq "A" ? "unit_a" : "unit_b"}]]
+                set on [expr {$name in {MAF MPF} || !(($code >> [string index $name end]) & 1)}]
+                set id [expr {$on ? $unit * $nf : 0.0}]
+                set vds $diode_vds
+            }
+        }
+        if {$id == 0} {
+            append text "| $name | [figure $w] | [dict get $device l] | 0 (off at code $code) | | | | |\n"
+            continue
         }
         append text "| $name | [figure $w] | [dict get $device l] | [figure [expr {$id * 1e6}]] | [figure [dict get $row gm_id_per_v] 3] | [figure $vds 3] | [figure [dict get $row vdsat_v] 3] | [figure [expr {$vds - [dict get $row vdsat_v]}] 3] |\n"
     }
-    append text "\nThe headroom is VDS minus VDS,sat. MR and MBR share the table rows of M1 and MB1, although they sit at their own VDS.\n\n"
+    append text "\nThe headroom is VDS minus VDS,sat. MR and MBR share the table rows of M1 and MB1, although they sit at their own VDS, and each diode group shows one unit's row. The code switches are pfets of [figure $switch_width]/[figure $switch_length] um a unit, [figure [expr {[dict get $op r_switch] / 1e3}] 3] kOhm each when on at tt. The gate-line filters RP and RN are [figure [expr {[filter_resistance] / 1e6}] 4] MOhm each, with the MOS-caps CP and CN of [figure $filter_cap_width]/[figure $filter_cap_length] um.\n\n"
 
     append text "## Every corner at codes [join $report_codes {, }]\n\n"
     if {$bandpass} {
