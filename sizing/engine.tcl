@@ -996,8 +996,10 @@ proc duiren::sizing::output_noise {design tables op p filter} {
     return [list [expr {sqrt($total)}] $terms]
 }
 
-# Estimate the dynamic range at one corner and code
-# DR = 20*log10(0.14*Vov1/vn_out), with HD2 of M1 setting the 5 % level.
+# Estimate the dynamic range and THD at one corner and code
+# HD2 of M1 leads, about A*Vin/(4*Vov1) with A the peak gain, so THD at
+# 60 mV is that in percent, the 5 % level lies at 0.2*Vov1/A, and
+# DR = 20*log10(0.14*Vov1/vn_out).
 proc duiren::sizing::dynamic_range {design tables code filter} {
     set op [operating_point $design $tables $code]
     set p [small_signal $design $tables $op]
@@ -1006,5 +1008,8 @@ proc duiren::sizing::dynamic_range {design tables code filter} {
     if {$vov1 <= 0} {
         fail "M1 has no overdrive at [dict get $tables corner], code $code (Vov1 = $vov1 V)"
     }
-    return [dict create dr_db [expr {20 * log10(0.14 * $vov1 / $vn)}] vn_out $vn vov1 $vov1 terms $terms op $op]
+    lassign [bandpass_peak $p [dict get $filter rf] [dict get $filter cf] [dict get $filter c_load] \
+        [expr {[dict get $design target f0_mhz] * 1e6}]] f_peak gain
+    return [dict create dr_db [expr {20 * log10(0.14 * $vov1 / $vn)}] vn_out $vn vov1 $vov1 terms $terms op $op \
+        f_peak $f_peak gain $gain thd_pct [expr {100 * $gain * 0.06 / (4 * $vov1)}]]
 }

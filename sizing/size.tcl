@@ -210,8 +210,9 @@ proc duiren::sizing::size_pair {target tables core mirror} {
         dict set design filter $filter
     }
 
-    # Find the least headroom and the worst DR over the corners
+    # Find the least headroom and the worst DR and THD over the corners
     set worst {}
+    set worst_thd {}
     set headroom {}
     foreach corner $corner_order {
         foreach code $report_codes {
@@ -222,6 +223,9 @@ proc duiren::sizing::size_pair {target tables core mirror} {
                     set dr [dynamic_range $design $corner_tables $code $filter]
                     if {$worst eq "" || [dict get $dr dr_db] < [lindex $worst 0]} {
                         set worst [list [dict get $dr dr_db] $corner $code]
+                    }
+                    if {$worst_thd eq "" || [dict get $dr thd_pct] > [lindex $worst_thd 0]} {
+                        set worst_thd [list [dict get $dr thd_pct] $corner $code]
                     }
                 }
             } trap {DUIREN REFUSED} {message} {
@@ -248,6 +252,7 @@ proc duiren::sizing::size_pair {target tables core mirror} {
         return [list 0 [dict create stage headroom score [expr {-$volts}] message $message]]
     }
     dict set design worst_dr $worst
+    dict set design worst_thd $worst_thd
     dict set design worst_headroom [lrange $headroom 0 3]
     return [list 1 $design]
 }
@@ -496,7 +501,7 @@ proc duiren::sizing::write_report {design tables candidates refusals path target
 
     append text "## Every corner at codes [join $report_codes {, }]\n\n"
     if {$bandpass} {
-        append text "| Corner | Code | L (uH) | Q | V(x) (V) | Vov1 (V) | MB1 headroom (V) | MB2 headroom (V) | Output noise (uV) | DR estimate (dB) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n"
+        append text "| Corner | Code | L (uH) | Q | V(x) (V) | Vov1 (V) | MB1 headroom (V) | MB2 headroom (V) | f0 (MHz) | Peak gain | Output noise (uV) | THD estimate at 60 mV (%) | DR estimate (dB) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n"
     } else {
         append text "| Corner | Code | L (uH) | Q | V(x) (V) | Vov1 (V) | MB1 headroom (V) | MB2 headroom (V) |\n| --- | --- | --- | --- | --- | --- | --- | --- |\n"
     }
@@ -508,13 +513,18 @@ proc duiren::sizing::write_report {design tables candidates refusals path target
             append text "| $corner | $c | [figure [expr {[dict get $figures l_h] * 1e6}]] | [figure [dict get $figures q] 3] | [figure [dict get $o vx] 3] | [figure [dict get $o vov1] 3] | [figure [dict get $o headroom_mb1] 3] | [figure [dict get $o headroom_mb2] 3] |"
             if {$bandpass} {
                 set dr [dynamic_range $design $t $c $filter]
-                append text " [figure [expr {[dict get $dr vn_out] * 1e6}] 3] | [figure [dict get $dr dr_db] 3] |"
+                append text " [figure [expr {[dict get $dr f_peak] / 1e6}] 3] | [figure [dict get $dr gain] 3] | [figure [expr {[dict get $dr vn_out] * 1e6}] 3] | [figure [dict get $dr thd_pct] 3] | [figure [dict get $dr dr_db] 3] |"
             }
             append text "\n"
         }
     }
     if {$bandpass} {
-        append text "\nThe dynamic range is the estimate 20*log10(0.14*Vov1/vn_out), with the output noise integrated from 10 kHz to 1 GHz over every device of the core and the mirrors. It is not the dynamic-range bench.\n"
+        append text "\nThe THD estimate is HD2 of M1, 100*A*0.06/(4*Vov1) with A the peak gain, and the dynamic range is the estimate 20*log10(0.14*Vov1/vn_out), with the output noise integrated from 10 kHz to 1 GHz over every device of the core, the bias chain and the filter resistors. Neither is the THD or dynamic-range bench.\n\n"
+        lassign [dict get $design worst_thd] thd thd_corner thd_code
+        lassign [dict get $design worst_dr] dr dr_corner dr_code
+        append text "| Estimate | Worst | Where | Margin to the row | Margin to the plan |\n| --- | --- | --- | --- | --- |\n"
+        append text "| THD at 60 mV | [figure $thd 3] % | $thd_corner, code $thd_code | [figure [expr {5 - $thd}] 3] points under 5 % | [figure [expr {1 - $thd}] 3] points to 1 % |\n"
+        append text "| Dynamic range | [figure $dr 3] dB | $dr_corner, code $dr_code | [figure [expr {$dr - 50}] 3] dB over 50 dB | [figure [expr {$dr - 54}] 3] dB to 54 dB |\n"
     }
     append text "\n"
 
