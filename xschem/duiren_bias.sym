@@ -30,5 +30,14 @@ T {ind} 75 54 0 1 0.2 0.2 {}
 L 7 100 80 80 80 {}
 B 5 97.5 77.5 102.5 82.5 {name=vcm dir=out}
 T {vcm} 75 74 0 1 0.2 0.2 {}
+L 7 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=code0 dir=in}
+T {code0} -75 14 0 0 0.2 0.2 {}
+L 7 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=code1 dir=in}
+T {code1} -75 34 0 0 0.2 0.2 {}
+L 7 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=code2 dir=in}
+T {code2} -75 54 0 0 0.2 0.2 {}
 T {@symname} 0 -40 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 105 0 0 0.2 0.2 {hcenter=true}

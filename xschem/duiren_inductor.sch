@@ -10,6 +10,9 @@ C {devices/iopin.sym} -400 -240 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -200 0 0 {name=p3 lab=ind}
 C {devices/opin.sym} -400 -160 0 0 {name=p4 lab=vcm}
 C {devices/ipin.sym} -400 -120 0 0 {name=p5 lab=iref}
+C {devices/ipin.sym} -400 -80 0 0 {name=p6 lab=code0}
+C {devices/ipin.sym} -400 -40 0 0 {name=p7 lab=code1}
+C {devices/ipin.sym} -400 0 0 0 {name=p8 lab=code2}
 C {duiren_inductor_core.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 100 20 0 1 {name=l2 sig_type=std_logic lab=vss}
@@ -23,3 +26,6 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l8 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 580 40 0 1 {name=l9 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 580 60 0 1 {name=l10 sig_type=std_logic lab=ind}
 C {devices/lab_pin.sym} 580 80 0 1 {name=l11 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 380 20 0 0 {name=l12 sig_type=std_logic lab=code0}
+C {devices/lab_pin.sym} 380 40 0 0 {name=l13 sig_type=std_logic lab=code1}
+C {devices/lab_pin.sym} 380 60 0 0 {name=l14 sig_type=std_logic lab=code2}

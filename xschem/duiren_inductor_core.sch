@@ -11,9 +11,9 @@ C {devices/iopin.sym} -400 -200 0 0 {name=p3 lab=ind}
 C {devices/iopin.sym} -400 -160 0 0 {name=p4 lab=x}
 C {devices/opin.sym} -400 -120 0 0 {name=p5 lab=vcm}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -200 0 0 {name=M1
-L=4
-W=8
-nf=2
+L=8
+W=16
+nf=4
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -23,9 +23,9 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=ind}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 -200 0 0 {name=M2
-L=4
-W=20
-nf=5
+L=8
+W=44
+nf=11
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -35,9 +35,9 @@ C {devices/lab_pin.sym} 300 -200 0 0 {name=l6 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 340 -170 0 1 {name=l7 sig_type=std_logic lab=ind}
 C {devices/lab_pin.sym} 340 -200 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 -200 0 0 {name=MR
-L=4
-W=8
-nf=2
+L=8
+W=16
+nf=4
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 660 -170 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 660 -200 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 -200 0 0 {name=C1
 L=20
-W=45.5
+W=36.1
 nf=2
 mult=1
 model=nfet_g5v0d10v5
