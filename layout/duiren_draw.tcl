@@ -14,14 +14,18 @@ namespace eval duiren {
     variable via2_metal3_overlap 25   ;# metal3 overlap of via2 on all sides
     variable via3_size           64   ;# via3 region (0.20 cut + 2 x 0.06)
     variable via3_metal4_overlap  1   ;# metal4 overlap of via3 on all sides (0.005 um)
-    variable spine_width         80   ;# metal3 spine width (0.40 um)
+    variable spine_width        108   ;# metal3 spine width (0.54 um), as wide as a via2's metal3
     variable ring_width         100   ;# guard-ring tap width (0.50 um)
     variable contact_width       34   ;# licon / mcon width (0.17 um)
     variable stub_width          46   ;# metal1 stub width (0.23 um), as the generators draw
+    variable spine_pitch        200   ;# least pitch of the metal3 spines (1.0 um)
+    variable metal2_space        28   ;# metal2 spacing (0.14 um)
     variable tracks
     array set tracks {}
     variable cells
     array set cells {}
+    variable spines {}
+    variable obstacles {}
 }
 
 # Convert um to internal units
@@ -346,6 +350,69 @@ proc duiren::centroid_order {counts} {
     return [concat $half $middle [lreverse $half]]
 }
 
+# Measure how far each device's centroid lies from the row's centre
+# The result maps each name to its offset in unit pitches.
+proc duiren::centroids {order} {
+    set centre [expr {([llength $order] - 1) / 2.0}]
+    set sums [dict create]
+    set counts [dict create]
+    set k 0
+    foreach name $order {
+        dict set sums $name [expr {([dict exists $sums $name] ? [dict get $sums $name] : 0.0) + $k - $centre}]
+        dict incr counts $name
+        incr k
+    }
+    set result [dict create]
+    dict for {name sum} $sums {
+        dict set result $name [expr {$sum / [dict get $counts $name]}]
+    }
+    return $result
+}
+
+# Score an order by its centroid offsets
+# Each pair in pairs must share its centroid, so their distance weighs ten
+# times as much as an offset from the centre.
+proc duiren::centroid_cost {order pairs} {
+    set offsets [centroids $order]
+    set cost 0.0
+    dict for {name offset} $offsets {set cost [expr {$cost + $offset * $offset}]}
+    foreach pair $pairs {
+        lassign $pair a b
+        if {[dict exists $offsets $a] && [dict exists $offsets $b]} {
+            set d [expr {[dict get $offsets $a] - [dict get $offsets $b]}]
+            set cost [expr {$cost + 10.0 * $d * $d}]
+        }
+    }
+    return $cost
+}
+
+# Swap fingers until no swap moves a centroid nearer the centre
+# The mirrored order leaves a device with an odd count off the centre by a
+# fraction of a pitch, which one or two swaps of neighbours remove.
+proc duiren::centroid_refine {order {pairs {}}} {
+    set cost [centroid_cost $order $pairs]
+    set n [llength $order]
+    while 1 {
+        set best ""
+        set best_cost [expr {$cost - 1e-9}]
+        for {set i 0} {$i < $n} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                if {[lindex $order $i] eq [lindex $order $j]} {continue}
+                set trial [lreplace $order $i $i [lindex $order $j]]
+                set trial [lreplace $trial $j $j [lindex $order $i]]
+                set trial_cost [centroid_cost $trial $pairs]
+                if {$trial_cost < $best_cost} {
+                    set best $trial
+                    set best_cost $trial_cost
+                }
+            }
+        }
+        if {$best eq ""} {return $order}
+        set order $best
+        set cost $best_cost
+    }
+}
+
 # Plan a row of single-finger units
 # units is a list of dicts {name inst cell d g s dummy}, with a dummy at each
 # end. Gates meet on metal2 tracks above the source and drain contacts, and
@@ -579,4 +646,197 @@ proc duiren::pin {name layer x0 y0 x1 y1 index use class} {
     port make $index
     port use $use
     port class $class
+}
+
+# Draw a segmented poly resistor in a cell of its own
+# The kit's generator draws the segments side by side, each with a contact
+# head at both ends, and joins none of them. Metal1 links join neighbours at
+# alternate ends, so the segments run in series. The returned dict gives the
+# cell's bbox and the two end terminals, each as the bbox of its head's metal1.
+proc duiren::resistor_cell {prefix model w l segments} {
+    variable cells
+    set each [expr {$l / double($segments)}]
+    if {abs($each * 200 - round($each * 200)) > 1e-6} {
+        error "$model: $l um in $segments segments is off the 5 nm grid"
+    }
+    set each [expr {round($each * 200) / 200.0}]
+    set name [string map {. p} "${prefix}_${model}_w${w}_l${each}_n${segments}"]
+    if {[info exists cells($name)]} {return $cells($name)}
+
+    # Check the generator's parameters
+    set generator sky130_fd_pr__${model}
+    if {[info commands ::sky130::${generator}_draw] eq ""} {
+        error "no device generator ::sky130::${generator}_draw"
+    }
+    set parameters [dict merge [::sky130::${generator}_defaults] \
+        [dict create w $w l $each nx $segments m 1 guard 0]]
+    set parameters [::sky130::${generator}_check $parameters]
+    foreach {key value} [list w $w l $each nx $segments] {
+        if {[dict get $parameters $key] != $value} {
+            error "$generator: the generator changed $key from $value to [dict get $parameters $key]"
+        }
+    }
+
+    # Draw the segments
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    ::sky130::${generator}_draw $parameters
+    property library sky130
+    property gencell $generator
+    property parameters $parameters
+    save $name
+    set rects [read_mag $name.mag]
+
+    # Find each segment's two heads
+    if {![dict exists $rects xpolycontact] || ![dict exists $rects metal1]} {
+        error "$name: the generator drew no contact heads"
+    }
+    set heads {}
+    foreach head [dict get $rects xpolycontact] {
+        set metal {}
+        foreach m [dict get $rects metal1] {
+            lassign $m a b c d
+            if {$a < [lindex $head 2] && $c > [lindex $head 0] && $b < [lindex $head 3] && $d > [lindex $head 1]} {
+                lappend metal $m
+            }
+        }
+        if {$metal eq ""} {error "$name: a contact head has no metal1"}
+        lappend heads [bbox_of $metal]
+    }
+    set heads [lsort -integer -index 0 [lsort -integer -index 1 $heads]]
+    if {[llength $heads] != 2 * $segments} {
+        error "$name: expected [expr {2 * $segments}] contact heads, found [llength $heads]"
+    }
+
+    # Link the segments in series
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set end [expr {$k % 2 ? 0 : 1}]
+        lassign [lindex $heads [expr {2 * $k + $end}]] x0 y0
+        lassign [lindex $heads [expr {2 * ($k + 1) + $end}]] - - x1 y1
+        paint_box metal1 $x0 $y0 $x1 $y1
+    }
+    save $name
+
+    set first [lindex $heads 0]
+    set last [lindex $heads [expr {2 * ($segments - 1) + ($segments % 2 ? 1 : 0)}]]
+    set all {}
+    dict for {layer boxes} $rects {
+        if {$layer ne "checkpaint"} {lappend all {*}$boxes}
+    }
+    set cells($name) [dict create name $name model $model w $w l $l nf $segments \
+        bbox [bbox_of $all] terminals [list $first $last]]
+    return $cells($name)
+}
+
+# Place a cell turned a quarter clockwise with its bbox's corner at x, y
+proc duiren::place_turned {cell x y instname} {
+    box values $x $y $x $y
+    set inst [getcell [dict get $cell name] 90]
+    select cell $inst
+    identify $instname
+    select clear
+    return $instname
+}
+
+# Map a box of a turned cell into the parent's frame
+proc duiren::turn_box {cell x y b} {
+    lassign [dict get $cell bbox] bx0 by0 bx1 by1
+    lassign $b x0 y0 x1 y1
+    return [list [expr {$x + $y0 - $by0}] [expr {$y + $bx1 - $x1}] \
+        [expr {$x + $y1 - $by0}] [expr {$y + $bx1 - $x0}]]
+}
+
+# Keep spines away from an area
+proc duiren::obstacle {x0 y0 x1 y1} {
+    variable obstacles
+    lappend obstacles [list $x0 $y0 $x1 $y1]
+}
+
+# Give the metal2 box a track would cover, with optional extra points
+proc duiren::track_box {key {extra {}}} {
+    variable tracks
+    variable track_width
+    lassign $tracks($key) net y xs
+    set xs [concat $xs $extra]
+    if {$xs eq ""} {return {}}
+    set xs [lsort -integer $xs]
+    set h [expr {$track_width / 2}]
+    return [list [expr {[lindex $xs 0] - 80}] [expr {$y - $h}] [expr {[lindex $xs end] + 80}] [expr {$y + $h}]]
+}
+
+# Tell whether a metal2 box of one net keeps its spacing from other nets
+proc duiren::metal2_clear {net b {skip {}}} {
+    variable tracks
+    variable metal2_space
+    lassign $b x0 y0 x1 y1
+    foreach key [array names tracks] {
+        if {$key eq $skip || [lindex $tracks($key) 0] eq $net} {continue}
+        set other [track_box $key]
+        if {$other eq ""} {continue}
+        lassign $other a c e g
+        if {$x0 < $e + $metal2_space && $x1 > $a - $metal2_space &&
+            $y0 < $g + $metal2_space && $y1 > $c - $metal2_space} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Find a free column for a spine and draw it
+# The spine runs from y0 to y1 and lands a via2 on each track in keys. The
+# search steps out from preferred by the spine pitch, and a column is free
+# when no other spine or obstacle lies within reach over the same height and
+# no track, carried to the column, comes too near another net's metal2.
+proc duiren::spine_auto {net keys y0 y1 preferred xmin xmax} {
+    variable spines
+    variable obstacles
+    variable spine_pitch
+    variable spine_width
+    set reach [expr {$spine_width / 2 + [u 0.5]}]
+    for {set k 0} {$k < 400} {incr k} {
+        set step [expr {($k + 1) / 2 * $spine_pitch}]
+        set x [expr {$k % 2 ? $preferred + $step : $preferred - $step}]
+        if {$x < $xmin || $x > $xmax} {continue}
+        set free 1
+        foreach spine $spines {
+            lassign $spine - sx sy0 sy1
+            if {abs($sx - $x) < $spine_pitch && $sy0 < $y1 + [u 0.3] && $sy1 > $y0 - [u 0.3]} {
+                set free 0
+                break
+            }
+        }
+        if {!$free} {continue}
+        foreach o $obstacles {
+            lassign $o ox0 oy0 ox1 oy1
+            if {$x + $reach > $ox0 && $x - $reach < $ox1 && $oy0 < $y1 && $oy1 > $y0} {
+                set free 0
+                break
+            }
+        }
+        if {!$free} {continue}
+        foreach key $keys {
+            if {![metal2_clear $net [track_box $key $x] $key]} {
+                set free 0
+                break
+            }
+        }
+        if {!$free} {continue}
+        lappend spines [list $net $x $y0 $y1]
+        spine $x $y0 $y1 $keys
+        return $x
+    }
+    error "no free column for the spine of $net near [um $preferred] um"
+}
+
+# Check the metal2 of every track against the other nets
+proc duiren::tracks_check {} {
+    variable tracks
+    foreach key [array names tracks] {
+        set b [track_box $key]
+        if {$b eq ""} {continue}
+        if {![metal2_clear [lindex $tracks($key) 0] $b $key]} {
+            error "track $key ([lindex $tracks($key) 0]) comes too near the metal2 of another net"
+        }
+    }
 }
