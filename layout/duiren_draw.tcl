@@ -445,6 +445,26 @@ proc duiren::row_plan {rowname units gap tie {sdorder {}}} {
     set gorder {}
     foreach g $gate_counts {lappend gorder [lindex $g 0]}
 
+    # Find the span of each net along the row
+    set sd_spans [dict create]
+    set gate_spans [dict create]
+    set x 0
+    foreach un $units {
+        lassign [dict get $un cell diff] dx0 - dx1
+        set span [list $x [expr {$x + $dx1 - $dx0}]]
+        foreach t {d s} {
+            set n [expr {[dict get $un dummy] ? $tie : [dict get $un $t]}]
+            dict set sd_spans $n [span_join [expr {[dict exists $sd_spans $n] ? [dict get $sd_spans $n] : ""}] $span]
+        }
+        if {![dict get $un dummy]} {
+            set n [dict get $un g]
+            dict set gate_spans $n [span_join [expr {[dict exists $gate_spans $n] ? [dict get $gate_spans $n] : ""}] $span]
+        }
+        set x [expr {$x + $dx1 - $dx0 + $gap}]
+    }
+    set sd_levels [share_levels $sd_spans $sdnets]
+    set gate_levels [share_levels $gate_spans $gorder]
+
     # Measure the row about the gate bars' centre line
     set top 0
     set bot 0
@@ -466,7 +486,7 @@ proc duiren::row_plan {rowname units gap tie {sdorder {}}} {
     }
 
     # Spread the source and drain tracks over the stripes where there is room
-    set n [llength $sdnets]
+    set n [expr {[tcl::mathfunc::max 0 {*}[dict values $sd_levels]] + 1}]
     set first [expr {min(-$track_pitch, $stripe_top - 56)}]
     set pitch $track_pitch
     if {$n > 1} {
@@ -474,15 +494,49 @@ proc duiren::row_plan {rowname units gap tie {sdorder {}}} {
         if {$room > $pitch} {set pitch [expr {$room / 2 * 2}]}
     }
     set sdy {}
-    for {set k 0} {$k < $n} {incr k} {lappend sdy [expr {$first - $k * $pitch}]}
+    foreach net $sdnets {lappend sdy [expr {$first - [dict get $sd_levels $net] * $pitch}]}
 
     # Make room for the tracks
-    set gate_top [expr {([llength $gorder] - 1) * $gate_pitch + 56}]
+    set gate_top [expr {[tcl::mathfunc::max 0 {*}[dict values $gate_levels]] * $gate_pitch + 56}]
     if {$gate_top > $top} {set top $gate_top}
-    set track_bottom [expr {[lindex $sdy end] - 56}]
+    set track_bottom [expr {[tcl::mathfunc::min {*}$sdy] - 56}]
     if {$track_bottom < $bot} {set bot $track_bottom}
     return [dict create name $rowname units $units gap $gap tie $tie \
-        gorder $gorder sdnets $sdnets sdy $sdy top $top bot $bot]
+        gorder $gorder glevels $gate_levels sdnets $sdnets sdy $sdy top $top bot $bot]
+}
+
+# Join two spans
+proc duiren::span_join {a b} {
+    if {$a eq ""} {return $b}
+    return [list [expr {min([lindex $a 0], [lindex $b 0])}] [expr {max([lindex $a 1], [lindex $b 1])}]]
+}
+
+# Share track levels between nets whose spans lie apart
+# Each net in order takes the lowest level on which every span keeps 1 um
+# from its own, so that the vias and the track ends of the two stay apart.
+proc duiren::share_levels {spans order} {
+    set apart [u 1.0]
+    set levels [dict create]
+    set taken {}
+    foreach net $order {
+        lassign [dict get $spans $net] x0 x1
+        set level 0
+        while 1 {
+            set free 1
+            foreach entry $taken {
+                lassign $entry other_level a b
+                if {$other_level == $level && $x0 < $b + $apart && $x1 > $a - $apart} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {break}
+            incr level
+        }
+        dict set levels $net $level
+        lappend taken [list $level $x0 $x1]
+    }
+    return $levels
 }
 
 # Draw a planned row
@@ -490,13 +544,11 @@ proc duiren::row_draw {plan x0 ybar} {
     variable gate_pitch
     variable stub_width
     set rowname [dict get $plan name]
-    set gorder [dict get $plan gorder]
+    set glevels [dict get $plan glevels]
     set sdnets [dict get $plan sdnets]
     set tie [dict get $plan tie]
-    set k 0
-    foreach n $gorder {
-        track_new $rowname.g.$n $n [expr {$ybar + $k * $gate_pitch}]
-        incr k
+    dict for {n level} $glevels {
+        track_new $rowname.g.$n $n [expr {$ybar + $level * $gate_pitch}]
     }
     foreach n $sdnets y [dict get $plan sdy] {
         track_new $rowname.sd.$n $n [expr {$ybar + $y}]
@@ -524,7 +576,7 @@ proc duiren::row_draw {plan x0 ybar} {
             set nets [list $tie $tie]
         } else {
             set g [dict get $un g]
-            set gk [lsearch $gorder $g]
+            set gk [dict get $glevels $g]
             set gy [track_y $rowname.g.$g]
             if {$gk == 0} {
                 # Put the via on the bar, their bottom edges together
@@ -650,9 +702,11 @@ proc duiren::pin {name layer x0 y0 x1 y1 index use class} {
 
 # Draw a segmented poly resistor in a cell of its own
 # The kit's generator draws the segments side by side, each with a contact
-# head at both ends, and joins none of them. Metal1 links join neighbours at
-# alternate ends, so the segments run in series. The returned dict gives the
-# cell's bbox and the two end terminals, each as the bbox of its head's metal1.
+# head at both ends, and joins none of them. The returned dict gives the
+# cell's bbox, the two end terminals as the bbox of each head's metal1, and
+# the metal1 links that join neighbours at alternate ends, so that the
+# segments run in series. The parent paints the links, which leaves the
+# generated cell as the generator drew it.
 proc duiren::resistor_cell {prefix model w l segments} {
     variable cells
     set each [expr {$l / double($segments)}]
@@ -709,14 +763,14 @@ proc duiren::resistor_cell {prefix model w l segments} {
         error "$name: expected [expr {2 * $segments}] contact heads, found [llength $heads]"
     }
 
-    # Link the segments in series
+    # List the links that join the segments in series
+    set links {}
     for {set k 0} {$k < $segments - 1} {incr k} {
         set end [expr {$k % 2 ? 0 : 1}]
         lassign [lindex $heads [expr {2 * $k + $end}]] x0 y0
         lassign [lindex $heads [expr {2 * ($k + 1) + $end}]] - - x1 y1
-        paint_box metal1 $x0 $y0 $x1 $y1
+        lappend links [list $x0 $y0 $x1 $y1]
     }
-    save $name
 
     set first [lindex $heads 0]
     set last [lindex $heads [expr {2 * ($segments - 1) + ($segments % 2 ? 1 : 0)}]]
@@ -725,7 +779,7 @@ proc duiren::resistor_cell {prefix model w l segments} {
         if {$layer ne "checkpaint"} {lappend all {*}$boxes}
     }
     set cells($name) [dict create name $name model $model w $w l $l nf $segments \
-        bbox [bbox_of $all] terminals [list $first $last]]
+        bbox [bbox_of $all] terminals [list $first $last] links $links]
     return $cells($name)
 }
 

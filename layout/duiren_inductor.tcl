@@ -194,6 +194,7 @@ proc layout_main {cellname} {
     }
 
     # Draw a resistor turned to lie along x, with a via1 on each end
+    # Its segments' links are painted here, in the top cell.
     proc resistor_draw {name x y} {
         upvar 1 devices devices
         dict with devices $name {}
@@ -201,6 +202,9 @@ proc layout_main {cellname} {
         load [uplevel 1 {set cellname}]
         duiren::place_turned $cell $x $y $name
         lassign [dict get $cell bbox] bx0 by0 bx1 by1
+        foreach link [dict get $cell links] {
+            duiren::paint_box metal1 {*}[duiren::turn_box $cell $x $y $link]
+        }
         foreach head [dict get $cell terminals] net [list $d $s] terminal {d s} {
             lassign [duiren::turn_box $cell $x $y $head] hx0 hy0 hx1 hy1
             set cx [expr {($hx0 + $hx1) / 2}]
