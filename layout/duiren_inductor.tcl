@@ -146,13 +146,14 @@ proc layout_main {cellname} {
     # Plan the rows
     # The core shares its row with the first mirror diodes. Each stage's
     # diode units form one group, the switches sit at the end of stage A's
-    # row under stage B's, and MB1, MBR and MQ share one centroid.
+    # row under stage B's, and MB1, MBR and MQ share one centroid. Each
+    # mirror's diode and output are paired, so their centroids come together.
     set rows [dict create]
     dict set rows nlow [plan_row nlow {{M1 M2 MR} {MD MN MDB MNB}} vss \
-        {vdd x vss ind vcm iref abias nmid pbias}]
-    dict set rows nmir [plan_row nmir {{MD2 MB2}} vss {nbias vss ind}]
+        {vdd x vss ind vcm iref abias nmid pbias} {{M1 MR} {MD MN} {MDB MNB}}]
+    dict set rows nmir [plan_row nmir {{MD2 MB2}} vss {nbias vss ind} {{MD2 MB2}}]
     dict set rows pa [plan_row pa {{MAF MAC2 MAO} {SAF SAC2} {SPF SPC0 SPC1}} vdd \
-        {abias vdd sa_fixed sa_code2 nmid sp_fixed sp_code0 sp_code1}]
+        {abias vdd sa_fixed sa_code2 nmid sp_fixed sp_code0 sp_code1} {{MAF MAC2} {MAF MAO}}]
     dict set rows pb [plan_row pb {{MPF MPC0 MPC1}} vdd {pbias sp_fixed sp_code0 sp_code1 vdd}]
     dict set rows pout [plan_row pout {{MB1 MBR MQ}} vdd {vdd x vcm nbias} {{MB1 MBR}}]
 
