@@ -511,30 +511,19 @@ proc duiren::span_join {a b} {
     return [list [expr {min([lindex $a 0], [lindex $b 0])}] [expr {max([lindex $a 1], [lindex $b 1])}]]
 }
 
-# Share track levels between nets whose spans lie apart
-# Each net in order takes the lowest level on which every span keeps 1 um
-# from its own, so that the vias and the track ends of the two stay apart.
+# Give each net its own track level
+# Nets whose spans lay apart once shared a level, but a shared level can
+# leave a spine no free column on a wide row, so every net takes a level of
+# its own, in order.
 proc duiren::share_levels {spans order} {
-    set apart [u 1.0]
     set levels [dict create]
-    set taken {}
+    set level 0
     foreach net $order {
-        lassign [dict get $spans $net] x0 x1
-        set level 0
-        while 1 {
-            set free 1
-            foreach entry $taken {
-                lassign $entry other_level a b
-                if {$other_level == $level && $x0 < $b + $apart && $x1 > $a - $apart} {
-                    set free 0
-                    break
-                }
-            }
-            if {$free} {break}
-            incr level
+        if {![dict exists $spans $net]} {
+            error "no span for the net $net"
         }
         dict set levels $net $level
-        lappend taken [list $level $x0 $x1]
+        incr level
     }
     return $levels
 }
