@@ -2,9 +2,10 @@
 
 # Give the inductor and the filter at tuning code 4
 # L and Q are those at frequency_hz, as the inductor_ac bench measures them.
-# The wiring capacitance to ground at x and ind is the sum that Magic
-# extracted from the layout of this sizing, in the sign-off run of
-# 25 December 2026.
+# The wiring capacitance to ground at x and ind, and xi between them, are
+# the sums that Magic extracted (make wiring) from the layout of the coded
+# bias with the sizing before this one (M2 of 11 fingers), on 25 December
+# 2026.
 set target {
     cell duiren_inductor
     l_uh 300
@@ -24,5 +25,5 @@ set target {
     core_lengths {2 4 8}
     mirror_lengths {4 8}
     vov1_min_v 0.3
-    wiring_ff {x 72 ind 42}
+    wiring_ff {x 136 ind 75 xi 22}
 }

@@ -24,8 +24,8 @@ C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 -200 0 0 {name=M2
 L=8
-W=44
-nf=11
+W=48
+nf=12
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 660 -170 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 660 -200 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 -200 0 0 {name=C1
 L=20
-W=36.1
+W=36.2
 nf=2
 mult=1
 model=nfet_g5v0d10v5

@@ -155,9 +155,9 @@ proc measure_thd {folder corner code amp freq} {
 
 # Run one corner at one code
 proc run_case {corner code stage} {
-    global thd_limit low high steps scan scan_steps
+    global thd_limit low high steps scan scan_steps name
     set curve {}
-    set folder [file join build trial_tuning_code ${corner}_code$code]
+    set folder [file join build trial_tuning_code $name ${corner}_code$code]
     prepare $folder
     puts "trial: $corner code $code"
 
@@ -243,21 +243,20 @@ proc bisect {folder corner code f0 lo hi steps} {
 }
 
 # Run every case and tabulate
-if {[llength $argv] < 3 || [lindex $argv 0] ni {ac full} || ![string is double -strict [lindex $argv 1]]} {
-    puts stderr "usage: tclsh xschem/tb/trial/run_tuning_code.tcl ac|full CF_PF CORNER ..."
+if {[llength $argv] < 5 || [lindex $argv 0] ni {ac full} || ![string is double -strict [lindex $argv 1]]} {
+    puts stderr "usage: tclsh xschem/tb/trial/run_tuning_code.tcl ac|full CF_PF CELL NAME CORNER ..."
     exit 2
 }
-set stage [lindex $argv 0]
-set cf [lindex $argv 1]p
-set cell build/netlist/duiren_inductor.spice
+lassign $argv stage cf cell name
+set cf ${cf}p
 if {![file isfile $cell]} {
-    puts stderr "trial: no cell netlist $cell; run make netlist first"
+    puts stderr "trial: no cell netlist $cell"
     exit 2
 }
 set columns {f0_mhz peak_gain vn_out_uv vn_in_uv thd_pct a5_mv dr_db a5_first_mv dr_first_db m1_vov mb1_headroom mb2_headroom idd_ua offset_mv vcm_dc}
-file mkdir build/trial_tuning_code
-foreach corner [lrange $argv 2 end] {
-    set table [file join build trial_tuning_code ${stage}_$corner.tsv]
+file mkdir [file join build trial_tuning_code $name]
+foreach corner [lrange $argv 4 end] {
+    set table [file join build trial_tuning_code $name ${stage}_$corner.tsv]
     set handle [open $table w]
     puts $handle [join [list corner code {*}$columns status scan] \t]
     foreach code $codes {
