@@ -9,7 +9,7 @@ VENV ?= build/venv
 export PDK_ROOT PDK
 
 CELLS := duiren_inductor
-BENCHES := inductor_ac operating_point
+BENCHES := inductor_ac inductor_code operating_point
 SIZING := sizing/size.tcl sizing/engine.tcl sizing/kit.tcl sizing/equations.tcl sizing/tables.tcl
 
 # Choose the target and its build folder
