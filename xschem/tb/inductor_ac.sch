@@ -5,13 +5,16 @@ V {}
 S {}
 E {}
 T {Testbench inductor_ac gives the impedance Z = V(ind) / 1 A of duiren_inductor at frequency_hz, with L = Im(Z)/w and Q = Im(Z)/Re(Z). frequency_hz is that of the sized design, from sizing.spice beside the deck (make benches copies it there).} -560 -360 0 0 0.3 0.3 {}
-T {The ideal sources are placed here only. Vdd gives \{vdd\}, which signoff sets per corner, Iref drives 2 uA into iref and Iac drives 1 A AC into ind. vcm is left open.} -560 -320 0 0 0.25 0.25 {}
+T {The ideal sources are placed here only. Vdd gives \{vdd\}, which signoff sets per corner, Iref drives 2 uA into iref and Iac drives 1 A AC into ind. The code pins sit at the nominal code 4, with code2 at vdd and code1 and code0 at ground. vcm is left open.} -560 -320 0 0 0.25 0.25 {}
 C {duiren_inductor.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 100 20 0 1 {name=l2 sig_type=std_logic lab=0}
 C {devices/lab_pin.sym} 100 40 0 1 {name=l3 sig_type=std_logic lab=ind}
 C {devices/lab_pin.sym} 100 60 0 1 {name=l4 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -100 0 0 0 {name=l5 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} -100 20 0 0 {name=l12 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} -100 40 0 0 {name=l13 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} -100 60 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/vsource.sym} -480 -120 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
 C {devices/lab_pin.sym} -480 -150 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -480 -90 0 0 {name=l7 sig_type=std_logic lab=0}
