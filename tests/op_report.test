@@ -79,7 +79,7 @@ test corners-10 {a missing limits file fails} -body {
 
 test design-1 {the devices of the design} -body {
     dict keys $devices
-} -result {M1 M2 MR C1 MD MN MB2 MP MB1 MBR}
+} -result {M1 M2 MR C1 MD MN MAF SAF MAC2 SAC2 MPF SPF MPC0 SPC0 MPC1 SPC1 MAO MDB MNB RP CP MB1 MBR MQ MD2 RN CN MB2}
 
 test design-2 {a design without devices fails} -body {
     failure {op_report::read_devices [file join $cases design_no_devices.tcl]}
@@ -99,7 +99,7 @@ test figures-1 {a whole log gives every figure} -body {
     set text [op_report::read_text [file join $cases tt.txt]]
     set figures [op_report::parse_figures $text $devices]
     list [dict size $figures] [dict get $figures mb1_vds] [dict get $figures c1_vds]
-} -result {40 0.7418 0.0}
+} -result {104 0.7943 0.0}
 
 test figures-2 {a missing figure fails} -body {
     failure {classify_case missing_figure}
@@ -107,31 +107,31 @@ test figures-2 {a missing figure fails} -body {
 
 test figures-3 {a garbled number fails} -body {
     failure {classify_case garbled_figure}
-} -result {line 46: figure mb1_vdsat has no number: "2.l33000000e-01"}
+} -result {line 106: figure mb1_vdsat has no number: "2.0l00000000e-01"}
 
 test figures-4 {a figure printed as nan fails} -body {
     failure {classify_case nan_figure}
-} -result {line 13: figure m1_vds has no number: "nan"}
+} -result {line 17: figure m1_vds has no number: "nan"}
 
 test figures-5 {a figure without a value fails} -body {
     failure {classify_case empty_figure}
-} -result {line 45: figure mb1_vds has no number: ""}
+} -result {line 105: figure mb1_vds has no number: ""}
 
 test figures-6 {a figure line without an equals sign fails} -body {
     failure {classify_case cut_figure}
-} -result {line 45: cannot read figure mb1_vds in "mb1_vds 7.4180000000e-01"}
+} -result {line 105: cannot read figure mb1_vds in "mb1_vds 7.9430000000e-01"}
 
 test figures-7 {a figure of an unknown device fails} -body {
     failure {classify_case unexpected_figure}
-} -result {line 53: unexpected figure mx_vds}
+} -result {line 121: unexpected figure mx_vds}
 
 test figures-8 {a figure printed twice fails} -body {
     failure {classify_case duplicate_figure}
-} -result {line 53: figure m1_vds is printed twice}
+} -result {line 121: figure m1_vds is printed twice}
 
 test figures-9 {a simulator error in the log fails} -body {
     failure {classify_case simulator_error}
-} -match glob -result {line 53: the simulator reports "Error: no such device*}
+} -match glob -result {line 121: the simulator reports "Error: no such device*}
 
 test figures-10 {an empty log fails} -body {
     failure {classify_case empty}
@@ -145,7 +145,7 @@ test region-1 {every device of the typical case is in its region} -body {
         lappend result $name [dict get $entry region]
     }
     set result
-} -result {M1 saturation M2 saturation MR saturation C1 inversion MD saturation MN saturation MB2 saturation MP saturation MB1 saturation MBR saturation}
+} -result {M1 saturation M2 saturation MR saturation C1 inversion MD saturation MN saturation MAF saturation SAF closed MAC2 {open leg} SAC2 open MPF saturation SPF closed MPC0 saturation SPC0 closed MPC1 saturation SPC1 closed MAO saturation MDB saturation MNB saturation CP inversion MB1 saturation MBR saturation MQ saturation MD2 saturation CN inversion MB2 saturation}
 
 test region-2 {MB1 with 1 mV less than VDS,sat is linear} -body {
     region_of mb1_linear MB1
@@ -171,12 +171,12 @@ test region-7 {M2 1 mV above its threshold is saturated} -body {
     lindex [region_of m2_on M2] 0
 } -result saturation
 
-test region-8 {MP 1 mV below its threshold is in subthreshold} -body {
-    lindex [region_of mp_subthreshold MP] 0
+test region-8 {MPF 1 mV below its threshold is in subthreshold} -body {
+    lindex [region_of mpf_subthreshold MPF] 0
 } -result subthreshold
 
-test region-9 {MP 1 mV above its threshold is saturated} -body {
-    lindex [region_of mp_on MP] 0
+test region-9 {MPF 1 mV above its threshold is saturated} -body {
+    lindex [region_of mpf_on MPF] 0
 } -result saturation
 
 test region-10 {C1 1 mV below its threshold is not inverted} -body {
@@ -186,6 +186,67 @@ test region-10 {C1 1 mV below its threshold is not inverted} -body {
 test region-11 {C1 1 mV above its threshold is inverted} -body {
     lindex [region_of c1_inversion C1] 0
 } -result inversion
+
+# Classify the switches and the code legs
+
+# Give the region and miss flag of one device
+proc state_of {name device} {
+    set entry [dict get [classify_case $name] $device]
+    return [list [dict get $entry region] [dict get $entry miss]]
+}
+
+test switch-1 {the gate levels at code 4 and code 3 follow the bits of the code} -body {
+    set result {}
+    foreach code {4 3} {
+        set op_report::code $code
+        foreach net {code0 code1 code2 vss vdd pbias} {
+            lappend result [op_report::gate_level $net]
+        }
+    }
+    set op_report::code 4
+    set result
+} -result {0 0 1 0 1 {} 1 1 0 0 1 {}}
+
+test switch-2 {SPC0, which code 4 closes, 1 mV above its threshold is closed and no miss} -body {
+    state_of spc0_closed SPC0
+} -result {closed 0}
+
+test switch-3 {SPC0, which code 4 closes, 1 mV below its threshold is open and a miss} -body {
+    state_of spc0_open SPC0
+} -result {open 1}
+
+test switch-4 {SAC2, which code 4 opens, 1 mV below its threshold is open and no miss} -body {
+    state_of sac2_open SAC2
+} -result {open 0}
+
+test switch-5 {SAC2, which code 4 opens, 1 mV above its threshold is closed and a miss} -body {
+    state_of sac2_closed SAC2
+} -result {closed 1}
+
+test switch-6 {MPC0 behind the closed SPC0, 1 mV below its threshold, is in subthreshold and a miss} -body {
+    state_of mpc0_subthreshold MPC0
+} -result {subthreshold 1}
+
+test switch-7 {MPC0 behind the closed SPC0, 1 mV above its threshold, is saturated} -body {
+    state_of mpc0_on MPC0
+} -result {saturation 0}
+
+test switch-8 {the code-4 log judged at code 3 misses the three code switches and the leg of SAC2} -body {
+    set op_report::code 3
+    set results [dict create tt [classify_case tt]]
+    set op_report::code 4
+    set found {}
+    foreach miss [op_report::misses $results tt] {
+        lassign $miss corner name region headroom
+        lappend found [list $name $region]
+    }
+    set found
+} -result {{MAC2 subthreshold} {SAC2 open} {SPC0 closed} {SPC1 closed}}
+
+test switch-9 {the resistors are neither expected in the log nor classified} -body {
+    set result [classify_case tt]
+    list [dict exists $result RP] [dict exists $result RN] [dict size $result]
+} -result {0 0 26}
 
 # Pick the worst headroom and the misses
 

@@ -3,6 +3,8 @@
 namespace eval op_report {
     variable bench operating_point
     variable quantities {vds vdsat vgs vth}
+    variable code 4
+    variable code_pins {code0 code1 code2}
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
@@ -116,6 +118,9 @@ proc op_report::parse_figures {text devices} {
     variable number_pattern
     set expected {}
     dict for {name device} $devices {
+        if {[is_resistor $device]} {
+            continue
+        }
         foreach quantity $quantities {
             lappend expected [string tolower $name]_$quantity
         }
@@ -165,11 +170,64 @@ proc op_report::is_capacitor {device} {
     return [expr {[dict get $device d] eq [dict get $device s]}]
 }
 
+# Tell whether a device is a resistor
+# A resistor has no operating point that the bench prints.
+proc op_report::is_resistor {device} {
+    return [string match res_* [dict get $device model]]
+}
+
+# Give the level of a gate net at the bench's code
+# The result is 1 for vdd, 0 for vss, and empty for a net that no supply or
+# code pin drives.
+proc op_report::gate_level {net} {
+    variable code
+    variable code_pins
+    if {$net eq "vdd"} {
+        return 1
+    }
+    if {$net eq "vss"} {
+        return 0
+    }
+    set bit [lsearch -exact $code_pins $net]
+    if {$bit < 0} {
+        return ""
+    }
+    return [expr {($code >> $bit) & 1}]
+}
+
+# Tell whether a device is a switch
+# A switch has its gate at a supply or a code pin.
+proc op_report::is_switch {device} {
+    return [expr {[gate_level [dict get $device g]] ne ""}]
+}
+
+# Tell whether a switch should be closed at the bench's code
+proc op_report::switch_closed {device} {
+    set level [gate_level [dict get $device g]]
+    if {[string match pfet* [dict get $device model]]} {
+        return [expr {!$level}]
+    }
+    return $level
+}
+
+# Tell whether a device sits behind an open switch
+# Such a leg carries no current, so its mirror device is off by design.
+proc op_report::behind_open_switch {devices device} {
+    dict for {name other} $devices {
+        if {[is_switch $other] && ![switch_closed $other]
+                && [dict get $other d] eq [dict get $device s]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Classify one device
 # The simulator gives the p-channel voltages with their sign turned, so a
 # device of either type is on when VGS >= VTH.
-proc op_report::classify {figures name device} {
+proc op_report::classify {figures devices name} {
     variable quantities
+    set device [dict get $devices $name]
     set prefix [string tolower $name]
     foreach quantity $quantities {
         set $quantity [dict get $figures ${prefix}_$quantity]
@@ -181,6 +239,12 @@ proc op_report::classify {figures name device} {
     if {[is_capacitor $device]} {
         set region [expr {$on ? "inversion" : "no inversion"}]
         set miss [expr {!$on}]
+    } elseif {[is_switch $device]} {
+        set region [expr {$on ? "closed" : "open"}]
+        set miss [expr {$on != [switch_closed $device]}]
+    } elseif {!$on && [behind_open_switch $devices $device]} {
+        set region "open leg"
+        set miss 0
     } elseif {!$on} {
         set region subthreshold
         set miss 1
@@ -199,7 +263,9 @@ proc op_report::classify {figures name device} {
 proc op_report::classify_all {figures devices} {
     set result [dict create]
     dict for {name device} $devices {
-        dict set result $name [classify $figures $name $device]
+        if {![is_resistor $device]} {
+            dict set result $name [classify $figures $devices $name]
+        }
     }
     return $result
 }
@@ -276,19 +342,24 @@ proc op_report::run_corner {config corner folder devices} {
 # Write the report
 proc op_report::write_report {path results corners devices config} {
     variable bench
+    variable code
     set lines {}
     lappend lines "# Operating point of duiren_inductor" ""
     lappend lines "This report gives the region and headroom of every device of\
-        duiren_inductor at tuning code 4, with 2 uA into `iref`, at each corner.\
+        duiren_inductor at tuning code $code, with 2 uA into `iref`, at each corner.\
         The figures are the simulator's own VGS, VTH, VDS and VDS,sat in volts,\
-        from the testbench $bench on the schematic netlist. You can repeat a\
-        corner with the command above its table. `make op-report` writes this\
-        file, so do not edit it."
+        from the testbench $bench on the schematic netlist. The resistors have\
+        no operating point and are left out. You can repeat a corner with the\
+        command above its table. `make op-report` writes this file, so do not\
+        edit it."
     lappend lines "" "The headroom is |VDS| - |VDS,sat|. A transistor is in\
-        saturation when VGS >= VTH and the headroom is not negative. The MOS\
-        capacitor C1 is in inversion when VGS >= VTH. The voltages of the\
-        p-channel devices are given with their sign turned, as the simulator\
-        prints them."
+        saturation when VGS >= VTH and the headroom is not negative. A MOS\
+        capacitor (drain at its source) is in inversion when VGS >= VTH. A\
+        switch (gate at a supply or a code pin) is closed when VGS >= VTH, and\
+        it must be closed or open as code $code sets it. Its VDS is the drop\
+        across it. A transistor whose source is the drain of an open switch is\
+        in an open leg, and may be off. The voltages of the p-channel devices\
+        are given with their sign turned, as the simulator prints them."
 
     # Tabulate each corner
     foreach corner $corners {
@@ -297,9 +368,12 @@ proc op_report::write_report {path results corners devices config} {
         lappend lines "| Device | Model | VGS | VTH | VDS | VDS,sat | Headroom | Region |"
         lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- |"
         dict for {name device} $devices {
+            if {[is_resistor $device]} {
+                continue
+            }
             set entry [dict get $results $corner $name]
             set headroom [volts [dict get $entry headroom]]
-            if {[is_capacitor $device]} {
+            if {[is_capacitor $device] || [is_switch $device]} {
                 set headroom "not applicable"
             }
             lappend lines "| $name | [dict get $device model] | [volts [dict get $entry vgs]]\
@@ -325,7 +399,9 @@ proc op_report::write_report {path results corners devices config} {
     set found [misses $results $corners]
     lappend lines "" "## Misses" ""
     if {[llength $found] == 0} {
-        lappend lines "Every transistor is in saturation and C1 is in inversion at every corner."
+        lappend lines "Every transistor is in saturation or in an open leg, every switch\
+            is as code $code sets it, and every MOS capacitor is in inversion at\
+            every corner."
     } else {
         lappend lines "| Corner | Device | Region | Headroom |" "| --- | --- | --- | --- |"
         foreach miss $found {
