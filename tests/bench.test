@@ -6,6 +6,8 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 # Find the netlisted decks
 set deck [file join $duiren::root build benches inductor_ac.spice]
+set code_deck [file join $duiren::root build benches inductor_code.spice]
+set code_testbench [file join $duiren::root xschem tb inductor_code.sch]
 set deck_sizing [file join $duiren::root build benches sizing.spice]
 set cell_netlist [file join $duiren::root build netlist duiren_inductor.spice]
 set testbench [file join $duiren::root xschem tb inductor_ac.sch]
@@ -13,8 +15,9 @@ set cell_symbol [file join $duiren::root xschem duiren_inductor.sym]
 set sim_dir [file join $duiren::work sim]
 set sizing_1mhz [file join $duiren::cases bench sizing_1mhz.spice]
 set sizing_2mhz [file join $duiren::cases bench sizing_2mhz.spice]
-testConstraint decks [expr {[file exists $deck] && [file exists $deck_sizing] && [file exists $cell_netlist]}]
-foreach path [list $deck $deck_sizing $cell_netlist] {
+testConstraint decks [expr {[file exists $deck] && [file exists $code_deck] && [file exists $deck_sizing]
+    && [file exists $cell_netlist]}]
+foreach path [list $deck $code_deck $deck_sizing $cell_netlist] {
     if {![file exists $path]} {
         puts "bench.test: no $path: run make netlist benches first"
     }
@@ -42,12 +45,16 @@ proc place_deck {name text sizing} {
 }
 
 # Replace the definition of duiren_inductor in the deck
-# The text from the .subckt line to its .ends line gives way to TEXT.
-proc with_cell {name text {sizing ""}} {
+# The text from the .subckt line to its .ends line gives way to TEXT. DECK
+# names another netlisted deck than inductor_ac.
+proc with_cell {name text {sizing ""} {deck ""}} {
     if {$sizing eq ""} {
         set sizing $::deck_sizing
     }
-    set deck [duiren::slurp $::deck]
+    if {$deck eq ""} {
+        set deck $::deck
+    }
+    set deck [duiren::slurp $deck]
     set start [string first "\n.subckt duiren_inductor " $deck]
     set stop [string first "\n.ends" $deck $start]
     if {$start < 0 || $stop < 0 || [string first "\n.subckt duiren_inductor " $deck [expr {$start + 1}]] >= 0} {
@@ -58,11 +65,14 @@ proc with_cell {name text {sizing ""}} {
 }
 
 # Replace one line of the deck
-proc with_line {name old new {sizing ""}} {
+proc with_line {name old new {sizing ""} {deck ""}} {
     if {$sizing eq ""} {
         set sizing $::deck_sizing
     }
-    set deck [duiren::slurp $::deck]
+    if {$deck eq ""} {
+        set deck $::deck
+    }
+    set deck [duiren::slurp $deck]
     set at [string first "\n$old\n" $deck]
     if {$at < 0} {
         error "the deck has no line '$old'"
@@ -125,7 +135,7 @@ test bench-1.2 {the RLC deck holds the real deck's sources, sweep and figures, a
     set text [duiren::slurp [file join $duiren::work bench rlc rlc.spice]]
     set start [string first ".subckt duiren_inductor " $text]
     set cell [string range $text $start [string first "\n.ends" $text $start]]
-    list [regexp -line {^x1 vdd 0 ind vcm iref duiren_inductor$} $text] \
+    list [regexp -line {^x1 vdd 0 ind vcm iref 0 0 vdd duiren_inductor$} $text] \
         [regexp -line {^Iac 0 ind dc 0 ac 1$} $text] [regexp -line {^\.ac dec 50 10k 100meg$} $text] \
         [regexp -line {^\.include sizing\.spice$} $text] \
         [regexp -nocase -line {^x} $cell] [regexp -line {^R1 ind vss 5k$} $cell]
@@ -184,7 +194,7 @@ test bench-2.2 {a missing deck fails} -body {
 } -result {1 {} 1}
 
 test bench-2.3 {a deck that instantiates an undefined cell fails} -constraints decks -body {
-    set path [with_line undefined_cell {x1 vdd 0 ind vcm iref duiren_inductor} {x1 vdd 0 ind vcm iref duiren_nothing}]
+    set path [with_line undefined_cell {x1 vdd 0 ind vcm iref 0 0 vdd duiren_inductor} {x1 vdd 0 ind vcm iref 0 0 vdd duiren_nothing}]
     lassign [run_bench $path] code stdout stderr
     list $code [string trim $stdout]
 } -result {1 {}}
@@ -455,7 +465,7 @@ test bench-3.4 {a deck with M1's width changed, ports swapped or the bias block 
     set start [string first "\n.subckt duiren_bias " $text]
     set stop [string first "\n.ends" $text $start]
     foreach garbled [list [string map [list $line $m1] $text] \
-            [string map {".subckt duiren_inductor vdd vss ind vcm iref" ".subckt duiren_inductor vss vdd ind vcm iref"} $text] \
+            [string map {".subckt duiren_inductor vdd vss ind vcm iref code0 code1 code2" ".subckt duiren_inductor vss vdd ind vcm iref code0 code1 code2"} $text] \
             [string replace $text $start [expr {$stop + 5}]]] {
         if {$garbled eq $text} {
             error "a garbled copy equals the deck"
@@ -464,5 +474,175 @@ test bench-3.4 {a deck with M1's width changed, ports swapped or the bias block 
     }
     set result
 } -result {1 1 1}
+
+# Test the inductor_code bench
+
+# Place a stand-in cell in the inductor_code deck
+# The deck includes no sizing.spice, so none is placed beside it.
+proc with_code_cell {name file} {
+    return [with_cell $name [duiren::slurp [file join $duiren::cases bench $file]] none $::code_deck]
+}
+
+# Give the closed-form figures of the stand-in RLC at 1 MHz
+# R = 20 kOhm and C = 5 pF stand in parallel with the code's inductance,
+# L = 2 mH/(1 + n), with n the count of units that the code switches in.
+proc rlc_code_figures {units} {
+    set w [expr {2 * acos(-1) * 1e6}]
+    set g [expr {1 / 20e3}]
+    set wanted {}
+    set all {}
+    foreach n $units code {0 1 2 3 4 5 6 7} {
+        set b [expr {$w * 5e-12 - (1 + $n) / ($w * 2e-3)}]
+        set l_uh [expr {-$b / ($g * $g + $b * $b) / $w * 1e6}]
+        dict set wanted l_code${code}_uh $l_uh
+        dict set wanted q_code$code [expr {-$b / $g}]
+        lappend all $l_uh
+    }
+    dict set wanted tuning_ratio [expr {[tcl::mathfunc::max {*}$all] / [tcl::mathfunc::min {*}$all]}]
+    return $wanted
+}
+
+# The falling stand-in, worked by hand at its two ends:
+#   w      = 2*pi*1e6                 = 6.283185e6 rad/s
+#   G      = 1/20 kOhm                = 5.0e-5 S
+#   wC     = 6.283185e6*5e-12         = 3.141593e-5 S
+#   code 0 (L = 2 mH):
+#     1/wL = 1/(6.283185e6*2e-3)      = 7.957747e-5 S
+#     B    = wC - 1/wL                = -4.816155e-5 S
+#     G^2 + B^2                       = 4.819534e-9 S^2
+#     Im Z = -B/(G^2+B^2)             = 9992.99 Ohm
+#     L    = Im Z/w                   = 1590.43 uH
+#     Q    = -B/G                     = 0.96323
+#   code 7 (L = 250 uH):
+#     1/wL = 1/(6.283185e6*250e-6)    = 6.366198e-4 S
+#     B    = wC - 1/wL                = -6.052038e-4 S
+#     G^2 + B^2                       = 3.687717e-7 S^2
+#     Im Z = -B/(G^2+B^2)             = 1641.13 Ohm
+#     L    = Im Z/w                   = 261.195 uH
+#     Q    = -B/G                     = 12.1041
+#   tuning_ratio = 1590.43/261.195    = 6.0890
+# The smallest over the largest would give 0.1642, a factor of 2 in one L
+# 3.04 or 12.2, and the ideal inductances alone 8.
+set code_falling {l_code0_uh 1590.43 q_code0 0.96323 l_code7_uh 261.195 q_code7 12.1041 tuning_ratio 6.0890}
+
+test bench-4.1 {inductor_code with the falling stand-in gives the worked L, Q and tuning_ratio at codes 0 and 7, within 0.5 %} -constraints decks -body {
+    set path [with_code_cell code_falling rlc_code_falling.spice]
+    lassign [run_bench $path] code stdout stderr
+    set figures [duiren::figures $stdout]
+    set misses {}
+    dict for {name want} $code_falling {
+        if {![dict exists $figures $name] || ![duiren::near [dict get $figures $name] $want 0.005]} {
+            lappend misses "$name is not $want"
+        }
+    }
+    list $code {*}$misses
+} -result 0
+
+# Compare every figure of a stand-in run with the closed form
+proc code_misses {stdout units} {
+    set figures [duiren::figures $stdout]
+    set misses {}
+    dict for {name want} [rlc_code_figures $units] {
+        if {![dict exists $figures $name]} {
+            lappend misses "$name missing"
+        } elseif {![duiren::near [dict get $figures $name] $want 0.005]} {
+            lappend misses "$name = [dict get $figures $name], not [format %.5g $want]"
+        }
+    }
+    return $misses
+}
+
+test bench-4.2 {with the largest L at code 0, all eight L and Q and the ratio match the closed form} -constraints decks -body {
+    lassign [run_bench [file join $duiren::work bench code_falling code_falling.spice]] code stdout stderr
+    list $code {*}[code_misses $stdout {0 1 2 3 4 5 6 7}]
+} -result 0
+
+test bench-4.3 {with the largest L at code 7, all eight L and Q and the ratio match the closed form} -constraints decks -body {
+    lassign [run_bench [with_code_cell code_rising rlc_code_rising.spice]] code stdout stderr
+    list $code {*}[code_misses $stdout {7 6 5 4 3 2 1 0}]
+} -result 0
+
+test bench-4.4 {with the largest L at code 4 and the smallest at code 3, the ratio still takes the extremes} -constraints decks -body {
+    lassign [run_bench [with_code_cell code_middle rlc_code_middle.spice]] code stdout stderr
+    set figures [duiren::figures $stdout]
+    list $code {*}[code_misses $stdout {2 6 3 7 0 4 1 5}] \
+        [duiren::near [dict get $figures tuning_ratio] 6.0890 0.005]
+} -result {0 1}
+
+# The base inductor of the falling stand-in, moved to each side of
+# resonance with C at 1 MHz, L = 1/(w^2*C) = 5.066 mH, leaves code 0
+# inductive at 5.0 mH (L = 26.4 uH) and capacitive at 5.15 mH.
+test bench-4.5 {a code just inductive at 1 MHz gives figures, and one just capacitive fails with no figure} -constraints decks -body {
+    set text [duiren::slurp [file join $duiren::cases bench rlc_code_falling.spice]]
+    set result {}
+    foreach {name value} {code_inductive 5.0m code_capacitive 5.15m} {
+        set cell [string map [list "\nL0 ind vss 2m\n" "\nL0 ind vss $value\n"] $text]
+        if {$cell eq $text} {
+            error "the falling stand-in has no line 'L0 ind vss 2m'"
+        }
+        lassign [run_bench [with_cell $name $cell none $code_deck]] code stdout stderr
+        set figures [duiren::figures $stdout]
+        lappend result $code [dict exists $figures tuning_ratio]
+    }
+    lappend result [regexp {is not positive at some code} $stderr]
+} -result {0 1 1 0 1}
+
+test bench-4.6 {a deck whose sweep never reaches 1 MHz fails, with an error and no figure} -constraints decks -body {
+    set cell [duiren::slurp [file join $duiren::cases bench rlc_code_falling.spice]]
+    set folder [file dirname [with_cell code_short_sweep $cell none $code_deck]]
+    set path [file join $folder code_short_sweep.spice]
+    set text [duiren::slurp $path]
+    set short [string map [list "\n.ac dec 10 100k 10meg\n" "\n.ac dec 10 100k 500k\n"] $text]
+    if {$short eq $text} {
+        error "the deck has no line '.ac dec 10 100k 10meg'"
+    }
+    duiren::spit $path $short
+    lassign [run_bench $path] code stdout stderr
+    list $code [string trim $stdout] [regexp {error: code_short_sweep failed} $stderr] \
+        [regexp {could not be measured} $stderr]
+} -result {1 {} 1 1}
+
+test bench-4.7 {a deck in which one code has no AC current (L = 0 there) fails, with no figure} -constraints decks -body {
+    set cell [duiren::slurp [file join $duiren::cases bench rlc_code_falling.spice]]
+    set path [with_cell code_no_current $cell none $code_deck]
+    set text [duiren::slurp $path]
+    set cut [string map [list "\nIac5 0 ind5 dc 0 ac 1\n" "\n"] $text]
+    if {$cut eq $text} {
+        error "the deck has no line 'Iac5 0 ind5 dc 0 ac 1'"
+    }
+    duiren::spit $path $cut
+    lassign [run_bench $path] code stdout stderr
+    list $code [string trim $stdout] [regexp {is not positive at some code} $stderr]
+} -result {1 {} 1}
+
+test bench-4.8 {a cell netlist without the code pins fails} -constraints decks -body {
+    lassign [run_bench [with_cell code_old_pins [string map {" code0 code1 code2\n" "\n"} \
+        [duiren::slurp [file join $duiren::cases bench rlc_code_falling.spice]]] none $code_deck]] code stdout stderr
+    list $code [string trim $stdout]
+} -result {1 {}}
+
+test bench-4.9 {the inductor_code deck holds the testbench's sources, cells and code, and nothing else at the top} -constraints decks -body {
+    concat [deck_misses [duiren::slurp $code_deck] [duiren::slurp $code_testbench] [duiren::slurp $cell_symbol]] \
+        [cell_misses [duiren::slurp $code_deck] [duiren::slurp $cell_netlist] [duiren::slurp $cell_symbol]]
+} -result {}
+
+test bench-4.10 {the eight instances sit at codes 0 to 7, with code = 4*code2 + 2*code1 + code0} -constraints decks -body {
+    set found {}
+    foreach {- k code0 code1 code2} [regexp -all -inline -line \
+            {^x(\d) vdd 0 ind\1 vcm\1 iref\1 (\S+) (\S+) (\S+) duiren_inductor$} [duiren::slurp $code_deck]] {
+        set level {0 0 vdd 1}
+        lappend found $k [expr {4 * [dict get $level $code2] + 2 * [dict get $level $code1] + [dict get $level $code0]}]
+    }
+    set found
+} -result {0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7}
+
+test bench-4.11 {a copy of the inductor_code deck with two code pins swapped fails bench-4.9} -constraints decks -body {
+    set text [duiren::slurp $code_deck]
+    set garbled [string map {"\nx1 vdd 0 ind1 vcm1 iref1 vdd 0 0 " "\nx1 vdd 0 ind1 vcm1 iref1 0 0 vdd "} $text]
+    if {$garbled eq $text} {
+        error "the deck has no instance x1 at code 1"
+    }
+    expr {[llength [deck_misses $garbled [duiren::slurp $code_testbench] [duiren::slurp $cell_symbol]]] > 0}
+} -result 1
 
 cleanupTests

@@ -184,7 +184,8 @@ if measured = 8
   end
 end
 if $figures = 0
-  echo Error: inductor_code: L at 1 MHz could not be measured, or is not positive, at every code, so no figure is printed
+  * echo drops commas, so the message has none.
+  echo Error: inductor_code: L at 1 MHz could not be measured or is not positive at some code and no figure is printed
 end
 .endc
 "}
