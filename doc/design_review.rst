@@ -96,7 +96,7 @@ The findings below are those of the design review of the first plan, section Rev
    * - B3
      - The code range does not reach 5 MHz at 125 C.
      - Not built yet.
-     - The inductor_code bench, not built yet (pending row spec:tuning_ratio).
+     - The inductor_code bench and its row spec:tuning_ratio, and the f0 figures at codes 0 and 7 of bandpass_ac, not built yet.
    * - B4
      - THD at 60 mV fails at code 0 (5.19 % at ss_cold, 5.25 % at ff_cold).
      - Not built yet.
