@@ -140,7 +140,7 @@ set num_threads=1
 run
 
 * Measure Z at 1 MHz for each code
-* A failed measure leaves no vector, so that code adds no count.
+* A failed measure leaves no vector and adds no count.
 let l_uh = vector(8)
 let measured = 0
 foreach code 0 1 2 3 4 5 6 7
@@ -157,8 +157,8 @@ foreach code 0 1 2 3 4 5 6 7
 end
 
 * Take the largest over the smallest L
-* A code that is not inductive at 1 MHz would make the ratio meaningless,
-* so every L must be positive.
+* Every L must be positive, because a code that is not inductive at 1 MHz
+* makes the ratio meaningless.
 set figures = 0
 if measured = 8
   if vecmin(l_uh) > 0
@@ -184,7 +184,7 @@ if measured = 8
   end
 end
 if $figures = 0
-  * echo drops commas, so the message has none.
+  * Keep commas out of the message, because echo drops them.
   echo Error: inductor_code: L at 1 MHz could not be measured or is not positive at some code and no figure is printed
 end
 .endc
