@@ -44,13 +44,13 @@ proc subckts {path} {
     return $found
 }
 
-test netlist-1.1 {the cell netlist has .subckt duiren_inductor with its five ports, joining core and bias by x} -constraints built -body {
+test netlist-1.1 {the cell netlist has .subckt duiren_inductor with its eight ports, joining core and bias by x} -constraints built -body {
     set parts [subckts $cell_netlist]
     list [dict get $parts duiren_inductor ports] [dict get $parts duiren_inductor lines] \
         [dict get $parts duiren_inductor_core ports] [dict get $parts duiren_bias ports]
-} -result {{vdd vss ind vcm iref} {{x1 vdd vss ind x vcm duiren_inductor_core} {x2 vdd vss iref x ind vcm duiren_bias}} {vdd vss ind x vcm} {vdd vss iref x ind vcm}}
+} -result {{vdd vss ind vcm iref code0 code1 code2} {{x1 vdd vss ind x vcm duiren_inductor_core} {x2 vdd vss iref x ind vcm code0 code1 code2 duiren_bias}} {vdd vss ind x vcm} {vdd vss iref x ind vcm code0 code1 code2}}
 
-test netlist-1.2 {every device of the design, and no other, is in its block with its nets and W = w*nf, L, nf, m=1, and a MIM once for each finger} -constraints built -body {
+test netlist-1.2 {every device of the design, and no other, is in its block with its nets and W = w*nf, L, nf, m=1, a MIM once for each finger, and a resistor as one bar of its whole length} -constraints built -body {
     set design [duiren::design $design_file]
     set parts [subckts $cell_netlist]
     set wrong {}
@@ -67,6 +67,17 @@ test netlist-1.2 {every device of the design, and no other, is in its block with
                 }
                 incr count
             }
+            continue
+        }
+        if {$model eq "res_xhigh_po_0p35"} {
+            # Find the resistor with its ends in the symbol's order
+            # The kit's symbol lists the end M (s) before P (d), and the
+            # model's width is fixed, so only L is given.
+            set want "X$name $s $d $b sky130_fd_pr__$model L=[format %g $l] mult=1 m=1"
+            if {[lsearch -exact [dict get $parts $subckt lines] $want] < 0} {
+                lappend wrong "$name: want '$want'"
+            }
+            incr count
             continue
         }
         set want "X$name $d $g $s $b sky130_fd_pr__$model L=[format %g $l] W=[format %g [expr {$w * $nf}]] nf=$nf "

@@ -6,7 +6,7 @@ Duiren sizes gyrator-C active inductors on SKY130 and builds tunable band-pass f
 
 | Cell | Contents | State |
 | --- | --- | --- |
-| `duiren_inductor` | Grounded inductor at the nominal tuning code 4, `vcm` replica, bias mirror | Sized by the engine from `targets/bandpass_5mhz.tcl`, laid out, clean in DRC, LVS and extraction, L and Q predicted within 3.3 % and 6.0 % of the extracted cell at every corner (the inductor_ac runs of `signoff sim` at each corner on 25 December 2026, in the sizing guide, section Prediction against the extracted cell) |
+| `duiren_inductor` | Grounded inductor with the 3-bit tuning code, `vcm` replica, filtered bias | Sized by the engine from `targets/bandpass_5mhz.tcl`, laid out, clean in DRC, LVS and extraction, L and Q predicted within 3.3 % and 6.0 % of the extracted cell at every corner (the inductor_ac runs of `signoff sim` at each corner on 25 December 2026, in the sizing guide, section Prediction against the extracted cell) |
 | `duiren_bandpass` | Band-pass filter built on the inductor | Not built yet |
 
 The open items stand in `signoff/pending`, one row each. Until that list is empty, sign-off ends SIGNOFF OPEN and no release is cut. The sizing engine is described in `doc/sizing.md`, the device tables that it reads in `doc/characterisation.md`, and the first hand sizing of the inductor in `doc/hand_sizing.md`.
@@ -20,6 +20,9 @@ The open items stand in `signoff/pending`, one row each. Until that list is empt
 | ind | inout | Inductor terminal |
 | vcm | output | DC level of the inductor terminal, from a replica of M1 |
 | iref | input | Reference current, 2 uA into the pin |
+| code0, code1, code2 | input | Tuning code, 3.3 V logic, code = 4*code2 + 2*code1 + code0, nominal code 4 |
+
+Every code from 0 to 7 is a setting that you may select. The code raises both bias currents of the gyrator in near-equal steps of about 20 %, from 4.0 uA for I1 at code 0 to 17 uA at code 7, so L at 1 MHz falls and the centre frequency of a band-pass rises with the code. Tie an unused code pin to vdd or vss, never leave it open.
 
 ## Tools
 
