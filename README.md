@@ -22,7 +22,7 @@ The open items stand in `signoff/pending`, one row each. Until that list is empt
 | iref | input | Reference current, 2 uA into the pin |
 | code0, code1, code2 | input | Tuning code, 3.3 V logic, code = 4*code2 + 2*code1 + code0, nominal code 4 |
 
-Every code from 0 to 7 is a setting that you may select. The code raises both bias currents of the gyrator in near-equal steps of about 20 %, from 4.0 uA for I1 at code 0 to 17 uA at code 7, so L at 1 MHz falls and the centre frequency of a band-pass rises with the code. Tie an unused code pin to vdd or vss, never leave it open.
+Every code from 0 to 7 is a setting that you may select. Each step of the code raises both bias currents of the gyrator by 20 to 31 %, and I1 runs from 3.56 uA at code 0 to 16.9 uA at code 7 (an operating point of the committed schematic at tt, 25 December 2026), so L at 1 MHz falls and the centre frequency of a band-pass rises with the code. Tie every code pin to vdd or vss, because an open pin leaves its switch undefined.
 
 ## Tools
 
