@@ -522,9 +522,10 @@ proc duiren::sizing::write_report {design tables candidates refusals path target
         append text "\nThe THD estimate is HD2 of M1, 100*A*0.06/(4*Vov1) with A the peak gain, and the dynamic range is the estimate 20*log10(0.14*Vov1/vn_out), with the output noise integrated from 10 kHz to 1 GHz over every device of the core, the bias chain and the filter resistors. Neither is the THD or dynamic-range bench.\n\n"
         lassign [dict get $design worst_thd] thd thd_corner thd_code
         lassign [dict get $design worst_dr] dr dr_corner dr_code
-        append text "| Estimate | Worst | Where | Margin to the row | Margin to the plan |\n| --- | --- | --- | --- | --- |\n"
-        append text "| THD at 60 mV | [figure $thd 3] % | $thd_corner, code $thd_code | [figure [expr {5 - $thd}] 3] points under 5 % | [figure [expr {1 - $thd}] 3] points to 1 % |\n"
-        append text "| Dynamic range | [figure $dr 3] dB | $dr_corner, code $dr_code | [figure [expr {$dr - 50}] 3] dB over 50 dB | [figure [expr {$dr - 54}] 3] dB to 54 dB |\n"
+        append text "| Estimate | Worst | Where | Row | Margin to the row | Plan | Margin to the plan |\n| --- | --- | --- | --- | --- | --- | --- |\n"
+        append text "| THD at 60 mV | [figure $thd 3] % | $thd_corner, code $thd_code | 5 % at most | [figure [expr {5 - $thd}] 3] points | 1 % | [figure [expr {1 - $thd}] 3] points |\n"
+        append text "| Dynamic range | [figure $dr 3] dB | $dr_corner, code $dr_code | 50 dB at least | [figure [expr {$dr - 50}] 3] dB | 54 dB | [figure [expr {$dr - 54}] 3] dB |\n"
+        append text "\nA negative margin means that the estimate misses the row or the plan.\n"
     }
     append text "\n"
 
