@@ -6,7 +6,15 @@ import sympy
 
 CORE_NAMES = ("gm1", "gds1", "gm2", "gmb2", "gds2", "g_x", "g_ind", "c_x", "c_xi", "c_ind")
 FILTER_NAMES = ("rf", "cf", "c_load")
-GATE_NAMES = ("gm_mb1", "cgd_mb1", "gm_mp", "c_pbias", "gm_mn", "gm_mb2", "cgd_mb2", "gm_md", "c_iref")
+GATE_NAMES = ("gm_mb1", "cgd_mb1", "gm_pd", "c_pd", "g_p", "c_pf", "gm_mq",
+              "gm_md2", "c_nb", "g_n", "c_nf", "gm_mb2", "cgd_mb2")
+
+# Name the diode node, the filtered node and the parameters of each line
+LINES = {
+    "p": ("pbias", "pbias_f", "gm_pd", "c_pd", "g_p", "c_pf"),
+    "n": ("nbias", "nbias_f", "gm_md2", "c_nb", "g_n", "c_nf"),
+}
+LINE_NAMES = tuple(name for line in LINES.values() for name in line[2:])
 
 s = sympy.Symbol("s")
 omega = sympy.Symbol("omega", positive=True)
@@ -59,24 +67,24 @@ class Circuit:
         self.voltage(node)
         self.injected[node] = self.injected.get(node, 0) + current
 
-    # Solve the KCL equations for the node voltages
+    # Solve the KCL equations for the voltage of one node
     # Cramer's rule with division-free determinants is used, because
     # sympy.solve and LU leave nested fractions that take minutes to cancel
-    # once the gate lines add two nodes.
-    def solve(self):
+    # once the gate lines add their nodes. Only the asked node is solved,
+    # because each further one costs a determinant and a cancel.
+    def solve(self, node):
         nodes = sorted(self.leaving)
-        unknowns = [sympy.Symbol(f"v_{node}") for node in nodes]
-        equations = [sympy.expand(self.leaving[node] - self.injected.get(node, 0)) for node in nodes]
+        if node not in nodes:
+            raise ValueError(f"the circuit has no node {node}")
+        unknowns = [sympy.Symbol(f"v_{name}") for name in nodes]
+        equations = [sympy.expand(self.leaving[name] - self.injected.get(name, 0)) for name in nodes]
         matrix, right = sympy.linear_eq_to_matrix(equations, unknowns)
         determinant = sympy.expand(matrix.det(method="berkowitz"))
         if determinant == 0:
             raise ValueError("the nodal equations are singular, so they have no single solution")
-        voltages = {}
-        for k, node in enumerate(nodes):
-            replaced = matrix.copy()
-            replaced[:, k] = right
-            voltages[node] = sympy.cancel(replaced.det(method="berkowitz") / determinant)
-        return voltages
+        replaced = matrix.copy()
+        replaced[:, nodes.index(node)] = right
+        return sympy.cancel(replaced.det(method="berkowitz") / determinant)
 
 
 # Place the inductor core on a terminal
@@ -100,36 +108,83 @@ def add_core(circuit, terminal, values=None, c_xi_to_ground=False):
     circuit.capacitor(terminal, "0", p["c_ind"])
 
 
-# Place the mirror gate lines on the core
-# MP, MB1 (pfets with their sources at vdd, AC ground), MD, MN and MB2 are
-# gm from drain to ground, and the gds of MB1 and MB2 are g_x and g_ind of
-# the core. c_x, c_ind, c_pbias and c_iref hold the whole capacitance of
-# their node, with each Cgd counted there as if to ground, as
-# equations.tcl and the engine count it. Each Cgd is therefore placed from
-# drain to gate and taken off both nodes to ground again, so that it adds
-# only its coupling -s*Cgd*v(other node).
+# Place one filtered line
+# The diode is gm from its node to ground, and the filter resistor joins
+# the diode's node to the filtered node.
+def add_line(circuit, diode, filtered, gm, c_diode, g, c_filtered):
+    circuit.mosfet(diode, diode, "0", "0", gm, 0, 0)
+    circuit.capacitor(diode, "0", c_diode)
+    circuit.conductance(diode, filtered, g)
+    circuit.capacitor(filtered, "0", c_filtered)
+
+
+# Place the filtered gate lines on the core
+# Stage B's diode and MD2 hold pbias and nbias, RP and RN join them to
+# pbias_f and nbias_f, and MB1, MQ (pfets with their sources at vdd, AC
+# ground) and MB2 are gm from drain to ground. The gds of MB1 and MB2 are
+# g_x and g_ind of the core. c_x, c_ind, c_pf and c_nf hold the whole
+# capacitance of their node, with each Cgd counted there as if to ground,
+# as equations.tcl and the engine count it. Each Cgd is therefore placed
+# from drain to gate and taken off both nodes to ground again, so that it
+# adds only its coupling -s*Cgd*v(other node).
 def add_gate_lines(circuit, terminal, values=None):
     p = dict(symbols)
     p.update(values or {})
 
-    # Hold the lines with their diodes and capacitances
-    circuit.mosfet("pbias", "pbias", "0", "0", p["gm_mp"], 0, 0)
-    circuit.capacitor("pbias", "0", p["c_pbias"])
-    circuit.mosfet("iref", "iref", "0", "0", p["gm_md"], 0, 0)
-    circuit.capacitor("iref", "0", p["c_iref"])
+    # Place the lines
+    for line in LINES.values():
+        add_line(circuit, line[0], line[1], *(p[name] for name in line[2:]))
 
-    # Pull pbias with MN
-    circuit.mosfet("pbias", "iref", "0", "0", p["gm_mn"], 0, 0)
+    # Pull nbias with MQ
+    circuit.mosfet("nbias", "pbias_f", "0", "0", p["gm_mq"], 0, 0)
 
     # Place the legs
-    circuit.mosfet("x", "pbias", "0", "0", p["gm_mb1"], 0, 0)
-    circuit.mosfet(terminal, "iref", "0", "0", p["gm_mb2"], 0, 0)
+    circuit.mosfet("x", "pbias_f", "0", "0", p["gm_mb1"], 0, 0)
+    circuit.mosfet(terminal, "nbias_f", "0", "0", p["gm_mb2"], 0, 0)
 
-    # Couple the drains into the lines
-    for drain, gate, name in (("x", "pbias", "cgd_mb1"), (terminal, "iref", "cgd_mb2")):
+    # Couple the drains into the filtered nodes
+    for drain, gate, name in (("x", "pbias_f", "cgd_mb1"), (terminal, "nbias_f", "cgd_mb2")):
         circuit.capacitor(drain, gate, p[name])
         circuit.capacitor(drain, "0", -p[name])
         circuit.capacitor(gate, "0", -p[name])
+
+
+# Derive the currents that the gate lines add at x and ind
+# The lines alone are reduced to x and ind, with no current into their own
+# nodes. The result is (y_xx, y_xi, y_ii, y_ix), the extra current leaving
+# x and ind per volt as bias_lines gives it, with y_xi from v(ind) into x.
+@functools.lru_cache(maxsize=None)
+def bias_lines():
+    circuit = Circuit()
+    add_gate_lines(circuit, "ind")
+    nodes = sorted(circuit.leaving)
+    unknowns = [sympy.Symbol(f"v_{node}") for node in nodes]
+    matrix, _ = sympy.linear_eq_to_matrix([sympy.expand(circuit.leaving[node]) for node in nodes], unknowns)
+    outer = [nodes.index("x"), nodes.index("ind")]
+    inner = [k for k in range(len(nodes)) if k not in outer]
+    lines = matrix.extract(inner, inner)
+    reduced = (matrix.extract(outer, outer)
+               - matrix.extract(outer, inner) * lines.adjugate() * matrix.extract(inner, outer) / lines.det())
+    reduced = reduced.applyfunc(sympy.cancel)
+    return reduced[0, 0], reduced[0, 1], reduced[1, 1], reduced[1, 0]
+
+
+# Derive the impedances of one filtered line alone
+# Currents flow into the filtered node and the diode's node, and the result
+# is (z, t): v(filtered) per current into the filtered node and per current
+# into the diode's node.
+@functools.lru_cache(maxsize=None)
+def line_impedances(line):
+    diode, filtered, *names = LINES[line]
+    into_filtered = sympy.Symbol("i_filtered")
+    into_diode = sympy.Symbol("i_diode")
+    circuit = Circuit()
+    add_line(circuit, diode, filtered, *(symbols[name] for name in names))
+    circuit.inject(filtered, into_filtered)
+    circuit.inject(diode, into_diode)
+    voltage = circuit.solve(filtered)
+    return (sympy.cancel(voltage.subs({into_filtered: 1, into_diode: 0})),
+            sympy.cancel(voltage.subs({into_filtered: 0, into_diode: 1})))
 
 
 # Derive the input admittance Y(s) of the core
@@ -144,7 +199,7 @@ def core_admittance(zero=(), c_xi_to_ground=False, gate_lines=False):
     if gate_lines:
         add_gate_lines(circuit, "ind", values)
     circuit.inject("ind", test_current)
-    return sympy.cancel(test_current / circuit.solve()["ind"])
+    return sympy.cancel(test_current / circuit.solve("ind"))
 
 
 # Split the gyrated branch into R + s*L
@@ -195,7 +250,7 @@ def bandpass(gate_lines=False):
     add_core(circuit, "out")
     if gate_lines:
         add_gate_lines(circuit, "out")
-    return sympy.cancel(circuit.solve()["out"] / v_source)
+    return sympy.cancel(circuit.solve("out") / v_source)
 
 
 # Derive v(out) for currents injected into out and x
@@ -211,12 +266,13 @@ def injected(gate_lines=False):
         add_gate_lines(circuit, "out")
     circuit.inject("out", i_out)
     circuit.inject("x", i_x)
-    return sympy.cancel(circuit.solve()["out"])
+    return circuit.solve("out")
 
 
 # Evaluate an expression at a point
 # Floats enter as exact rationals, and s is j*2*pi*f, so that the only
-# rounding is that of the last 40 digits.
+# rounding is that of the last 40 digits. xreplace is used, because subs
+# takes seconds on each expression of the gate lines.
 def evaluate(expression, point, frequency=None, extra=None):
     values = {symbols[name]: sympy.Rational(value) for name, value in point.items() if name in symbols}
     if frequency is not None:
@@ -226,7 +282,7 @@ def evaluate(expression, point, frequency=None, extra=None):
     for symbol, value in (extra or {}).items():
         value = complex(value)
         values[symbol] = sympy.Rational(value.real) + sympy.I * sympy.Rational(value.imag)
-    result = sympy.N(expression.subs(values), 40)
+    result = sympy.N(expression.xreplace(values), 40)
     free = result.free_symbols
     if free:
         raise ValueError(f"no value for {sorted(str(symbol) for symbol in free)}")

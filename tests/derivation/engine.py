@@ -6,7 +6,7 @@ import re
 import shutil
 import subprocess
 
-from derivation import CORE_NAMES, FILTER_NAMES, GATE_NAMES
+from derivation import CORE_NAMES, FILTER_NAMES, GATE_NAMES, LINE_NAMES
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -122,11 +122,11 @@ def read_points(path=POINTS, names=CORE_NAMES + FILTER_NAMES):
 
 # Read the test points of the gate lines
 # The columns of the gate lines follow those of the core and the filter.
-# c_x and c_pbias hold cgd_mb1, and c_ind and c_iref hold cgd_mb2, so a
-# point with one of them below its Cgd is garbled.
+# c_x and c_pf hold cgd_mb1, and c_ind and c_nf hold cgd_mb2, so a point
+# with one of them below its Cgd is garbled.
 def read_gate_points(path=GATE_POINTS):
     points = read_points(path, CORE_NAMES + FILTER_NAMES + GATE_NAMES)
-    holds = (("c_x", "cgd_mb1"), ("c_pbias", "cgd_mb1"), ("c_ind", "cgd_mb2"), ("c_iref", "cgd_mb2"))
+    holds = (("c_x", "cgd_mb1"), ("c_pf", "cgd_mb1"), ("c_ind", "cgd_mb2"), ("c_nf", "cgd_mb2"))
     for name, point in points.items():
         for total, part in holds:
             if point[total] < point[part]:
@@ -146,3 +146,7 @@ def filter_inputs(point):
 
 def gate_inputs(point):
     return {name: point[name] for name in GATE_NAMES}
+
+
+def line_inputs(point):
+    return {name: point[name] for name in LINE_NAMES}

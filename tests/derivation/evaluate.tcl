@@ -11,12 +11,14 @@ proc fail {message} {
 }
 
 # List the inputs of each figure
-# Each figure has its core parameters, its own inputs and the optional keys
-# of the mirror gate lines. The core parameters and the gate-line keys go to
-# the equations unchecked, so that their own check of a missing, partial or
-# garbled parameter is what the tests see.
+# Each figure has its core parameters, its own inputs and the keys of the
+# gate lines, which are optional except in line_impedances. The core
+# parameters and the gate-line keys go to the equations unchecked, so that
+# their own check of a missing, partial or garbled parameter is what the
+# tests see.
 set core {gm1 gds1 gm2 gmb2 gds2 g_x g_ind c_x c_xi c_ind}
-set gate {gm_mb1 cgd_mb1 gm_mp c_pbias gm_mn gm_mb2 cgd_mb2 gm_md c_iref}
+set gate {gm_mb1 cgd_mb1 gm_pd c_pd g_p c_pf gm_mq gm_md2 c_nb g_n c_nf gm_mb2 cgd_mb2}
+set line_keys {gm_pd c_pd g_p c_pf gm_md2 c_nb g_n c_nf}
 set filter {rf cf c_load}
 set currents {i_out_re i_out_im i_x_re i_x_im}
 set figures [dict create \
@@ -27,7 +29,9 @@ set figures [dict create \
     ideal_q [list $core frequency {}] \
     parallel_conductance [list $core {} {}] \
     bandpass [list $core [list {*}$filter frequency] $gate] \
-    injected [list $core [list {*}$filter frequency {*}$currents] $gate]]
+    injected [list $core [list {*}$filter frequency {*}$currents] $gate] \
+    bias_lines [list {} frequency $gate] \
+    line_impedances [list {} frequency $line_keys]]
 
 # Read the figure
 if {[llength $argv] == 0} {
@@ -114,6 +118,14 @@ set status [catch {
             dict with own {
                 set lines [list bandpass [bandpass $p $rf $cf $c_load $omega]]
             }
+        }
+        bias_lines {
+            lassign [bias_lines $p $omega] y_xx y_xi y_ii y_ix
+            set lines [list y_xx $y_xx y_xi $y_xi y_ii $y_ii y_ix $y_ix]
+        }
+        line_impedances {
+            lassign [line_impedances $p $omega] z_pf t_pf z_nf t_nf
+            set lines [list z_pf $z_pf t_pf $t_pf z_nf $z_nf t_nf $t_nf]
         }
         injected {
             dict with own {

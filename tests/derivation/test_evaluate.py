@@ -188,10 +188,10 @@ def test_missing_points_file():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("gate_lines_garbled", "gm_md is '1.313e-05S', not a number"),
-    ("gate_lines_short", "22 fields, not 23"),
+    ("gate_lines_garbled", "gm_md2 is '1.270e-05S', not a number"),
+    ("gate_lines_short", "26 fields, not 27"),
     ("gate_lines_header", "the header is not"),
-    ("gate_lines_cgd", "c_pbias is 2.4e-13, below the cgd_mb1 of 2.5e-13"),
+    ("gate_lines_cgd", "c_pf is 2.4e-13, below the cgd_mb1 of 2.5e-13"),
     ("points", "the header is not"),
 ])
 def test_garbled_gate_points(name, message):

@@ -1,4 +1,4 @@
-# Derivation tests of the mirror gate lines
+# Derivation tests of the filtered gate lines
 
 import math
 
@@ -10,10 +10,11 @@ import engine
 
 # Count each Cgd as equations.tcl does
 # c_x and c_ind hold cgd_mb1 and cgd_mb2 as capacitance to ground, and so do
-# c_pbias and c_iref, which the sizing engine sums from whole Cgg. The gate
-# lines then add only -s*Cgd*v(gate) at each drain, -s*Cgd*v(drain) at each
-# gate, and the leg currents gm_mb1*v(pbias) out of x and gm_mb2*v(iref) out
-# of ind. add_gate_lines of the derivation places the elements to match.
+# c_pf and c_nf, which the sizing engine sums from whole Cgg. The gate lines
+# then add only -s*Cgd*v(gate) at each drain, -s*Cgd*v(drain) at each
+# filtered node, and the leg currents gm_mb1*v(pbias_f) out of x and
+# gm_mb2*v(nbias_f) out of ind. add_gate_lines of the derivation places the
+# elements to match.
 
 POINTS = engine.read_gate_points()
 POINT = POINTS["sized_tt"]
@@ -24,6 +25,7 @@ CURRENTS = {
     "both": (complex(0.3, -0.7), complex(-1.1, 0.4)),
 }
 NODAL_FIGURES = ("admittance", "inductor_figures", "bandpass", "injected")
+IMPEDANCES = {"z_pf": ("p", 0), "t_pf": ("p", 1), "z_nf": ("n", 0), "t_nf": ("n", 1)}
 sym = derivation.symbols
 s = derivation.s
 
@@ -85,20 +87,22 @@ def at_infinity(expression, symbol):
 
 # Check the points
 
-def test_points_cover_both_orders():
-    points = POINTS.values()
-    print({name: (point["gm1"] / point["gm2"], point["gm_mp"] / point["gm_md"]) for name, point in POINTS.items()})
-    assert any(point["gm1"] < point["gm2"] for point in points)
-    assert any(point["gm1"] > point["gm2"] for point in points)
-    assert any(point["gm_mp"] < point["gm_md"] for point in points)
-    assert any(point["gm_mp"] > point["gm_md"] for point in points)
+@pytest.mark.parametrize("first, second", [
+    ("gm1", "gm2"), ("gm_pd", "gm_md2"), ("c_pd", "c_nb"), ("g_p", "g_n"), ("c_pf", "c_nf"),
+])
+def test_points_cover_both_orders(first, second):
+    # Expect each pair of the p and n lines unequal both ways, so a swap shows
+    ratios = {name: point[first] / point[second] for name, point in POINTS.items()}
+    print(f"{first}/{second}: {ratios}")
+    assert any(ratio < 1.0 for ratio in ratios.values())
+    assert any(ratio > 1.0 for ratio in ratios.values())
 
 
 def test_points_have_large_gate_capacitances():
     points = POINTS.values()
     assert all(point["cgd_mb1"] > 0.0 and point["cgd_mb2"] > 0.0 for point in points)
-    assert any(point["c_pbias"] >= 1e-11 for point in points)
-    assert any(point["c_iref"] >= 1e-11 for point in points)
+    assert any(point["c_pf"] >= 1e-11 for point in points)
+    assert any(point["c_nf"] >= 1e-11 for point in points)
     assert any(point["cgd_mb1"] >= 1e-13 and point["cgd_mb2"] >= 1e-13 for point in points)
 
 
@@ -116,11 +120,11 @@ def test_gate_lines_move_the_admittance(name):
 
 # Check the derived forms against the core without the lines
 
-def test_kcl_at_four_nodes():
+def test_kcl_at_six_nodes():
     circuit = derivation.Circuit()
     derivation.add_core(circuit, "ind")
     derivation.add_gate_lines(circuit, "ind")
-    assert sorted(circuit.leaving) == ["ind", "iref", "pbias", "x"]
+    assert sorted(circuit.leaving) == ["ind", "nbias", "nbias_f", "pbias", "pbias_f", "x"]
 
 
 def test_admittance_without_cgd_is_the_core():
@@ -144,17 +148,35 @@ def test_admittance_at_dc_is_the_core():
     assert same(y.subs(s, 0), derivation.core_admittance().subs(s, 0))
 
 
-def test_admittance_with_stiff_diodes_is_the_core():
-    # Expect lines held hard by MP and MD to leave each Cgd at ground alone
-    y = derivation.core_admittance(gate_lines=True)
-    held = at_infinity(at_infinity(y, sym["gm_mp"]), sym["gm_md"])
+def test_admittance_with_stiff_lines_is_the_core():
+    # Expect lines held hard by their diodes and resistors to leave each Cgd
+    # at ground alone
+    held = derivation.core_admittance(gate_lines=True)
+    for name in ("gm_pd", "g_p", "gm_md2", "g_n"):
+        held = at_infinity(held, sym[name])
     assert same(held, derivation.core_admittance()), held
 
 
-def test_admittance_with_large_line_capacitances_is_the_core():
+def test_admittance_with_large_filter_capacitances_is_the_core():
     y = derivation.core_admittance(gate_lines=True)
-    held = at_infinity(at_infinity(y, sym["c_pbias"]), sym["c_iref"])
+    held = at_infinity(at_infinity(y, sym["c_pf"]), sym["c_nf"])
     assert same(held, derivation.core_admittance()), held
+
+
+def test_lines_carry_nothing_from_ind_into_x():
+    _, y_xi, _, _ = derivation.bias_lines()
+    assert y_xi == 0, y_xi
+
+
+@pytest.mark.parametrize("line", derivation.LINES)
+def test_line_impedance_forms(line):
+    # Expect z = (gm + g + s*C_diode)/D and t = g/D with the same D
+    z, t = derivation.line_impedances(line)
+    gm, c_diode, g, c_filtered = (sym[name] for name in derivation.LINES[line][2:])
+    determinant = (gm + g + s * c_diode) * (g + s * c_filtered) - g * g
+    print(f"line {line}: z = {z}, t = {t}")
+    assert same(z, (gm + g + s * c_diode) / determinant), z
+    assert same(t, g / determinant), t
 
 
 def test_injected_at_out_form():
@@ -225,6 +247,60 @@ def test_injected(name, frequency, currents):
     engine.check("injected", engine.complex_figure(figures, "injected"), derived)
 
 
+# Compare the gate-line terms of the nodal matrix with the derivation
+
+@pytest.mark.parametrize("name, frequency", frequency_cases())
+def test_bias_lines(name, frequency):
+    point = POINTS[name]
+    figures = engine.tcl("bias_lines", {**engine.gate_inputs(point), "frequency": frequency})
+    for figure, derived in zip(("y_xx", "y_xi", "y_ii", "y_ix"), derivation.bias_lines()):
+        value = engine.complex_figure(figures, figure)
+        if derived == 0:
+            print(f"bias_lines {figure}: {value} against 0")
+            assert value == 0, f"bias_lines {figure} is {value!r}, not 0"
+            continue
+        engine.check(f"bias_lines {figure}", value, derivation.evaluate(derived, point, frequency))
+
+
+# Compare the line impedances with the derivation
+
+@pytest.mark.parametrize("name, frequency", frequency_cases())
+def test_line_impedances(name, frequency):
+    point = POINTS[name]
+    figures = engine.tcl("line_impedances", {**engine.line_inputs(point), "frequency": frequency})
+    for figure, (line, part) in IMPEDANCES.items():
+        derived = derivation.evaluate(derivation.line_impedances(line)[part], point, frequency)
+        engine.check(f"line_impedances {figure}", engine.complex_figure(figures, figure), derived)
+
+
+@pytest.mark.parametrize("name, frequency", frequency_cases())
+def test_line_impedances_differ(name, frequency):
+    # Expect every pair to differ far beyond the tolerance, so that a swap
+    # of z and t or of the p and n lines fails test_line_impedances
+    point = POINTS[name]
+    values = {figure: derivation.evaluate(derivation.line_impedances(line)[part], point, frequency)
+              for figure, (line, part) in IMPEDANCES.items()}
+    print(f"{name} at {frequency:g} Hz: {values}")
+    for first in values:
+        for second in values:
+            if first < second:
+                gap = abs(values[first] - values[second]) / max(abs(values[first]), abs(values[second]))
+                assert gap > 1e3 * engine.TOLERANCE, (first, second, gap)
+
+
+@pytest.mark.parametrize("missing", derivation.LINE_NAMES)
+def test_line_impedances_less_one_key(missing):
+    figure_inputs = {key: value for key, value in engine.line_inputs(POINT).items() if key != missing}
+    code, stdout, stderr = engine.run("line_impedances", {**figure_inputs, "frequency": 1e6})
+    print(f"evaluate.tcl line_impedances exits {code}: {stderr.strip()}")
+    assert code != 0 and stdout == "" and f'"{missing}"' in stderr, stderr
+
+
+@pytest.mark.parametrize("value", ["3.874e-07S", "", "g_n", "-3.874e-07", "NaN"])
+def test_garbled_line_key(value):
+    refused("line_impedances", {**engine.line_inputs(POINT), "frequency": 1e6, "g_n": value}, "g_n is ")
+
+
 # Hold the lines without Cgd to the core without lines
 
 @pytest.mark.parametrize("figure", NODAL_FIGURES)
@@ -252,22 +328,28 @@ def test_gate_lines_of_one_key(figure, key):
     refused(figure, figure_inputs, "give only part of the gate lines")
 
 
-@pytest.mark.parametrize("value", ["1.313e-05S", "", "gm_md", "1,3e-5", "1_0"])
+@pytest.mark.parametrize("value", ["1.270e-05S", "", "gm_md2", "1,3e-5", "1_0"])
 def test_garbled_gate_line_key(value):
-    refused("bandpass", {**inputs("bandpass", POINT, 1e6), "gm_md": value}, "gm_md is '")
+    refused("bandpass", {**inputs("bandpass", POINT, 1e6), "gm_md2": value}, "gm_md2 is '")
 
 
-def test_zero_line_is_refused():
-    refused("admittance", {**inputs("admittance", POINT, 1e6), "gm_mp": "0", "c_pbias": "0"},
+def test_floating_line_is_refused():
+    # Expect a pbias line held by nothing to leave the matrix singular
+    refused("admittance", {**inputs("admittance", POINT, 1e6), "gm_pd": "0", "c_pd": "0", "c_pf": "0"},
             "division by a complex zero")
+
+
+@pytest.mark.parametrize("name", ["g_p", "g_n"])
+def test_open_filter_resistor_is_refused(name):
+    refused("admittance", {**inputs("admittance", POINT, 1e6), name: "0"}, f"{name} is 0, so the filter resistor would be open")
 
 
 @pytest.mark.parametrize("figure", ["ideal_inductance", "series_loss", "ideal_q", "parallel_conductance"])
 def test_gate_lines_not_taken(figure):
-    figure_inputs = {**engine.core_inputs(POINT), "gm_mp": POINT["gm_mp"]}
+    figure_inputs = {**engine.core_inputs(POINT), "gm_pd": POINT["gm_pd"]}
     if figure == "ideal_q":
         figure_inputs["frequency"] = 1e6
-    refused(figure, figure_inputs, f"{figure} takes no input gm_mp")
+    refused(figure, figure_inputs, f"{figure} takes no input gm_pd")
 
 
 # Refuse gate-line values that no sizing can give
@@ -275,12 +357,14 @@ def test_gate_lines_not_taken(figure):
 # negative, hex or non-finite value fails with a message that names it.
 
 @pytest.mark.parametrize("name, value", [
-    ("gm_md", "NaN"),
-    ("gm_mp", "Inf"),
+    ("gm_md2", "NaN"),
+    ("gm_pd", "Inf"),
     ("cgd_mb1", "1e400"),
-    ("c_iref", "-1e-15"),
+    ("c_nf", "-1e-15"),
     ("cgd_mb2", "-1e-18"),
-    ("gm_md", "-1.313e-05"),
+    ("gm_md2", "-1.270e-05"),
+    ("gm_mq", "-1.581e-05"),
+    ("g_p", "0x10"),
     ("gm_mb1", "0x10"),
 ])
 def test_gate_line_value_is_refused(name, value):
