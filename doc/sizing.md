@@ -35,12 +35,13 @@ A target file is a Tcl script that sets the dict `target`. It is run in a safe i
 | `frequency_hz` | Hz | Frequency at which L and Q are taken, and at which the inductor_ac bench measures them |
 | `code` | | Tuning code of the sizing, 0 to 7 |
 | `c1` | | `moscap` or `mim` |
-| `iref_ua` | uA | Reference current, which is also the current of one unit leg |
-| `i1_units`, `i2_units` | | Unit legs per code step in I1 and I2 |
+| `iref_ua` | uA | Reference current into the `iref` pin |
+| `i1_units` | | Fingers of MB1, and of the replica source MBR, each a pfet finger of 16 um carrying the unit current of the code |
+| `i2_units` | | Fingers of MB2, each an nfet finger of 4 um carrying the unit current of the code |
 | `supply_budget_ua` | uA | Most supply current allowed at code 7, `iref` included |
 | `vdd` | V | Supply voltage |
 | `core_lengths` | um | Lengths tried for M1, M2 and MR |
-| `mirror_lengths` | um | Lengths tried for the mirror devices MD, MN, MP, MB1, MB2 and MBR |
+| `mirror_lengths` | um | Lengths tried for every device of the bias except the code switches, the filter resistors and their MOS-caps |
 | `vov1_min_v` | V | Least overdrive of M1 at tt and the tuning code |
 | `wiring_ff` | fF | Wiring capacitance to ground at `x` and at `ind`, and optionally the coupling `xi` between them, as a dict |
 
@@ -51,22 +52,35 @@ A band-pass target adds all four filter keys below. An inductor target leaves ou
 | `f0_mhz` | MHz | Centre frequency of the band-pass at tt and the tuning code |
 | `rf_kohm` | kOhm | RF of the band-pass |
 | `c_load_ff` | fF | Load at `out` |
-| `dr_budget_db` | dB | Dynamic-range estimate wanted at every corner and at codes 0, 4 and 7 |
+| `dr_budget_db` | dB | Dynamic-range estimate wanted at every corner and code |
 
 Two keys are optional.
 
 | Key | Default | Meaning |
 | --- | --- | --- |
 | `tolerance_pct` | `{l 5 q 10 f0 2}` | Largest miss in percent of L, Q and the centre frequency at tt against the target. A dict may give some of the three, and the others keep their defaults. |
-| `headroom_min_v` | 0.1 | Least VDS above VDS,sat that MB1 and MB2 must keep at every corner and at codes 0, 4 and 7 |
+| `headroom_min_v` | 0.1 | Least VDS above VDS,sat that MB1 and MB2 must keep at every corner and code |
 
-Every number must be finite, and all but `dr_budget_db`, `wiring_ff` and `headroom_min_v` must be positive. The code, `i1_units` and `i2_units` must be whole numbers, with at least one leg in I1 and in I2. The lengths must be lengths of the tables (0.5, 1, 2, 4 or 8 um), because the engine does not interpolate in L, and any other length is refused before the sizing starts.
+Every number must be finite, and all but `dr_budget_db`, `wiring_ff` and `headroom_min_v` must be positive. The code, `i1_units` and `i2_units` must be whole numbers, with at least one finger in MB1 and in MB2. The lengths must be lengths of the tables (0.5, 1, 2, 4 or 8 um), because the engine does not interpolate in L, and any other length is refused before the sizing starts.
 
-At a tuning code c each mirror carries k = c + 1 steps of its unit legs, so I1 = k * `i1_units` * `iref_ua` and I2 = k * `i2_units` * `iref_ua`. The supply carries I1 twice (MB1 and MBR), I2 once, the unit of MP and `iref` itself. The engine checks this current at code 7 against `supply_budget_ua` before it sizes anything. For the committed target it is 2 * 16 + 32 + 2 * 2 = 68 uA.
+## The tuning code
+
+The pins code0 to code2 set the code c = 4*code2 + 2*code1 + code0. The bias derives every current of the cell from `iref` through two PMOS diodes whose width the code sets. Each diode is a row of units of 4/L um, each unit behind its own pfet switch of 4/0.5 um at its source. A switch whose gate is at 1 opens and takes its unit out of the diode, so the diode narrows and every current mirrored from it rises. The fixed units have their switches' gates on vss, so that every unit of a diode carries the same current and sees the same drop.
+
+| Stage | Fixed units | Switched units | Feeds |
+| --- | --- | --- | --- |
+| A (MAF, MAC2) | 3 | 4 by code2 | MAO (3 units), then MDB and MNB (1 to 3) into stage B |
+| B (MPF, MPC0, MPC1) | 7 | 2 by code0, 4 by code1 | MB1, MBR and MQ on the filtered line pbias_f |
+
+With nA and nB the units that are in at a code, one unit of stage B carries 9*`iref`/(nA*nB), and a 16 um finger of MB1, MBR or MQ four times that. MQ drives the nfet diode MD2, which MB2 mirrors finger for finger, so I1 = `i1_units` * 4 * 9*`iref`/(nA*nB) and I2 = `i2_units` times the same. From code 0 to code 7 the current rises by 4.33 in seven steps of 1.18 to 1.29, and from code 4 to code 7 by 1.86, so that the codes reach above 5 MHz at 125 C. The map was chosen by the trial of the tuning code in `doc/reports/`.
+
+The supply carries `iref`, MN's `iref` into stage A, MAO's and MNB's currents, I1 twice (MB1 and MBR), MQ's unit and I2. The engine checks it at code 7 against `supply_budget_ua` before it sizes anything. For the committed target it is 87.4 uA.
+
+The lines pbias_f and nbias_f, which carry the gates of the output legs, are filtered. RP runs from stage B's diode to pbias_f and RN from MD2 to nbias_f, each an xhigh_po bar of 350 um (2.58 MOhm, in ten segments), and each line has a MOS-cap of 17/20 um to its rail (CP an nfet to vss, CN a pfet to vdd). The filters hold the noise of the reference chain, which the mirror ratios would otherwise carry to the core, out of the band of the filter.
 
 ## What the engine chooses
 
-Every finger has the width of its table (4 um for the nfet devices, 16 um for the pfet devices), so that no look-up leaves the model bin of the characterisation. Each mirror leg is one finger carrying one unit. C1 is two MOS-cap fingers of L 20 um, or a cap_mim_m3_1 of L 30 um whose summed width is split into the fewest equal fingers of 2 to 30 um, the limits of the kit's Magic generator. A MIM takes its capacitance per area and its fringe at each corner from the kit's parameter file for that corner's capacitor setting in the corner list, as the sign-off decks do.
+Every finger of the core and the output legs has the width of its table (4 um for the nfet devices, 16 um for the pfet devices), so that no look-up leaves the model bin of the characterisation. The units of the two PMOS diodes and MAO are 4 um wide and are read from the pfet table at their own current density. C1 is two MOS-cap fingers of L 20 um, or a cap_mim_m3_1 of L 30 um whose summed width is split into the fewest equal fingers of 2 to 30 um, the limits of the kit's Magic generator. A MIM takes its capacitance per area and its fringe at each corner from the kit's parameter file for that corner's capacitor setting in the corner list, as the sign-off decks do.
 
 For each pair of a core length and a mirror length the engine sizes the core at tt and the target's code, in this order.
 
@@ -77,7 +91,7 @@ For each pair of a core length and a mirror length the engine sizes the core at 
 | M2 fingers | The count, up to 32, whose Q at the target L lies nearest `q`, with C1 sized again for each count |
 | CF | Bisected between 0.1 and 50 pF until the peak of the band-pass sits at `f0_mhz`. The peak is found on a grid of 3.9 % steps and refined by a golden-section search to 1e-5 in frequency. |
 
-The operating point comes from the tables alone. V(ind) is VGS1, and V(x) is V(ind) plus VGS2 with the body effect of M2, iterated until V(x) settles to 1 uV. Every device is read at its own VDS. The tables run from VDS 0.25 to 3.3 V, and a bias that would leave MB1 or MB2 below 0.25 V is refused as lost headroom, because no row describes it.
+The operating point comes from the tables alone. The bias comes first: every diode and mirror device of the chain at its own current density and VDS. Each switch, fully on, is taken as a square-law device in triode, R = 1/(beta*(vdd - Vth)), with beta from the saturated pfet row at L 0.5 um and the greatest VGS of the table, because the table stops at VGS 2.5 V. Its drop lowers each diode unit's VSG, so the legs that mirror it carry (1 + gm/ID*drop) more, about 2 % at tt. Then V(ind) is VGS1, and V(x) is V(ind) plus VGS2 with the body effect of M2, iterated until V(x) settles to 1 uV. Every device is read at its own VDS. The tables run from VDS 0.25 to 3.3 V, and a bias that would leave MB1 or MB2 below 0.25 V is refused as lost headroom, because no row describes it.
 
 A pair is then held to the target.
 
@@ -85,9 +99,9 @@ A pair is then held to the target.
 | --- | --- |
 | L and Q at tt | The miss exceeds `tolerance_pct` of `l` or `q` |
 | Centre frequency at tt | The peak lies further from `f0_mhz` than `tolerance_pct` of `f0` |
-| Headroom | MB1 or MB2 keeps less than `headroom_min_v` above VDS,sat at any corner at codes 0, 4 and 7 |
+| Headroom | MB1 or MB2 keeps less than `headroom_min_v` above VDS,sat at any corner and code |
 
-In a band-pass target the engine estimates the dynamic range at codes 0, 4 and 7 at all eleven corners as 20*log10(0.14*Vov1/vn_out). The output noise vn_out is integrated from 10 kHz to 1 GHz over M1, M2, MB1, MB2, MP, MN, MD and RF, each reaching `out` through its own path. Among the pairs that meet `dr_budget_db` everywhere, the one with the shortest total length wins. Where none meets it, every pair within 0.5 dB of the best worst-case estimate counts as equal, because the estimate is not finer than that, and the shortest of those wins. The run then prints a note that the budget is not met, and the report says so. The budget is a preference, so it refuses no target. In an inductor target the pair with the shortest total length wins.
+In a band-pass target the engine estimates THD at 60 mV and the dynamic range at every code and all eleven corners. HD2 of M1 leads, about A*Vin/(4*Vov1) with A the peak gain of the band-pass at that corner and code, and the dynamic range is 20*log10(0.14*Vov1/vn_out). The output noise vn_out is integrated from 10 kHz to 1 GHz over M1, M2, MB1, MB2, MQ, MD2, the reference chain (MD, MN, stage A, MAO, MDB, MNB and stage B), RP, RN and RF, each reaching `out` through its own path and filter. The poles of the chain's inner nodes are left out, because the filters lie far below them, and so are MBR, which drives only `vcm`, the switches and the MOS-caps. Among the pairs that meet `dr_budget_db` everywhere, the one with the shortest total length wins. Where none meets it, every pair within 0.5 dB of the best worst-case estimate counts as equal, because the estimate is not finer than that, and the shortest of those wins. The run then prints a note that the budget is not met, and the report says so. The budget is a preference, so it refuses no target. In an inductor target the pair with the shortest total length wins.
 
 ## Refusals
 
@@ -108,10 +122,10 @@ For example, a band-pass at 3 MHz with L = 600 uH and Q = 2.4 at core and mirror
 
 | File | Contents |
 | --- | --- |
-| `design.tcl` | Device list of the sized cell at the tuning code, read by the schematic emitter and the layout |
+| `design.tcl` | Device list of the sized cell, the same at every code, read by the schematic emitter and the layout |
 | `prediction.tsv` | Frequency, L and Q at the tuning code at every corner |
 | `bench.spice` | The frequency as `.param` and `.csparam` lines, which make copies beside the bench decks as `sizing.spice` |
-| `report.md` | Target, tolerance and prediction at tt, the transconductances, the devices at tt with their VDS and headroom, every corner at codes 0, 4 and 7, and every pair of lengths tried or refused |
+| `report.md` | Target, tolerance and prediction at tt, the transconductances, the devices at tt with their VDS and headroom, every corner at every code with f0, peak gain, noise and the THD and dynamic-range estimates, the worst estimates with their margins to the rows and the plan, and every pair of lengths tried or refused |
 
 Each file says that it is generated by `sizing/size.tcl` and from which target. The inductor_ac bench includes `sizing.spice` and measures L and Q at that frequency, and its post step refuses to compare a bench frequency that differs from the prediction's.
 
@@ -123,58 +137,59 @@ For the committed layout the extraction gives x 78.1 fF, ind 41.67 fF and xi 7.3
 
 ## The committed target
 
-The figures below come from the `make size` run of 25 December 2026 on the committed 5 MHz band-pass target and the committed tables. The engine chose a core L of 4 um and a mirror L of 8 um.
+The figures below come from the `make size` run of 25 December 2026 on the committed 5 MHz band-pass target and the committed tables, after the wiring capacitance of the target was taken from the layout of the coded bias. The engine chose a core L of 8 um and a mirror L of 8 um.
 
 | Figure | Target | Predicted at tt, code 4 |
 | --- | --- | --- |
-| L at 1 MHz | 300 uH | 300.0 uH |
-| Q at 1 MHz | 2.4 | 2.411 |
+| L at 1 MHz | 300 uH | 300.1 uH |
+| Q at 1 MHz | 2.4 | 2.364 |
 | Centre frequency | 5 MHz | 5.000 MHz |
-| Supply current at code 7 | 100 uA at most | 68 uA |
-| Vov1 | 0.3 V at least | 0.305 V |
-| Least headroom | 0.1 V at least | 0.244 V (MB1, fs_cold, code 7) |
+| Supply current at code 7 | 100 uA at most | 87.4 uA |
+| Vov1 | 0.3 V at least | 0.301 V |
+| Least headroom | 0.1 V at least | 0.15 V (MB1, fs_hot, code 7) |
 
 | Device | Size |
 | --- | --- |
-| M1 | 2 fingers of 4/4 um |
-| M2 | 5 fingers of 4/4 um |
-| C1 | 2 fingers of 22.75/20 um MOS-cap, 2.631 pF |
-| CF | 2.611 pF |
-| MB1 | 5 fingers of 16/8 um |
-| MB2 | 10 fingers of 4/8 um |
+| M1 | 4 fingers of 4/8 um |
+| M2 | 12 fingers of 4/8 um |
+| C1 | 2 fingers of 18.1/20 um MOS-cap, 2.093 pF |
+| CF | 1.939 pF |
+| MB1, MBR | 5 fingers of 16/8 um each |
+| MB2 | 11 fingers of 4/8 um |
 
-At tt and code 4, gm1 is 59.9 uS and gm2 141.3 uS (gm1/gm2 = 0.424), and the peak gain of the band-pass is 0.220. Across the corners at code 4, L at 1 MHz runs from 203.6 uH (ff_cold) to 455.2 uH (ss_hot) and Q from 1.91 (ss_hot) to 2.93 (ff_cold).
+At tt and code 4, gm1 is 57.05 uS and gm2 154.8 uS (gm1/gm2 = 0.369), and the peak gain of the band-pass is 0.222. Across the corners at code 4, L at 1 MHz runs from 201.6 uH (ff_cold) to 461.2 uH (ss_hot) and Q from 1.87 (fs_hot) to 2.86 (sf_cold).
 
 | Core L (um) | Mirror L (um) | Outcome |
 | --- | --- | --- |
-| 2 | 4 | Refused, Q 2.125 at best (11.5 % from 2.4), between 2 and 3 M2 fingers |
-| 2 | 8 | Refused, Q 2.643 at best (10.1 % from 2.4), between 2 and 3 M2 fingers |
-| 4 | 4 | 2 and 5 fingers, worst DR 44.3 dB (ff_cold, code 0), least headroom 0.294 V (fs_cold, code 7) |
-| 4 | 8 | 2 and 5 fingers, worst DR 45.8 dB (ff_cold, code 0), least headroom 0.244 V (fs_cold, code 7) |
-| 8 | 4 | 4 and 13 fingers, worst DR 44.7 dB (ff_cold, code 0), least headroom 0.328 V (fs_cold, code 7) |
-| 8 | 8 | 4 and 13 fingers, worst DR 46.2 dB (ff_cold, code 0), least headroom 0.278 V (fs_cold, code 7) |
+| 2 | 4 or 8 | Refused, one M1 finger at I1 = 9.23 uA already has Vov1 of 0.29 V, under 0.3 V |
+| 4 | 4 | Refused, V(x) of 3.08 V at tt and code 6 leaves MB1 0.22 V |
+| 4 | 8 | Refused, V(x) of 3.06 V at tt and code 7 leaves MB1 0.24 V |
+| 8 | 4 | Refused, V(x) of 3.12 V at tt and code 6 leaves MB1 0.18 V |
+| 8 | 8 | 4 and 12 fingers, worst DR estimate 49.5 dB (ff_cold, code 0), least headroom 0.15 V (fs_hot, code 7) |
 
-No pair meets the 54 dB budget, nor the 50 dB limit of the dynamic-range row. The worst case of every pair is code 0, where I1 is one unit and Vov1 falls to 0.10 to 0.14 V. The 4/8 um pair lies within 0.5 dB of the best (8/8 um) and is shorter, so it was chosen. At code 4 the estimate is 50.3 to 51.7 dB.
+At a core L of 4 um, Vov1 of 0.3 V at code 4 takes a single M1 finger, and at the upper codes VGS1 + VGS2 then leaves MB1 too little of the supply, so only the 8/8 um pair passes. The worst estimates of the report are THD of 2.61 % (sf_cold, code 0), 2.39 points under the 5 % row, and a dynamic range of 49.5 dB (ff_cold, code 0), 0.5 dB under the 50 dB row. The trial of the tuning code measured this sizing with ideal RF and CF at 2.6 % and 51.3 dB at ff_cold and code 0, so the estimate reads the dynamic range about 2 dB low there (see Known limits).
 
 ## Prediction against the extracted cell
 
-The table compares `prediction.tsv` with the inductor_ac bench on the netlist that Magic extracted from the layout, with its wiring capacitance, run as `signoff sim signoff/duiren.toml inductor_ac --corner C` for each corner on 25 December 2026. The specification binds the errors at tt, ss_hot and ff_cold to 25 %, and the design target is 10 %.
+The table compares `prediction.tsv` with the inductor_ac bench on the netlist that Magic extracted from the layout of the coded bias, with its wiring capacitance, run as `signoff sim signoff/duiren.toml inductor_ac --corner C` for each corner on 25 December 2026, at code 4. The specification binds the errors at tt, ss_hot and ff_cold to 25 %, and the design target is 10 %.
 
 | Corner | L predicted (uH) | L simulated (uH) | L error | Q predicted | Q simulated | Q error |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 299.97 | 306.63 | 2.2 % | 2.412 | 2.313 | 4.3 % |
-| tt_cold | 206.38 | 212.83 | 3.0 % | 2.908 | 2.773 | 4.9 % |
-| tt_hot | 449.22 | 455.70 | 1.4 % | 1.920 | 1.855 | 3.5 % |
-| ss_cold | 208.75 | 215.93 | 3.3 % | 2.891 | 2.755 | 4.9 % |
-| ss_hot | 455.17 | 462.71 | 1.6 % | 1.910 | 1.842 | 3.7 % |
-| ff_cold | 203.57 | 209.82 | 3.0 % | 2.925 | 2.789 | 4.9 % |
-| ff_hot | 442.37 | 448.81 | 1.4 % | 1.932 | 1.868 | 3.4 % |
-| sf_cold | 205.75 | 212.39 | 3.1 % | 2.916 | 2.777 | 5.0 % |
-| sf_hot | 446.23 | 452.68 | 1.4 % | 1.925 | 1.859 | 3.6 % |
-| fs_cold | 207.02 | 213.32 | 3.0 % | 2.893 | 2.762 | 4.7 % |
-| fs_hot | 452.12 | 458.61 | 1.4 % | 1.915 | 1.849 | 3.5 % |
+| tt | 300.07 | 319.54 | 6.1 % | 2.364 | 2.294 | 3.0 % |
+| tt_cold | 203.25 | 224.66 | 9.5 % | 2.851 | 2.697 | 5.7 % |
+| tt_hot | 455.15 | 471.22 | 3.4 % | 1.876 | 1.868 | 0.4 % |
+| ss_cold | 206.36 | 227.61 | 9.3 % | 2.836 | 2.689 | 5.5 % |
+| ss_hot | 461.16 | 477.06 | 3.3 % | 1.870 | 1.860 | 0.5 % |
+| ff_cold | 201.65 | 221.72 | 9.1 % | 2.855 | 2.703 | 5.6 % |
+| ff_hot | 449.71 | 465.37 | 3.4 % | 1.885 | 1.875 | 0.5 % |
+| sf_cold | 203.27 | 226.18 | 10.1 % | 2.855 | 2.692 | 6.1 % |
+| sf_hot | 452.73 | 471.46 | 4.0 % | 1.879 | 1.864 | 0.8 % |
+| fs_cold | 203.28 | 223.11 | 8.9 % | 2.840 | 2.697 | 5.3 % |
+| fs_hot | 457.46 | 470.72 | 2.8 % | 1.872 | 1.870 | 0.1 % |
 
-The engine predicts L a little low and Q a little high at every corner. The feedback of the mirror gate lines matters here. MB1's Cgd couples `x` into the pbias line, which MP holds only through its own gm against a gate capacitance of about 2 pF, so the line moves and MB1's current follows, which acts as a loss at `x`. Without this term the Q prediction of an earlier sizing of the same cell was 9 to 12 % high at the three bound corners. In an ngspice run of the schematic outside the repository, with both gate lines held at AC ground by 1 uF to their supplies, the cell of an earlier sizing gave Q 2.532 at tt, where the engine without the term gave 2.535 and the unchanged schematic 2.395.
+The engine predicts L low at every corner, by 2.8 to 4.0 % at 125 C and by 8.9 to 10.1 % at -40 C, and Q a little high. At tt the error comes from the bias: the units of the two PMOS diodes are 4 um wide, and the engine reads them from the pfet table of 16 um fingers at their own current density, but in the kit's model a 4 um pfet carries about 11 % more current per um than a 16 um finger at the same VSG (one ngspice operating point at tt, VSG 1.2 V, outside the repository). The output legs therefore carry less than the engine predicts (I1 of 8.75 uA at tt and code 4 in an operating point of the schematic, against 9.39 uA), so gm1 and gm2 are lower and L is higher by about as much. The larger error at -40 C has not been traced. The first build, with one PMOS diode of a 16 um finger, had errors of 1.4 to 3.3 % in L and 3.4 to 5.0 % in Q.
+
+The feedback of the mirror gate lines is modelled too. MB1's Cgd couples `x` into pbias_f, and MB2's Cgd couples `ind` into nbias_f, and x reaches ind through MQ and MD2. Behind their filters these lines now move far less than the unfiltered lines of the first build, whose term had moved the Q prediction by 9 to 12 %.
 
 ## A MIM target
 
