@@ -209,11 +209,13 @@ test targets-2.6 {an inductor target is sized without a filter and reported so} 
 
 # Tolerances
 # Each limit is set just below and just above the miss of a sized pair, so
-# that the pair is refused and then taken.
+# that the pair is refused and then taken. The pair is core L 8 um and
+# mirror L 8 um, the one that the committed target sizes with, because at
+# 4 um the stack of its coded bias leaves MB1 no headroom at codes 6 and 7.
 
 # Size one pair and give the miss of a figure in percent
 proc pair_miss {target figure} {
-    lassign [duiren::sizing::size_pair $target $::tables 4 8] ok design
+    lassign [duiren::sizing::size_pair $target $::tables 8 8] ok design
     if {!$ok} {
         error "the pair was refused: [dict get $design message]"
     }
@@ -227,7 +229,7 @@ proc pair_miss {target figure} {
 
 # Give the outcome of a pair under one tolerance
 proc pair_stage {target} {
-    lassign [duiren::sizing::size_pair $target $::tables 4 8] ok result
+    lassign [duiren::sizing::size_pair $target $::tables 8 8] ok result
     return [expr {$ok ? "taken" : [dict get $result stage]}]
 }
 
@@ -247,7 +249,7 @@ test targets-3.2 {the least headroom just above the pair's refuses it, just belo
     lassign [duiren::sizing::size_pair [dict replace $target headroom_min_v [expr {$least + 0.001}]] $tables 4 8] ok_above refusal
     lassign [duiren::sizing::size_pair [dict replace $target headroom_min_v [expr {$least - 0.001}]] $tables 4 8] ok_below
     list $ok [expr {$least > 0}] $ok_above [dict get $refusal stage] \
-        [regexp {^MB[12] keeps only [0-9.]+ V above VDS,sat at [a-z_]+, code [047] .* less than the least headroom of} [dict get $refusal message]] \
+        [regexp {^MB[12] keeps only [0-9.]+ V above VDS,sat at [a-z_]+, code [0-7] .* less than the least headroom of} [dict get $refusal message]] \
         $ok_below
 } -result {1 1 0 headroom 1 1}
 

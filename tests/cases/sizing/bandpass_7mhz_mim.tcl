@@ -17,8 +17,8 @@ set target {
     code 4
     c1 mim
     iref_ua 2.0
-    i1_units 1
-    i2_units 2
+    i1_units 3
+    i2_units 7
     supply_budget_ua 100
     vdd 3.3
     rf_kohm 20

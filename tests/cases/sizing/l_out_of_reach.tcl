@@ -1,6 +1,8 @@
 # Sizing case: an L that the parallel conductance of M2 forbids
-# With I2 of two units a step, gm2 + gmb2 holds L at 1 MHz near 1 mH, so
-# 1.5 mH must be refused with that cause rather than a table range.
+# With I2 of six fingers, gm2 + gmb2 holds L at 1 MHz near 1.36 mH, so
+# 1.5 mH must be refused with that cause rather than a table range. With
+# eleven fingers one M2 finger would need VGS2 of 1.8 V, and the stack
+# would be refused for headroom first.
 set target {
     cell duiren_inductor
     l_uh 1500
@@ -10,8 +12,8 @@ set target {
     code 4
     c1 moscap
     iref_ua 2.0
-    i1_units 1
-    i2_units 2
+    i1_units 5
+    i2_units 6
     supply_budget_ua 100
     vdd 3.3
     rf_kohm 20

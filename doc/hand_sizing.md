@@ -1,6 +1,6 @@
 # Hand sizing of the inductor
 
-The cell `duiren_inductor` was sized by hand from the starting point of the architecture, with the corrections of the first design review. These sizes are kept in `tests/cases/hand_design.tcl`, where the emitter tests use them as their base design. The schematic emitter and the layout read them until the sizing engine took over, and the cell is now sized from a target by the engine (see the sizing guide). The cell runs at the nominal tuning code 4 with no code pins.
+The cell `duiren_inductor` was sized by hand from the starting point of the architecture, with the corrections of the first design review. These sizes are kept in `tests/cases/hand_design.tcl`, where the emitter tests use them as their base design. The schematic emitter and the layout read them until the sizing engine took over, and the cell is now sized from a target by the engine (see the sizing guide). The bias described below is that of the first issue, which ran at the nominal tuning code 4 with no code pins. The test file now keeps the hand-sized core (M1, M2, MR and C1) on the engine's coded bias, with its switched diode stages and filtered gate lines, MB1 and MBR of five output fingers and MB2 of eleven, so that the emitter tests and the noise comparison of the sizing tests see the cell as it is built now.
 
 ## Circuit
 
