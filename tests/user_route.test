@@ -112,9 +112,9 @@ test user_route-3.1 {make wiring writes the extracted wiring of the MIM cell for
 test user_route-3.2 {make sim on an inductor target at 2 MHz measures at 2 MHz, near the prediction} -body {
     # The schematic at tt against the engine's prediction at tt, a second
     # simulation of the sized cell. 10 % is the design target of the
-    # prediction error. By the engine's own equations this cell has L 238 uH
-    # and Q 3.34 at 1 MHz, 19 % and 80 % above its figures at 2 MHz, so a
-    # bench left at 1 MHz fails here.
+    # prediction error. By the engine's own equations this cell (three I1
+    # and seven I2 fingers) has L 238 uH and Q 3.17 at 1 MHz, 19 % and 79 %
+    # above its figures at 2 MHz, so a bench left at 1 MHz fails here.
     set frequency_case tests/cases/sizing/inductor_2mhz.tcl
     set frequency_build [file join $duiren::root build targets inductor_2mhz]
     file delete -force $frequency_build
