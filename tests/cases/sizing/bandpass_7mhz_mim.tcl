@@ -9,7 +9,7 @@
 # pbias. Most of it at x is the metal4 of the MIM's top plate over its
 # bottom plate, which the extraction counts on top of the MIM itself.
 # I1 takes three output fingers and I2 seven, because with five and
-# eleven the core at 4 um leaves MB1 no headroom at codes 6 and 7.
+# eleven the core at 4 um leaves MB1 no headroom at the upper codes.
 set target {
     cell duiren_inductor
     l_uh 300

@@ -3,7 +3,7 @@
 # at another frequency was predicted at one frequency and simulated at
 # another. This target's L and Q are those at 2 MHz.
 # I1 takes three output fingers and I2 seven, because with five and
-# eleven the core at 4 um leaves MB1 no headroom at codes 6 and 7.
+# eleven the core at 4 um leaves MB1 no headroom at the upper codes.
 set target {
     cell duiren_inductor
     l_uh 200

@@ -2,7 +2,7 @@
 # No filter keys are given, so no CF, RF or dynamic-range estimate is
 # sized, and an f0 out of CF's reach can't refuse the inductor.
 # I1 takes three output fingers and I2 seven, because with five and
-# eleven the core at 4 um leaves MB1 no headroom at codes 6 and 7.
+# eleven the core at 4 um leaves MB1 no headroom at the upper codes.
 set target {
     cell duiren_inductor
     l_uh 400
