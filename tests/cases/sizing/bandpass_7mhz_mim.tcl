@@ -8,6 +8,8 @@
 # 25 December 2026, less the coupling between x and ind and between x and
 # pbias. Most of it at x is the metal4 of the MIM's top plate over its
 # bottom plate, which the extraction counts on top of the MIM itself.
+# I1 takes three output fingers and I2 seven, because with five and
+# eleven the core at 4 um leaves MB1 no headroom at the upper codes.
 set target {
     cell duiren_inductor
     l_uh 300
@@ -17,8 +19,8 @@ set target {
     code 4
     c1 mim
     iref_ua 2.0
-    i1_units 1
-    i2_units 2
+    i1_units 3
+    i2_units 7
     supply_budget_ua 100
     vdd 3.3
     rf_kohm 20
