@@ -49,20 +49,74 @@ proc write_setup {folder corner code amp freq} {
     close $handle
 }
 
+# Give the resistance of one res_xhigh_po_0p35 bar at a corner
+# One ngspice operating point, 10 mV across a bar of the given length,
+# at the corner's process and temperature.
+proc kit_resistance {folder corner length} {
+    global kit
+    lassign [corner_setup $corner] process temp
+    set handle [open [file join $folder resistor.spice] w]
+    puts $handle "* One filter resistor bar of the trial"
+    puts $handle ".lib $kit $process"
+    puts $handle ".temp $temp"
+    puts $handle "va a 0 0.01"
+    puts $handle "xr a 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=$length mult=1"
+    puts $handle ".control"
+    puts $handle "set num_threads=1"
+    puts $handle "op"
+    puts $handle "let ohms = 0.01 / abs(i(va))"
+    puts $handle "print ohms"
+    puts $handle ".endc"
+    puts $handle ".end"
+    close $handle
+    set figures [run_deck $folder resistor.spice]
+    if {![dict exists $figures ohms] || [dict get $figures ohms] <= 0} {
+        error "no resistance of the bar in $folder"
+    }
+    return [dict get $figures ohms]
+}
+
 # Prepare a run folder
-proc prepare {folder} {
+# ngspice gives the body of the kit's res_xhigh_po_0p35, a
+# voltage-dependent resistor, no noise, so each filter resistor bar of the
+# cell becomes a plain resistor of the corner's own value, which ngspice
+# gives its 4kTR. The bars carry no DC current, so their voltage
+# coefficients play no part.
+proc prepare {folder corner} {
     global here cell
     file delete -force $folder
     file mkdir $folder
-    file copy $cell [file join $folder duiren_inductor.spice]
-    file copy [file join $here bandpass_code.spice] [file join $folder bandpass.spice]
-    foreach name {code_range_ac.spice code_range_thd.spice} {
-        file copy [file join $here $name] $folder
-    }
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set ngbehavior=hsa"
     puts $handle "set ng_nomodcheck"
     close $handle
+    set handle [open $cell]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    set count 0
+    set values [dict create]
+    foreach line [split $text \n] {
+        set pattern {^X(\S+) (\S+) (\S+) \S+ sky130_fd_pr__res_xhigh_po_0p35 L=(\S+) mult=1( m=1)?$}
+        if {[regexp $pattern $line -> name a b length]} {
+            if {![dict exists $values $length]} {
+                dict set values $length [kit_resistance $folder $corner $length]
+            }
+            set line "R$name $a $b [dict get $values $length]"
+            incr count
+        } elseif {[string match -nocase "*res_xhigh_po*" $line]} {
+            error "unparsed filter resistor line in $cell: $line"
+        }
+        lappend lines $line
+    }
+    puts "trial:   $count filter resistor bars as plain resistors of [join [dict values $values] {, }] Ohm"
+    set handle [open [file join $folder duiren_inductor.spice] w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    file copy [file join $here bandpass_code.spice] [file join $folder bandpass.spice]
+    foreach name {code_range_ac.spice code_range_thd.spice} {
+        file copy [file join $here $name] $folder
+    }
 }
 
 # Run one deck and collect its printed figures
@@ -155,11 +209,11 @@ proc measure_thd {folder corner code amp freq} {
 
 # Run one corner at one code
 proc run_case {corner code stage} {
-    global thd_limit low high steps scan scan_steps name
+    global thd_limit low high steps scan scan_steps trial
     set curve {}
-    set folder [file join build trial_tuning_code $name ${corner}_code$code]
-    prepare $folder
+    set folder [file join build trial_tuning_code $trial ${corner}_code$code]
     puts "trial: $corner code $code"
+    prepare $folder $corner
 
     # Measure the operating point, the response and the noise
     write_setup $folder $corner $code $low 5e6
@@ -247,16 +301,16 @@ if {[llength $argv] < 5 || [lindex $argv 0] ni {ac full} || ![string is double -
     puts stderr "usage: tclsh xschem/tb/trial/run_tuning_code.tcl ac|full CF_PF CELL NAME CORNER ..."
     exit 2
 }
-lassign $argv stage cf cell name
+lassign $argv stage cf cell trial
 set cf ${cf}p
 if {![file isfile $cell]} {
     puts stderr "trial: no cell netlist $cell"
     exit 2
 }
 set columns {f0_mhz peak_gain vn_out_uv vn_in_uv thd_pct a5_mv dr_db a5_first_mv dr_first_db m1_vov mb1_headroom mb2_headroom idd_ua offset_mv vcm_dc}
-file mkdir [file join build trial_tuning_code $name]
+file mkdir [file join build trial_tuning_code $trial]
 foreach corner [lrange $argv 4 end] {
-    set table [file join build trial_tuning_code $name ${stage}_$corner.tsv]
+    set table [file join build trial_tuning_code $trial ${stage}_$corner.tsv]
     set handle [open $table w]
     puts $handle [join [list corner code {*}$columns status scan] \t]
     foreach code $codes {
