@@ -18,7 +18,7 @@ First review
    * - R1
      - With core and mirror lengths of 1 um, flicker noise of M1 held the dynamic range at 47 to 50 dB.
      - high
-     - The sizing engine picks the core and mirror lengths from a 54 dB budget. It estimates the output noise of the band-pass from the characterisation's noise tables for every device of the core and the mirrors, with the pole of each mirror gate line, and the dynamic range as 20*log10(0.14*Vov1/vn_out) at all eleven corners and codes 0, 4 and 7. No pair of lengths reaches 54 dB. The chosen pair (core 4 um, mirror 8 um) gives 45.8 dB at ff_cold and code 0 and 50.2 to 51.7 dB at code 4 in the sizing report of the committed target (``make size`` of 25 December 2026).
+     - The sizing engine picks the core and mirror lengths from a 54 dB budget. It estimates the output noise of the band-pass from the characterisation's noise tables for every device of the core and the mirrors, with the pole of each mirror gate line, and the dynamic range as 20*log10(0.14*Vov1/vn_out) at all eleven corners and codes 0, 4 and 7. No pair of lengths reaches 54 dB at every code. With the coded bias and its filtered gate lines the chosen pair (core 8 um, mirror 8 um) gives 49.5 dB at ff_cold and code 0 and 53.2 to 54.6 dB at code 4 in the sizing report of the committed target (``make size`` of 25 December 2026). The trial over the coded bias measured 50.4 dB at ff_cold and code 0 on the schematic (``doc/reports/trial_tuning_code.md``).
      - spec:dynamic_range at all eleven corners, not built yet (the band-pass cell and its noise bench come in a later issue). The engine's noise estimate is compared with an ngspice noise run of the band-pass trial around the hand-sized cell in the sizing tests sizing-5.2 and sizing-5.3 (within 5 %). The characterisation's noise tables (``make characterise``) give the input-referred density at 10 kHz, 100 kHz and 1 MHz against ID/W and L at every corner, for the engine to choose L from. At tt and L = 4 um near M1's bias (VGS 1.1 V, 1.19 uA/um) the committed tt noise table reads 102.4, 45.7 and 31.7 nV/sqrt(Hz), so flicker noise still leads at 100 kHz. The test char-7.1 compares one noise row with a common-source stage with a noiseless load, within 2 %.
    * - R2
      - gm1/gm2 is Q^2*w^2*L*C1, about 0.4, and a Q equation that uses gm2 in place of gm1 goes unseen if prediction takes a separate path.
@@ -38,18 +38,18 @@ First review
    * - R5
      - A fully-on nfet_g5v0d10v5 with its drain at its source gives NaN or negative thermal noise, so .noise reads low.
      - medium
-     - The inductor cell has no switch. Its only NMOS with drain at source is the MOS-cap C1, which carries no channel current. Its noise terms were finite and not negative in every noise run of the trial over the tuning code (runs A to D, all eleven corners, on the hand-sized cell). Code switches are to be PMOS or saturated NMOS.
-     - The dynamic-range bench's rule that fails on any NaN or negative noise term, not built yet.
+     - The code switches are pfet_g5v0d10v5 devices of 4/0.5 um at the sources of the PMOS diode units, so no nfet_g5v0d10v5 sits fully on with its drain at its source. The NMOS with drain at source are the MOS-caps C1 and CP, which carry no channel current. Every noise term was finite and not negative in every noise run of the trial over the coded bias (codes 0, 4 and 7 at five corners, and the six other corners at the same codes without THD), whose runner fails on a NaN or negative term.
+     - The trial runner's rule above, in every run of the trial. The dynamic-range bench's rule that fails on any NaN or negative noise term is not built yet (THD and dynamic-range issue).
    * - R6
      - At gm/ID of 7 (Vov1 0.23 V) THD at 60 mV was 1.5 %, above the 1 % stretch row.
      - medium
-     - M1 runs at Vov1 = 0.33 V and gm/ID = 5.6 at tt in the hand sizing (its trial deck, in the hand sizing note). The sizing engine holds Vov1 at 0.3 V or more at tt and code 4, and gives 0.305 V and gm/ID = 5.99 for the committed target in the ``make size`` run of 25 December 2026.
+     - M1 runs at Vov1 = 0.33 V and gm/ID = 5.6 at tt in the hand sizing (its trial deck, in the hand sizing note). The sizing engine holds Vov1 at 0.3 V or more at tt and code 4, and gives 0.301 V and gm/ID = 6.08 for the committed target in the ``make size`` run of 25 December 2026. At code 0 Vov1 falls to 0.14 V at ss_cold in the trial over the coded bias, where THD at 60 mV is 2.42 %, so the 1 % stretch row is out of reach at code 0 with this map (worst 2.61 % at ff_cold, code 0).
      - spec:thd and the stretch row thd_low, not built yet (THD bench).
    * - R7
      - The 5 V NMOS has its highest threshold at fs, so fs_cold is the worst corner for the headroom of MB1.
      - medium
-     - The PMOS mirror units are 16/8 um. The sizing engine accepts a pair of lengths only when MB1 stays saturated at every corner and at codes 0, 4 and 7 by its table estimate, which for the committed target is least at fs_cold and code 7 (0.246 V over VDS,sat in the ``make size`` run of 25 December 2026).
-     - The operating-point report over all eleven corners (``make op-report``), at code 4 only until the tuning code is built. For the engine-sized cell the least headroom of MB1 in the operating-point report that ``make op-report`` writes is 0.403 V over VDS,sat at fs_cold. The trial over the tuning code, run on the hand-sized cell, gave 0.186 V at fs_cold and 0.172 V at fs_hot with code-7 currents (run D), so fs_hot needs the same watch at code 7.
+     - The PMOS mirror units are 16/8 um. The sizing engine accepts a pair of lengths only when MB1 and MB2 keep the target's least headroom (0.1 V by default) at every corner and every code 0 to 7 by its table estimate, which for the committed target is least at fs_hot and code 7 (0.15 V over VDS,sat in the ``make size`` run of 25 December 2026).
+     - The operating-point report over all eleven corners (``make op-report``), at code 4 only: its least headroom of MB1 is 0.461 V over VDS,sat at fs_cold. The trial over the coded bias gives MB1's headroom at code 7 from the schematic's operating point at all eleven corners (``doc/reports/trial_tuning_code.md``, least 0.149 V at fs_hot, against 0.15 V from the engine). The operating-point report does not yet cover codes 0 and 7.
    * - R8
      - If THD at 60 mV already exceeds 5 %, the bisection for the 5 % level settles near 60 mV with no warning.
      - medium
@@ -75,7 +75,7 @@ Second review
 Review of the first build
 -------------------------
 
-The findings below are those of the design review of the first plan, section Review of the first build, which covers the landed inductor cell and the sizing engine. Findings B1 to B5 belong to the tuning code, the band-pass cell and its benches, which are not built yet. B6 is handled by the sizing repairs.
+The findings below are those of the design review of the first plan, section Review of the first build, which covers the landed inductor cell and the sizing engine. B3, B4 and B5 are handled by the tuning code and its quiet bias. B1 and B2 belong to the band-pass cell and its benches, which the next issue builds, and they stay open in ``signoff/pending`` under spec:centre_frequency and scope:cell:duiren_bandpass. B6 is handled by the sizing repairs. The trial named below is the trial over the coded bias, ``doc/reports/trial_tuning_code.md``, on the schematic of the committed cell with ideal RF and CF, run on 25 December 2026.
 
 .. list-table::
    :header-rows: 1
@@ -87,24 +87,24 @@ The findings below are those of the design review of the first plan, section Rev
      - Covered by
    * - B1
      - The sized filter barely selects (Q of 0.28 to 0.44 with RF 20 kOhm and CF 2.587 pF).
-     - Not built yet. The committed target is to be chosen again for a larger gm1/gm2 with CF above C1.
-     - The q and gain_db figures of the bandpass_ac bench, not built yet (pending row spec:centre_frequency).
+     - Not built yet; the band-pass issue chooses the target again for a larger gm1/gm2 with CF above C1. The committed sizing has gm1/gm2 of 0.369 and CF of 1.939 pF against C1 of 2.093 pF, so the filter still barely selects (peak gain 0.18 to 0.39 in the trial).
+     - The q and gain_db figures of the bandpass_ac bench, not built yet (pending rows spec:centre_frequency and scope:cell:duiren_bandpass).
    * - B2
      - The input's DC level sets the inductor's bias, so an offset of 50 mV moves f0 by -35 % and +18 % at code 0.
-     - Not built yet.
-     - The offset figures of bandpass_ac, not built yet.
+     - Not built yet; the band-pass issue gives the input's DC requirement and its offset figures. The trial drives ``in`` at V(vcm) from an operating point, as before.
+     - The offset figures of bandpass_ac, not built yet (pending row scope:cell:duiren_bandpass).
    * - B3
      - The code range does not reach 5 MHz at 125 C.
-     - Not built yet.
-     - The inductor_code bench and its row spec:tuning_ratio, and the f0 figures at codes 0 and 7 of bandpass_ac, not built yet.
+     - The code map was re-centred: the bias current at code 0 is 0.43 of code 4 and at code 7 1.86 of it (2.4 and 1.6 times apart per bit group), in place of (code+1)/5. At code 7 the trial gives f0 of 5.62 MHz at ff_hot and 5.63 MHz at ss_hot, and the engine 5.31 to 5.37 MHz at the five 125 C corners.
+     - The inductor_code bench and its row spec:tuning_ratio (L at code 0 over L at code 7, at 1 MHz, 3 at least) on the extracted cell at every corner of sign-off, and the f0 figures of the trial at codes 0 and 7. The f0 figures at codes 0 and 7 of bandpass_ac come with the band-pass cell.
    * - B4
      - THD at 60 mV fails at code 0 (5.19 % at ss_cold, 5.25 % at ff_cold).
-     - Not built yet.
-     - The bandpass_thd and bandpass_dr benches at the ends of the code map, not built yet (pending rows spec:thd and spec:dynamic_range).
+     - The narrower code range keeps Vov1 at code 0 at 0.14 V or more, and the core moved to L 8 um with four M1 fingers. In the trial THD at 60 mV is at most 2.61 % (ff_cold, code 0), 2.39 points inside the 5 % row, and 0.45 to 1.09 % at codes 4 and 7. Two other maps were tried and are recorded in the same report (the first build's map with filtered gate lines, 2.91 %, and code2 acting on I2 alone, 6.61 %, both at ff_cold and code 0).
+     - The trial, and the engine's THD estimate at every code and corner in the sizing report (worst 2.61 %). The bandpass_thd bench at the ends of the code map comes with the THD issue (pending row spec:thd).
    * - B5
      - The bias mirror sets most of the output noise.
-     - Not built yet.
-     - The engine's noise estimate against a per-device noise run, and the bandpass_dr bench, not built yet.
+     - The mirror ratios from the reference to the core were cut (MD:MN 1:1, stage A 3:3, MDB:MNB 1:3), and the gate lines pbias_f and nbias_f of the output legs are filtered by 2.58 MOhm xhigh_po bars and 17/20 um MOS-caps. The engine counts every device of the chain, the bars and their filtered paths. In the noise run of the sizing tests (tt, code 4, hand design, run of 25 December 2026) MD and MN give 9.1 and 9.3 uV of 86.0 uV, 2.3 % of the noise power, against 54 % from MD and MN at review. The largest terms are now M1 (42.1 uV), RP (40.0 uV), MB2 (36.0 uV) and M2 (35.6 uV).
+     - Tests sizing-5.2 to sizing-5.4 (total within 5 %, each share within 20 %, the bars' value within 1 % of the kit's model) in every ``make test``, and the trial's dynamic range, at least 50.42 dB (ff_cold, code 0). The bandpass_dr bench comes with the THD issue (pending row spec:dynamic_range).
    * - B6
      - The sizing tool fails away from its own target. A Q out of reach was sized with exit 0, the MIM branch of C1 stopped after the engine, out-of-reach messages blamed the tables, no documented command took a user's target to layout, an inductor alone needed made-up filter keys, an MB1 headroom of 0.046 V read from the wrong VDS was accepted, and a length off the table grid was accepted.
      - The engine holds L, Q and f0 to the target's tolerances (defaults 5, 10 and 2 %) and the current sources to a least headroom (default 0.1 V), and refuses a target with the figure, its target, the best value and the physical cause. A MIM C1 is split into fingers within the generator's limits, with the kit's figures at each corner, and is emitted and laid out. The tables run from VDS 0.25 to 3.3 V and every device is read at its own VDS. An inductor target gives no filter keys. Lengths off the grid are refused, and only the engine's own refusals are caught. ``make TARGET=...`` builds a user's target into its own folder through LVS and ``signoff sim``, and ``make wiring`` extracts the wiring capacitance for the next sizing.

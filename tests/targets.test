@@ -375,15 +375,20 @@ test targets-6.5 {200 fF more wiring at x narrows C1 by the width that holds 200
     # The MOS-cap rows give 2.876 fF/um2 near V(x) of 2.5 V at L 20 um, and
     # C1 has two fingers, so 200 fF is 0.2 pF / (2.876 fF/um2 * 20 um * 2),
     # 1.739 um narrower. M2's fingers must stay the same for the comparison.
-    set base [duiren::sizing::solve_core $committed $tt 4 8]
-    set more [duiren::sizing::solve_core [dict replace $committed wiring_ff {x 272 ind 42}] $tt 4 8]
+    set wiring [dict get $committed wiring_ff]
+    dict set wiring x [expr {[dict get $wiring x] + 200}]
+    set base [duiren::sizing::solve_core $committed $tt 8 8]
+    set more [duiren::sizing::solve_core [dict replace $committed wiring_ff $wiring] $tt 8 8]
     list [expr {[dict get $base nf2] == [dict get $more nf2]}] \
         [duiren::near [expr {[dict get $base c1_w] - [dict get $more c1_w]}] 1.739 0.1]
 } -result {1 1}
 
 test targets-6.6 {the x-ind wiring goes between the nodes, not to ground} -body {
-    set base [duiren::sizing::solve_core $committed $tt 4 8]
-    set coupled [dict replace $base parasitic [dict replace [dict get $base parasitic] xi 7e-15]]
+    set base [duiren::sizing::solve_core $committed $tt 8 8]
+    set parasitic [dict get $base parasitic]
+    set xi [expr {[dict exists $parasitic xi] ? [dict get $parasitic xi] : 0.0}]
+    dict set parasitic xi [expr {$xi + 7e-15}]
+    set coupled [dict replace $base parasitic $parasitic]
     set op [duiren::sizing::operating_point $base $tt 4]
     set p0 [duiren::sizing::small_signal $base $tt $op]
     set p1 [duiren::sizing::small_signal $coupled $tt $op]

@@ -92,11 +92,15 @@ foreach corner {tt ss_hot ff_cold} {
         puts "user_route.test:   $corner: L [dict get $figures l_uh] uH simulated, $l uH predicted; Q [dict get $figures q] simulated, $q predicted"
 
         # Work the errors again from the printed L and Q
+        # The printed figures carry five digits, so a small error is known
+        # to about 0.005 points, and the errors are compared within 0.01
+        # points rather than as a fraction of themselves.
         set l_error [expr {abs($l - [dict get $figures l_uh]) / [dict get $figures l_uh] * 100}]
         set q_error [expr {abs($q - [dict get $figures q]) / [dict get $figures q] * 100}]
         list $code [regexp -line "^row inductance_prediction, met: .* at $corner$" $output] \
             [regexp -line "^row q_prediction, met: .* at $corner$" $output] \
-            [duiren::near [dict get $figures l_error_pct] $l_error 1e-3] [duiren::near [dict get $figures q_error_pct] $q_error 1e-3] \
+            [expr {abs([dict get $figures l_error_pct] - $l_error) < 0.01}] \
+            [expr {abs([dict get $figures q_error_pct] - $q_error) < 0.01}] \
             [duiren::near [dict get $figures frequency_hz] $frequency 1e-6]
     } -result {0 1 1 1 1 1}
 }

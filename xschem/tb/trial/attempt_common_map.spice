@@ -2,9 +2,10 @@
 
 * Hand-written for the trial of the coded bias, first attempt: the core of
 * the first build, stage A switched by code2 and stage B by code0 and
-* code1 for every leg, 500 kOhm filters with 3.9 pF MOS-caps.
+* code1 for every leg, and gate-line filters of one 87.5 um xhigh_po bar
+* (0.65 MOhm at tt) with a MOS-cap of two 17/20 um fingers.
 
-.param wsw=4 lsw=0.5 rfil=500k
+.param wsw=4 lsw=0.5
 
 .subckt duiren_inductor vdd vss ind vcm iref code0 code1 code2
 x1 vdd vss ind x vcm duiren_inductor_core

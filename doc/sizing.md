@@ -167,7 +167,7 @@ At tt and code 4, gm1 is 57.05 uS and gm2 154.8 uS (gm1/gm2 = 0.369), and the pe
 | 8 | 4 | Refused, V(x) of 3.12 V at tt and code 6 leaves MB1 0.18 V |
 | 8 | 8 | 4 and 12 fingers, worst DR estimate 49.5 dB (ff_cold, code 0), least headroom 0.15 V (fs_hot, code 7) |
 
-At a core L of 4 um, Vov1 of 0.3 V at code 4 takes a single M1 finger, and at the upper codes VGS1 + VGS2 then leaves MB1 too little of the supply, so only the 8/8 um pair passes. The worst estimates of the report are THD of 2.61 % (sf_cold, code 0), 2.39 points under the 5 % row, and a dynamic range of 49.5 dB (ff_cold, code 0), 0.5 dB under the 50 dB row. The trial of the tuning code measured this sizing with ideal RF and CF at 2.6 % and 51.3 dB at ff_cold and code 0, so the estimate reads the dynamic range about 2 dB low there (see Known limits).
+At a core L of 4 um, Vov1 of 0.3 V at code 4 takes a single M1 finger, and at the upper codes VGS1 + VGS2 then leaves MB1 too little of the supply, so only the 8/8 um pair passes. The worst estimates of the report are THD of 2.61 % (sf_cold, code 0), 2.39 points under the 5 % row, and a dynamic range of 49.5 dB (ff_cold, code 0), 0.5 dB under the 50 dB row. The trial over the coded bias (`doc/reports/trial_tuning_code.md`, run of 25 December 2026) measured this sizing on the schematic with ideal RF and CF at 2.61 % and 50.42 dB at ff_cold and code 0, so there the THD estimate matches and the dynamic-range estimate reads 0.9 dB low. Over the fifteen cases of the trial the estimate reads THD 0 to 0.6 points high and the dynamic range 0.9 to 2.6 dB low (see Known limits).
 
 ## Prediction against the extracted cell
 
@@ -193,21 +193,23 @@ The feedback of the mirror gate lines is modelled too. MB1's Cgd couples `x` int
 
 ## A MIM target
 
-The case `tests/cases/sizing/bandpass_7mhz_mim.tcl` sizes a 7 MHz band-pass with L = 300 uH and Q = 2.4 at 1 MHz and a MIM C1. Its wiring allowance at `x` (162 fF) is mostly the metal4 of the MIM's top plate over its bottom plate, which the extraction counts on top of the MIM itself. The engine chose a core L of 4 um and a mirror L of 8 um, C1 as two MIM fingers of 20.9 by 30 um (2.54 pF at tt) and CF of 1.15 pF. The cell measures 127.15 by 91.425 um (11651 um², against 6579 um² with the MOS-cap). The user route test takes it through DRC, LVS and extraction and runs inductor_ac on the extracted cell, and in its run of 25 December 2026 it gave these figures.
+The case `tests/cases/sizing/bandpass_7mhz_mim.tcl` sizes a 7 MHz band-pass with L = 300 uH and Q = 2.4 at 1 MHz and a MIM C1, with three output fingers for I1 and seven for I2. Its wiring allowance at `x` (162 fF) is mostly the metal4 of the MIM's top plate over its bottom plate, which the extraction counts on top of the MIM itself. In the run of the user route test of 25 December 2026 (`tclsh tests/all.tcl -file user_route.test`) the engine chose a core L of 4 um and a mirror L of 8 um, one M1 finger, ten M2 fingers, C1 as one MIM finger of 19.9 by 30 um (1.209 pF at tt) and CF of 1.063 pF. The cell with the coded bias measures 143.79 by 110.895 um (15946 um²). Its worst dynamic-range estimate is 47.6 dB (ff_cold, code 0), under the 50 dB row; the engine prints it and does not refuse the target for it (see Known limits). The test takes the case through DRC, LVS and extraction and runs inductor_ac on the extracted cell, with these figures.
 
 | Corner | L predicted (uH) | L simulated (uH) | L error | Q predicted | Q simulated | Q error |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 299.77 | 306.64 | 2.2 % | 2.413 | 2.309 | 4.5 % |
-| ss_hot | 483.70 | 490.39 | 1.4 % | 1.731 | 1.673 | 3.5 % |
-| ff_cold | 185.49 | 192.01 | 3.4 % | 3.202 | 3.025 | 5.8 % |
+| tt | 300.16 | 311.59 | 3.7 % | 2.3638 | 2.2930 | 3.1 % |
+| ss_hot | 477.97 | 480.99 | 0.6 % | 1.7253 | 1.7193 | 0.3 % |
+| ff_cold | 188.99 | 203.05 | 6.9 % | 3.0624 | 2.8946 | 5.8 % |
 
-Note that the MIM's capacitance follows the corner's capacitor setting, so L spreads wider over the corners than with the MOS-cap (185 to 484 uH against 204 to 455 uH).
+Note that the MIM's capacitance follows the corner's capacitor setting, so L spreads wider over the corners than with the MOS-cap (189 to 478 uH predicted at the three corners of the table, against 202 to 461 uH for the committed target).
 
 ## Known limits
 
 The tables run from VDS 0.25 to 3.3 V in seven steps. Between 0.25 and 0.5 V the output conductance of a pfet changes 6 to 12 times, so the gm/gds of MB1 near its worst bias is interpolated coarsely (216 from the tables against 243 from a single ngspice operating point at fs_cold and code 7, a run outside the repository). A VSB above 1.5 V, or a current density outside a sweep or below the floor of 1e-6 uA/um, refuses the pair. The noise of every device is read at VDS 1.65 V and VSB 0 V, although M2 sits at a VSB near 1.1 V. Above 1 MHz the noise density of 1 MHz holds. The MOS-cap is read from the table size with the nearest length, whatever its width.
 
-The dynamic range is an estimate, not the dynamic-range bench. It assumes that HD2 of M1 sets the 5 % level. Its noise part is compared with an ngspice noise analysis of the band-pass trial around the hand-sized inductor at tt, code 4, in every run of the sizing tests (tests sizing-5.2 and sizing-5.3). In the run of 25 December 2026 the totals were 124.8 uV from the engine and 124.4 uV from ngspice, and every device's share agreed within 5 %, except that of M2, which the engine puts 14 % high.
+The dynamic range is an estimate, not the dynamic-range bench. It assumes that HD2 of M1 sets the 5 % level. Its noise part is compared with an ngspice noise analysis of the band-pass trial around the hand-sized inductor with the coded bias at tt, code 4, in every run of the sizing tests (tests sizing-5.2 and sizing-5.3). ngspice gives the body of the kit's res_xhigh_po_0p35 no noise, because the model writes it as a voltage-dependent resistor, so that run replaces each gate-line filter bar by a plain resistor of the engine's value, which test sizing-5.4 holds within 1 % of an ngspice operating point of the kit's model. In the run of 25 December 2026 the totals were 89.3 uV from the engine and 86.0 uV from ngspice. Every device's share agreed within 5 %, except those of M2 (40.7 against 35.6 uV, 14 % high), M1 (5 % high) and MD2 (0.8 against 1.0 uV). The same holds for every bench that reads noise from ngspice: with the kit's bars in place, RP's share (40 uV of 86 uV at tt, code 4) is missing, and the dynamic range reads about 0.9 dB high at ff_cold and code 0. The trial over the coded bias replaces the bars in the same way.
+
+The dynamic-range estimate is a figure of the report, not a refusal: a target whose worst estimate lies under the 50 dB row is still sized (the MIM case above, 47.6 dB at ff_cold and code 0). The engine reads both PMOS diodes of the coded bias, whose units are 4 um wide, from the pfet table of 16 um fingers at their own current density; the kit's model gives a 4 um pfet about 11 % more current per um, which sets most of the L error of the prediction at tt (section Prediction against the extracted cell). A table of the 4 um unit was begun and not finished.
 
 No junction capacitance is counted. Node `x` holds C1, the gate capacitance of M2, Cgd of M1 and of MB1 and the wiring allowance, and node `ind` the gate capacitance of M1, Cgd of MB2 and its own wiring allowance. Cgs of M2, Cgd of M1 and the `xi` wiring couple `x` to `ind`. The partial capacitances are treated as reciprocal, although the model's are not. In a calculation outside the repository, from the capacitance matrices that ngspice printed at the tt operating point of an earlier sizing, the full matrices changed Q by 1.4 % against reciprocal ones.
 

@@ -10,7 +10,7 @@
 | `tb/operating_point.sch` | hand-drawn | VDS, VDS,sat, VGS and VTH of every transistor at code 4; run it with `signoff sim ... --schematic`. The C1 lines come from `c1_probe.spice` beside its deck, which the sizing writes, because a MIM C1 has no operating point |
 | `tb/prediction_error.tcl` | hand-written | run by sign-off after each run of `inductor_ac`, it prints `l_error_pct` and `q_error_pct`, the errors of the sizing prediction against the simulated L and Q at the run's corner. It fails, and prints no figure, when the bench's `frequency_hz` and that of `prediction.tsv` differ by more than 1e-6 of it |
 | `tb/op_report.tcl` | hand-written | `make op-report`: runs `operating_point` at every corner and writes the operating-point report. Switches (gate at a supply or a code pin) are judged open or closed against code 4, and a device behind an open switch may be off |
-| `tb/trial/` | hand-written | the band-pass trial over the tuning code, run by `tb/trial/run_code_range.tcl` |
+| `tb/trial/` | hand-written | the band-pass trials: over the code range of the first build (`tb/trial/run_code_range.tcl` with `bandpass.spice` and the hand-sized `duiren_inductor.spice`), and over the coded bias (`tb/trial/run_tuning_code.tcl` with `bandpass_code.spice`, on a cell netlist that it is given, such as `attempt_common_map.spice` or `attempt_i2_only.spice`, the two hand-written attempts of that trial). Both share `code_range_ac.spice` and `code_range_thd.spice`. The reports are in `doc/reports/` |
 | `xschemrc` | hand-written | the kit's xschemrc plus this folder, with the folder that `DUIREN_SCHEMATICS` names ahead of it (a user's own target) |
 | `netlist.tcl` | hand-written | `tclsh xschem/netlist.tcl cell|bench SCH OUT`, xschem in batch. A cell is netlisted with its own folder ahead of this one |
 
