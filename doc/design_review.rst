@@ -96,7 +96,7 @@ The findings below are those of the design review of the first plan, section Rev
    * - B3
      - The code range does not reach 5 MHz at 125 C.
      - The code map was re-centred: the bias current at code 0 is 0.43 of code 4 and at code 7 1.86 of it (2.4 and 1.6 times apart per bit group), in place of (code+1)/5. At code 7 the trial gives f0 of 5.62 MHz at ff_hot and 5.63 MHz at ss_hot, and the engine 5.31 to 5.37 MHz at the five 125 C corners.
-     - The inductor_code bench and its row spec:tuning_ratio (L at code 0 over L at code 7, at 1 MHz, 3 at least) on the extracted cell at every corner of sign-off, and the f0 figures of the trial at codes 0 and 7. The f0 figures at codes 0 and 7 of bandpass_ac come with the band-pass cell.
+     - The inductor_code bench and its row spec:tuning_ratio (the largest over the smallest L across the codes, at 1 MHz, 3 at least) on the extracted cell at every corner of sign-off: 3.49 (ff_hot) to 4.45 (ss_cold) in the sign-off run of the clean-clone CI of 25 December 2026 (commit c952635). The f0 figures of the trial at codes 0 and 7. The f0 figures at codes 0 and 7 of bandpass_ac come with the band-pass cell.
    * - B4
      - THD at 60 mV fails at code 0 (5.19 % at ss_cold, 5.25 % at ff_cold).
      - The narrower code range keeps Vov1 at code 0 at 0.14 V or more, and the core moved to L 8 um with four M1 fingers. In the trial THD at 60 mV is at most 2.61 % (ff_cold, code 0), 2.39 points inside the 5 % row, and 0.45 to 1.09 % at codes 4 and 7. Two other maps were tried and are recorded in the same report (the first build's map with filtered gate lines, 2.91 %, and code2 acting on I2 alone, 6.61 %, both at ff_cold and code 0).

@@ -55,7 +55,7 @@ Run the project's own tests (the Tcl tests, then the sympy derivation of the sma
 
 Both make the Python venv of the derivation tests in `build/venv` first, from PyPI at the versions in `tests/derivation/requirements.txt`, because the fault `q_uses_gm2_derivation` of sign-off runs the derivation tests too.
 
-`.ci/run` does both, after installing what it needs, and prints the pending list. A run of `.ci/run` on a clean clone, with an empty HOME and held to two cores by `taskset -c 0,1`, took 6 min 34 s on 25 December 2026 (commit 7b6cde8). The fault check, with its four faults, took 120 s of it, and the derivation tests took 50 s in `make test`. The user route test, which takes a 7 MHz band-pass with a MIM C1 through sizing, layout, LVS and the inductor_ac bench and a 2 MHz inductor through `make sim`, took 71 s in a run of its own on this machine (8 cores, 25 December 2026).
+`.ci/run` does both, after installing what it needs, and prints the pending list. A run of `.ci/run` on a clean clone, with an empty HOME and held to two cores by `taskset -c 0,1`, took 7 min 27 s on 25 December 2026 (commit c952635). The fault check, with its four faults, took 94 s of it. The user route test, which takes a 7 MHz band-pass with a MIM C1 through sizing, layout, LVS and the inductor_ac bench and a 2 MHz inductor through `make sim`, runs inside `make test`; the Tcl tests (`tclsh tests/all.tcl`) took 5 min 18 s in a run on this machine (8 cores, 25 December 2026).
 
 ## Build steps
 

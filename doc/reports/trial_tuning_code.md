@@ -112,7 +112,7 @@ So the committed map meets the THD row with a wide margin and the dynamic-range 
 - The dynamic range at code 0 is set by THD, not noise. Between codes 0 and 4 vn_out changes by 5 to 8 %, while a5 at code 0 is 0.43 to 0.47 of a5 at code 4. The first map of the (code + 1)/5 kind gave 45.2 dB at tt and code 0 in the earlier trial of the code range; this map gives 51.84 dB there.
 - The filters of the gate lines took the bias chain out of the noise: in the noise run of the sizing tests (tt, code 4, hand design) MD and MN give 2.3 % of the output noise power. Between attempt 1 (0.645 MOhm bars, the first build's core) and the committed cell (2.58 MOhm bars, the longer core) the output noise at ff_cold and code 7 fell from 80.7 to 76.5 uV; the two changes were not separated. The bars' own thermal noise is counted here; without it, as ngspice reads the kit's bars, the dynamic range at ff_cold and code 0 read 51.28 dB in a run of 25 December 2026 of the same runner before it replaced the bars (its log was not kept), 0.9 dB more.
 - The sizing report's estimates are conservative at every one of the fifteen cases: THD 0 to 0.6 points high and the dynamic range 0.9 to 2.6 dB low.
-- The tuning-ratio row needs L at code 0 over L at code 7, at 1 MHz, of 3. The Duiren architecture (section Bias and tuning code) expects L to fall faster than 1/k. It does not here: the span of currents is 4.33, and the inductor_code bench on the extracted cell gave a ratio of L of 3.50 (tt_hot) to 4.45 (ss_cold) in the sign-off runs, so L falls about as 1/k at -40 C and more slowly at 125 C. The narrower span still meets the row at every corner. If L scales as the span to the power that tt_hot shows (ln 3.50/ln 4.33 = 0.86), a span under 3.6 would miss the row there.
+- The tuning-ratio row needs L at code 0 over L at code 7, at 1 MHz, of 3. The Duiren architecture (section Bias and tuning code) expects L to fall faster than 1/k. It does not here: the span of currents is 4.33, and the inductor_code bench on the extracted cell gave a ratio of L of 3.49 (ff_hot) to 4.45 (ss_cold) in the sign-off run of the clean-clone CI of 25 December 2026 (commit c952635), so L falls about as 1/k at -40 C and more slowly at 125 C. The narrower span still meets the row at every corner. If L scales as the span to the power that ff_hot shows (ln 3.49/ln 4.33 = 0.85), a span under 3.6 would miss the row there.
 - The levers still open for the dynamic range at code 0, which has 0.42 dB of margin here: a larger CP (the engine gives 0.66 dB more at ff_cold and code 0 for a CP 80 um wide in place of 17 um, at about 1300 um² more area), or switching M1 and MR fingers with the code so that Vov1 holds at code 0. Neither was built.
 
 ## Limits of the trial
