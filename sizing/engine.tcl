@@ -56,6 +56,19 @@ namespace eval duiren::sizing {
     variable filter_resistor_width 0.35
     variable filter_cap_width 17.0
     variable filter_cap_length 20.0
+
+    # Set the band-pass RF and CF
+    # RF is one res_xhigh_po_0p35 bar. Two ngspice operating points of the
+    # kit's model at tt (2 and 350 um) give its body as 7375.9 Ohm per um of
+    # length less 0.0592 um at the nominal sheet of 2000 Ohm, and its two
+    # heads as 223.6 Ohm in all. CF is a cap_mim_m3_1 of equal fingers of the
+    # MIM length.
+    variable rf_width 0.35
+    variable rf_ohm_per_um 7375.9
+    variable rf_nominal_sheet 2000.0
+    variable rf_length_loss 0.0592
+    variable rf_heads_ohm 223.6
+    variable rf_length_min 1.0
 }
 
 source [file join $duiren::sizing::here equations.tcl]
@@ -799,6 +812,77 @@ proc duiren::sizing::solve_cf {design tables} {
     return [dict create rf $rf cf $cf c_load $c_load f_peak $f_peak gain $gain]
 }
 
+# Give the resistance of an RF bar
+proc duiren::sizing::rf_value {length sheet} {
+    variable rf_ohm_per_um
+    variable rf_nominal_sheet
+    variable rf_length_loss
+    variable rf_heads_ohm
+    return [expr {$rf_ohm_per_um * $sheet / $rf_nominal_sheet * ($length - $rf_length_loss) + $rf_heads_ohm}]
+}
+
+# Give the capacitance of a MIM of equal fingers
+proc duiren::sizing::mim_value {mim width length fingers} {
+    set fringe [dict get $mim fringe_um]
+    return [expr {[dict get $mim area_f_um2] * ($width + $fringe) * ($length + $fringe) * $fingers}]
+}
+
+# Draw RF and CF for the sized filter
+# The bar length and the MIM finger width are rounded to 0.01 um, and the
+# filter then takes their values at tt, so that the peak and gain of the
+# report are those of the drawn devices. Each corner later takes the kit's
+# sheet resistance and MIM figures of its own resistor and capacitor
+# corner.
+proc duiren::sizing::draw_filter {design tables filter} {
+    variable rf_length_loss
+    variable rf_heads_ohm
+    variable rf_ohm_per_um
+    variable rf_nominal_sheet
+    variable rf_length_min
+    variable mim_width_min
+    variable mim_width_max
+    variable mim_length
+    set sheet [dict get $tables res_sheet]
+    set mim [dict get $tables mim]
+    set length [expr {round((([dict get $filter rf] - $rf_heads_ohm) / ($rf_ohm_per_um * $sheet / $rf_nominal_sheet) + $rf_length_loss) * 100) / 100.0}]
+    if {$length < $rf_length_min} {
+        refuse centre_frequency "RF of [figure [expr {[dict get $filter rf] / 1e3}]] kOhm needs an xhigh_po bar of [figure $length] um, shorter than the $rf_length_min um that the layout draws"
+    }
+    set fringe [dict get $mim fringe_um]
+    set total [expr {[dict get $filter cf] / ([dict get $mim area_f_um2] * ($mim_length + $fringe))}]
+    set fingers [expr {max(1, int(ceil($total / ($mim_width_max + $fringe))))}]
+    set width [expr {round(($total / $fingers - $fringe) * 100) / 100.0}]
+    if {$width < $mim_width_min} {
+        refuse centre_frequency "CF of [figure [expr {[dict get $filter cf] * 1e12}]] pF needs a MIM finger of [figure $width] um, narrower than the generator's $mim_width_min um"
+    }
+    set filter [dict merge $filter [dict create rf_l $length cf_w $width cf_l $mim_length cf_nf $fingers]]
+    set filter [corner_filter $tables $filter]
+    set p [dict get [predict $design $tables [dict get $design target code]] p]
+    lassign [bandpass_peak $p [dict get $filter rf] [dict get $filter cf] [dict get $filter c_load] \
+        [dict get $filter f_peak]] f_peak gain
+
+    # Hold the drawn filter to the tolerance
+    set target [dict get $design target]
+    set tolerance [dict get $target tolerance_pct f0]
+    set miss [expr {abs($f_peak / ([dict get $target f0_mhz] * 1e6) - 1) * 100}]
+    if {$miss > $tolerance} {
+        refuse centre_frequency "the centre frequency of the drawn RF and CF reaches [figure $miss 3] % from the target [dict get $target f0_mhz] MHz, outside the tolerance of $tolerance %"
+    }
+    return [dict merge $filter [dict create f_peak $f_peak gain $gain]]
+}
+
+# Give the filter at a corner
+# A filter with drawn RF and CF takes the kit's figures of the corner; an
+# ideal one stays as it is.
+proc duiren::sizing::corner_filter {tables filter} {
+    if {![dict exists $filter rf_l]} {
+        return $filter
+    }
+    set rf [rf_value [dict get $filter rf_l] [dict get $tables res_sheet]]
+    set cf [mim_value [dict get $tables mim] [dict get $filter cf_w] [dict get $filter cf_l] [dict get $filter cf_nf]]
+    return [dict replace $filter rf $rf cf $cf]
+}
+
 # Find the peak of the band-pass near a frequency
 # A grid of 3.9 % steps over a decade each side of f0 finds the highest
 # point, and a golden-section search between its neighbours refines it to
@@ -843,6 +927,36 @@ proc duiren::sizing::bandpass_peak {p rf cf c_load f0} {
     }
     set f [expr {10.0 ** (($low + $high) / 2)}]
     return [list $f [apply $gain $p $rf $cf $c_load $f]]
+}
+
+# Give the Q of the band-pass
+# Q is the peak frequency over the bandwidth between the two points where
+# the gain falls to the peak gain over sqrt(2). Each point is bisected on
+# log10(f) within two decades of the peak to 1e-6 in frequency, and a point
+# not found there is an error, so a filter that does not select is never
+# given a Q.
+proc duiren::sizing::bandpass_q {p rf cf c_load f_peak gain} {
+    set level [expr {$gain / sqrt(2.0)}]
+    set edges {}
+    foreach far [list [expr {$f_peak / 100.0}] [expr {$f_peak * 100.0}]] {
+        set near $f_peak
+        set h [duiren::equations::magnitude [duiren::equations::bandpass $p $rf $cf $c_load [expr {2 * acos(-1) * $far}]]]
+        if {!($h < $level)} {
+            fail "the band-pass gain stays above the peak gain over sqrt(2) two decades from its peak at [figure [expr {$f_peak / 1e6}]] MHz"
+        }
+        while {abs(log10($far / $near)) > 4e-7} {
+            set middle [expr {sqrt($far * $near)}]
+            set h [duiren::equations::magnitude [duiren::equations::bandpass $p $rf $cf $c_load [expr {2 * acos(-1) * $middle}]]]
+            if {$h < $level} {
+                set far $middle
+            } else {
+                set near $middle
+            }
+        }
+        lappend edges [expr {sqrt($far * $near)}]
+    }
+    lassign $edges low high
+    return [dict create q [expr {$f_peak / ($high - $low)}] f_low $low f_high $high]
 }
 
 # Estimate the output noise of the band-pass at one corner and code
@@ -1001,6 +1115,7 @@ proc duiren::sizing::output_noise {design tables op p filter} {
 # 60 mV is that in percent, the 5 % level lies at 0.2*Vov1/A, and
 # DR = 20*log10(0.14*Vov1/vn_out).
 proc duiren::sizing::dynamic_range {design tables code filter} {
+    set filter [corner_filter $tables $filter]
     set op [operating_point $design $tables $code]
     set p [small_signal $design $tables $op]
     lassign [output_noise $design $tables $op $p $filter] vn terms
@@ -1010,6 +1125,7 @@ proc duiren::sizing::dynamic_range {design tables code filter} {
     }
     lassign [bandpass_peak $p [dict get $filter rf] [dict get $filter cf] [dict get $filter c_load] \
         [expr {[dict get $design target f0_mhz] * 1e6}]] f_peak gain
+    set selectivity [bandpass_q $p [dict get $filter rf] [dict get $filter cf] [dict get $filter c_load] $f_peak $gain]
     return [dict create dr_db [expr {20 * log10(0.14 * $vov1 / $vn)}] vn_out $vn vov1 $vov1 terms $terms op $op \
-        f_peak $f_peak gain $gain thd_pct [expr {100 * $gain * 0.06 / (4 * $vov1)}]]
+        f_peak $f_peak gain $gain q_filter [dict get $selectivity q] thd_pct [expr {100 * $gain * 0.06 / (4 * $vov1)}]]
 }

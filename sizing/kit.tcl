@@ -83,3 +83,21 @@ proc duiren::kit::mim {cap {root ""} {kit ""}} {
     }
     return [dict create area_f_um2 $area fringe_um $fringe]
 }
+
+# Give the sheet resistance of xhigh_po at a resistor corner
+# The kit's res_xhigh_po_0p35 scales its body with this figure, in Ohm per
+# square, while its heads stay fixed.
+proc duiren::kit::xhigh_sheet {res {root ""} {kit ""}} {
+    if {$res ni {nom high low}} {
+        fail "the resistor corner '$res' is not nom, high or low"
+    }
+    set path [file join [folder $root $kit] libs.tech combined continuous parameters_res_$res.spice]
+    if {![file readable $path]} {
+        fail "cannot read the kit's resistor corner $path"
+    }
+    set sheet [corner_parameter $path sw_sky130_fd_pr__res_xhigh_po_rs]
+    if {$sheet <= 0} {
+        fail "$path gives an xhigh_po sheet resistance of $sheet Ohm, which is not positive"
+    }
+    return $sheet
+}

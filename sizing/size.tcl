@@ -33,6 +33,15 @@ proc duiren::sizing::corner_cap {root corner} {
     return [dict get $corners $corner cap]
 }
 
+# Give the resistor setting of a corner
+proc duiren::sizing::corner_res {root corner} {
+    set corners [corner_table $root]
+    if {![dict exists $corners $corner res]} {
+        fail "the corner list gives no resistor setting for $corner"
+    }
+    return [dict get $corners $corner res]
+}
+
 # Give the device list of the sized cell
 # The bias is the same at every code: the code pins switch the diode units
 # of stages A and B, each unit behind its own pfet switch, and a fixed
@@ -118,6 +127,20 @@ proc duiren::sizing::write_design {design path target_path} {
         lappend lines [format "        %-4s \{%s\}" $name $device]
     }
     lappend lines "    \}" "\}"
+    if {[dict exists $design filter rf_l]} {
+        variable rf_width
+        set filter [dict get $design filter]
+        lappend lines "" "# Give the band-pass cell around it" \
+            "# X1 is the inductor, with its terminal ind on out." \
+            "set bandpass \{" \
+            "    cell duiren_bandpass" \
+            "    ports \{in out vcm iref code0 code1 code2 vdd vss\}" \
+            "    inductor \{cell [dict get $target cell] pins \{vdd vdd vss vss ind out vcm vcm iref iref code0 code0 code1 code1 code2 code2\}\}" \
+            "    devices \{" \
+            "        RF   \{model res_xhigh_po_0p35 d in g in s out b vss w $rf_width l [dict get $filter rf_l] nf 1\}" \
+            "        CF   \{model cap_mim_m3_1 d vss g out s vss b vss w [dict get $filter cf_w] l [dict get $filter cf_l] nf [dict get $filter cf_nf]\}" \
+            "    \}" "\}"
+    }
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
@@ -203,7 +226,7 @@ proc duiren::sizing::size_pair {target tables core mirror} {
     set filter ""
     if {[has_filter $target]} {
         try {
-            set filter [solve_cf $design $tt]
+            set filter [draw_filter $design $tt [solve_cf $design $tt]]
         } trap {DUIREN REFUSED} {message} {
             return [list 0 [dict create stage centre_frequency score 0 message $message]]
         }
@@ -289,6 +312,7 @@ proc duiren::sizing::main {argv} {
     foreach corner $corner_order {
         dict set tables $corner [duiren::tables::load $table_folder $corner]
         dict set tables $corner mim [duiren::kit::mim [corner_cap $root $corner]]
+        dict set tables $corner res_sheet [duiren::kit::xhigh_sheet [corner_res $root $corner]]
     }
     puts "size: tables of [llength $corner_order] corners loaded from $table_folder"
     check_lengths $target [dict get $tables tt]
@@ -454,6 +478,11 @@ proc duiren::sizing::write_report {design tables candidates refusals path target
     append text "| Series loss 1/(gm1*gm2*rds1) | [figure [duiren::equations::series_loss $p]] Ohm |\n"
     if {$bandpass} {
         append text "| RF, CF | [figure [expr {[dict get $filter rf] / 1e3}]] kOhm, [figure [expr {[dict get $filter cf] * 1e12}]] pF |\n"
+        if {[dict exists $filter rf_l]} {
+            append text "| RF as drawn | one res_xhigh_po_0p35 bar of [figure [dict get $filter rf_l]] um |\n"
+            append text "| CF as drawn | cap_mim_m3_1, [dict get $filter cf_nf] of [figure [dict get $filter cf_w]] by [figure [dict get $filter cf_l]] um |\n"
+            append text "| Filter Q at tt | [figure [dict get [bandpass_q $p [dict get $filter rf] [dict get $filter cf] [dict get $filter c_load] [dict get $filter f_peak] [dict get $filter gain]] q] 3] |\n"
+        }
         append text "| Peak gain at tt | [figure [dict get $filter gain] 3] |\n"
     }
     append text "\n"
@@ -501,7 +530,7 @@ proc duiren::sizing::write_report {design tables candidates refusals path target
 
     append text "## Every corner at codes [join $report_codes {, }]\n\n"
     if {$bandpass} {
-        append text "| Corner | Code | L (uH) | Q | V(x) (V) | Vov1 (V) | MB1 headroom (V) | MB2 headroom (V) | f0 (MHz) | Peak gain | Output noise (uV) | THD estimate at 60 mV (%) | DR estimate (dB) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n"
+        append text "| Corner | Code | L (uH) | Q | V(x) (V) | Vov1 (V) | MB1 headroom (V) | MB2 headroom (V) | f0 (MHz) | Peak gain | Filter Q | Output noise (uV) | THD estimate at 60 mV (%) | DR estimate (dB) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n"
     } else {
         append text "| Corner | Code | L (uH) | Q | V(x) (V) | Vov1 (V) | MB1 headroom (V) | MB2 headroom (V) |\n| --- | --- | --- | --- | --- | --- | --- | --- |\n"
     }
@@ -513,7 +542,7 @@ proc duiren::sizing::write_report {design tables candidates refusals path target
             append text "| $corner | $c | [figure [expr {[dict get $figures l_h] * 1e6}]] | [figure [dict get $figures q] 3] | [figure [dict get $o vx] 3] | [figure [dict get $o vov1] 3] | [figure [dict get $o headroom_mb1] 3] | [figure [dict get $o headroom_mb2] 3] |"
             if {$bandpass} {
                 set dr [dynamic_range $design $t $c $filter]
-                append text " [figure [expr {[dict get $dr f_peak] / 1e6}] 3] | [figure [dict get $dr gain] 3] | [figure [expr {[dict get $dr vn_out] * 1e6}] 3] | [figure [dict get $dr thd_pct] 3] | [figure [dict get $dr dr_db] 3] |"
+                append text " [figure [expr {[dict get $dr f_peak] / 1e6}] 3] | [figure [dict get $dr gain] 3] | [figure [dict get $dr q_filter] 3] | [figure [expr {[dict get $dr vn_out] * 1e6}] 3] | [figure [dict get $dr thd_pct] 3] | [figure [dict get $dr dr_db] 3] |"
             }
             append text "\n"
         }

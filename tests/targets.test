@@ -98,6 +98,8 @@ proc target_file {name target} {
 set tables {}
 foreach corner $duiren::sizing::corner_order {
     dict set tables $corner [duiren::tables::load $tables_folder $corner]
+    dict set tables $corner mim [duiren::kit::mim [duiren::sizing::corner_cap $duiren::root $corner]]
+    dict set tables $corner res_sheet [duiren::kit::xhigh_sheet [duiren::sizing::corner_res $duiren::root $corner]]
 }
 set tt [dict get $tables tt]
 puts "targets.test: tables of [dict size $tables] corners loaded"
