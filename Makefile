@@ -9,6 +9,7 @@ VENV ?= build/venv
 export PDK_ROOT PDK
 
 CELLS := duiren_inductor
+NETLISTS := duiren_inductor duiren_bandpass
 BENCHES := inductor_ac inductor_code operating_point
 SIZING := sizing/size.tcl sizing/engine.tcl sizing/kit.tcl sizing/equations.tcl sizing/tables.tcl
 
@@ -64,7 +65,7 @@ refresh-schematics: schematics
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 
 # Netlist the cells
-netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
+netlist: $(NETLISTS:%=$(BUILD)/netlist/%.spice)
 
 $(BUILD)/netlist/%.spice: $(SCHEMATIC_INPUTS) xschem/netlist.tcl xschem/xschemrc
 	mkdir -p $(@D)

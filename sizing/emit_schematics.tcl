@@ -8,11 +8,12 @@ set xschem_version 3.4.7
 # List the pins of the known cells in port order
 set known_ports {
     duiren_inductor {vdd vss ind vcm iref code0 code1 code2}
+    duiren_bandpass {in out vcm iref code0 code1 code2 vdd vss}
 }
 
 # Give the port directions
 # A net that is not listed is inout.
-set port_dirs {iref in vcm out code0 in code1 in code2 in}
+set port_dirs {iref in vcm out code0 in code1 in code2 in in in out out}
 set device_fields {block model d g s b w l nf}
 
 # Give the kit's symbols and sizes
@@ -81,6 +82,11 @@ proc read_design {path} {
         fail "design file '$path' does not set the variable 'design'"
     }
     set design [$child eval {set design}]
+    global bandpass_raw
+    set bandpass_raw {}
+    if {[$child eval {info exists bandpass}]} {
+        set bandpass_raw [$child eval {set bandpass}]
+    }
     interp delete $child
     return $design
 }
@@ -357,15 +363,22 @@ proc label {x y side net n} {
 
 # Draw the schematic of a block
 proc block_schematic {design block} {
-    global models fet_pins mim_pins res_pins
     set cell [dict get $design cell]
     set info [dict get $design blocks $block]
     set subcell [dict get $info cell]
     set text [header]
     append text "T {[note "block $block, cell $subcell" $cell [dict get $design code]]} -400 -360 0 0 0.3 0.3 {}\n"
     append text [port_column [dict get $info ports] -400 -280]
-    set i 0
-    set n 0
+    append text [draw_devices $design $block 0 0]
+    return $text
+}
+
+# Draw the devices of a block
+# The devices go in rows of four from the first place given, and the labels
+# are numbered on from the count given.
+proc draw_devices {design block i n} {
+    global models fet_pins mim_pins res_pins
+    set text ""
     dict for {name device} [dict get $design devices] {
         if {[dict get $device block] ne $block} {
             continue
@@ -411,6 +424,84 @@ proc block_schematic {design block} {
             append text [label [expr {$x + $dx}] [expr {$y + $dy}] $side [dict get $device $terminal] $n]
         }
     }
+    return $text
+}
+
+# Check the band-pass cell
+# Its RF and CF are checked as the devices of a block, and its inductor
+# instance must join every pin of the inductor to a net of the band-pass.
+proc check_bandpass {bandpass design path} {
+    global known_ports
+    if {![is_dict $bandpass]} {
+        fail "in '$path': 'bandpass' is not a dict"
+    }
+    foreach key {cell ports inductor devices} {
+        if {![dict exists $bandpass $key]} {
+            fail "in '$path': bandpass has no '$key' entry"
+        }
+    }
+    set cell [dict get $bandpass cell]
+    if {![dict exists $known_ports $cell] || [dict get $bandpass ports] ne [dict get $known_ports $cell]} {
+        fail "in '$path': the band-pass cell '$cell' must have the ports [dict get $known_ports duiren_bandpass]"
+    }
+    set inductor [dict get $bandpass inductor]
+    if {![is_dict $inductor] || ![dict exists $inductor cell] || ![dict exists $inductor pins]
+            || [dict get $inductor cell] ne [dict get $design cell] || ![is_dict [dict get $inductor pins]]} {
+        fail "in '$path': the band-pass inductor must name the cell [dict get $design cell] and its pins"
+    }
+    set pins [dict get $inductor pins]
+    if {[lsort [dict keys $pins]] ne [lsort [dict get $design ports]]} {
+        fail "in '$path': the band-pass inductor joins the pins [dict keys $pins], not [dict get $design ports]"
+    }
+    set nets [dict values $pins]
+    dict for {pin net} $pins {
+        if {$net ni [dict get $bandpass ports]} {
+            fail "in '$path': the band-pass inductor joins its pin $pin to '$net', which is not a port of '$cell'"
+        }
+    }
+    set devices {}
+    dict for {name device} [dict get $bandpass devices] {
+        if {![is_dict $device]} {
+            fail "in '$path': band-pass device '$name' is not a dict of fields"
+        }
+        dict set devices $name [dict merge $device {block filter}]
+    }
+    set used {}
+    dict for {name device} $devices {
+        foreach terminal {d g s b} {
+            if {[dict exists $device $terminal] && [dict get $device $terminal] in [dict get $bandpass ports]} {
+                lappend used [dict get $device $terminal]
+            }
+        }
+    }
+    set used [lsort -unique $used]
+    set filter [check_design [dict create cell $cell code [dict get $design code] ports $used \
+        blocks [dict create filter [dict create cell ${cell}_filter ports $used]] \
+        devices $devices] $path]
+    foreach port [dict get $bandpass ports] {
+        if {$port ni $used && $port ni $nets} {
+            fail "in '$path': port '$port' of '$cell' reaches neither the inductor nor RF or CF"
+        }
+    }
+    return [dict create cell $cell code [dict get $design code] ports [dict get $bandpass ports] pins $pins \
+        inductor [dict get $inductor cell] inductor_ports [dict get $design ports] devices [dict get $filter devices]]
+}
+
+# Draw the schematic of the band-pass cell
+proc bandpass_schematic {bandpass} {
+    set cell [dict get $bandpass cell]
+    set text [header]
+    append text "T {[note "band-pass cell $cell, the inductor x1 with RF and CF" $cell [dict get $bandpass code]]} -400 -360 0 0 0.3 0.3 {}\n"
+    append text [port_column [dict get $bandpass ports] -400 -280]
+    set n 0
+    append text "C {[dict get $bandpass inductor].sym} 0 0 0 0 {name=x1}\n"
+    set pins [dict get $bandpass pins]
+    dict for {port place} [symbol_pins [dict get $bandpass inductor_ports]] {
+        lassign $place dx dy side
+        incr n
+        append text [label $dx $dy $side [dict get $pins $port] $n]
+    }
+    append text [draw_devices [dict create devices [dict get $bandpass devices]] filter 8 $n]
     return $text
 }
 
@@ -519,6 +610,15 @@ dict for {block info} [dict get $design blocks] {
 }
 dict set files $cell.sch [top_schematic $design]
 dict set files $cell.sym [symbol $design $cell [dict get $design ports] "symbol of the top cell, for the testbenches"]
+
+# Build the band-pass cell
+# A design file without a band-pass (an inductor target) gives none.
+if {$bandpass_raw ne ""} {
+    set bandpass [check_bandpass $bandpass_raw $design $design_path]
+    set bandpass_cell [dict get $bandpass cell]
+    dict set files $bandpass_cell.sch [bandpass_schematic $bandpass]
+    dict set files $bandpass_cell.sym [symbol $bandpass $bandpass_cell [dict get $bandpass ports] "symbol of the band-pass cell, for the testbenches"]
+}
 
 # Write the files
 if {[catch {file mkdir $outdir} message]} {
