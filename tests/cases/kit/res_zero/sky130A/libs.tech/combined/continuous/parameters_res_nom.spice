@@ -1,0 +1,2 @@
+* Duiren test case for tests/filter.test: an xhigh_po sheet resistance of zero
+.param sw_sky130_fd_pr__res_xhigh_po_rs = {0.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)
