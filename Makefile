@@ -27,6 +27,9 @@ BUILD := build
 SCHEMATICS := xschem
 SCHEMATIC_INPUTS := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIG := signoff/duiren.toml
+# Draw the band-pass cell for this target only, because a user's target may
+# be an inductor alone, whose design.tcl has no band-pass to draw.
+CELLS += duiren_bandpass
 else
 OWN_TARGET := yes
 BUILD := build/targets/$(TARGET_NAME)
@@ -91,6 +94,9 @@ layout: $(CELLS:%=$(BUILD)/gds/%.gds)
 $(BUILD)/gds/%.gds: layout/%.tcl layout/*.tcl $(BUILD)/sizing/design.tcl
 	mkdir -p $(BUILD)/layout $(BUILD)/gds
 	cd $(BUILD)/layout && DUIREN_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
+
+# Place the inductor's own layout in the band-pass cell
+$(BUILD)/gds/duiren_bandpass.gds: $(BUILD)/gds/duiren_inductor.gds
 
 # Write the sign-off configuration of a user's target
 config: $(CONFIG)
