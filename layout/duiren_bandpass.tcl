@@ -253,7 +253,9 @@ proc layout_main {cellname} {
 
     # Stack the rows down from the inductor's ring
     # A tap bar lies between rows, and each row's bottom plates reach the
-    # bar or the ring side below it.
+    # bar or the ring side below it. The row under a bar keeps 1.5 um from
+    # it, because the ties of the row above reach the bar's lower edge on
+    # metal3 and a MIM must keep 1.34 um from other metal3 (capm.11).
     set y [expr {$band_top - $margin}]
     set row_places {}
     set cf_bars {}
@@ -261,7 +263,7 @@ proc layout_main {cellname} {
         if {$row_places ne ""} {
             set y [expr {$y - $margin - $ring_width}]
             lappend cf_bars $y
-            set y [expr {$y - $margin}]
+            set y [expr {$y - [duiren::u 1.5]}]
         }
         lassign [dict get $mim bbox] bx0 by0 bx1 by1
         set y [expr {$y - ($bx1 - $bx0)}]
