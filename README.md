@@ -1,13 +1,13 @@
 # Duiren
 
-Duiren sizes gyrator-C active inductors on SKY130 and builds tunable band-pass filters from them. The inductor is the MOSFET-only grounded inductor of the paper on a MOSFET-based parallel inductance simulator. Two thick-oxide NMOS transconductors and a grounded MOS capacitor make the gyrator, and a mirror from an external 2 uA reference biases it from a 3.3 V supply. The inductor cell is drawn in Magic, checked in DRC and LVS, extracted, and simulated over the eleven sign-off corners. The band-pass cell is not built yet.
+Duiren sizes gyrator-C active inductors on SKY130 and builds tunable band-pass filters from them. The inductor is the MOSFET-only grounded inductor of the paper on a MOSFET-based parallel inductance simulator. Two thick-oxide NMOS transconductors and a grounded MOS capacitor make the gyrator, and a mirror from an external 2 uA reference biases it from a 3.3 V supply. The inductor cell is drawn in Magic, checked in DRC and LVS, extracted, and simulated over the eleven sign-off corners. The band-pass cell is drawn around it, checked in DRC and LVS and extracted, but its benches are not built yet.
 
 ## State of the project
 
 | Cell | Contents | State |
 | --- | --- | --- |
 | `duiren_inductor` | Grounded inductor with the 3-bit tuning code, `vcm` replica, filtered bias | Sized by the engine from `targets/bandpass_5mhz.tcl`, laid out, clean in DRC, LVS and extraction, L and Q predicted within 3.3 % and 6.0 % of the extracted cell at every corner (the inductor_ac runs of `signoff sim` at each corner on 25 December 2026, in the sizing guide, section Prediction against the extracted cell) |
-| `duiren_bandpass` | Band-pass filter built on the inductor | Not built yet |
+| `duiren_bandpass` | Band-pass filter built on the inductor | Laid out around the inductor, clean in DRC, LVS and extraction (see Layout). Its AC, THD, noise and supply benches are not built yet |
 
 The open items stand in `signoff/pending`, one row each. Until that list is empty, sign-off ends SIGNOFF OPEN and no release is cut. The sizing engine is described in `doc/sizing.md`, the device tables that it reads in `doc/characterisation.md`, and the first hand sizing of the inductor in `doc/hand_sizing.md`.
 
@@ -23,6 +23,35 @@ The open items stand in `signoff/pending`, one row each. Until that list is empt
 | code0, code1, code2 | input | Tuning code, 3.3 V logic, code = 4*code2 + 2*code1 + code0, nominal code 4 |
 
 Every code from 0 to 7 is a setting that you may select. Each step of the code raises both bias currents of the gyrator by 20 to 31 %, and I1 runs from 3.56 uA at code 0 to 16.9 uA at code 7 (an operating point of the committed schematic at tt, 25 December 2026), so L at 1 MHz falls and the centre frequency of a band-pass rises with the code. Tie every code pin to vdd or vss, because an open pin leaves its switch undefined.
+
+## Pins of `duiren_bandpass`
+
+| Pin | Direction | Description | Place in the layout |
+| --- | --- | --- | --- |
+| in | input | Filter input, DC level at `vcm` | Bottom edge, metal3 |
+| out | output | Filter output, the inductor terminal, 100 fF load assumed | Bottom edge, metal3 |
+| vcm | output | DC level of the inductor terminal | Bottom edge, metal3 |
+| iref | input | Reference current, 2 uA into the pin | Bottom edge, metal3 |
+| code0, code1, code2 | input | Tuning code, as on the inductor | Top edge, metal3 |
+| vdd | supply | 3.3 V | Top edge, metal1 on the N+ ring |
+| vss | supply | Ground and substrate | Bottom edge, metal1 on the P+ ring |
+
+Drive `in` from a stage that sits at `vcm`, because RF carries any DC offset into the inductor.
+
+## Layout
+
+`make layout` draws the cells in Magic with the kit's device generators and writes their GDS and LEF. Sign-off holds the committed LEF in `lef/` equal to a fresh build.
+
+The band-pass cell places the inductor's own layout as the instance x1 and adds a band along its bottom side. CF lies in that band as a row of MIM fingers turned to run along the side, left of the inductor's `ind` pin. Its top plates join `out` on metal4 and its bottom plates are tied to the P+ ring. RF is one xhigh_po bar with a closed ring of its own, between CF and `ind`. A P+ tap ring tied to `vss` surrounds the band and is closed at the top by the inductor's own ring. The inductor's `ind`, `vcm` and `iref` pins run on through the band on metal3 to the bottom edge, where `ind` becomes `out`. A CF that is too long for one row is split into rows with a tap bar between them, and an RF that does not fit beside CF goes into the nearest wider gap between the bottom pins.
+
+| Cell | Size | Area |
+| --- | --- | --- |
+| `duiren_inductor` | 270.21 x 79.225 um | 21457 um2 |
+| `duiren_bandpass` | 270.21 x 98.525 um | 26667 um2 |
+
+The areas are the figures of `signoff run signoff/duiren.toml --only drc,lvs,pex` on 25 December 2026, on the layout of commit 38acca8, in which both cells passed DRC, LVS and extraction. The sizes are those that the layout scripts print. The band-pass cell is over the 15000 um2 stretch row, because the inductor alone takes 21457 um2. Note that the extracted MIM fingers of CF carry W and L exchanged against the schematic, because the fingers are turned. LVS compares their area. The kit's model gives the same capacitance either way, and only its plate resistance changes, from 0.02 to 0.08 ohm a finger.
+
+Only the committed target draws the band-pass cell. With `TARGET=targets/mine.tcl`, `make layout` draws the inductor alone, because an inductor target has no band-pass to draw and the sign-off configuration of a user's target lists no band-pass layout.
 
 ## Tools
 
