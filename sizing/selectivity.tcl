@@ -3,6 +3,12 @@
 
 source [file join [file dirname [file normalize [info script]]] size.tcl]
 
+# Take the worst cases at the ends and middle of the code map
+# The study weighs many targets, so each is judged at codes 0, 4 and 7
+# only, where the sizing report of the committed target finds its worst
+# THD, dynamic range and headroom.
+set duiren::sizing::report_codes {0 4 7}
+
 namespace eval duiren::selectivity {
     variable columns {
         variant core mirror nf1 nf2 c1_pf cf_pf rf_kohm gm1_us gm2_us q_1mhz filter_q gain

@@ -10,6 +10,6 @@ vcode1 code1 0 {code1*vdd}
 vcode2 code2 0 {code2*vdd}
 x1 vdd 0 out vcm iref code0 code1 code2 duiren_inductor
 vin in 0 dc {vin_dc} ac 1 sin({vin_dc} {amp} {freq})
-rf in out 20k
+rf in out {rf}
 cf out 0 {cf}
 cload out 0 100f

@@ -38,13 +38,13 @@ proc corner_setup {corner} {
 
 # Write the setup of one run
 proc write_setup {folder corner code amp freq} {
-    global kit cf
+    global kit cf rf
     lassign [corner_setup $corner] process temp
     set handle [open [file join $folder setup.spice] w]
     puts $handle "* Corner and bias of one trial run"
     puts $handle ".lib $kit $process"
     puts $handle ".temp $temp"
-    puts $handle ".param code0=[expr {$code & 1}] code1=[expr {($code >> 1) & 1}] code2=[expr {($code >> 2) & 1}] cf=$cf amp=$amp freq=$freq"
+    puts $handle ".param code0=[expr {$code & 1}] code1=[expr {($code >> 1) & 1}] code2=[expr {($code >> 2) & 1}] cf=$cf rf=$rf amp=$amp freq=$freq"
     puts $handle ".csparam freq_hz = $freq"
     close $handle
 }
@@ -297,19 +297,21 @@ proc bisect {folder corner code f0 lo hi steps} {
 }
 
 # Run every case and tabulate
-if {[llength $argv] < 5 || [lindex $argv 0] ni {ac full} || ![string is double -strict [lindex $argv 1]]} {
-    puts stderr "usage: tclsh xschem/tb/trial/run_tuning_code.tcl ac|full CF_PF CELL NAME CORNER ..."
+if {[llength $argv] < 6 || [lindex $argv 0] ni {ac full} || ![string is double -strict [lindex $argv 1]]
+        || ![string is double -strict [lindex $argv 2]]} {
+    puts stderr "usage: tclsh xschem/tb/trial/run_tuning_code.tcl ac|full CF_PF RF_KOHM CELL NAME CORNER ..."
     exit 2
 }
-lassign $argv stage cf cell trial
+lassign $argv stage cf rf cell trial
 set cf ${cf}p
+set rf ${rf}k
 if {![file isfile $cell]} {
     puts stderr "trial: no cell netlist $cell"
     exit 2
 }
 set columns {f0_mhz peak_gain vn_out_uv vn_in_uv thd_pct a5_mv dr_db a5_first_mv dr_first_db m1_vov mb1_headroom mb2_headroom idd_ua offset_mv vcm_dc}
 file mkdir [file join build trial_tuning_code $trial]
-foreach corner [lrange $argv 4 end] {
+foreach corner [lrange $argv 5 end] {
     set table [file join build trial_tuning_code $trial ${stage}_$corner.tsv]
     set handle [open $table w]
     puts $handle [join [list corner code {*}$columns status scan] \t]

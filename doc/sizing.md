@@ -153,11 +153,12 @@ The figures below come from the `make size` run of 25 December 2026 on the commi
 | M1 | 4 fingers of 4/8 um |
 | M2 | 12 fingers of 4/8 um |
 | C1 | 2 fingers of 18.1/20 um MOS-cap, 2.093 pF |
-| CF | 1.939 pF |
+| RF | one res_xhigh_po_0p35 bar of 2.74 um, 20.0 kOhm at tt |
+| CF | cap_mim_m3_1, 2 fingers of 15.92 by 30 um, 1.938 pF at tt |
 | MB1, MBR | 5 fingers of 16/8 um each |
 | MB2 | 11 fingers of 4/8 um |
 
-At tt and code 4, gm1 is 57.05 uS and gm2 154.8 uS (gm1/gm2 = 0.369), and the peak gain of the band-pass is 0.222. Across the corners at code 4, L at 1 MHz runs from 201.6 uH (ff_cold) to 461.2 uH (ss_hot) and Q from 1.87 (fs_hot) to 2.86 (sf_cold).
+At tt and code 4, gm1 is 57.05 uS and gm2 154.8 uS (gm1/gm2 = 0.369), and the band-pass has a filter Q of 0.411 and a peak gain of 0.222 (section Selectivity). Across the corners at code 4, L at 1 MHz runs from 201.6 uH (ff_cold) to 461.2 uH (ss_hot) and Q from 1.87 (fs_hot) to 2.86 (sf_cold).
 
 | Core L (um) | Mirror L (um) | Outcome |
 | --- | --- | --- |
@@ -167,7 +168,32 @@ At tt and code 4, gm1 is 57.05 uS and gm2 154.8 uS (gm1/gm2 = 0.369), and the pe
 | 8 | 4 | Refused, V(x) of 3.12 V at tt and code 6 leaves MB1 0.18 V |
 | 8 | 8 | 4 and 12 fingers, worst DR estimate 49.5 dB (ff_cold, code 0), least headroom 0.15 V (fs_hot, code 7) |
 
-At a core L of 4 um, Vov1 of 0.3 V at code 4 takes a single M1 finger, and at the upper codes VGS1 + VGS2 then leaves MB1 too little of the supply, so only the 8/8 um pair passes. The worst estimates of the report are THD of 2.61 % (sf_cold, code 0), 2.39 points under the 5 % row, and a dynamic range of 49.5 dB (ff_cold, code 0), 0.5 dB under the 50 dB row. The trial over the coded bias (`doc/reports/trial_tuning_code.md`, run of 25 December 2026) measured this sizing on the schematic with ideal RF and CF at 2.61 % and 50.42 dB at ff_cold and code 0, so there the THD estimate matches and the dynamic-range estimate reads 0.9 dB low. Over the fifteen cases of the trial the estimate reads THD 0 to 0.6 points high and the dynamic range 0.9 to 2.6 dB low (see Known limits).
+At a core L of 4 um, Vov1 of 0.3 V at code 4 takes a single M1 finger, and at the upper codes VGS1 + VGS2 then leaves MB1 too little of the supply, so only the 8/8 um pair passes. The engine sizes CF ideal for the centre frequency, then draws RF as one xhigh_po bar and CF as MIM fingers rounded to 0.01 um, and every corner takes the kit's sheet resistance and MIM figures of its own resistor and capacitor corner (so CF is about 12 % low at ff_cold and 12 % high at ss_hot). With the drawn RF and CF, the worst estimates of the report are THD of 2.93 % (ff_cold, code 0), 2.07 points under the 5 % row, and a dynamic range of 49.5 dB (ff_cold, code 0), 0.5 dB under the 50 dB row. The trial over the coded bias (`doc/reports/trial_tuning_code.md`, run of 25 December 2026) measured this sizing on the schematic with ideal RF and CF at their nominal values at 2.61 % and 50.42 dB at ff_cold and code 0, where the estimate with the same ideal filter read 2.61 % and 49.5 dB, so there the THD estimate matches and the dynamic-range estimate reads 0.9 dB low. Over the fifteen cases of the trial the estimate reads THD 0 to 0.6 points high and the dynamic range 0.9 to 2.6 dB low (see Known limits).
+
+## Selectivity
+
+The filter selects only as far as the inductor's loss allows. With RF from `in` to `out`, CF and the inductor at `out`, the filter Q is w0*CF/(G + g), with G = 1/RF and g the conductance of the inductor at f0 (gm2 + gmb2 and the series loss seen there). Because w0^2 = 1/(L*CF), this is 1/(w0*L*(G + g)). At L = 300 uH and 5 MHz, w0*L is 9.4 kOhm, so a filter Q of 1 needs G + g under 106 uS. RF of 20 kOhm alone takes 50 uS of that, and gm2 + gmb2 of the committed target (196 uS) takes all of it and more, which gives a filter Q of 0.41 at tt and code 4 by the sizing report. A smaller gm2 for the same L needs a smaller C1 for the same gm1, so the Q at 1 MHz rises, while the series loss 1/(gm1*gm2*rds) rises too. The gyrator's intrinsic gain bounds the product of the two, so the Q at 1 MHz peaks near 3.
+
+`sizing/selectivity.tcl` sizes variants of the committed target as `make size` does (every length pair, the same choice), at codes 0, 4 and 7, and tabulates the filter Q and peak gain at tt and code 4 with the worst THD and dynamic-range estimates:
+
+    tclsh sizing/selectivity.tcl targets/bandpass_5mhz.tcl tests/cases/char targets/selectivity_variants.txt build/selectivity.tsv
+
+The variants in `targets/selectivity_variants.txt` span I1 of 5, 7, 9 and 11 output fingers, I2 of 2, 3, 4, 6 and 11, RF of 20, 30 and 50 kOhm and a Q at 1 MHz of 2.0, 2.4, 2.8 and 3.2, 240 in all. The run of 25 December 2026, in four parts of 60 variants, gave these figures for a few of them. By the estimate, a row holds when the worst THD estimate is 5 % or less and the worst dynamic-range estimate 50 dB or more, at every corner and at codes 0, 4 and 7.
+
+| Variant (I1, I2 fingers, RF, Q at 1 MHz) | Filter Q | Peak gain | Worst THD estimate | Worst DR estimate | Supply at code 7 |
+| --- | --- | --- | --- | --- | --- |
+| 5, 11, 20 kOhm, 2.4 (committed) | 0.41 | 0.222 | 2.93 % | 49.5 dB | 87.4 uA |
+| 9, 4, 30 kOhm, 3.2 (built and withdrawn) | 0.67 | 0.223 | 2.90 % | 51.2 dB | 90.9 uA |
+| 9, 4, 50 kOhm, 3.2 | 0.74 | 0.147 | 2.00 % | 50.8 dB | 90.9 uA |
+| 11, 2, 50 kOhm, 3.2 | 0.79 | 0.157 | 2.64 % | 51.1 dB | 97.7 uA |
+| 7, 2, 30 kOhm, 3.2 | 1.20 | 0.381 | 4.19 % | 48.7 dB | 70.3 uA |
+| 5, 2, 50 kOhm, 3.2 | 1.55 | 0.295 | 3.82 % | 47.5 dB | 56.6 uA |
+
+No variant with a filter Q of 1 or more holds the dynamic-range row even by the estimate (the best of them reaches 48.7 dB). The highest filter Q that holds both rows by the estimate is 0.79. Every variant above 0.45 needs I2 under eleven fingers, because gm2 must fall.
+
+The candidate in the second row was built: sized, laid out clean in DRC, LVS and extraction, and run through the trial over the coded bias on its schematic (`doc/reports/trial_tuning_code.md`, section A candidate of the selectivity study). THD at 60 mV measured 5.3 to 7.6 % at code 0, where the estimate gave 2.90 %, and the dynamic range at code 4 fell to 46.4 to 48.7 dB. With I2 at 7.5 uA (3.2 uA at code 0) the distortion comes from the I2 side, which the engine's THD estimate (HD2 of M1) leaves out, so the estimates of the study cannot be trusted for any variant with a smaller I2. The candidate was withdrawn, and the committed target stays at a filter Q of 0.41 and a peak gain of 0.222 by the estimate. A filter Q of 1 is therefore out of reach with the binding rows held: the study's estimates miss the dynamic-range row above a Q of 0.79, and the one candidate above 0.41 that was simulated misses the THD row. A Q at 1 MHz held by a cascoded M1 (a higher intrinsic gain) or a lower RF loss at a larger area would be the next levers; neither was tried.
+
+Note that the study's figures take RF and CF at the kit's corner values, while the report of the committed target before this change took them ideal (2.61 % of THD there).
 
 ## Prediction against the extracted cell
 

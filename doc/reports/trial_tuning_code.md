@@ -8,8 +8,8 @@ The band-pass is built around the cell in `xschem/tb/trial/bandpass_code.spice`,
 
 | Element | Value |
 | --- | --- |
-| RF, `in` to `out` | 20 kOhm, ideal |
-| CF, `out` to `vss` | ideal; 1.939 pF for the committed cell (the engine's CF), 2.6 pF for the two hand-written attempts (the CF of the first build) |
+| RF, `in` to `out` | ideal; 20 kOhm, and 30.03 kOhm for the candidate of the selectivity study |
+| CF, `out` to `vss` | ideal; 1.939 pF for the committed cell (the engine's CF), 2.6 pF for the two hand-written attempts (the CF of the first build), 2.767 pF for the candidate |
 | Load on `out` (`ind`) | 100 fF, ideal |
 | `in` | DC at V(vcm), set from an operating point before each analysis, plus the stimulus |
 | `iref` | 2 uA from `vdd` at every code |
@@ -23,14 +23,14 @@ The band-pass is built around the cell in `xschem/tb/trial/bandpass_code.spice`,
 - a5 is the first crossing of 5 % from below: THD is scanned at 70, 80, 100, 130, 170, 220, 300, 400, 530 and 700 mV and 1 V up to the first point over 5 %, and six steps of bisection are made between that point and the one before it. The dynamic range is 20*log10(a5/sqrt(2)/vn_in). The runner also bisects eight times between 60 mV and 1 V, as the first bench plan did; at code 0 and -40 C that search ends at 1 V ("capped"), because THD falls again above its first crossing, so only the first-crossing figure counts.
 - The res and cap parts of the corners do not apply, because RF and CF are ideal; the process and temperature come from the corner name.
 
-The runs were made on 25 December 2026 with these commands from the project root, after `make all` had written `build/netlist/duiren_inductor.spice`, which was copied to `build/trial_cell_committed.spice` first. Each run folder is `build/trial_tuning_code/NAME/CORNER_codeN/`, and each table is `build/trial_tuning_code/NAME/full_CORNER.tsv` or `ac_CORNER.tsv`.
+The runs were made on 25 December 2026 with these commands from the project root (the runner then took RF as a fixed 20 kOhm; it now takes RF in kOhm as its third argument, and the commands are given in that form), after `make all` had written `build/netlist/duiren_inductor.spice`, which was copied to `build/trial_cell_committed.spice` first. Each run folder is `build/trial_tuning_code/NAME/CORNER_codeN/`, and each table is `build/trial_tuning_code/NAME/full_CORNER.tsv` or `ac_CORNER.tsv`.
 
 | Run | Command | Corners |
 | --- | --- | --- |
-| C1 to C5 | `tclsh xschem/tb/trial/run_tuning_code.tcl full 1.939 build/trial_cell_committed.spice chosen CORNER`, one process a corner | tt, ss_cold, ff_cold, ss_hot, ff_hot |
-| C6 | `tclsh xschem/tb/trial/run_tuning_code.tcl ac 1.939 build/trial_cell_committed.spice chosen tt_cold tt_hot sf_cold sf_hot fs_cold fs_hot` | the other six, operating point, AC and noise only |
-| A1 | `tclsh xschem/tb/trial/run_tuning_code.tcl full 2.6 xschem/tb/trial/attempt_common_map.spice attempt_common_map ff_cold` | ff_cold |
-| A2 | `tclsh xschem/tb/trial/run_tuning_code.tcl full 2.6 xschem/tb/trial/attempt_i2_only.spice attempt_i2_only ff_cold` | ff_cold |
+| C1 to C5 | `tclsh xschem/tb/trial/run_tuning_code.tcl full 1.939 20 build/trial_cell_committed.spice chosen CORNER`, one process a corner | tt, ss_cold, ff_cold, ss_hot, ff_hot |
+| C6 | `tclsh xschem/tb/trial/run_tuning_code.tcl ac 1.939 20 build/trial_cell_committed.spice chosen tt_cold tt_hot sf_cold sf_hot fs_cold fs_hot` | the other six, operating point, AC and noise only |
+| A1 | `tclsh xschem/tb/trial/run_tuning_code.tcl full 2.6 20 xschem/tb/trial/attempt_common_map.spice attempt_common_map ff_cold` | ff_cold |
+| A2 | `tclsh xschem/tb/trial/run_tuning_code.tcl full 2.6 20 xschem/tb/trial/attempt_i2_only.spice attempt_i2_only ff_cold` | ff_cold |
 
 ## The three maps
 
@@ -114,6 +114,30 @@ So the committed map meets the THD row with a wide margin and the dynamic-range 
 - The sizing report's estimates are conservative at every one of the fifteen cases: THD 0 to 0.6 points high and the dynamic range 0.9 to 2.6 dB low.
 - The tuning-ratio row needs L at code 0 over L at code 7, at 1 MHz, of 3. The Duiren architecture (section Bias and tuning code) expects L to fall faster than 1/k. It does not here: the span of currents is 4.33, and the inductor_code bench on the extracted cell gave a ratio of L of 3.49 (ff_hot) to 4.45 (ss_cold) in the sign-off run of the clean-clone CI of 25 December 2026 (commit c952635), so L falls about as 1/k at -40 C and more slowly at 125 C. The narrower span still meets the row at every corner. If L scales as the span to the power that ff_hot shows (ln 3.49/ln 4.33 = 0.85), a span under 3.6 would miss the row there.
 - The levers still open for the dynamic range at code 0, which has 0.42 dB of margin here: a larger CP (the engine gives 0.66 dB more at ff_cold and code 0 for a CP 80 um wide in place of 17 um, at about 1300 um² more area), or switching M1 and MR fingers with the code so that Vov1 holds at code 0. Neither was built.
+
+## A candidate of the selectivity study
+
+The selectivity study of the sizing guide (section Selectivity) proposed a target with a higher filter Q: nine output fingers for I1, four for I2, a Q at 1 MHz of 3.2 and RF of 30 kOhm. The engine sized it with a core L of 4 um (M1 three fingers, M2 six, C1 2.432 pF, CF 2.767 pF) and estimated a filter Q of 0.67, a worst THD of 2.90 % and a worst dynamic range of 51.2 dB (ff_cold, code 0). It was laid out (DRC, LVS and extraction clean in `signoff run signoff/duiren.toml --only drc,lvs,pex`, the inductor 17442 um2), and on its extracted cell the inductor_code bench gave a tuning ratio of 4.96 to 5.64 and inductor_ac L and Q errors of 1.9 to 10.5 % and 7.3 to 13.3 %. Its schematic was then run through this trial:
+
+| Run | Command |
+| --- | --- |
+| S1 to S5 | `tclsh xschem/tb/trial/run_tuning_code.tcl full 2.767 30.03 build/trial_cell_sized.spice sized CORNER`, for tt, ss_cold, ff_cold, ss_hot and ff_hot, with the candidate's cell netlist copied to `build/trial_cell_sized.spice` |
+| S6 | `tclsh xschem/tb/trial/run_tuning_code.tcl ac 2.767 30.03 build/trial_cell_sized.spice sized tt_cold tt_hot sf_cold sf_hot fs_cold fs_hot` |
+
+| Corner | Code | f0 (MHz) | Peak gain | vn_in (uV) | Vov1 (V) | THD at 60 mV (%) | DR, first crossing (dB) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0 | 2.841 | 0.364 | 192.9 | 0.188 | 6.47 | none |
+| tt | 4 | 4.928 | 0.236 | 320.8 | 0.313 | 2.78 | 47.47 |
+| tt | 7 | 7.028 | 0.175 | 446.0 | 0.447 | 1.38 | 50.55 |
+| ss_cold | 0 | 3.457 | 0.317 | 195.9 | 0.153 | 7.17 | none |
+| ss_cold | 4 | 5.990 | 0.201 | 329.8 | 0.255 | 2.94 | 46.73 |
+| ff_cold | 0 | 3.393 | 0.324 | 190.1 | 0.148 | 7.61 | none |
+| ff_cold | 4 | 5.950 | 0.204 | 325.1 | 0.248 | 3.13 | 46.35 |
+| ss_hot | 0 | 2.307 | 0.413 | 195.9 | 0.246 | 5.33 | none |
+| ff_hot | 0 | 2.288 | 0.418 | 192.3 | 0.238 | 5.57 | none |
+| ff_hot | 7 | 5.603 | 0.210 | 433.8 | 0.562 | 1.30 | 51.31 |
+
+The rows of codes not shown are in the run tables (`build/trial_tuning_code/sized/`). THD at 60 mV is over 5 % at code 0 at all five corners, so the THD row fails there, and the dynamic range at code 4 is 46.35 to 48.74 dB, under the 50 dB row. The candidate was withdrawn, and the committed target stays at the first sizing. The engine's THD estimate, HD2 of M1, read 2.90 % where 7.61 % was measured: at I2 of four fingers (7.5 uA at code 4, 3.2 uA at code 0) the distortion comes mostly from the I2 side, which the estimate leaves out, as attempt 2 above showed at a fifth of I2. Every variant of the study with I2 under eleven fingers is therefore suspect in THD, whatever its estimate.
 
 ## Limits of the trial
 
