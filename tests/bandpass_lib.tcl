@@ -1,0 +1,103 @@
+# Shared procedures of the band-pass bench tests
+
+# Run decks with their run folders under build/tests
+# Every procedure here reads the globals deck, cases, sim_dir and folder,
+# which the test file sets before it sources this file.
+proc run_bench {args} {
+    set ::env(SIM_DIR) $::sim_dir
+    set result [duiren::tcl xschem/tb/run_bench.tcl {*}$args]
+    unset ::env(SIM_DIR)
+    return $result
+}
+
+# Read a stand-in cell from the cases with some of its lines changed
+# Each pair of ARGS gives a whole line and the line that takes its place.
+proc standin {file args} {
+    set text [duiren::slurp [file join $::cases $file]]
+    foreach {old new} $args {
+        set changed [string map [list "\n$old\n" "\n$new\n"] $text]
+        if {$changed eq $text} {
+            error "$file has no line '$old'"
+        }
+        set text $changed
+    }
+    return $text
+}
+
+# Place the deck with CELL in place of duiren_bandpass
+# The text from the cell's .subckt line to its .ends line gives way to CELL.
+# MAP, a list for string map, then changes the rest of the deck, and every
+# pair of it must change something.
+proc standin_deck {name cell {map {}}} {
+    set text [duiren::slurp $::deck]
+    set start [string first "\n.subckt duiren_bandpass " $text]
+    set stop [string first "\n.ends" $text $start]
+    if {$start < 0 || $stop < 0 || [string first "\n.subckt duiren_bandpass " $text [expr {$start + 1}]] >= 0} {
+        error "the deck does not define .subckt duiren_bandpass exactly once"
+    }
+    set stop [string first "\n" $text [expr {$stop + 1}]]
+    set text [string range $text 0 $start]$cell[string range $text [expr {$stop + 1}] end]
+    foreach {old new} $map {
+        set changed [string map [list $old $new] $text]
+        if {$changed eq $text} {
+            error "the deck has no '$old'"
+        }
+        set text $changed
+    }
+    set folder [duiren::fresh $::folder/$name]
+    set path [file join $folder $name.spice]
+    duiren::spit $path $text
+    return $path
+}
+
+# Rename a stand-in so that one instance can use it
+proc renamed {cell name} {
+    return [string map [list ".subckt duiren_bandpass " ".subckt $name "] $cell]
+}
+
+# Read the figures that ngspice printed in a run's log
+# run_bench.tcl prints none of a failed run, so the log shows which figures
+# the deck itself left out.
+proc logged_figures {name} {
+    return [duiren::figures [duiren::slurp [file join $::sim_dir $name run.log]]]
+}
+
+# Compare figures with worked values within a fraction
+proc misses {figures wants fraction} {
+    set misses {}
+    dict for {name want} $wants {
+        if {![dict exists $figures $name]} {
+            lappend misses "$name missing"
+        } elseif {![duiren::near [dict get $figures $name] $want $fraction]} {
+            lappend misses "$name = [dict get $figures $name], not $want"
+        }
+    }
+    return $misses
+}
+
+# Give the deck's element lines, with continuations joined
+proc deck_lines {text} {
+    set lines {}
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        lappend lines [join [regexp -all -inline {\S+} $line]]
+    }
+    return $lines
+}
+
+# Give a netlist's subcircuit by name, with continuations joined
+proc subcircuit {text name} {
+    set found {}
+    set inside 0
+    foreach line [deck_lines $text] {
+        if {[string match -nocase ".subckt $name *" $line]} {
+            set inside 1
+        }
+        if {$inside && $line ne "" && [string index $line 0] ne "*"} {
+            lappend found $line
+        }
+        if {$inside && [string match -nocase .ends* $line]} {
+            break
+        }
+    }
+    return $found
+}
