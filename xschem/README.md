@@ -8,6 +8,8 @@
 | `tb/inductor_ac.sch` | hand-drawn | the impedance bench at code 4, at the `frequency_hz` of the sized design, which it includes from `sizing.spice` beside its deck (`make benches` copies it from `build/sizing/bench.spice`); `tb/run_bench.tcl` runs its deck for `make sim` |
 | `tb/inductor_code.sch` | hand-drawn | L and Q at 1 MHz at every tuning code and `tuning_ratio`, the largest L over the smallest. Eight instances, one at each code, each with its own 2 uA reference and 1 A AC current, run in one AC analysis. It prints no figure when a measure fails or an L is not positive |
 | `tb/operating_point.sch` | hand-drawn | VDS, VDS,sat, VGS and VTH of every transistor at code 4; run it with `signoff sim ... --schematic`. The C1 lines come from `c1_probe.spice` beside its deck, which the sizing writes, because a MIM C1 has no operating point |
+| `tb/bandpass_ac.sch` | hand-drawn | the band-pass AC bench: seven instances of duiren_bandpass in one AC run from 100 kHz to 100 MHz at 400 points a decade. It prints f0_mhz, gain_db, q and bw_mhz at code 4 (instance xcode4), f0, gain and Q at codes 0 and 7 (f0_code0_mhz, gain_code0_db, q_code0 and the same for code 7), and f0 with the input 50 mV above and below V(vcm) at codes 0 and 4 (f0_code0_offset_p50_mhz, f0_code0_offset_m50_mhz, f0_code4_offset_p50_mhz, f0_code4_offset_m50_mhz) |
+| `tb/supply.sch` | hand-drawn | the supply bench: eight instances, one at each code, in one operating point. Each draws from its own supply Vdd_codeK, which also feeds its 2 uA reference. It prints idd_code0_ua to idd_code7_ua, idd_nominal_ua at code 4 and idd_ua, the largest of the eight |
 | `tb/prediction_error.tcl` | hand-written | run by sign-off after each run of `inductor_ac`, it prints `l_error_pct` and `q_error_pct`, the errors of the sizing prediction against the simulated L and Q at the run's corner. It fails, and prints no figure, when the bench's `frequency_hz` and that of `prediction.tsv` differ by more than 1e-6 of it |
 | `tb/op_report.tcl` | hand-written | `make op-report`: runs `operating_point` at every corner and writes the operating-point report. Switches (gate at a supply or a code pin) are judged open or closed against code 4, and a device behind an open switch may be off |
 | `tb/trial/` | hand-written | the band-pass trials: over the code range of the first build (`tb/trial/run_code_range.tcl` with `bandpass.spice` and the hand-sized `duiren_inductor.spice`), and over the coded bias (`tb/trial/run_tuning_code.tcl` with `bandpass_code.spice`, on a cell netlist that it is given, such as `attempt_common_map.spice` or `attempt_i2_only.spice`, the two hand-written attempts of that trial). Both share `code_range_ac.spice` and `code_range_thd.spice`. The reports are in `doc/reports/` |
@@ -28,3 +30,29 @@ changes. The emission depends on the
 design dict alone, so the same dict always gives byte-identical files.
 
 To open a schematic by hand: `xschem --rcfile xschem/xschemrc xschem/duiren_inductor.sch`.
+
+## Band-pass benches
+
+Both benches place `duiren_bandpass.sym`. Until the band-pass layout exists, sign-off cannot run them on the extracted cell, so you run them on the schematic:
+
+    signoff sim signoff/duiren.toml bandpass_ac --schematic --corner tt
+    signoff sim signoff/duiren.toml supply --schematic --corner tt
+
+`make sim` runs both decks at tt with plain ngspice.
+
+In bandpass_ac, f0 is the frequency of the peak of |V(out)/V(in)|, taken as the vertex of a parabola through the three highest points of the sweep, in dB against log10 of the frequency. Each -3 dB edge is the first point on its side of the peak that lies more than 10*log10(2) dB below it, interpolated linearly with the point before. bw_mhz is the distance between the edges and q is f0/bw. An instance whose highest point is an end of the sweep, or whose edge lies outside it, prints no figure, and the deck then prints an error that fails the run in `make sim` and in sign-off. The offset instances need a peak only.
+
+Every input sits at V(vcm) of its own instance, as the cell will be driven. Ein copies the voltage of that instance's `vcm` pin, and Vin adds the offset and the AC input on top. Neither bench runs a noise analysis, and no noise of this input path enters a figure. Note that in a `.noise` run Ein would copy the noise of the replica at `vcm` into `in`. A noise bench that reuses this input must filter `vcm` or count that noise on purpose. In supply, the DC current that the input drives through RF (about 0.3 uA at tt) comes from Ein and is not part of idd_ua.
+
+| Figure | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| f0_mhz | 5.099 | 3.892 | 6.450 |
+| gain_db | -12.48 | -11.89 | -12.68 |
+| q | 0.423 | 0.431 | 0.408 |
+| bw_mhz | 12.05 | 9.03 | 15.80 |
+| f0 at codes 0 and 7 (MHz) | 3.109, 7.121 | 2.412, 5.399 | 3.884, 9.053 |
+| f0 at code 4 with +50 mV and -50 mV (MHz) | 4.923, 5.257 | 3.784, 3.991 | 6.165, 6.698 |
+| idd_ua (code 7) | 87.99 | 91.14 | 84.59 |
+| idd_nominal_ua | 51.46 | 53.42 | 49.45 |
+
+These are `signoff sim` runs on the schematic at commit c405113 (25 December 2026). The 30 mismatch samples of the same run at tt gave f0_mhz from 4.992 to 5.232 MHz, with sigma/mean 0.0121. Over all eleven corners, the supply runs of the same commit gave the largest idd_ua at fs_hot, 91.39 uA at code 7.
