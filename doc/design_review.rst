@@ -29,7 +29,7 @@ First review
      - A quarter-width M1 with the replica at full width moves f0 only to 0.80 of its value, so the centre-frequency row can miss it.
      - high
      - The fault entry m1_quarter_width fails spec:q_prediction, and a second entry against spec:centre_frequency is to stay as a listed miss if it passes.
-     - Fault m1_quarter_width, caught by spec:q_prediction in the sign-off run of 25 December 2026 (116 to 391 % at the three bound corners). The entry against spec:centre_frequency is not built yet (band-pass cell).
+     - Fault m1_quarter_width, caught by spec:q_prediction in the sign-off run of 25 December 2026 (116 to 391 % at the three bound corners). The entry m1_quarter_width_centre_frequency against spec:centre_frequency is built and, as expected, does not catch the fault: under it f0 at tt and code 4 is 4.28 MHz on the extracted band-pass cell, inside the row's 4 to 6 MHz. It stays in as a listed miss in ``signoff/pending``.
    * - R4
      - M2's source-to-body voltage reaches 1.2 V and M1 sits at VDS of 2.4 V, outside the planned table ranges, and a MOS-cap reads 20 to 28 % above Cgg of a saturated device.
      - medium
@@ -75,7 +75,7 @@ Second review
 Review of the first build
 -------------------------
 
-The findings below are those of the design review of the first plan, section Review of the first build, which covers the landed inductor cell and the sizing engine. B3, B4 and B5 are handled by the tuning code and its quiet bias. B1 and B2 belong to the band-pass cell and its benches, which the next issue builds, and they stay open in ``signoff/pending`` under spec:centre_frequency and scope:cell:duiren_bandpass. B6 is handled by the sizing repairs. The trial named below is the trial over the coded bias, ``doc/reports/trial_tuning_code.md``, on the schematic of the committed cell with ideal RF and CF, run on 25 December 2026.
+The findings below are those of the design review of the first plan, section Review of the first build, which covers the landed inductor cell and the sizing engine. B3, B4 and B5 are handled by the tuning code and its quiet bias. B1 and B2 are handled by the band-pass cell and its bandpass_ac bench. B6 is handled by the sizing repairs. The trial named below is the trial over the coded bias, ``doc/reports/trial_tuning_code.md``, on the schematic of the committed cell with ideal RF and CF, run on 25 December 2026.
 
 .. list-table::
    :header-rows: 1
@@ -87,16 +87,16 @@ The findings below are those of the design review of the first plan, section Rev
      - Covered by
    * - B1
      - The sized filter barely selects (Q of 0.28 to 0.44 with RF 20 kOhm and CF 2.587 pF).
-     - Not built yet; the band-pass issue chooses the target again for a larger gm1/gm2 with CF above C1. The committed sizing has gm1/gm2 of 0.369 and CF of 1.939 pF against C1 of 2.093 pF, so the filter still barely selects (peak gain 0.18 to 0.39 in the trial).
-     - The q and gain_db figures of the bandpass_ac bench, not built yet (pending rows spec:centre_frequency and scope:cell:duiren_bandpass).
+     - Studied, and a filter Q of 1 is out of reach with the binding rows held (sizing guide, section Selectivity). The filter Q is 1/(w0*L*(G + gm2 + gmb2 + loss)), so it needs a small gm2, and the engine's study of 240 variants of the target found none at a Q of 1 or more whose dynamic-range estimate holds 50 dB. The one candidate above the committed Q that was built (filter Q 0.67 by the estimate) measured 5.3 to 7.6 % THD at code 0 in its trial and was withdrawn. The committed target keeps a filter Q of 0.41 and a peak gain of 0.222 by the estimate, and the sizing report prints the filter Q and peak gain at every corner and code.
+     - The q, bw_mhz and gain_db figures of the bandpass_ac bench on the extracted band-pass cell at every corner of sign-off, and at codes 0 and 7, and the selectivity study (``sizing/selectivity.tcl``).
    * - B2
      - The input's DC level sets the inductor's bias, so an offset of 50 mV moves f0 by -35 % and +18 % at code 0.
-     - Not built yet; the band-pass issue gives the input's DC requirement and its offset figures. The trial drives ``in`` at V(vcm) from an operating point, as before.
-     - The offset figures of bandpass_ac, not built yet (pending row scope:cell:duiren_bandpass).
+     - The input must sit at V(vcm), as the README's pin table of duiren_bandpass states, and every bench drives it from a copy of the cell's own V(vcm). With the coded bias, 50 mV of offset moves f0 at code 0 by -11 % and +8 % at tt on the schematic (-15 % and +10 % at ff_cold), in the runs of bandpass_ac made when the bench was built. A coupling capacitor with a bias resistor was not taken, because its corner with RF must sit well under the lowest f0 (about 2.5 MHz at code 0 and 125 C), which for a corner of 160 kHz takes about 50 pF of MIM (some 25000 um2 at 2 fF/um2), as much as the whole cell.
+     - The figures f0_code0_offset_p50_mhz, f0_code0_offset_m50_mhz and the same at code 4 of bandpass_ac, at every corner of sign-off.
    * - B3
      - The code range does not reach 5 MHz at 125 C.
      - The code map was re-centred: the bias current at code 0 is 0.43 of code 4 and at code 7 1.86 of it (2.4 and 1.6 times apart per bit group), in place of (code+1)/5. At code 7 the trial gives f0 of 5.62 MHz at ff_hot and 5.63 MHz at ss_hot, and the engine 5.31 to 5.37 MHz at the five 125 C corners.
-     - The inductor_code bench and its row spec:tuning_ratio (the largest over the smallest L across the codes, at 1 MHz, 3 at least) on the extracted cell at every corner of sign-off: 3.49 (ff_hot) to 4.45 (ss_cold) in the sign-off run of the clean-clone CI of 25 December 2026 (commit c952635). The f0 figures of the trial at codes 0 and 7. The f0 figures at codes 0 and 7 of bandpass_ac come with the band-pass cell.
+     - The inductor_code bench and its row spec:tuning_ratio (the largest over the smallest L across the codes, at 1 MHz, 3 at least) on the extracted cell at every corner of sign-off: 3.49 (ff_hot) to 4.45 (ss_cold) in the sign-off run of the clean-clone CI of 25 December 2026 (commit c952635). The f0 figures of the trial at codes 0 and 7, and f0_code7_mhz of bandpass_ac on the extracted band-pass cell, 5.06 (ss_hot) to 5.53 MHz (ff_hot) at the five 125 C corners in the ``signoff sim`` runs of 25 December 2026 (README, section Pins of duiren_bandpass).
    * - B4
      - THD at 60 mV fails at code 0 (5.19 % at ss_cold, 5.25 % at ff_cold).
      - The narrower code range keeps Vov1 at code 0 at 0.14 V or more, and the core moved to L 8 um with four M1 fingers. In the trial THD at 60 mV is at most 2.61 % (ff_cold, code 0), 2.39 points inside the 5 % row, and 0.45 to 1.09 % at codes 4 and 7. Two other maps were tried and are recorded in the same report (the first build's map with filtered gate lines, 2.91 %, and code2 acting on I2 alone, 6.61 %, both at ff_cold and code 0).

@@ -1,13 +1,13 @@
 # Duiren
 
-Duiren sizes gyrator-C active inductors on SKY130 and builds tunable band-pass filters from them. The inductor is the MOSFET-only grounded inductor of the paper on a MOSFET-based parallel inductance simulator. Two thick-oxide NMOS transconductors and a grounded MOS capacitor make the gyrator, and a mirror from an external 2 uA reference biases it from a 3.3 V supply. The inductor cell is drawn in Magic, checked in DRC and LVS, extracted, and simulated over the eleven sign-off corners. The band-pass cell is drawn around it, checked in DRC and LVS and extracted, but its benches are not built yet.
+Duiren sizes gyrator-C active inductors on SKY130 and builds tunable band-pass filters from them. The inductor is the MOSFET-only grounded inductor of the paper on a MOSFET-based parallel inductance simulator. Two thick-oxide NMOS transconductors and a grounded MOS capacitor make the gyrator, and a mirror from an external 2 uA reference biases it from a 3.3 V supply. The inductor cell is drawn in Magic, checked in DRC and LVS, extracted, and simulated over the eleven sign-off corners. The band-pass cell is drawn around it with RF and CF, checked in DRC and LVS, extracted, and held to its centre-frequency, mismatch and supply rows. Its THD and noise benches are not built yet.
 
 ## State of the project
 
 | Cell | Contents | State |
 | --- | --- | --- |
-| `duiren_inductor` | Grounded inductor with the 3-bit tuning code, `vcm` replica, filtered bias | Sized by the engine from `targets/bandpass_5mhz.tcl`, laid out, clean in DRC, LVS and extraction, L and Q predicted within 3.3 % and 6.0 % of the extracted cell at every corner (the inductor_ac runs of `signoff sim` at each corner on 25 December 2026, in the sizing guide, section Prediction against the extracted cell) |
-| `duiren_bandpass` | Band-pass filter built on the inductor | Laid out around the inductor, clean in DRC, LVS and extraction (see Layout). Its AC, THD, noise and supply benches are not built yet |
+| `duiren_inductor` | Grounded inductor with the 3-bit tuning code, `vcm` replica, filtered bias | Sized by the engine from `targets/bandpass_5mhz.tcl`, laid out, clean in DRC, LVS and extraction, L and Q predicted within 10.1 % and 6.1 % of the extracted cell at every corner (the inductor_ac runs of `signoff sim` at each corner on 25 December 2026, in the sizing guide, section Prediction against the extracted cell) |
+| `duiren_bandpass` | Band-pass filter built on the inductor, RF (xhigh_po) and CF (MIM) | Laid out around the inductor, clean in DRC, LVS and extraction (see Layout). On the extracted cell at tt and code 4, f0 is 4.79 MHz, the peak gain -12.6 dB and the filter Q 0.42, and the supply current at code 7 is at most 90.1 uA over the corners (`signoff sim` runs of 25 December 2026, below). Its THD and noise benches are not built yet |
 
 The open items stand in `signoff/pending`, one row each. Until that list is empty, sign-off ends SIGNOFF OPEN and no release is cut. The sizing engine is described in `doc/sizing.md`, the device tables that it reads in `doc/characterisation.md`, and the first hand sizing of the inductor in `doc/hand_sizing.md`.
 
@@ -36,7 +36,23 @@ Every code from 0 to 7 is a setting that you may select. Each step of the code r
 | vdd | supply | 3.3 V | Top edge, metal1 on the N+ ring |
 | vss | supply | Ground and substrate | Bottom edge, metal1 on the P+ ring |
 
-Drive `in` from a stage that sits at `vcm`, because RF carries any DC offset into the inductor.
+Drive `in` from a stage whose DC level is V(vcm) of the same cell, because RF carries any DC offset into the inductor and moves its bias. On the extracted cell, 50 mV of offset at code 0 moves f0 by -11 % (input above `vcm`) and +8 % (below) at tt, and by -14 % and +10 % at ff_cold. At code 4 it moves f0 by -3.5 % and +3.1 % at tt. The benches drive `in` from a copy of the cell's own `vcm`. `vcm` is the drain of a diode-connected replica, so it can source no current of note, and a buffer must copy it to the driving stage.
+
+The band-pass passes from `in` to `out` with a peak gain of about -12.6 dB at tt and code 4, because RF and the inductor's own conductance divide the input. Its figures on the extracted cell, from `signoff sim signoff/duiren.toml supply bandpass_ac -j 6 --samples 0 --corner C,...` at every corner and `signoff sim signoff/duiren.toml bandpass_ac --corner tt` with 30 mismatch samples, on 25 December 2026:
+
+| Figure | tt | Least over the corners | Greatest over the corners |
+| --- | --- | --- | --- |
+| f0 at code 4 (MHz) | 4.79 | 3.64 (ss_hot) | 6.11 (ff_cold) |
+| f0 at code 0 (MHz) | 2.92 | 2.25 (ss_hot) | 3.71 (ff_cold) |
+| f0 at code 7 (MHz) | 6.69 | 5.06 (ss_hot) | 8.55 (ff_cold) |
+| Peak gain at code 4 (dB) | -12.6 | -14.8 (ss_cold) | -10.1 (ff_hot) |
+| Filter Q at code 4 | 0.42 | 0.37 (ff_hot) | 0.47 (ss_cold) |
+| Bandwidth at code 4 (MHz) | 11.3 | 8.5 (ss_hot) | 14.9 (ff_cold) |
+| Supply current at code 7, `iref` included (uA) | 87.9 | 85.5 (sf_cold) | 90.1 (fs_hot) |
+| Supply current at code 4 (uA) | 51.4 | 49.9 (sf_cold) | 53.0 (fs_hot) |
+| f0 at code 4 over 30 mismatch samples (MHz) | 4.64 to 4.92, sigma/mean 1.45 % | | |
+
+The specification binds f0 to 4 to 6 MHz at tt only, where the mismatch samples hold it too. The filter barely selects (a Q near 0.4), and the sizing guide's section Selectivity explains why a Q of 1 is out of reach with the THD and dynamic-range rows held.
 
 ## Layout
 
