@@ -24,12 +24,12 @@ First review
      - gm1/gm2 is Q^2*w^2*L*C1, about 0.4, and a Q equation that uses gm2 in place of gm1 goes unseen if prediction takes a separate path.
      - high
      - The equations of the sizing engine serve both the solver and the prediction, and the sizing report prints gm1, gm2 and their ratio, 0.424 at tt for the committed target in the ``make size`` run of 25 December 2026.
-     - The faults q_uses_gm2_derivation (the sympy derivation tests, run by ``make derivation``, with gm1 and gm2 unequal in both orders) and q_uses_gm2_prediction (spec:q_prediction, 136 to 138 % at the three bound corners) of the sign-off run of 25 December 2026. Both are caught.
+     - The faults q_uses_gm2_derivation (the sympy derivation tests, run by ``make derivation``, with gm1 and gm2 unequal in both orders) and q_uses_gm2_prediction (spec:q_prediction, 141.1 to 148.5 % at the three bound corners) of the sign-off run of the clean-clone CI of 25 December 2026 (commit af7f89f). Both are caught.
    * - R3
      - A quarter-width M1 with the replica at full width moves f0 only to 0.80 of its value, so the centre-frequency row can miss it.
      - high
      - The fault entry m1_quarter_width fails spec:q_prediction, and a second entry against spec:centre_frequency is to stay as a listed miss if it passes.
-     - Fault m1_quarter_width, caught by spec:q_prediction in the sign-off run of 25 December 2026 (116 to 391 % at the three bound corners). The entry m1_quarter_width_centre_frequency against spec:centre_frequency is built and, as expected, does not catch the fault: under it f0 at tt and code 4 is 4.28 MHz on the extracted band-pass cell, inside the row's 4 to 6 MHz. It stays in as a listed miss in ``signoff/pending``.
+     - Fault m1_quarter_width, caught by spec:q_prediction in the sign-off run of the clean-clone CI of 25 December 2026, commit af7f89f (106.2 to 179.8 % at the three bound corners). The entry m1_quarter_width_centre_frequency against spec:centre_frequency is built and, as expected, does not catch the fault: under it f0 at tt and code 4 is 4.28 MHz on the extracted band-pass cell, inside the row's 4 to 6 MHz. It stays in as a listed miss in ``signoff/pending``.
    * - R4
      - M2's source-to-body voltage reaches 1.2 V and M1 sits at VDS of 2.4 V, outside the planned table ranges, and a MOS-cap reads 20 to 28 % above Cgg of a saturated device.
      - medium

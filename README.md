@@ -100,7 +100,7 @@ Run the project's own tests (the Tcl tests, then the sympy derivation of the sma
 
 Both make the Python venv of the derivation tests in `build/venv` first, from PyPI at the versions in `tests/derivation/requirements.txt`, because the fault `q_uses_gm2_derivation` of sign-off runs the derivation tests too.
 
-`.ci/run` does both, after installing what it needs, and prints the pending list. A run of `.ci/run` on a clean clone, with an empty HOME and held to two cores by `taskset -c 0,1`, took 7 min 27 s on 25 December 2026 (commit c952635). The fault check, with its four faults, took 94 s of it. The user route test, which takes a 7 MHz band-pass with a MIM C1 through sizing, layout, LVS and the inductor_ac bench and a 2 MHz inductor through `make sim`, runs inside `make test`; the Tcl tests (`tclsh tests/all.tcl`) took 5 min 18 s in a run on this machine (8 cores, 25 December 2026).
+`.ci/run` does both, after installing what it needs, and prints the pending list. A run of `.ci/run` on a clean clone, with an empty HOME and held to two cores by `taskset -c 0,1`, took 16 min 33 s on 25 December 2026 (commit af7f89f). The specification check took 454 s of it, most of that in the 30 mismatch samples of bandpass_ac on the extracted band-pass cell, and the fault check, with its five faults, 104 s. The user route test, which takes a 7 MHz band-pass with a MIM C1 through sizing, layout, LVS and the inductor_ac bench and a 2 MHz inductor through `make sim`, runs inside `make test`.
 
 ## Build steps
 
