@@ -145,6 +145,19 @@ test bandpass_ac-3.3 {a deck that instantiates an undefined cell fails, with no 
     list $code [string trim $stdout]
 } -result {1 {}}
 
+test bandpass_ac-3.4 {an output 0.29 V from its vcm at the operating point is measured, and one 0.31 V from it fails} -constraints decks -body {
+    # The stand-ins hold out at 0 V through their inductors, so vcm at
+    # 0.29 V and at 0.31 V puts every output just inside and just past the
+    # bench's 0.3 V.
+    set result {}
+    foreach {name volts} {bandpass_vcm_inside 0.29 bandpass_vcm_past 0.31} {
+        set path [standin_deck $name [standin rlc_code.spice {Vvcm vcm vss 0} "Vvcm vcm vss $volts"]]
+        lassign [run_bench $path] code stdout stderr
+        lappend result $code [regexp {sits more than 0\.3 V from its vcm} $stdout$stderr] [regexp -line {^f0_mhz = } $stdout]
+    }
+    set result
+} -result {0 0 1 1 1 0}
+
 # Check the deck against the testbench's plan
 
 test bandpass_ac-4.1 {the seven instances sit at their codes and offsets, each driven from its own vcm, reference and load} -constraints decks -body {

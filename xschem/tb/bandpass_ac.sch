@@ -186,9 +186,28 @@ C {devices/code_shown.sym} -1360 200 0 0 {name=bench only_toplevel=false value="
 * corner, and its .param vdd comes after this one (the last .param wins).
 .param vdd=3.3
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.ac dec 400 100k 100meg
+* Guide the operating point
+* In one mismatch sample at tt ngspice found a second DC solution of the
+* extracted cell with out at -1.27 V, below vss, which no element can hold;
+* a starting guess near V(vcm) keeps every instance on the working one.
+.nodeset v(out_code4)=1.1 v(out_code0)=1.1 v(out_code7)=1.1 v(out_code0_offset_p50)=1.1 v(out_code0_offset_m50)=1.1 v(out_code4_offset_p50)=1.1 v(out_code4_offset_m50)=1.1
+.ac dec 100 100k 100meg
 .control
 set num_threads=1
+
+* Check the operating point
+* Every output must sit within 0.3 V of its own vcm, or the run fails.
+op
+set settled = 1
+foreach name code4 code0 code7 code0_offset_p50 code0_offset_m50 code4_offset_p50 code4_offset_m50
+  if abs(v(out_$name) - v(vcm_$name)) > 0.3
+    set settled = 0
+  end
+end
+if $settled = 0
+  echo Error: bandpass_ac: the output of some instance sits more than 0.3 V from its vcm at the operating point
+  quit 1
+end
 run
 
 * Find the peak of every instance

@@ -207,10 +207,27 @@ C {devices/code_shown.sym} -1360 200 0 0 {name=bench only_toplevel=false value="
 * corner, and its .param vdd comes after this one (the last .param wins).
 .param vdd=3.3
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+* Guide the operating point
+* ngspice can find a second DC solution of the extracted cell with out below
+* vss (seen once in bandpass_ac), so every output starts near V(vcm).
+.nodeset v(out_code0)=1.1 v(out_code1)=1.1 v(out_code2)=1.1 v(out_code3)=1.1 v(out_code4)=1.1 v(out_code5)=1.1 v(out_code6)=1.1 v(out_code7)=1.1
 .op
 .control
 set num_threads=1
 run
+
+* Check the operating point
+* Every output must sit within 0.3 V of its own vcm, or the run fails.
+set settled = 1
+foreach code 0 1 2 3 4 5 6 7
+  if abs(v(out_code$code) - v(vcm_code$code)) > 0.3
+    set settled = 0
+  end
+end
+if $settled = 0
+  echo Error: supply: the output of some instance sits more than 0.3 V from its vcm at the operating point
+  quit 1
+end
 
 * Read the current of every code's supply
 * A current that cannot be read leaves its entry at -1, so that no figure is

@@ -5,7 +5,7 @@
 * for code1 and 100 uH for code2 in parallel when the pin is high, so
 * 1/L = (1 + code)/400 uH: 400 uH at code 0, 80 uH at code 4 and 50 uH at
 * code 7. Each switch is a resistor of 1 mOhm closed and 1 TOhm open, set by
-* the pin's voltage. vcm sits at 1 V, and iref drains through 100 kOhm.
+* the pin's voltage. vcm sits at 0 V, the DC level of out through the inductors, and iref drains through 100 kOhm.
 .subckt duiren_bandpass in out vcm iref code0 code1 code2 vdd vss
 RF in out 10k
 R0 out vss 10k
@@ -17,6 +17,6 @@ L2 out leg1 200u
 R2 leg1 vss r={V(code1, vss) > 1.65 ? 1m : 1e12}
 L3 out leg2 100u
 R3 leg2 vss r={V(code2, vss) > 1.65 ? 1m : 1e12}
-Vvcm vcm vss 1
+Vvcm vcm vss 0
 Riref iref vss 100k
 .ends
