@@ -9,8 +9,8 @@ VENV ?= build/venv
 export PDK_ROOT PDK
 
 CELLS := duiren_inductor
-NETLISTS := duiren_inductor duiren_bandpass
-BENCHES := inductor_ac inductor_code operating_point bandpass_ac supply
+BENCHES := inductor_ac inductor_code operating_point
+BANDPASS_BENCHES := bandpass_ac supply
 SIZING := sizing/size.tcl sizing/engine.tcl sizing/kit.tcl sizing/equations.tcl sizing/tables.tcl
 
 # Choose the target and its build folder
@@ -27,15 +27,21 @@ BUILD := build
 SCHEMATICS := xschem
 SCHEMATIC_INPUTS := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIG := signoff/duiren.toml
-# Draw the band-pass cell for this target only, because a user's target may
-# be an inductor alone, whose design.tcl has no band-pass to draw.
-CELLS += duiren_bandpass
+BANDPASS := yes
 else
 OWN_TARGET := yes
 BUILD := build/targets/$(TARGET_NAME)
 SCHEMATICS := $(BUILD)/xschem
 SCHEMATIC_INPUTS := $(BUILD)/xschem/emitted
 CONFIG := $(BUILD)/duiren.toml
+# Find a band-pass target
+# A target with the filter key f0_mhz sizes a band-pass, and an inductor
+# target has none to draw, netlist or simulate.
+BANDPASS := $(shell grep -qE '^[[:space:]]*f0_mhz[[:space:]]' $(TARGET) 2>/dev/null && echo yes)
+endif
+ifeq ($(BANDPASS),yes)
+CELLS += duiren_bandpass
+BENCHES += $(BANDPASS_BENCHES)
 endif
 WIRING := $(wildcard $(BUILD)/wiring.tcl)
 BENCH ?= inductor_ac
@@ -68,7 +74,7 @@ refresh-schematics: schematics
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 
 # Netlist the cells
-netlist: $(NETLISTS:%=$(BUILD)/netlist/%.spice)
+netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 $(BUILD)/netlist/%.spice: $(SCHEMATIC_INPUTS) xschem/netlist.tcl xschem/xschemrc
 	mkdir -p $(@D)
@@ -101,9 +107,9 @@ $(BUILD)/gds/duiren_bandpass.gds: $(BUILD)/gds/duiren_inductor.gds
 # Write the sign-off configuration of a user's target
 config: $(CONFIG)
 
-$(BUILD)/duiren.toml: signoff/target.toml.in
+$(BUILD)/duiren.toml: signoff/target.toml.in signoff/target_bandpass.toml.in
 	mkdir -p $(@D)
-	sed -e 's|@BUILD@|$(BUILD)|g' -e 's|@NAME@|$(TARGET_NAME)|g' $< > $@
+	cat $< $(if $(BANDPASS),signoff/target_bandpass.toml.in) | sed -e 's|@BUILD@|$(BUILD)|g' -e 's|@NAME@|$(TARGET_NAME)|g' > $@
 
 # Check the layout in DRC and LVS and extract it
 lvs: layout netlist benches $(CONFIG)
