@@ -110,6 +110,31 @@ proc bandpass_ports {path} {
     return $ports
 }
 
+# List the edges of the gaps in the band
+# The result pairs up into gaps, from the first edge right of CF through
+# the bottom pins to the band's inner right edge.
+proc bandpass_edges {first columns inner_right} {
+    set edges [list $first]
+    foreach column $columns {lappend edges [lindex $column 1] [lindex $column 2]}
+    lappend edges $inner_right
+    return $edges
+}
+
+# Pick the gap that takes RF nearest the out pin
+# The result is {left right}, or empty where no gap is wide enough.
+proc bandpass_gap {edges need out_x} {
+    set chosen {}
+    foreach {a b} $edges {
+        if {$b - $a < $need} {continue}
+        set distance [expr {abs(($a + $b) / 2 - $out_x)}]
+        if {$chosen eq "" || $distance < $best} {
+            set chosen [list $a $b]
+            set best $distance
+        }
+    }
+    return $chosen
+}
+
 proc layout_main {cellname} {
     # Read the sized design
     set root [file dirname [file dirname [file normalize [info script]]]]
@@ -212,8 +237,18 @@ proc layout_main {cellname} {
     set cf_limit [expr {[lindex $columns 0 1] - 2 * $margin - $ring_width}]
     set finger_pitch [duiren::u [expr {[dict get $cf l] + 1.6}]]
     set per_row [expr {($cf_limit - $cf_left) / $finger_pitch}]
+
+    # Widen the band past the inductor's left side where no finger fits
+    # The band's top side there is a tap of its own beside the inductor's
+    # ring, so the band reaches out by at least a tap's width, which leaves
+    # that tap room for its contacts.
+    set extension 0
     if {$per_row < 1} {
-        error "no room for a CF finger of [dict get $cf l] um left of the pin [lindex $columns 0 0]"
+        set extension [expr {max($finger_pitch - ($cf_limit - $cf_left), $ring_width)}]
+        set cf_left [expr {$cf_left - $extension}]
+        set per_row 1
+        puts "bandpass: no CF finger fits left of the pin [lindex $columns 0 0],\
+            so the band reaches [duiren::um $extension] um past the inductor's left side"
     }
     set fingers [dict get $cf nf]
     set rows [expr {($fingers + $per_row - 1) / $per_row}]
@@ -226,16 +261,45 @@ proc layout_main {cellname} {
 
     # Draw the MIM rows
     set row_cells {}
-    set cf_right $cf_left
+    set cf_length 0
     foreach count $counts {
         set mim [duiren::mim_cell duiren_bp [dict get $cf w] [dict get $cf l] $count]
         lassign [dict get $mim bbox] bx0 by0 bx1 by1
         if {$cf_left + $by1 - $by0 > $cf_limit} {
             error "CF row of $count fingers is [duiren::um [expr {$by1 - $by0}]] um long, past the pin [lindex $columns 0 0]"
         }
-        set cf_right [expr {max($cf_right, $cf_left + $by1 - $by0)}]
+        set cf_length [expr {max($cf_length, $by1 - $by0)}]
         lappend row_cells $mim
     }
+
+    # Draw RF
+    set rf_cell [duiren::resistor_cell duiren_bp [dict get $rf model] [dict get $rf w] [dict get $rf l] [dict get $rf nf]]
+    lassign [dict get $rf_cell bbox] rx0 ry0 rx1 ry1
+    set rf_length [expr {$ry1 - $ry0}]
+    set rf_height [expr {$rx1 - $rx0}]
+    set need [expr {2 * ($margin + $ring_width + $resistor_gap) + $rf_length}]
+
+    # Plan RF in the gap between bottom pins that lies nearest the out pin
+    # Tap bars close a ring around it on both sides. Where no gap takes it,
+    # the band reaches further left, so that the gap between CF and the
+    # first pin does.
+    set edges [bandpass_edges [expr {$cf_left + $cf_length + $margin + $ring_width}] $columns $inner_right]
+    set rf_gap [bandpass_gap $edges $need $out_x]
+    if {$rf_gap eq ""} {
+        set widen [expr {$need - ([lindex $edges 1] - [lindex $edges 0])}]
+        if {$extension == 0} {set widen [expr {max($widen, $ring_width)}]}
+        incr extension $widen
+        set cf_left [expr {$cf_left - $widen}]
+        puts "bandpass: no gap between the bottom pins takes RF,\
+            so the band reaches [duiren::um $extension] um past the inductor's left side"
+        set edges [bandpass_edges [expr {$cf_left + $cf_length + $margin + $ring_width}] $columns $inner_right]
+        set rf_gap [bandpass_gap $edges $need $out_x]
+        if {$rf_gap eq ""} {
+            error "no gap between the bottom pins takes RF of [duiren::um $rf_length] um"
+        }
+    }
+    set cf_right [expr {$cf_left + $cf_length}]
+    set band_left [expr {$inner_left - $extension}]
 
     # Open the top cell and place the inductor at its own origin
     drc off
@@ -272,29 +336,7 @@ proc layout_main {cellname} {
     }
     set cf_bottom [expr {$y - $margin}]
 
-    # Plan RF in the gap between bottom pins that lies nearest the out pin
-    # Tap bars close a ring around it on both sides.
-    set rf_cell [duiren::resistor_cell duiren_bp [dict get $rf model] [dict get $rf w] [dict get $rf l] [dict get $rf nf]]
-    load $cellname
-    lassign [dict get $rf_cell bbox] rx0 ry0 rx1 ry1
-    set rf_length [expr {$ry1 - $ry0}]
-    set rf_height [expr {$rx1 - $rx0}]
-    set need [expr {2 * ($margin + $ring_width + $resistor_gap) + $rf_length}]
-    set edges [list [expr {$cf_right + $margin + $ring_width}]]
-    foreach column $columns {lappend edges [lindex $column 1] [lindex $column 2]}
-    lappend edges $inner_right
-    set rf_gap {}
-    foreach {a b} $edges {
-        if {$b - $a < $need} {continue}
-        set distance [expr {abs(($a + $b) / 2 - $out_x)}]
-        if {$rf_gap eq "" || $distance < $best} {
-            set rf_gap [list $a $b]
-            set best $distance
-        }
-    }
-    if {$rf_gap eq ""} {
-        error "no gap between the bottom pins takes RF of [duiren::um $rf_length] um"
-    }
+    # Place RF in its gap below the inductor's ring
     set rf_bar_left [expr {[lindex $rf_gap 0] + $margin}]
     set rf_x [expr {$rf_bar_left + $ring_width + $resistor_gap}]
     set rf_bar_right [expr {$rf_x + $rf_length + $resistor_gap}]
@@ -372,15 +414,21 @@ proc layout_main {cellname} {
     # Draw the P+ ring around the band, tied to vss
     # The inductor's ring side above closes it, so the sides stop where that
     # side begins and nothing is painted over the inductor.
-    set band [dict create type p x0 $inner_left y0 $band_bottom x1 $inner_right y1 $band_top]
+    set band [dict create type p x0 $band_left y0 $band_bottom x1 $inner_right y1 $band_top]
+    set band_outer [expr {$band_left - $ring_width}]
     duiren::ring_side $band bottom
-    duiren::tap_band p $ring_left $cell_bottom $inner_left $band_top
+    duiren::tap_band p $band_outer $cell_bottom $band_left $band_top
     duiren::tap_band p $inner_right $cell_bottom $ring_right $band_top
+
+    # Close the band's top side left of the inductor
+    if {$extension > 0} {
+        duiren::tap_band p $band_outer $band_top $ring_left [expr {$band_top + $ring_width}]
+    }
 
     # Draw the tap bars between the rows and beside CF and RF
     set cf_bar [expr {$cf_right + $margin}]
     foreach bar_y $cf_bars {
-        duiren::tap_band p $inner_left $bar_y $cf_bar [expr {$bar_y + $ring_width}]
+        duiren::tap_band p $band_left $bar_y $cf_bar [expr {$bar_y + $ring_width}]
     }
     foreach bar_x [list $cf_bar $rf_bar_left $rf_bar_right] {
         duiren::tap_band p $bar_x $band_bottom [expr {$bar_x + $ring_width}] $band_top
@@ -412,8 +460,8 @@ proc layout_main {cellname} {
             }
             vss {
                 set layer metal1
-                set box [list [expr {$ring_left + [duiren::u 1.0]}] $cell_bottom \
-                    [expr {$ring_left + [duiren::u 2.0]}] $band_bottom]
+                set box [list [expr {$band_outer + [duiren::u 1.0]}] $cell_bottom \
+                    [expr {$band_outer + [duiren::u 2.0]}] $band_bottom]
             }
             default {
                 lassign [dict get $pins $net] layer x0 y0 x1 y1
