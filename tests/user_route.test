@@ -1,6 +1,7 @@
 # A user's target through to sign-off
 
 package require tcltest 2.5
+package require json
 namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
@@ -64,15 +65,34 @@ proc predicted {corner} {
     return {}
 }
 
-test user_route-1.1 {make lvs on a user's MIM target sizes, draws and passes DRC, LVS and extraction in its own folder} -body {
-    lassign [route lvs] code output
-    list $code [regexp -line {^PASS\s+lvs\s} $output] [regexp -line {^PASS\s+drc\s} $output] \
-        [regexp -line {^PASS\s+pex\s} $output] [regexp -line {^SIGNOFF PARTIAL duiren-bandpass_7mhz_mim } $output] \
-        [file exists [file join $build gds duiren_inductor.gds]] \
-        [regexp {cap_mim_m3_1} [duiren::slurp [file join $build netlist duiren_inductor.spice]]]
-} -result {0 1 1 1 1 1 1}
+# Read the cells that passed a check in the sign-off report
+proc passed_cells {check} {
+    set report [json::json2dict [duiren::slurp [file join $duiren::root build signoff duiren-bandpass_7mhz_mim report.json]]]
+    set cells {}
+    foreach item [dict get $report checks $check items] {
+        if {[dict get $item status] eq "pass"} {lappend cells [dict get $item name]}
+    }
+    return [lsort $cells]
+}
 
-test user_route-1.2 {make sim runs the five benches on the MIM schematic at tt with plain ngspice} -body {
+test user_route-1.1 {make lvs on a user's MIM target sizes, draws and passes DRC, LVS and extraction of both cells in its own folder} -body {
+    lassign [route lvs] code output
+    set ::lvs_output $output
+    set checks {}
+    foreach check {drc lvs pex} {
+        lappend checks [regexp -line "^PASS\\s+$check\\s+2 of 2 items passed" $output] [passed_cells $check]
+    }
+    list $code {*}$checks [regexp -line {^SIGNOFF PARTIAL duiren-bandpass_7mhz_mim } $output] \
+        [file exists [file join $build gds duiren_inductor.gds]] \
+        [file exists [file join $build gds duiren_bandpass.gds]] \
+        [regexp {cap_mim_m3_1} [duiren::slurp [file join $build netlist duiren_inductor.spice]]]
+} -result {0 1 {duiren_bandpass duiren_inductor} 1 {duiren_bandpass duiren_inductor} 1 {duiren_bandpass duiren_inductor} 1 1 1 1}
+
+test user_route-1.2 {the MIM inductor leaves no room for a CF finger left of its bottom pins, so the band reached past its left side in make lvs} -body {
+    regexp -line {^bandpass: no CF finger fits left of the pin \w+, so the band reaches [0-9.]+ um past the inductor's left side$} $::lvs_output
+} -result 1
+
+test user_route-1.3 {make sim runs the five benches on the MIM schematic at tt with plain ngspice} -body {
     lassign [route sim] code output
     list $code [regexp -line {^run_bench: inductor_ac: done in .* s, 5 figures$} $output] \
         [regexp -line {^run_bench: inductor_code: done in .* s, 33 figures$} $output] \
