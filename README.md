@@ -58,7 +58,9 @@ The specification binds f0 to 4 to 6 MHz at tt only, where the mismatch samples 
 
 `make layout` draws the cells in Magic with the kit's device generators and writes their GDS and LEF. Sign-off holds the committed LEF in `lef/` equal to a fresh build.
 
-The band-pass cell places the inductor's own layout as the instance x1 and adds a band along its bottom side. CF lies in that band as a row of MIM fingers turned to run along the side, left of the inductor's `ind` pin. Its top plates join `out` on metal4 and its bottom plates are tied to the P+ ring. RF is one xhigh_po bar with a closed ring of its own, between CF and `ind`. A P+ tap ring tied to `vss` surrounds the band and is closed at the top by the inductor's own ring. The inductor's `ind`, `vcm` and `iref` pins run on through the band on metal3 to the bottom edge, where `ind` becomes `out`. A CF that is too long for one row is split into rows with a tap bar between them, and an RF that does not fit beside CF goes into the nearest wider gap between the bottom pins.
+The band-pass cell places the inductor's own layout as the instance x1 and adds a band along its bottom side. CF lies in that band as a row of MIM fingers turned to run along the side, left of the inductor's leftmost bottom pin. Its top plates join `out` on metal4 and its bottom plates are tied to the P+ ring. RF is one xhigh_po bar with a closed ring of its own, in the gap between the bottom pins that lies nearest `ind`. A P+ tap ring tied to `vss` surrounds the band and is closed at the top by the inductor's own ring. The inductor's `ind`, `vcm` and `iref` pins run on through the band on metal3 to the bottom edge, where `ind` becomes `out`. A CF that is too long for one row is split into rows with a tap bar between them.
+
+Where not even one CF finger fits left of the leftmost bottom pin, the band reaches past the inductor's left side by what the finger lacks, and by at least 0.5 um, and the P+ ring closes over that part with a top side of its own. Where no gap between the bottom pins takes RF, the band reaches further left, so that RF lies between CF and the leftmost pin. The layout script prints a line for each of these steps. The committed target needs neither, so its layout and LEF are unchanged.
 
 | Cell | Size | Area |
 | --- | --- | --- |
@@ -67,7 +69,14 @@ The band-pass cell places the inductor's own layout as the instance x1 and adds 
 
 The areas are the figures of `signoff run signoff/duiren.toml --only drc,lvs,pex` on 25 December 2026, on the layout of commit 38acca8, in which both cells passed DRC, LVS and extraction. The sizes are those that the layout scripts print. The band-pass cell is over the 15000 um2 stretch row, because the inductor alone takes 21457 um2. Note that the extracted MIM fingers of CF carry W and L exchanged against the schematic, because the fingers are turned. LVS compares their area. The kit's model gives the same capacitance either way, and only its plate resistance changes, from 0.02 to 0.08 ohm a finger.
 
-Only the committed target draws the band-pass cell. With `TARGET=targets/mine.tcl`, `make layout` draws the inductor alone, because an inductor target has no band-pass to draw and the sign-off configuration of a user's target lists no band-pass layout.
+A target of your own that sets `f0_mhz` draws the band-pass cell too. With `TARGET=targets/mine.tcl`, `make layout` then writes both cells into `build/targets/mine/`, and `make TARGET=targets/mine.tcl lvs` checks both. An inductor target draws the inductor alone, because it has no band-pass to draw.
+
+For the MIM case `tests/cases/sizing/bandpass_7mhz_mim.tcl` the inductor is only 143.79 um wide, and its leftmost bottom pin (`vcm`) leaves 31.08 um for a CF finger that takes 31.6 um. The band therefore reaches 0.52 um past the inductor's left side. In the run of `make TARGET=tests/cases/sizing/bandpass_7mhz_mim.tcl lvs` on 25 December 2026, on the layout of commit 83561b7, both cells passed DRC, LVS and extraction.
+
+| Cell of the MIM case | Size | Area |
+| --- | --- | --- |
+| `duiren_inductor` | 143.79 x 110.895 um | 15972 um2 |
+| `duiren_bandpass` | 143.98 x 131.765 um | 19020 um2 |
 
 ## Tools
 
