@@ -219,7 +219,7 @@ The feedback of the mirror gate lines is modelled too. MB1's Cgd couples `x` int
 
 ## A MIM target
 
-The case `tests/cases/sizing/bandpass_7mhz_mim.tcl` sizes a 7 MHz band-pass with L = 300 uH and Q = 2.4 at 1 MHz and a MIM C1, with three output fingers for I1 and seven for I2. Its wiring allowance at `x` (162 fF) is mostly the metal4 of the MIM's top plate over its bottom plate, which the extraction counts on top of the MIM itself. In the run of the user route test of 25 December 2026 (`tclsh tests/all.tcl -file user_route.test`) the engine chose a core L of 4 um and a mirror L of 8 um, one M1 finger, ten M2 fingers, C1 as one MIM finger of 19.9 by 30 um (1.209 pF at tt) and CF of 1.063 pF. The cell with the coded bias measures 143.79 by 110.895 um (15946 um²). Its worst dynamic-range estimate is 47.6 dB (ff_cold, code 0), under the 50 dB row; the engine prints it and does not refuse the target for it (see Known limits). The test takes the case through DRC, LVS and extraction and runs inductor_ac on the extracted cell, with these figures.
+The case `tests/cases/sizing/bandpass_7mhz_mim.tcl` sizes a 7 MHz band-pass with L = 300 uH and Q = 2.4 at 1 MHz and a MIM C1, with three output fingers for I1 and seven for I2. Its wiring allowance at `x` (162 fF) is mostly the metal4 of the MIM's top plate over its bottom plate, which the extraction counts on top of the MIM itself. In the run of the user route test of 25 December 2026 (`tclsh tests/all.tcl -file user_route.test`) the engine chose a core L of 4 um and a mirror L of 8 um, one M1 finger, ten M2 fingers, C1 as one MIM finger of 19.9 by 30 um (1.209 pF at tt) and CF of 1.063 pF. The cell with the coded bias measures 143.79 by 110.895 um (15946 um²). Its worst dynamic-range estimate is 47.6 dB (ff_cold, code 0), under the 50 dB row; the engine prints it and does not refuse the target for it (see Known limits). The test takes both cells of the case through DRC, LVS and extraction and runs inductor_ac on the extracted inductor, with these figures.
 
 | Corner | L predicted (uH) | L simulated (uH) | L error | Q predicted | Q simulated | Q error |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -228,6 +228,21 @@ The case `tests/cases/sizing/bandpass_7mhz_mim.tcl` sizes a 7 MHz band-pass with
 | ff_cold | 188.99 | 203.05 | 6.9 % | 3.0624 | 2.8946 | 5.8 % |
 
 Note that the MIM's capacitance follows the corner's capacitor setting, so L spreads wider over the corners than with the MOS-cap (189 to 478 uH predicted at the three corners of the table, against 202 to 461 uH for the committed target).
+
+The band-pass cell of this case is drawn around the narrower inductor. Its leftmost bottom pin leaves no room for one CF finger (1.063 pF, one finger of 17.49 by 30 um), so the band reaches 0.52 um past the inductor's left side (see the section Layout of the Duiren README). In the run of `make TARGET=tests/cases/sizing/bandpass_7mhz_mim.tcl lvs` on 25 December 2026, on the layout of commit 83561b7, both cells passed DRC, LVS and extraction, and the band-pass cell measures 143.98 by 131.765 um (19020 um²). The table gives the band-pass figures at tt from two runs of the same day, `make TARGET=tests/cases/sizing/bandpass_7mhz_mim.tcl sim` on the emitted schematic and `make TARGET=tests/cases/sizing/bandpass_7mhz_mim.tcl signoff-sim BENCH=bandpass_ac CORNER=tt` on the cell extracted from that layout.
+
+| Figure at tt | Schematic | Extracted cell |
+| --- | --- | --- |
+| f0 at code 4 (MHz) | 7.24 | 6.75 |
+| Peak gain at code 4 (dB) | -12.6 | -12.7 |
+| Filter Q at code 4 | 0.300 | 0.299 |
+| Bandwidth at code 4 (MHz) | 24.1 | 22.6 |
+| f0 at code 0 (MHz) | 4.19 | 3.91 |
+| f0 at code 7 (MHz) | 10.32 | 9.62 |
+| Supply current at code 4, `iref` included (uA) | 37.1 | not run |
+| Supply current at code 7 (uA) | 60.3 | not run |
+
+The extracted cell peaks 3.6 % under the 7 MHz of the target, and the schematic 3.4 % over it. `signoff sim` judges the case against the committed target's rows, so the centre_frequency row (4 to 6 MHz at tt) is missed and make fails. In the same run, 7 of the 30 mismatch samples left an instance at code 0 unmeasured (the bench reports a peak or an edge outside the sweep), so the two mismatch rows were not measured. Sample 8, run again by hand with ngspice from its own deck, printed every figure and an f0 of 6.61 MHz, against 6.72 MHz in its log, so that failure could not be reproduced and is not explained. The supply bench was not run on the extracted cell.
 
 ## Known limits
 
