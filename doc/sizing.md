@@ -11,7 +11,7 @@ Write your target as a Tcl file (the keys are listed below), for example `target
 | `make TARGET=targets/mine.tcl size` | Sizes the cell and predicts it at every corner | `sizing/design.tcl`, `prediction.tsv`, `bench.spice`, `report.md` |
 | `make TARGET=targets/mine.tcl sim` | Emits and netlists the schematics and runs every bench at tt with plain ngspice | `xschem/`, `netlist/`, `benches/`, `sim/` |
 | `make TARGET=targets/mine.tcl layout` | Draws the layout in Magic | `layout/`, `gds/`, `lef/` |
-| `make TARGET=targets/mine.tcl lvs` | Runs `signoff run` on DRC, LVS and extraction of the cell | `duiren.toml`, and `build/signoff/duiren-mine/` |
+| `make TARGET=targets/mine.tcl lvs` | Runs `signoff run` on DRC, LVS and extraction of the inductor, and of the band-pass cell where the target has a filter | `duiren.toml`, and `build/signoff/duiren-mine/` |
 | `make TARGET=targets/mine.tcl signoff-sim CORNER=ss_hot` | Runs one bench (`BENCH`, default `inductor_ac`) on the extracted netlist with `signoff sim` | `build/signoff/duiren-mine.sim.inductor_ac/` |
 | `make TARGET=targets/mine.tcl wiring` | Extracts the layout and writes its wiring capacitance for the next sizing | `wiring.tcl` |
 
