@@ -10,7 +10,7 @@ export PDK_ROOT PDK
 
 CELLS := duiren_inductor
 NETLISTS := duiren_inductor duiren_bandpass
-BENCHES := inductor_ac inductor_code operating_point bandpass_ac supply
+BENCHES := inductor_ac inductor_code operating_point bandpass_ac supply bandpass_thd bandpass_dr
 SIZING := sizing/size.tcl sizing/engine.tcl sizing/kit.tcl sizing/equations.tcl sizing/tables.tcl
 
 # Choose the target and its build folder

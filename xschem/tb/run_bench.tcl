@@ -30,7 +30,8 @@ proc is_number {text} {
 }
 
 # List the names that the deck prints
-# Each of them must come out as a figure.
+# Each of them must come out as a figure. A print into a file puts no figure
+# in the log, so it is left out.
 proc printed_names {text} {
     set names {}
     set control 0
@@ -41,7 +42,7 @@ proc printed_names {text} {
             set control 1
         } elseif {$first eq ".endc"} {
             set control 0
-        } elseif {$control && $first eq "print"} {
+        } elseif {$control && $first eq "print" && [string first > $line] < 0} {
             foreach word [lrange $words 1 end] {
                 if {[regexp {^[A-Za-z_]\w*$} $word]} {
                     lappend names [string tolower $word]
