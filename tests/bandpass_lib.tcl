@@ -101,3 +101,73 @@ proc subcircuit {text name} {
     }
     return $found
 }
+
+# Give THD in percent of the polynomial stand-in, worked by hand
+# The tank passes half of the input amplitude to x = V(mid), and
+# x + c2*x^2 + c3*x^3 of x = X*sin(t) has the fundamental X + 3/4*c3*X^3,
+# the second harmonic c2*X^2/2 and the third c3*X^3/4.
+proc polynomial_thd {amplitude c2 c3} {
+    set x [expr {0.5 * $amplitude}]
+    set fundamental [expr {$x + 0.75 * $c3 * $x ** 3}]
+    set second [expr {$c2 * $x ** 2 / 2}]
+    set third [expr {$c3 * $x ** 3 / 4}]
+    return [expr {100 * hypot($second, $third) / abs($fundamental)}]
+}
+
+# Give the Bessel function of the first kind of order n by its series
+proc bessel {n z} {
+    set sum 0.0
+    set term [expr {($z / 2.0) ** $n / [factorial $n]}]
+    for {set m 0} {$m < 60} {incr m} {
+        set sum [expr {$sum + $term}]
+        set term [expr {-$term * ($z / 2.0) ** 2 / (($m + 1) * ($m + 1 + $n))}]
+    }
+    return $sum
+}
+
+proc factorial {n} {
+    set product 1.0
+    for {set k 2} {$k <= $n} {incr k} {
+        set product [expr {$product * $k}]
+    }
+    return $product
+}
+
+# Give THD in percent of the cosine stand-in, worked by hand
+# x + k*(1 - cos(x/x0)) of x = X*sin(t) keeps the fundamental X, and
+# cos(z*sin(t)) = J0(z) + 2*J2(z)*cos(2t) + 2*J4(z)*cos(4t) + ..., so the
+# even harmonics up to the ninth are 2*k*J2n(X/x0).
+proc cosine_thd {amplitude k x0} {
+    set x [expr {0.5 * $amplitude}]
+    set sum 0.0
+    foreach order {2 4 6 8} {
+        set sum [expr {$sum + (2 * $k * [bessel $order [expr {$x / $x0}]]) ** 2}]
+    }
+    return [expr {100 * sqrt($sum) / $x}]
+}
+
+# Find the first amplitude from 60 mV up at which a THD command passes 5 %
+# The command takes the amplitude as its last word. A scan in 0.1 mV steps
+# finds the bracket, and bisection narrows it.
+proc first_crossing {command} {
+    set low 0.06
+    if {[{*}$command $low] > 5} {
+        error "THD is over 5 % at 60 mV"
+    }
+    while {[{*}$command [expr {$low + 1e-4}]] <= 5} {
+        set low [expr {$low + 1e-4}]
+        if {$low > 1} {
+            error "THD stays under 5 % up to 1 V"
+        }
+    }
+    set high [expr {$low + 1e-4}]
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$command $middle] > 5} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}

@@ -101,8 +101,8 @@ foreach code 0 4 7
       let peak_gain = 10 ^ ((gain[peak] - b * b / (4 * a)) / 20)
       let period = 1 / f0
       let step = period / 64
-      let stop = 8 * period
-      let start = 4 * period
+      let stop = 10 * period
+      let start = 6 * period
       let most = period / 128
       set freq = $&f0
       set peak_gain = $&peak_gain
@@ -153,7 +153,7 @@ foreach code 0 4 7
     end
 
     * Measure THD at one amplitude
-    * The four periods after four of start-up are resampled to 256 points,
+    * The four periods after six of start-up are resampled to 256 points,
     * so harmonic h sits at bin 4h.
     alterparam freq = $freq
     alterparam amp = $amp

@@ -102,14 +102,15 @@ foreach code 0 4 7
     end
   end
 
-  * Drive 60 mV at f0 and keep four periods after four
-  * Four periods of start-up suffice, because the filter Q is under 1. The
-  * kept periods are resampled to 256 points, so harmonic k sits at bin 4k.
+  * Drive 60 mV at f0 and keep four periods after six
+  * The start-up decays in Q/pi periods, so six periods hold the error under
+  * 0.1 % up to a filter Q of about 2. The kept periods are resampled to 256
+  * points, so harmonic h sits at bin 4h.
   if $found = 1
     let period = 1 / f0
     let step = period / 64
-    let stop = 8 * period
-    let start = 4 * period
+    let stop = 10 * period
+    let start = 6 * period
     let most = period / 128
     set freq = $&f0
     set tstep = $&step
