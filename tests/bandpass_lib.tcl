@@ -171,3 +171,12 @@ proc first_crossing {command} {
     }
     return [expr {($low + $high) / 2}]
 }
+
+# Give the same THD with the amplitude last, for first_crossing
+proc polynomial_thd_at {c2 c3 amplitude} {
+    return [polynomial_thd $amplitude $c2 $c3]
+}
+
+proc cosine_thd_at {k x0 amplitude} {
+    return [cosine_thd $amplitude $k $x0]
+}
