@@ -145,8 +145,8 @@ test bandpass_dr-2.3 {5.1 % THD at 60 mV with the tank's noise alone fails, with
 
 # Noise terms that are negative or NaN
 # A resistor of -1 MOhm across the tank leaves it stable (G = 1.99e-4 S) and
-# gives a negative thermal noise term.
-test bandpass_dr-3.1 {a negative noise term fails, with no figure} -constraints decks -body {
+# has negative thermal noise power, whose integral ngspice prints as -nan.
+test bandpass_dr-3.1 {a resistor of negative noise power fails, with no figure} -constraints decks -body {
     set cell [standin poly_code.spice {Riref iref vss 100k} "Riref iref vss 100k\nRnegative mid vss -1Meg"]
     lassign [run_standin dr_negative_noise $cell] code figures stderr
     list $code $figures [regexp {code 0 has [1-9]\d* noise terms that are NaN or negative or not numbers} $stderr]
