@@ -72,15 +72,17 @@ test user_route-1.1 {make lvs on a user's MIM target sizes, draws and passes DRC
         [regexp {cap_mim_m3_1} [duiren::slurp [file join $build netlist duiren_inductor.spice]]]
 } -result {0 1 1 1 1 1 1}
 
-test user_route-1.2 {make sim runs the five benches on the MIM schematic at tt with plain ngspice} -body {
+test user_route-1.2 {make sim runs the seven benches on the MIM schematic at tt with plain ngspice} -body {
     lassign [route sim] code output
     list $code [regexp -line {^run_bench: inductor_ac: done in .* s, 5 figures$} $output] \
         [regexp -line {^run_bench: inductor_code: done in .* s, 33 figures$} $output] \
         [regexp -line {^run_bench: operating_point: done in .* s, [0-9]+ figures$} $output] \
         [regexp -line {^run_bench: bandpass_ac: done in .* s, 14 figures$} $output] \
         [regexp -line {^run_bench: supply: done in .* s, 10 figures$} $output] \
+        [regexp -line {^run_bench: bandpass_thd: done in .* s, 4 figures$} $output] \
+        [regexp -line {^run_bench: bandpass_dr: done in .* s, 15 figures$} $output] \
         [regexp {MIM capacitor, which has no operating point} [duiren::slurp [file join $build benches c1_probe.spice]]]
-} -result {0 1 1 1 1 1 1}
+} -result {0 1 1 1 1 1 1 1 1}
 
 # Run the inductor_ac bench at the three bound corners
 foreach corner {tt ss_hot ff_cold} {

@@ -76,7 +76,7 @@ periods are skipped, and the next four are resampled to 256 points, so
 harmonic h sits at bin 4h. Harmonics 2 to 9 are taken by a rectangular DFT
 against the fundamental. The plan in the architecture names 20 skipped
 periods, 16 kept periods and T/256. On the extracted cell at tt, THD at
-60 mV with 4 skipped periods, 8 kept and T/128 was within 0.15 % of the
+60 mV with 4 skipped periods, 8 kept and T/128 was within 0.16 % of the
 figure with 20, 16 and T/512 at codes 0 and 7 (2.1770 % against 2.1739 %,
 0.52207 % against 0.52125 %, hand runs of ngspice on the extracted netlist
 of the sign-off run below). Six skipped periods were chosen because the
