@@ -39,7 +39,7 @@ First review
      - A fully-on nfet_g5v0d10v5 with its drain at its source gives NaN or negative thermal noise, so .noise reads low.
      - medium
      - The code switches are pfet_g5v0d10v5 devices of 4/0.5 um at the sources of the PMOS diode units, so no nfet_g5v0d10v5 sits fully on with its drain at its source. The NMOS with drain at source are the MOS-caps C1 and CP, which carry no channel current. Every noise term was finite and not negative in every noise run of the trial over the coded bias (codes 0, 4 and 7 at five corners, and the six other corners at the same codes without THD), whose runner fails on a NaN or negative term.
-     - The trial runner's rule above, in every run of the trial. The dynamic-range bench's rule that fails on any NaN or negative noise term is not built yet (THD and dynamic-range issue).
+     - The trial runner's rule above, in every run of the trial, and the bench bandpass_dr, which fails on any integrated noise term that is NaN, negative or no number. Its tests bandpass_dr-3.1 and bandpass_dr-3.2 plant a resistor of negative noise power and a fully-on nfet_g5v0d10v5 with its drain at its source in a stand-in, and both runs fail. Every term was finite and not negative in the bandpass_dr runs on the extracted cell at tt, ss_cold, ff_cold, ss_hot and ff_hot (commit 704f8fd).
    * - R6
      - At gm/ID of 7 (Vov1 0.23 V) THD at 60 mV was 1.5 %, above the 1 % stretch row.
      - medium
@@ -54,7 +54,7 @@ First review
      - If THD at 60 mV already exceeds 5 %, the bisection for the 5 % level settles near 60 mV with no warning.
      - medium
      - The THD search is to fail when THD at its lower bound exceeds 5 %. The trial over the tuning code showed a second way for the search to settle wrongly. At code 0 THD crosses 5 % near 64 mV and falls again above it, so bisection between 60 mV and 1 V ends at 1 V. The search is to take the first crossing from below.
-     - A bench test with a distorting stand-in circuit, not built yet.
+     - The bench bandpass_dr scans from 60 mV up to the first point over 5 % and bisects below it, and prints a failing upper bound, or fails, where THD at 60 mV is over 5 %. The tests bandpass_dr-1.5 (a stand-in whose THD crosses 5 % near 76 mV, falls under it near 163 mV and stays under it to 1 V), bandpass_dr-2.1 and bandpass_dr-2.2 (4.9 % and 5.1 % at 60 mV) and bandpass_dr-2.3 check this.
 
 Second review
 -------------
