@@ -92,15 +92,17 @@ test user_route-1.2 {the MIM inductor leaves no room for a CF finger left of its
     regexp -line {^bandpass: no CF finger fits left of the pin \w+, so the band reaches [0-9.]+ um past the inductor's left side$} $::lvs_output
 } -result 1
 
-test user_route-1.3 {make sim runs the five benches on the MIM schematic at tt with plain ngspice} -body {
+test user_route-1.3 {make sim runs the seven benches on the MIM schematic at tt with plain ngspice} -body {
     lassign [route sim] code output
     list $code [regexp -line {^run_bench: inductor_ac: done in .* s, 5 figures$} $output] \
         [regexp -line {^run_bench: inductor_code: done in .* s, 33 figures$} $output] \
         [regexp -line {^run_bench: operating_point: done in .* s, [0-9]+ figures$} $output] \
         [regexp -line {^run_bench: bandpass_ac: done in .* s, 14 figures$} $output] \
         [regexp -line {^run_bench: supply: done in .* s, 10 figures$} $output] \
+        [regexp -line {^run_bench: bandpass_thd: done in .* s, 4 figures$} $output] \
+        [regexp -line {^run_bench: bandpass_dr: done in .* s, 15 figures$} $output] \
         [regexp {MIM capacitor, which has no operating point} [duiren::slurp [file join $build benches c1_probe.spice]]]
-} -result {0 1 1 1 1 1 1}
+} -result {0 1 1 1 1 1 1 1 1}
 
 # Run the inductor_ac bench at the three bound corners
 foreach corner {tt ss_hot ff_cold} {
