@@ -19,7 +19,7 @@ First review
      - With core and mirror lengths of 1 um, flicker noise of M1 held the dynamic range at 47 to 50 dB.
      - high
      - The sizing engine picks the core and mirror lengths from a 54 dB budget. It estimates the output noise of the band-pass from the characterisation's noise tables for every device of the core and the mirrors, with the pole of each mirror gate line, and the dynamic range as 20*log10(0.14*Vov1/vn_out) at all eleven corners and codes 0, 4 and 7. No pair of lengths reaches 54 dB at every code. With the coded bias and its filtered gate lines the chosen pair (core 8 um, mirror 8 um) gives 49.5 dB at ff_cold and code 0 and 53.2 to 54.6 dB at code 4 in the sizing report of the committed target (``make size`` of 25 December 2026). The trial over the coded bias measured 50.4 dB at ff_cold and code 0 on the schematic (``doc/reports/trial_tuning_code.md``).
-     - spec:dynamic_range at all eleven corners, not built yet (the band-pass cell and its noise bench come in a later issue). The engine's noise estimate is compared with an ngspice noise run of the band-pass trial around the hand-sized cell in the sizing tests sizing-5.2 and sizing-5.3 (within 5 %). The characterisation's noise tables (``make characterise``) give the input-referred density at 10 kHz, 100 kHz and 1 MHz against ID/W and L at every corner, for the engine to choose L from. At tt and L = 4 um near M1's bias (VGS 1.1 V, 1.19 uA/um) the committed tt noise table reads 102.4, 45.7 and 31.7 nV/sqrt(Hz), so flicker noise still leads at 100 kHz. The test char-7.1 compares one noise row with a common-source stage with a noiseless load, within 2 %.
+     - spec:dynamic_range at all eleven corners, from the bench bandpass_dr on the extracted band-pass cell (worst 51.97 dB as signed off, 50.80 dB with the xhigh_po bars' noise that ngspice leaves out). The engine's noise estimate is compared with an ngspice noise run of the band-pass trial around the hand-sized cell in the sizing tests sizing-5.2 and sizing-5.3 (within 5 %). The characterisation's noise tables (``make characterise``) give the input-referred density at 10 kHz, 100 kHz and 1 MHz against ID/W and L at every corner, for the engine to choose L from. At tt and L = 4 um near M1's bias (VGS 1.1 V, 1.19 uA/um) the committed tt noise table reads 102.4, 45.7 and 31.7 nV/sqrt(Hz), so flicker noise still leads at 100 kHz. The test char-7.1 compares one noise row with a common-source stage with a noiseless load, within 2 %.
    * - R2
      - gm1/gm2 is Q^2*w^2*L*C1, about 0.4, and a Q equation that uses gm2 in place of gm1 goes unseen if prediction takes a separate path.
      - high
@@ -44,7 +44,7 @@ First review
      - At gm/ID of 7 (Vov1 0.23 V) THD at 60 mV was 1.5 %, above the 1 % stretch row.
      - medium
      - M1 runs at Vov1 = 0.33 V and gm/ID = 5.6 at tt in the hand sizing (its trial deck, in the hand sizing note). The sizing engine holds Vov1 at 0.3 V or more at tt and code 4, and gives 0.301 V and gm/ID = 6.08 for the committed target in the ``make size`` run of 25 December 2026. At code 0 Vov1 falls to 0.14 V at ss_cold in the trial over the coded bias, where THD at 60 mV is 2.42 %, so the 1 % stretch row is out of reach at code 0 with this map (worst 2.61 % at ff_cold, code 0).
-     - spec:thd and the stretch row thd_low, not built yet (THD bench).
+     - spec:thd and the stretch row thd_low, read from the bench bandpass_thd on the extracted band-pass cell at codes 0, 4 and 7 at every corner. In the sign-off run that preceded the clean-clone CI of the commit that closes the THD bench, THD was at most 2.73 % (ff_cold, code 0), so the row is met and thd_low (1 %) is missed at every corner at code 0.
    * - R7
      - The 5 V NMOS has its highest threshold at fs, so fs_cold is the worst corner for the headroom of MB1.
      - medium
@@ -70,7 +70,7 @@ Second review
    * - 1
      - The THD and dynamic-range rows name no tuning code. At code 0 every bias current falls to a fifth, so the overdrives and the dynamic range fall, while the row passes at code 4.
      - Holds, in a stronger form. In a trial of the band-pass around the hand-sized inductor with ideal RF and CF (the trial over the tuning code in ``doc/reports/``, runs A and B), THD at 60 mV at code 0 is 4.68 % at tt and 5.29 % at ss_cold, and the dynamic range at code 0 and tt is 45.2 dB against 50.4 dB at code 4. At code 4 and ss_cold it is 49.6 dB, with the bias mirror leading the noise.
-     - Not built yet. The THD and dynamic-range benches must run at codes 0, 4 and 7 at every corner and report the worst figure to the locked rows thd and dynamic_range, and the sizing must hold overdrive and noise at code 0. Both rows stay in ``signoff/pending`` with this rule until the benches are built.
+     - The benches bandpass_thd and bandpass_dr run at codes 0, 4 and 7 at every corner and report the worst figure to the rows thd and dynamic_range, with a5 at the first 5 % crossing. On the extracted cell the worst figures are 2.73 % and 51.97 dB as signed off, and 50.80 dB with the noise of the xhigh_po bars counted (``doc/reports/trial_tuning_code.md``, section The trial against the benches on the extracted cell).
 
 Review of the first build
 -------------------------
@@ -100,11 +100,11 @@ The findings below are those of the design review of the first plan, section Rev
    * - B4
      - THD at 60 mV fails at code 0 (5.19 % at ss_cold, 5.25 % at ff_cold).
      - The narrower code range keeps Vov1 at code 0 at 0.14 V or more, and the core moved to L 8 um with four M1 fingers. In the trial THD at 60 mV is at most 2.61 % (ff_cold, code 0), 2.39 points inside the 5 % row, and 0.45 to 1.09 % at codes 4 and 7. Two other maps were tried and are recorded in the same report (the first build's map with filtered gate lines, 2.91 %, and code2 acting on I2 alone, 6.61 %, both at ff_cold and code 0).
-     - The trial, and the engine's THD estimate at every code and corner in the sizing report (worst 2.61 %). The bandpass_thd bench at the ends of the code map comes with the THD issue (pending row spec:thd).
+     - The trial, the engine's THD estimate at every code and corner in the sizing report, and the bench bandpass_thd on the extracted cell at codes 0, 4 and 7 at every corner of sign-off (worst 2.73 % at ff_cold, code 0).
    * - B5
      - The bias mirror sets most of the output noise.
      - The mirror ratios from the reference to the core were cut (MD:MN 1:1, stage A 3:3, MDB:MNB 1:3), and the gate lines pbias_f and nbias_f of the output legs are filtered by 2.58 MOhm xhigh_po bars and 17/20 um MOS-caps. The engine counts every device of the chain, the bars and their filtered paths. In the noise run of the sizing tests (tt, code 4, hand design, run of 25 December 2026) MD and MN give 9.1 and 9.3 uV of 86.0 uV, 2.3 % of the noise power, against 54 % from MD and MN at review. The largest terms are now M1 (42.1 uV), RP (40.0 uV), MB2 (36.0 uV) and M2 (35.6 uV).
-     - Tests sizing-5.2 to sizing-5.4 (total within 5 %, each share within 20 %, the bars' value within 1 % of the kit's model) in every ``make test``, and the trial's dynamic range, at least 50.42 dB (ff_cold, code 0). The bandpass_dr bench comes with the THD issue (pending row spec:dynamic_range).
+     - Tests sizing-5.2 to sizing-5.4 (total within 5 %, each share within 20 %, the bars' value within 1 % of the kit's model) in every ``make test``, the trial's dynamic range, at least 50.42 dB (ff_cold, code 0), and the bench bandpass_dr on the extracted cell, at least 51.97 dB as signed off and 50.80 dB (sf_cold, code 0) when ``xschem/tb/bar_noise.tcl`` reruns it with the bars' noise.
    * - B6
      - The sizing tool fails away from its own target. A Q out of reach was sized with exit 0, the MIM branch of C1 stopped after the engine, out-of-reach messages blamed the tables, no documented command took a user's target to layout, an inductor alone needed made-up filter keys, an MB1 headroom of 0.046 V read from the wrong VDS was accepted, and a length off the table grid was accepted.
      - The engine holds L, Q and f0 to the target's tolerances (defaults 5, 10 and 2 %) and the current sources to a least headroom (default 0.1 V), and refuses a target with the figure, its target, the best value and the physical cause. A MIM C1 is split into fingers within the generator's limits, with the kit's figures at each corner, and is emitted and laid out. The tables run from VDS 0.25 to 3.3 V and every device is read at its own VDS. An inductor target gives no filter keys. Lengths off the grid are refused, and only the engine's own refusals are caught. ``make TARGET=...`` builds a user's target into its own folder through LVS and ``signoff sim``, and ``make wiring`` extracts the wiring capacitance for the next sizing.

@@ -55,6 +55,10 @@ C {devices/code_shown.sym} -1360 200 0 0 {name=bench only_toplevel=false value="
 .param vdd=3.3
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param bit0=0 bit1=0 bit2=0 amp=0.06 freq=5e6
+* Guide the operating point
+* ngspice can find a second DC solution of the extracted cell with out below
+* vss (seen once in bandpass_ac), so out starts near V(vcm).
+.nodeset v(out)=1.1
 .control
 set num_threads=1
 set complete = 1

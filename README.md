@@ -1,13 +1,13 @@
 # Duiren
 
-Duiren sizes gyrator-C active inductors on SKY130 and builds tunable band-pass filters from them. The inductor is the MOSFET-only grounded inductor of the paper on a MOSFET-based parallel inductance simulator. Two thick-oxide NMOS transconductors and a grounded MOS capacitor make the gyrator, and a mirror from an external 2 uA reference biases it from a 3.3 V supply. The inductor cell is drawn in Magic, checked in DRC and LVS, extracted, and simulated over the eleven sign-off corners. The band-pass cell is drawn around it with RF and CF, checked in DRC and LVS, extracted, and held to its centre-frequency, mismatch and supply rows. Its THD and noise benches are not built yet.
+Duiren sizes gyrator-C active inductors on SKY130 and builds tunable band-pass filters from them. The inductor is the MOSFET-only grounded inductor of the paper on a MOSFET-based parallel inductance simulator. Two thick-oxide NMOS transconductors and a grounded MOS capacitor make the gyrator, and a mirror from an external 2 uA reference biases it from a 3.3 V supply. The inductor cell is drawn in Magic, checked in DRC and LVS, extracted, and simulated over the eleven sign-off corners. The band-pass cell is drawn around it with RF and CF, checked in DRC and LVS, extracted, and held to every row of the specification over the corners: centre frequency, mismatch, supply current, THD and dynamic range.
 
 ## State of the project
 
 | Cell | Contents | State |
 | --- | --- | --- |
 | `duiren_inductor` | Grounded inductor with the 3-bit tuning code, `vcm` replica, filtered bias | Sized by the engine from `targets/bandpass_5mhz.tcl`, laid out, clean in DRC, LVS and extraction, L and Q predicted within 10.1 % and 6.1 % of the extracted cell at every corner (the inductor_ac runs of `signoff sim` at each corner on 25 December 2026, in the sizing guide, section Prediction against the extracted cell) |
-| `duiren_bandpass` | Band-pass filter built on the inductor, RF (xhigh_po) and CF (MIM) | Laid out around the inductor, clean in DRC, LVS and extraction (see Layout). On the extracted cell at tt and code 4, f0 is 4.79 MHz, the peak gain -12.6 dB and the filter Q 0.42, and the supply current at code 7 is at most 90.1 uA over the corners (`signoff sim` runs of 25 December 2026, below). Its THD and noise benches are not built yet |
+| `duiren_bandpass` | Band-pass filter built on the inductor, RF (xhigh_po) and CF (MIM) | Laid out around the inductor, clean in DRC, LVS and extraction (see Layout). On the extracted cell at tt and code 4, f0 is 4.79 MHz, the peak gain -12.6 dB and the filter Q 0.42, and the supply current at code 7 is at most 90.1 uA over the corners (`signoff sim` runs of 25 December 2026, below). THD at 60 mV is at most 2.73 % and the dynamic range at least 51.97 dB at every corner and code, 50.80 dB with the noise of the xhigh_po bars, which ngspice leaves out (below) |
 
 The open items stand in `signoff/pending`, one row each. Until that list is empty, sign-off ends SIGNOFF OPEN and no release is cut. The sizing engine is described in `doc/sizing.md`, the device tables that it reads in `doc/characterisation.md`, and the first hand sizing of the inductor in `doc/hand_sizing.md`.
 
@@ -51,6 +51,16 @@ The band-pass passes from `in` to `out` with a peak gain of about -12.6 dB at tt
 | Supply current at code 7, `iref` included (uA) | 87.9 | 85.5 (sf_cold) | 90.1 (fs_hot) |
 | Supply current at code 4 (uA) | 51.4 | 49.9 (sf_cold) | 53.0 (fs_hot) |
 | f0 at code 4 over 30 mismatch samples (MHz) | 4.64 to 4.92, sigma/mean 1.45 % | | |
+
+THD and the dynamic range come from the benches bandpass_thd and bandpass_dr at codes 0, 4 and 7 at every corner, each printing the worst code. The dynamic range is 20*log10(a5/sqrt(2)/vn_in), with a5 the input amplitude where THD first rises past 5 % and vn_in the output noise from 10 kHz to 1 GHz over the peak gain. The input's DC drive passes through a noiseless low-pass, so the noise of `vcm` does not reach `in`. In the sign-off run of 25 December 2026 that preceded the clean-clone CI of the same sources:
+
+| Figure | Worst | Where | Row |
+| --- | --- | --- | --- |
+| THD at 60 mV peak | 2.73 % | ff_cold, code 0 | 5 % at most (1 % stretch, missed at code 0 at every corner) |
+| Dynamic range as signed off | 51.97 dB | ss_cold, code 0 | 50 dB at least |
+| Dynamic range with the bars' noise | 50.80 dB | sf_cold, code 0 | 50 dB at least |
+
+ngspice gives the body of the kit's res_xhigh_po_0p35 no thermal noise, because the model writes it as a voltage-dependent resistor, so the signed-off dynamic range leaves out the noise of the bias filter bars RP and RN and of RF. `tclsh xschem/tb/bar_noise.tcl build/signoff/duiren/spec/bandpass_dr OUT` reruns each corner of sign-off's bandpass_dr deck with every bar replaced by a plain resistor of its value at the run's resistor corner. It took 1.15 to 1.82 dB off the figure at every corner, which leaves 0.80 dB over the row at the worst. The trial over the coded bias and these benches stand side by side in `doc/reports/trial_tuning_code.md`.
 
 The specification binds f0 to 4 to 6 MHz at tt only, where the mismatch samples hold it too. The filter barely selects (a Q near 0.4), and the sizing guide's section Selectivity explains why a Q of 1 is out of reach with the THD and dynamic-range rows held.
 

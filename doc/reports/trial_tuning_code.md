@@ -115,6 +115,30 @@ So the committed map meets the THD row with a wide margin and the dynamic-range 
 - The tuning-ratio row needs L at code 0 over L at code 7, at 1 MHz, of 3. The Duiren architecture (section Bias and tuning code) expects L to fall faster than 1/k. It does not here: the span of currents is 4.33, and the inductor_code bench on the extracted cell gave a ratio of L of 3.49 (ff_hot) to 4.45 (ss_cold) in the sign-off run of the clean-clone CI of 25 December 2026 (commit c952635), so L falls about as 1/k at -40 C and more slowly at 125 C. The narrower span still meets the row at every corner. If L scales as the span to the power that ff_hot shows (ln 3.49/ln 4.33 = 0.85), a span under 3.6 would miss the row there.
 - The levers still open for the dynamic range at code 0, which has 0.42 dB of margin here: a larger CP (the engine gives 0.66 dB more at ff_cold and code 0 for a CP 80 um wide in place of 17 um, at about 1300 um² more area), or switching M1 and MR fingers with the code so that Vov1 holds at code 0. Neither was built.
 
+## The trial against the benches on the extracted cell
+
+The benches bandpass_thd and bandpass_dr measure the same figures on the netlist that Magic extracted from the layout of the band-pass cell, with RF and CF drawn (xhigh_po and MIM at the kit's corner values) and the input at V(vcm). The bench figures come from `signoff run signoff/duiren.toml` on 25 December 2026, on the sources of the commit that adds this section. Because ngspice gives the body of every xhigh_po bar no noise, the signed-off dynamic range leaves out the noise of RP, RN and RF. `tclsh xschem/tb/bar_noise.tcl build/signoff/duiren/spec/bandpass_dr build/bar_noise` reruns each corner of sign-off's bandpass_dr deck with every bar replaced by a plain resistor of its value at the run's resistor corner, and its figures stand in the last column. The trial's figures are those of runs C1 to C5 above (schematic, ideal RF and CF, the bars already plain resistors).
+
+| Corner | Code | THD, trial (%) | THD, bench (%) | DR, trial (dB) | DR, bench as signed off (dB) | DR, bench with the bars' noise (dB) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0 | 2.17 | 2.18 | 51.84 | 53.52 | 52.08 |
+| tt | 4 | 0.95 | 0.96 | 55.34 | 56.77 | 55.56 |
+| tt | 7 | 0.52 | 0.52 | 58.24 | 59.44 | 58.43 |
+| ss_cold | 0 | 2.42 | 2.35 | 50.85 | 51.97 | 50.82 |
+| ss_cold | 4 | 1.03 | 0.96 | 54.55 | 55.61 | 54.64 |
+| ss_cold | 7 | 0.55 | 0.51 | 57.42 | 58.45 | 57.63 |
+| ff_cold | 0 | 2.61 | 2.73 | 50.42 | 52.30 | 50.98 |
+| ff_cold | 4 | 1.09 | 1.18 | 54.11 | 55.58 | 54.48 |
+| ff_cold | 7 | 0.58 | 0.64 | 57.04 | 58.20 | 57.29 |
+| ss_hot | 0 | 1.75 | 1.72 | 53.52 | 55.05 | 53.45 |
+| ss_hot | 4 | 0.81 | 0.77 | 56.77 | 58.25 | 56.84 |
+| ss_hot | 7 | 0.45 | 0.42 | 59.63 | 60.94 | 59.77 |
+| ff_hot | 0 | 1.85 | 1.91 | 53.15 | 55.62 | 53.80 |
+| ff_hot | 4 | 0.85 | 0.91 | 56.36 | 58.39 | 56.82 |
+| ff_hot | 7 | 0.47 | 0.51 | 59.20 | 60.82 | 59.51 |
+
+The trial predicted the extracted cell's THD within 0.12 points and, once the bars' noise is counted, its dynamic range within 0.7 dB. Over all eleven corners the signed-off THD is at most 2.73 % (ff_cold, code 0), and the dynamic range at least 51.97 dB as signed off and 50.80 dB (sf_cold, code 0) with the bars' noise, 0.80 dB over the row. The bars' noise takes 1.15 to 1.82 dB off the signed-off figure, so the sign-off's own margin over the 50 dB row overstates the real one by that much.
+
 ## A candidate of the selectivity study
 
 The selectivity study of the sizing guide (section Selectivity) proposed a target with a higher filter Q: nine output fingers for I1, four for I2, a Q at 1 MHz of 3.2 and RF of 30 kOhm. The engine sized it with a core L of 4 um (M1 three fingers, M2 six, C1 2.432 pF, CF 2.767 pF) and estimated a filter Q of 0.67, a worst THD of 2.90 % and a worst dynamic range of 51.2 dB (ff_cold, code 0). It was laid out (DRC, LVS and extraction clean in `signoff run signoff/duiren.toml --only drc,lvs,pex`, the inductor 17442 um2), and on its extracted cell the inductor_code bench gave a tuning ratio of 4.96 to 5.64 and inductor_ac L and Q errors of 1.9 to 10.5 % and 7.3 to 13.3 %. Its schematic was then run through this trial:
