@@ -6,6 +6,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 2
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 VENV ?= build/venv
+CACE_VENV ?= build/cace-venv
 export PDK_ROOT PDK
 
 CELLS := duiren_inductor
@@ -41,7 +42,7 @@ WIRING := $(wildcard $(BUILD)/wiring.tcl)
 BENCH ?= inductor_ac
 CORNER ?= tt
 
-.PHONY: all size schematics refresh-schematics netlist benches layout characterise refresh-char char-plots test venv derivation signoff sim lvs signoff-sim wiring config op-report clean
+.PHONY: all size schematics refresh-schematics netlist benches layout characterise refresh-char char-plots test venv derivation signoff sim lvs signoff-sim wiring config op-report cace cace-tools cace-venv cace-symbol clean
 
 all: size schematics netlist benches layout characterise
 
@@ -138,8 +139,9 @@ char-plots:
 	tclsh char/plot.tcl --tables tests/cases/char --out doc/char --corner tt
 
 # Run the project's own tests
-# They read the committed target's netlists and decks, not the layout.
-test: venv
+# They read the committed target's netlists and decks, not the layout. The
+# CACE tests run the datasheet wrapper with the venv of CACE.
+test: venv cace-venv
 	$(MAKE) --no-print-directory TARGET=$(COMMITTED_TARGET) size schematics netlist benches
 	tclsh tests/all.tcl
 	$(MAKE) --no-print-directory derivation
@@ -165,6 +167,40 @@ derivation:
 # Run every bench at tt with plain ngspice
 sim: benches
 	SIM_DIR=$(BUILD)/sim tclsh xschem/tb/run_bench.tcl $(BENCHES:%=$(BUILD)/benches/%.spice)
+
+# Make the venv of CACE
+# Debian's python3 needs python3-tk, because CACE draws its plots through
+# Tk's backend of matplotlib.
+cace-venv: $(CACE_VENV)/installed
+
+$(CACE_VENV)/installed: cace/requirements.txt
+	/usr/bin/python3 -c "import tkinter" || { echo "cace-venv: Debian's python3-tk is missing" >&2; exit 1; }
+	/usr/bin/python3 -m venv $(CACE_VENV)
+	$(CACE_VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r $<
+	$(CACE_VENV)/bin/python tests/derivation/check_packages.py $<
+	touch $@
+
+# Check the tools of CACE
+cace-tools:
+	/usr/bin/python3 cace/run_cace.py --check-tools
+
+# Copy the inductor's symbol as a primitive for the CACE templates
+cace-symbol:
+	tclsh cace/primitive_symbol.tcl xschem/duiren_inductor.sym cace/templates/duiren_inductor.sym
+
+# Write the CACE datasheet
+# The tools are checked before CACE starts, because CACE waits forever for a
+# missing ngspice. The extracted layout runs the band-pass parameters that
+# fit the time, because the flat extraction holds no duiren_inductor.
+CACE_SCHEMATIC_PARAMETERS ?= centre_frequency bandpass_response supply_current thd tuning_ratio prediction inductor_impedance
+CACE_LAYOUT_PARAMETERS ?= centre_frequency
+CACE_JOBS ?= 2
+cace: cace-tools cace-venv layout netlist benches
+	@test -z "$(OWN_TARGET)" || { echo "make: cace runs on the committed target" >&2; exit 1; }
+	$(CACE_VENV)/bin/python cace/run_cace.py --check-only
+	tclsh cace/corners.tcl signoff/duiren.limits.toml build/cace/corners.lib
+	tclsh cace/prediction.tcl build/sizing/prediction.tsv build/cace/prediction.spice
+	$(CACE_VENV)/bin/python cace/run_cace.py --jobs $(CACE_JOBS) --schematic-parameters "$(CACE_SCHEMATIC_PARAMETERS)" --layout-parameters "$(CACE_LAYOUT_PARAMETERS)"
 
 # Report the operating point at every corner
 op-report: build/sizing/design.tcl build/netlist/duiren_inductor.spice build/benches/operating_point.spice
