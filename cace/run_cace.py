@@ -95,7 +95,9 @@ def first_number(text):
 
 # Take the figures at the typical corner
 # The figure is the run at corner tt (and code 4 where the code is swept),
-# because CACE's own Typ column is taken over all runs.
+# because CACE's own Typ column is taken over all runs. A result column of
+# the same name as a condition, such as the code rows of tuning_ratio, is
+# no condition.
 def typical_figures(parameter_folder, parameter):
     path = os.path.join(parameter_folder, "simulation_summary.csv")
     conditions = parameter.get("conditions", {})
@@ -104,8 +106,10 @@ def typical_figures(parameter_folder, parameter):
             return None
     with open(path, newline="", encoding="utf-8") as handle:
         rows = list(csv.DictReader(handle))
+    variables = parameter["tool"]["ngspice"].get("variables") or []
     chosen = [row for row in rows
-              if all(row.get(condition, value) == value for condition, value in TYPICAL_CONDITIONS.items())]
+              if all(row.get(condition, value) == value for condition, value in TYPICAL_CONDITIONS.items()
+                     if condition not in variables)]
     if len(chosen) != 1:
         raise ValueError(f"{path} has {len(chosen)} runs at the typical corner, not 1")
     figures = {}
