@@ -82,6 +82,7 @@ You need these on the PATH. The versions are those of the machine that CI runs o
 | KLayout | DRC, called by `signoff` |
 | tclsh 8.6 with tcllib | Build scripts and the project's own tests |
 | Debian's python3 with python3-venv | The venv of the derivation tests, with pytest and sympy from PyPI at the versions in `tests/derivation/requirements.txt` |
+| Debian's python3-tk | The venv of CACE (`build/cace-venv`), with cace 2.13.0 from PyPI at the versions in `cace/requirements.txt`, which draws its plots through Tk |
 | GNU make | The build |
 | `signoff` | The project's sign-off command |
 | The SKY130 PDK | `$PDK_ROOT/sky130A` (default `/opt/pdk`) |
@@ -115,9 +116,18 @@ Both make the Python venv of the derivation tests in `build/venv` first, from Py
 | Extract the wiring capacitance | `make wiring` | `build/wiring.tcl` |
 | Characterise the 5 V devices | `make characterise` | `build/char/` (committed copies in `tests/cases/char/`) |
 | Simulate at tt | `make sim` | `build/sim/` |
+| Write the CACE datasheet | `make cace` | `build/cace/`, `doc/cace/` |
 | Plot the tables at tt | `make char-plots` | `doc/char/` |
 | Report the operating point | `make op-report` | `doc/reports/operating_point.md` |
 | Make the venv of the derivation tests | `make venv` | `build/venv/` |
 | Sign off | `make signoff` | `build/signoff/duiren/` |
+
+## CACE datasheet
+
+`make cace` drives the band-pass and inductor benches with CACE from `cace/duiren_bandpass.yaml` and writes `doc/cace/datasheet.md` with its plots. The templates in `cace/templates/` are xschem testbenches that follow the benches in `xschem/tb/`. They run at the eleven corners of the specification, each with its own temperature and resistor and capacitor corner, which `cace/corners.tcl` writes into `build/cace/corners.lib`. The schematic runs every parameter, and the extracted layout (Magic's flat extraction with resistance, CACE's `rcx`) runs the parameters that `CACE_LAYOUT_PARAMETERS` names, by default `centre_frequency` alone.
+
+The target stops before CACE starts unless ngspice, xschem and Magic are on the PATH and `PDK_ROOT` holds `sky130A`, because CACE waits forever for a missing ngspice. Only exit code 0 of CACE, with every expected result at Pass in its summary, is a pass, because CACE also exits 0 when it cannot read its datasheet. Note that CACE's Typ column is taken over every run, and the datasheet gives the figure at tt in a column of its own.
+
+CACE is not the sign-off, and `signoff run` remains the gate. Where CACE is not available, `make sim` runs the plain ngspice decks at tt. The THD template is the project's method at codes 0, 4 and 7. Noise and dynamic range are not covered by the datasheet yet.
 
 The steps from `make size` to `make wiring`, and `make sim`, take `TARGET=targets/mine.tcl` to size your own target instead of the committed one. It then builds into `build/targets/mine/` and leaves every committed file as it is. The sizing guide (`doc/sizing.md`) describes the target keys, the tolerances and the refusals.
