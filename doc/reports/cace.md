@@ -21,7 +21,7 @@ These were compared by eye and are not held by a test.
 
 ## What was not run or covered
 
-- Noise and dynamic range are not in the datasheet. The bench of the project is being built on another branch, and the pending row asks for the thermal noise of the xhigh_po bars, which ngspice reads as noiseless and which a template on the cell's own netlist cannot add.
+- Noise and dynamic range are not in the datasheet. The project's bench bandpass_dr measures them in sign-off, and `xschem/tb/bar_noise.tcl` adds the thermal noise of the xhigh_po bars, which ngspice reads as noiseless and which a template on the cell's own netlist cannot add.
 - The THD template is written here after the method of the architecture, at codes 0, 4 and 7. No hand calculation or second simulation checks it.
 - On the extracted layout only `centre_frequency` ran. One AC run of the flat extraction with resistance took about 7.5 min, so the band-pass sweeps, supply, THD and their 88 and 33 runs do not fit. The inductor parameters cannot run there, because the flat netlist holds no `duiren_inductor`.
 - CACE's hierarchical extraction (`-s layout` and `-s pex`) reads the GDS with the schematic netlist and gives device subcells whose ports do not match their instances, and the operating point then fails with a singular matrix. The flat `rcx` extraction is used instead.
