@@ -120,7 +120,7 @@ Run the project's own tests (the Tcl tests, then the sympy derivation of the sma
 
 Both make the Python venv of the derivation tests in `build/venv` first, from PyPI at the versions in `tests/derivation/requirements.txt`, because the fault `q_uses_gm2_derivation` of sign-off runs the derivation tests too.
 
-`.ci/run` does both, after installing what it needs, and prints the pending list. A run of `.ci/run` on a clean clone, with an empty HOME and held to two cores by `taskset -c 0,1`, took 16 min 33 s on 25 December 2026 (commit af7f89f). The specification check took 454 s of it, most of that in the 30 mismatch samples of bandpass_ac on the extracted band-pass cell, and the fault check, with its five faults, 104 s. The user route test, which takes a 7 MHz band-pass with a MIM C1 through sizing, layout, LVS and the inductor_ac bench and a 2 MHz inductor through `make sim`, runs inside `make test`.
+`.ci/run` does both, after installing what it needs, and prints the pending list. A run of `.ci/run` on a clean clone, with an empty HOME and held to two cores by `taskset -c 0,1`, took 22 min 47 s on 25 December 2026 (commit 038e5ab). `make test` took most of the first half, with the user route test's sizing, layout, sign-off and benches of a 7 MHz MIM band-pass. The specification check took 440 s, most of it in the 30 mismatch samples of bandpass_ac and in bandpass_dr, and the fault check, with its five faults, 117 s. On one core each, bandpass_thd takes 3 to 4 s a corner and bandpass_dr 25 to 29 s a corner on the extracted cell (the bench runs of 25 December 2026 in `xschem/README.md`). `make cace` is not part of CI; it took 711 s on two cores (`doc/reports/cace.md`).
 
 ## Build steps
 
