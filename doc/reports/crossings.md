@@ -37,7 +37,7 @@ Every command was run from the project root after `make all`, on commit def2d47 
 
 run10 gave the same figures as run2 at ff_hot on 3.0 V, to every printed digit, so the corner of the configuration and `--at vdd=3.0` agree. run4 and run9 are sign-off corners on 3.3 V, run side by side with the crossings for comparison. run6 and run5 go beyond the crossings of the issue, and were run after run2 showed the change at code 7 (below).
 
-Runs run2, run3, run4, run6, run9 and run10 exit 1. The reason is that `--corner` replaces the corners of every row, so signoff judges centre_frequency, which the specification binds at tt only, at every corner of the run. The stretch row thd_low (1 %) is missed at every corner, as in sign-off.
+Runs run2, run3, run4, run6, run9 and run10 exit 1. The reason is that `--corner` replaces the corners of every row, so signoff judges centre_frequency, which the specification binds at tt only, at every corner of the run. The stretch row thd_low (1 %) is missed at every corner, as in sign-off, and gates nothing.
 
 ## Results
 
