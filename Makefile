@@ -48,7 +48,7 @@ WIRING := $(wildcard $(BUILD)/wiring.tcl)
 BENCH ?= inductor_ac
 CORNER ?= tt
 
-.PHONY: all size schematics refresh-schematics netlist benches layout characterise refresh-char char-plots test venv derivation signoff sim lvs signoff-sim wiring config op-report cace cace-tools cace-venv cace-symbol clean
+.PHONY: all size schematics refresh-schematics netlist benches layout guard-ring characterise refresh-char char-plots test venv derivation signoff sim lvs signoff-sim wiring config op-report cace cace-tools cace-venv cace-symbol clean
 
 all: size schematics netlist benches layout characterise
 
@@ -112,6 +112,12 @@ $(BUILD)/duiren.toml: signoff/target.toml.in signoff/target_bandpass.toml.in
 	mkdir -p $(@D)
 	cat $< $(if $(BANDPASS),signoff/target_bandpass.toml.in) | sed -e 's|@BUILD@|$(BUILD)|g' -e 's|@NAME@|$(TARGET_NAME)|g' > $@
 
+# Check the guard rings of every cell
+# The rule reads each GDS flat, so the band-pass band counts as closed
+# together with the inductor's own ring.
+guard-ring: layout
+	$(PYTHON_EXE) layout/check_guard_ring.py $(CELLS:%=$(BUILD)/gds/%.gds)
+
 # Check the layout in DRC and LVS and extract it
 lvs: layout netlist benches $(CONFIG)
 	signoff run $(CONFIG) --only drc,lvs,pex
@@ -145,12 +151,14 @@ char-plots:
 	tclsh char/plot.tcl --tables tests/cases/char --out doc/char --corner tt
 
 # Run the project's own tests
-# They read the committed target's netlists and decks, not the layout. The
-# CACE tests run the datasheet wrapper with the venv of CACE.
+# They read the committed target's netlists and decks, and only the
+# guard-ring rule reads its layout. The CACE tests run the datasheet wrapper
+# with the venv of CACE.
 test: venv cace-venv
 	$(MAKE) --no-print-directory TARGET=$(COMMITTED_TARGET) size schematics netlist benches
 	tclsh tests/all.tcl
 	$(MAKE) --no-print-directory derivation
+	$(MAKE) --no-print-directory TARGET=$(COMMITTED_TARGET) guard-ring
 
 # Make the venv of the derivation tests
 # Debian's python3 is named by its path, because CI runs with an empty HOME
