@@ -72,6 +72,15 @@ The band-pass cell places the inductor's own layout as the instance x1 and adds 
 
 Where not even one CF finger fits left of the leftmost bottom pin, the band reaches past the inductor's left side by what the finger lacks, and by at least 0.5 um, and the P+ ring closes over that part with a top side of its own. Where no gap between the bottom pins takes RF, the band reaches further left, so that RF lies between CF and the leftmost pin. The layout script prints a line for each of these steps. The committed target needs neither, so its layout and LEF are unchanged.
 
+`make guard-ring` runs the guard-ring rule on the GDS of every cell, and `make test` runs it too. The rule is `layout/check_guard_ring.py`, which runs in KLayout's Python (`$PYTHON_EXE`). It fails unless every transistor (a diffusion crossed by poly, typed by the implant over its gate) lies inside a hole of a closed tap ring of the right type, and every closed ring reaches a label of its own supply through licon, li1, mcon and metal1 to metal3. It prints each ring that it found with the transistors that it guards, and for an open ring the side and the span where it opens. The rule reads the GDS flat, so the band-pass band counts as closed together with the inductor's ring above it.
+
+| Ring | Tap | Guards | Supply label |
+| --- | --- | --- | --- |
+| P+ | tap under psdm, outside every N-well | NMOS | `vss` |
+| N+ | tap under nsdm, inside an N-well | PMOS | `vdd` |
+
+In the run of `make guard-ring` on 25 December 2026, on the layout of commit 094b7d9, both cells passed. Each holds 46 NMOS in its P+ ring and 65 PMOS in its N+ ring. The rule does not ask for a closed ring around a device without diffusion, so the rings around RF and CF are not checked for being closed. Its tests in `tests/guard_ring.test` draw small GDS cases with `tests/cases/guard_ring/make_cases.py` into `build/tests/guard_ring`, because no GDS is committed.
+
 | Cell | Size | Area |
 | --- | --- | --- |
 | `duiren_inductor` | 270.21 x 79.225 um | 21457 um2 |
@@ -114,7 +123,7 @@ Build every view from source and sign off:
 
     make signoff
 
-Run the project's own tests (the Tcl tests, then the sympy derivation of the small-signal equations):
+Run the project's own tests (the Tcl tests, the sympy derivation of the small-signal equations, then the guard-ring rule on both cells):
 
     make test
 
