@@ -48,7 +48,7 @@ WIRING := $(wildcard $(BUILD)/wiring.tcl)
 BENCH ?= inductor_ac
 CORNER ?= tt
 
-.PHONY: all size schematics refresh-schematics netlist benches layout characterise refresh-char char-plots test venv derivation signoff sim lvs signoff-sim wiring config op-report cace cace-tools cace-venv cace-symbol clean
+.PHONY: all size schematics refresh-schematics netlist benches layout characterise refresh-char char-plots test venv derivation signoff sim lvs signoff-sim wiring config op-report mc mc-report cace cace-tools cace-venv cace-symbol clean
 
 all: size schematics netlist benches layout characterise
 
@@ -207,6 +207,35 @@ cace: cace-tools cace-venv layout netlist benches
 	tclsh cace/corners.tcl signoff/duiren.limits.toml build/cace/corners.lib
 	tclsh cace/prediction.tcl build/sizing/prediction.tsv build/cace/prediction.spice
 	$(CACE_VENV)/bin/python cace/run_cace.py --jobs $(CACE_JOBS) --schematic-parameters "$(CACE_SCHEMATIC_PARAMETERS)" --layout-parameters "$(CACE_LAYOUT_PARAMETERS)"
+
+# Run the Monte Carlo at tt
+# Both benches run on the extracted cells with signoff's fixed draw SEED.
+# It is outside CI, because 200 samples of both benches take far longer than
+# CI allows. The run's command, commit, time and exit status go into
+# build/mc_run.txt, so that make mc-report can write the report again.
+SAMPLES ?= 200
+SEED ?= 0
+MC_JOBS ?= 3
+MC_OUT := build/mc
+MC_COMMAND = signoff sim signoff/duiren.toml bandpass_ac inductor_ac --corner tt --samples $(SAMPLES) --seed $(SEED) -j $(MC_JOBS) --out $(MC_OUT)
+mc: layout netlist benches
+	@test -z "$(OWN_TARGET)" || { echo "make: mc runs on the committed target" >&2; exit 1; }
+	@mkdir -p build
+	@start=$$(date +%s); \
+	{ echo "command = $(MC_COMMAND)"; \
+	  echo "commit = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain --untracked-files=no)" || echo ' with uncommitted changes')"; \
+	  echo "started = $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "samples = $(SAMPLES)"; \
+	  echo "seed = $(SEED)"; } > build/mc_run.txt; \
+	echo "mc: $(MC_COMMAND)"; \
+	{ $(MC_COMMAND); echo "status = $$?" >> build/mc_run.txt; } 2>&1 | tee build/mc_sim.txt; \
+	echo "seconds = $$(( $$(date +%s) - start ))" >> build/mc_run.txt
+	$(MAKE) --no-print-directory mc-report
+	@grep -qx 'status = 0' build/mc_run.txt || { echo "mc: signoff sim did not exit 0, see build/mc_sim.txt" >&2; exit 1; }
+
+# Write the Monte Carlo report from the last run
+mc-report:
+	tclsh xschem/tb/mc_report.tcl --run build/mc_run.txt --output build/mc_sim.txt --runs $(MC_OUT) --report doc/reports/monte_carlo.md --histogram doc/reports/monte_carlo_f0.svg
 
 # Report the operating point at every corner
 op-report: build/sizing/design.tcl build/netlist/duiren_inductor.spice build/benches/operating_point.spice
