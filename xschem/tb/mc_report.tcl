@@ -365,7 +365,7 @@ foreach bench {bandpass_ac inductor_ac} {
 set frequency [lindex $frequencies 0]
 foreach other $frequencies sample $numbers {
     if {$other != $frequency} {
-        fail "inductor_ac sample $sample measured at $other Hz and sample [lindex $numbers 0] at $frequency Hz"
+        fail "inductor_ac sample $sample measured at [format %g $other] Hz and sample [lindex $numbers 0] at [format %g $frequency] Hz"
     }
 }
 
