@@ -315,12 +315,20 @@ set samples [dict get $run samples]
 say "run of [dict get $run samples] samples at commit [dict get $run commit], signoff sim exit status [dict get $run status]"
 
 # Read signoff's output
-# Its lines for the rows go into the report as they are.
+# Its lines for the rows go into the report as they are, and its summary
+# of the samples of each bench is kept for a comparison.
 set output_path [dict get $options --output]
 set row_lines {}
+set summaries {}
 foreach line [split [read_text $output_path "output of signoff sim"] \n] {
     if {[regexp {^row \w+, } $line]} {
         lappend row_lines $line
+    }
+    if {[regexp "^(\\w+) $corner mismatch: (.*)\$" $line -> bench summary]} {
+        if {[dict exists $summaries $bench]} {
+            fail "$output_path sums up the samples of $bench twice"
+        }
+        dict set summaries $bench $summary
     }
 }
 if {![llength $row_lines]} {
@@ -381,6 +389,29 @@ foreach figure $figures {
     lassign [dict get $results $name] mean sigma ratio
     say [format "%s: mean %.5g, sigma %.4g, sigma/mean %.3f %%" $name $mean $sigma [expr {$ratio * 100}]]
 }
+
+# Compare the figures with signoff's summary of the samples
+# signoff prints the least and greatest to 5 digits and sigma to 3, so the
+# tolerances allow half a unit of the last digit.
+foreach figure $figures {
+    lassign $figure bench name
+    if {![dict exists $summaries $bench]} {
+        fail "$output_path has no summary of the samples of $bench"
+    }
+    set pattern "(^|, )$name=(\[^.,\]+(?:\\.\[^.,\]+)?)\\.\\.(\[^(\]+)\\(sigma (\[^)\]+)\\)"
+    if {![regexp $pattern [dict get $summaries $bench] -> - printed_low printed_high printed_sigma]} {
+        fail "$output_path gives no least, greatest and sigma of $name in the summary of $bench"
+    }
+    lassign [dict get $results $name] mean sigma ratio least low greatest high
+    foreach what {least greatest sigma} own [list $low $high $sigma] printed [list $printed_low $printed_high $printed_sigma] \
+            tolerance {1e-4 1e-4 6e-3} {
+        set value [to_number $printed]
+        if {$value eq "" || abs($own - $value) > $tolerance * abs($value)} {
+            fail [format "the %s of %s is %.6g here and \"%s\" in the summary of signoff sim" $what $name $own $printed]
+        }
+    }
+}
+say "the least, greatest and sigma of every figure agree with the summary of signoff sim"
 
 # Compare sigma/mean of f0 with signoff's own row
 set values_csv [file join $runs spec values.csv]
