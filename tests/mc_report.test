@@ -136,7 +136,7 @@ test mc_report-1.6 {the report names its run} -body {
 test mc_report-1.7 {the report quotes the rows of signoff sim and compares the stretch row} -body {
     lassign [report known known] code stdout stderr text
     list $code [regexp -line {^    row centre_frequency_sigma, stretch, missed: 0.03265986} $text] \
-        [regexp {These samples give 0.0327, and signoff's own figure of the row over the same samples is 0.0327} $text]
+        [regexp {These samples give 0.0327 here and 0.0327 in signoff.s own figure of the row} $text]
 } -result {0 1 1}
 
 test mc_report-1.8 {the script reports its progress} -body {

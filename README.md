@@ -64,6 +64,21 @@ ngspice gives the body of the kit's res_xhigh_po_0p35 no thermal noise, because 
 
 The specification binds f0 to 4 to 6 MHz at tt only, where the mismatch samples hold it too. The filter barely selects (a Q near 0.4), and the sizing guide's section Selectivity explains why a Q of 1 is out of reach with the THD and dynamic-range rows held.
 
+## Monte Carlo at tt
+
+`make mc` runs the benches bandpass_ac and inductor_ac at tt on the extracted cells with mismatch samples, through `signoff sim --samples`. It takes 200 samples of each bench unless you give `SAMPLES=N`, and the draw is fixed by signoff's seed, `SEED=0` unless you give another. Three runs go side by side (`MC_JOBS=3`). It writes `doc/reports/monte_carlo.md` with the mean, sigma and sigma/mean of f0, the peak gain, L and Q, the worst samples and a histogram of f0 (`doc/reports/monte_carlo_f0.svg`). `make mc-report` writes the report again from the last run in `build/mc/`. The report fails, and nothing is written, when a sample is missing or unparsed or when its figures disagree with what `signoff sim` printed. `make mc` also fails, after writing the report, when `signoff sim` does not exit 0. It is not part of CI, because 200 samples of both benches took 14.9 min on three cores.
+
+The run of `make mc` on 25 December 2026 (200 samples, seed 0, at commit 50b7596) gave these figures. f0 and the peak gain are those of `duiren_bandpass` at code 4, and L and Q those of `duiren_inductor` at code 4 and 1 MHz.
+
+| Figure | Mean | Sigma | Sigma/mean | Least | Greatest |
+| --- | --- | --- | --- | --- | --- |
+| f0 (MHz) | 4.7845 | 0.05666 | 1.184 % | 4.6414 | 4.919 |
+| Peak gain (dB) | -12.562 | 0.3052 | 2.430 % | -13.415 | -11.652 |
+| L (uH) | 319.9 | 7.087 | 2.215 % | 302.2 | 341.01 |
+| Q | 2.2932 | 0.02258 | 0.985 % | 2.2399 | 2.3427 |
+
+The stretch row centre_frequency_sigma (sigma/mean of f0 at tt, at most 0.03) is met with 0.0118 over the 200 samples, and every sample lies inside the 4 to 6 MHz of centre_frequency_mismatch. The spread of f0 is about half that of L, as f0 = 1/(2*pi*sqrt(L*C)) leads you to expect (1.11 % from L alone). An earlier figure of 30 inductor samples, 0.8 % in L and 0.7 % in Q at 1 MHz, is not reproduced. The first 30 samples of this run give 2.34 % and 1.05 %, and 30 samples of inductor_ac on the schematic with seed 0 give 2.2 % and 1.0 % (`signoff sim signoff/duiren.toml inductor_ac --corner tt --samples 30 --schematic`, on the same day).
+
 ## Layout
 
 `make layout` draws the cells in Magic with the kit's device generators and writes their GDS and LEF. Sign-off holds the committed LEF in `lef/` equal to a fresh build.
@@ -138,6 +153,7 @@ Both make the Python venv of the derivation tests in `build/venv` first, from Py
 | Write the CACE datasheet | `make cace` | `build/cace/`, `doc/cace/` |
 | Plot the tables at tt | `make char-plots` | `doc/char/` |
 | Report the operating point | `make op-report` | `doc/reports/operating_point.md` |
+| Run the Monte Carlo at tt | `make mc` | `build/mc/`, `doc/reports/monte_carlo.md` and its histogram |
 | Make the venv of the derivation tests | `make venv` | `build/venv/` |
 | Sign off | `make signoff` | `build/signoff/duiren/` |
 

@@ -13,6 +13,7 @@
 | `tb/bandpass_thd.sch` | hand-drawn | THD at 60 mV peak at the corner's own f0, for codes 0, 4 and 7 in turn on one instance. It prints thd_code0_pct, thd_code4_pct, thd_code7_pct and thd_pct, the worst of the three |
 | `tb/bandpass_dr.sch` | hand-drawn | the dynamic range at codes 0, 4 and 7 in turn on one instance, from the integrated output noise and the first 5 % crossing of THD. It prints dr_db, the worst code's dynamic range, with vn_in_uv and a5_mv of that code, and dr_codeN_db, vn_in_codeN_uv, vn_out_codeN_uv and a5_codeN_mv of each code N |
 | `tb/prediction_error.tcl` | hand-written | run by sign-off after each run of `inductor_ac`, it prints `l_error_pct` and `q_error_pct`, the errors of the sizing prediction against the simulated L and Q at the run's corner. It fails, and prints no figure, when the bench's `frequency_hz` and that of `prediction.tsv` differ by more than 1e-6 of it |
+| `tb/mc_report.tcl` | hand-written | `make mc`: reads f0_mhz and gain_db of every bandpass_ac sample and l_uh, q and frequency_hz of every inductor_ac sample from the run folders of `signoff sim`, and writes the Monte Carlo report and the histogram of f0. A missing or unparsed sample, a count of samples other than the run's, or a figure that disagrees with the summary or the centre_frequency_sigma row of `signoff sim` fails it, and no report is written |
 | `tb/op_report.tcl` | hand-written | `make op-report`: runs `operating_point` at every corner and writes the operating-point report. Switches (gate at a supply or a code pin) are judged open or closed against code 4, and a device behind an open switch may be off |
 | `tb/trial/` | hand-written | the band-pass trials: over the code range of the first build (`tb/trial/run_code_range.tcl` with `bandpass.spice` and the hand-sized `duiren_inductor.spice`), and over the coded bias (`tb/trial/run_tuning_code.tcl` with `bandpass_code.spice`, on a cell netlist that it is given, such as `attempt_common_map.spice` or `attempt_i2_only.spice`, the two hand-written attempts of that trial). Both share `code_range_ac.spice` and `code_range_thd.spice`. The reports are in `doc/reports/` |
 | `xschemrc` | hand-written | the kit's xschemrc plus this folder, with the folder that `DUIREN_SCHEMATICS` names ahead of it (a user's own target) |
