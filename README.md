@@ -66,9 +66,9 @@ The specification binds f0 to 4 to 6 MHz at tt only, where the mismatch samples 
 
 ## Monte Carlo at tt
 
-`make mc` runs the benches bandpass_ac and inductor_ac at tt on the extracted cells with mismatch samples, through `signoff sim --samples`. It takes 200 samples of each bench unless you give `SAMPLES=N`, and the draw is fixed by signoff's seed, `SEED=0` unless you give another. Three runs go side by side (`MC_JOBS=3`). It writes `doc/reports/monte_carlo.md` with the mean, sigma and sigma/mean of f0, the peak gain, L and Q, the worst samples and a histogram of f0 (`doc/reports/monte_carlo_f0.svg`). `make mc-report` writes the report again from the last run in `build/mc/`. The report fails, and nothing is written, when a sample is missing or unparsed or when its figures disagree with what `signoff sim` printed. `make mc` also fails, after writing the report, when `signoff sim` does not exit 0. It is not part of CI, because 200 samples of both benches took 14.9 min on three cores.
+`make mc` runs the benches bandpass_ac and inductor_ac at tt on the extracted cells with mismatch samples, through `signoff sim --samples`. It takes 200 samples of each bench unless you give `SAMPLES=N`, and the draw is fixed by signoff's seed, `SEED=0` unless you give another. Three runs go side by side (`MC_JOBS=3`). It writes `doc/reports/monte_carlo.md` with the mean, sigma and sigma/mean of f0, the peak gain, L and Q, the worst samples and a histogram of f0 (`doc/reports/monte_carlo_f0.svg`). `make mc-report` writes the report again from the last run in `build/mc/`. The report fails, and nothing is written, when a sample is missing or unparsed or when its figures disagree with what `signoff sim` printed. `make mc` also fails, after writing the report, when `signoff sim` does not exit 0. It is not part of CI, because 200 samples of both benches took 11 to 15 min on three cores.
 
-The run of `make mc` on 25 December 2026 (200 samples, seed 0, at commit 50b7596) gave these figures. f0 and the peak gain are those of `duiren_bandpass` at code 4, and L and Q those of `duiren_inductor` at code 4 and 1 MHz.
+The run of `make mc` on 25 December 2026 at commit 8070773 (200 samples, seed 0, 10.9 min) gave these figures, which the committed report holds. An earlier run at commit 50b7596 (14.9 min) gave the same figures to every printed digit. f0 and the peak gain are those of `duiren_bandpass` at code 4, and L and Q those of `duiren_inductor` at code 4 and 1 MHz.
 
 | Figure | Mean | Sigma | Sigma/mean | Least | Greatest |
 | --- | --- | --- | --- | --- | --- |
@@ -77,7 +77,7 @@ The run of `make mc` on 25 December 2026 (200 samples, seed 0, at commit 50b7596
 | L (uH) | 319.9 | 7.087 | 2.215 % | 302.2 | 341.01 |
 | Q | 2.2932 | 0.02258 | 0.985 % | 2.2399 | 2.3427 |
 
-The stretch row centre_frequency_sigma (sigma/mean of f0 at tt, at most 0.03) is met with 0.0118 over the 200 samples, and every sample lies inside the 4 to 6 MHz of centre_frequency_mismatch. The spread of f0 is about half that of L, as f0 = 1/(2*pi*sqrt(L*C)) leads you to expect (1.11 % from L alone). An earlier figure of 30 inductor samples, 0.8 % in L and 0.7 % in Q at 1 MHz, is not reproduced. The first 30 samples of this run give 2.34 % and 1.05 %, and 30 samples of inductor_ac on the schematic with seed 0 give 2.2 % and 1.0 % (`signoff sim signoff/duiren.toml inductor_ac --corner tt --samples 30 --schematic`, on the same day).
+The stretch row centre_frequency_sigma (sigma/mean of f0 at tt, at most 0.03) is met with 0.0118 over the 200 samples, and every sample lies inside the 4 to 6 MHz of centre_frequency_mismatch. The spread of f0 is about half that of L, as f0 = 1/(2*pi*sqrt(L*C)) leads you to expect (1.11 % from L alone). An earlier figure of 30 inductor samples, 0.8 % in L and 0.7 % in Q at 1 MHz, is not reproduced. The first 30 samples of this run give 2.34 % and 1.05 %, worked from their run logs, and 30 samples of inductor_ac on the schematic with seed 0 give 2.2 % and 1.0 % (`signoff sim signoff/duiren.toml inductor_ac --corner tt --samples 30 --schematic`, on the same day).
 
 ## Layout
 
