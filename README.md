@@ -68,7 +68,7 @@ The specification binds f0 to 4 to 6 MHz at tt only, where the mismatch samples 
 
 `make mc` runs the benches bandpass_ac and inductor_ac at tt on the extracted cells with mismatch samples, through `signoff sim --samples`. It takes 200 samples of each bench unless you give `SAMPLES=N`, and the draw is fixed by signoff's seed, `SEED=0` unless you give another. Three runs go side by side (`MC_JOBS=3`). It writes `doc/reports/monte_carlo.md` with the mean, sigma and sigma/mean of f0, the peak gain, L and Q, the worst samples and a histogram of f0 (`doc/reports/monte_carlo_f0.svg`). `make mc-report` writes the report again from the last run in `build/mc/`. The report fails, and nothing is written, when a sample is missing or unparsed or when its figures disagree with what `signoff sim` printed. `make mc` also fails, after writing the report, when `signoff sim` does not exit 0. It is not part of CI, because 200 samples of both benches took 11 to 15 min on three cores.
 
-The run of `make mc` on 25 December 2026 at commit 8070773 (200 samples, seed 0, 10.9 min) gave these figures, which the committed report holds. An earlier run at commit 50b7596 (14.9 min) gave the same figures to every printed digit. f0 and the peak gain are those of `duiren_bandpass` at code 4, and L and Q those of `duiren_inductor` at code 4 and 1 MHz.
+The run of `make mc` on 25 December 2026 at commit 8070773 (200 samples, seed 0, 10.8 min) gave these figures, which the committed report holds. An earlier run at commit 50b7596 (14.9 min) gave the same figures to every printed digit. f0 and the peak gain are those of `duiren_bandpass` at code 4, and L and Q those of `duiren_inductor` at code 4 and 1 MHz.
 
 | Figure | Mean | Sigma | Sigma/mean | Least | Greatest |
 | --- | --- | --- | --- | --- | --- |
