@@ -48,7 +48,7 @@ WIRING := $(wildcard $(BUILD)/wiring.tcl)
 BENCH ?= inductor_ac
 CORNER ?= tt
 
-.PHONY: all size schematics refresh-schematics netlist benches layout guard-ring characterise refresh-char char-plots test venv derivation signoff sim lvs signoff-sim wiring config op-report mc mc-report cace cace-tools cace-venv cace-symbol clean
+.PHONY: all size schematics refresh-schematics netlist benches layout guard-ring characterise refresh-char char-plots test venv derivation signoff sim lvs signoff-sim wiring config op-report mc mc-report datasheet datasheet-runs cace cace-tools cace-venv cace-symbol clean
 
 all: size schematics netlist benches layout characterise
 
@@ -244,6 +244,28 @@ mc: layout netlist benches
 # Write the Monte Carlo report from the last run
 mc-report:
 	tclsh xschem/tb/mc_report.tcl --run build/mc_run.txt --output build/mc_sim.txt --runs $(MC_OUT) --report doc/reports/monte_carlo.md --histogram doc/reports/monte_carlo_f0.svg
+
+# Run what the datasheet reads
+# The record names each run's command, commit, start and exit status,
+# because signoff's report.json holds none of them.
+DATASHEET_OUT := build/datasheet
+DATASHEET_CORNERS := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' signoff/duiren.limits.toml | paste -sd,)
+SPEC_COMMAND = signoff run signoff/duiren.toml --only spec
+CORNERS_COMMAND = signoff sim signoff/duiren.toml bandpass_ac --corner $(DATASHEET_CORNERS) --samples 0 -j $(MC_JOBS) --out $(DATASHEET_OUT)/corners
+datasheet-runs: layout netlist benches
+	@test -z "$(OWN_TARGET)" || { echo "make: the datasheet is of the committed target" >&2; exit 1; }
+	@mkdir -p $(DATASHEET_OUT)
+	@commit="$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain --untracked-files=no)" || echo ' with uncommitted changes')"; \
+	{ echo "spec_command = $(SPEC_COMMAND)"; echo "spec_commit = $$commit"; echo "spec_started = $$(date -u '+%Y-%m-%d %H:%M UTC')"; } > $(DATASHEET_OUT)/run.txt; \
+	echo "datasheet-runs: $(SPEC_COMMAND)"; \
+	$(SPEC_COMMAND); echo "spec_status = $$?" >> $(DATASHEET_OUT)/run.txt; \
+	{ echo "corners_command = $(CORNERS_COMMAND)"; echo "corners_commit = $$commit"; echo "corners_started = $$(date -u '+%Y-%m-%d %H:%M UTC')"; } >> $(DATASHEET_OUT)/run.txt; \
+	echo "datasheet-runs: $(CORNERS_COMMAND)"; \
+	$(CORNERS_COMMAND); echo "corners_status = $$?" >> $(DATASHEET_OUT)/run.txt
+
+# Write the datasheet from the last runs
+datasheet:
+	tclsh doc/datasheet.tcl --spec build/signoff/duiren/spec --report build/signoff/duiren/report.json --run $(DATASHEET_OUT)/run.txt --corners $(DATASHEET_OUT)/corners --output doc/datasheet.md --plots doc/datasheet
 
 # Report the operating point at every corner
 op-report: build/sizing/design.tcl build/netlist/duiren_inductor.spice build/benches/operating_point.spice
