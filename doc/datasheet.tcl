@@ -146,7 +146,7 @@ foreach line [lrange $lines 2 end] {
     if {[info exists table($name)]} {
         fail "row '$label' is twice in $table_path"
     }
-    if {![regexp {^(pass|fail|n/a)} [string tolower $status]]} {
+    if {![regexp {^(met|missed|measured|not measured)( on the schematic)?( \(stretch\))?$} $status]} {
         fail "row '$label' of $table_path has the status '$status'"
     }
     set table($name) [dict create limit $limit worst $worst unit $unit where $where least $least greatest $greatest status $status]
@@ -406,6 +406,19 @@ append md "| $run_a | Sign-off of the specification on the extracted cells | `[d
 append md "| $run_b | bandpass_ac at every corner on the extracted cell | `[dict get $run corners_command]` | [dict get $run corners_commit] | [dict get $run corners_started] | exit [dict get $run corners_status] |\n"
 append md "| $run_c | CACE datasheet on the schematic netlist | `make cace` on branch bp-cace | | 2026-12-25 13:53 UTC | pass (CACE is not the sign-off) |\n"
 append md "| $run_d | Monte Carlo at tt, 200 samples, seed 0, extracted cells | `make mc` | 8070773 | 2026-12-25 14:29 UTC | exit 0 |\n\n"
+if {[dict get $run corners_status] != 0} {
+
+    # Check why run B failed
+    # Only f0 outside the row's range at a corner other than tt explains it.
+    set outside [lmap corner $corner_names {
+        set f0 [dict get $response $corner f0_mhz]
+        expr {$corner ne "tt" && ($f0 < 4 || $f0 > 6) ? $corner : [continue]}
+    }]
+    if {[llength $outside] == 0} {
+        fail "run B exited [dict get $run corners_status] with f0 at code 4 inside 4 to 6 MHz at every corner"
+    }
+    append md "Run B exited [dict get $run corners_status]. signoff sim judges the row centre_frequency at every corner that it is given, and f0 at code 4 lies outside 4 to 6 MHz at [join $outside {, }], where the specification does not bind it. A simulation that failed would leave a run log without its figures, and this page would not be written.\n\n"
+}
 if {[string match "* --only *" [dict get $run spec_command]]} {
     append md "Run A left every check but those it names out, so its verdict is PARTIAL at best and judges only those.\n\n"
 }
@@ -430,7 +443,7 @@ append md "\n"
 
 # Write the figures of the benches
 append md "## Figures at each code\n\n"
-append md "These are printed by the benches themselves at every corner on the extracted cells. The worst of each set is the figure that the specification judges.\n\n"
+append md "These are printed by the benches themselves at every corner on the extracted cells. The rows thd and dynamic_range judge the worst of codes 0, 4 and 7, and supply_current judges code 7. The other figures are given without a limit.\n\n"
 append md "| Figure | Bench | tt | Least (corner) | Greatest (corner) | Run |\n| --- | --- | --- | --- | --- | --- |\n"
 foreach {label figures name scale bench run} [list \
     "f0 at code 0 (MHz)" $response f0_code0_mhz 1 bandpass_ac $run_b \
@@ -470,8 +483,9 @@ append md "\n"
 # Write the conditions
 append md [string map [list @BARS@ "the run of `tclsh xschem/tb/bar_noise.tcl` on the sign-off run of 25 December 2026 that the Duiren README gives in its section Pins of duiren_bandpass"] {## Conditions
 
-Every figure is simulated with ngspice on the cell extracted from its layout, at 3.3 V, with a 2 uA reference into `iref` and a 100 fF load on `out`, at the eleven corners of the specification, each with its own temperature and its own resistor and capacitor corner.
+Every figure of runs A, B and D is simulated with ngspice on the cells extracted from their layout, at 3.3 V and with a 2 uA reference into `iref`, at the eleven corners of the specification, each with its own temperature and its own resistor and capacitor corner.
 
+- The band-pass benches load `out` with 100 fF.
 - The input is driven at V(vcm) of the same cell, copied by an ideal source in the testbench. In the noise run it is copied through a noiseless low-pass, so the noise of `vcm` does not reach `in`.
 - f0, the peak gain, the filter Q and the bandwidth come from an AC sweep of `in` to `out` from 100 kHz to 100 MHz at 400 points a decade. f0 is the peak of the response and Q is f0 over the -3 dB bandwidth.
 - L and Q of the inductor are taken from the impedance at `ind` at 1 MHz, at every code.
