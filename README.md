@@ -163,10 +163,15 @@ Both make the Python venv of the derivation tests in `build/venv` first, from Py
 | Plot the tables at tt | `make char-plots` | `doc/char/` |
 | Report the operating point | `make op-report` | `doc/reports/operating_point.md` |
 | Run the Monte Carlo at tt | `make mc` | `build/mc/`, `doc/reports/monte_carlo.md` and its histogram |
+| Run what the datasheet reads | `make datasheet-runs` | `build/signoff/duiren/`, `build/datasheet/` |
+| Write the datasheet | `make datasheet` | `doc/datasheet.md`, `doc/datasheet/` |
 | Make the venv of the derivation tests | `make venv` | `build/venv/` |
 | Sign off | `make signoff` | `build/signoff/duiren/` |
 
-## CACE datasheet
+## Datasheet
+
+`doc/datasheet.md` is the datasheet of `duiren_bandpass`. `make datasheet` writes it with `doc/datasheet.tcl` from signoff's `spec/table.md` and `spec/values.csv` of the last sign-off run, from the run logs of the benches in that run, and from a run of bandpass_ac at every corner, which sign-off runs at tt alone. `make datasheet-runs` makes both runs (`signoff run signoff/duiren.toml --only spec`, then `signoff sim` into `build/datasheet/corners`) and records the command, commit, start and exit status of each in `build/datasheet/run.txt`, because signoff's `report.json` holds none of them. It takes several minutes on three cores. The generator fails, and writes nothing, when a table, a value, a run log or the record is missing or has a line that it cannot read, or when the least or greatest of a row in `values.csv` differs from `table.md`.
+
 
 `make cace` drives the band-pass and inductor benches with CACE from `cace/duiren_bandpass.yaml` and writes `doc/cace/datasheet.md` with its plots. The templates in `cace/templates/` are xschem testbenches that follow the benches in `xschem/tb/`. They run at the eleven corners of the specification, each with its own temperature and resistor and capacitor corner, which `cace/corners.tcl` writes into `build/cace/corners.lib`. The schematic runs every parameter, and the extracted layout (Magic's flat extraction with resistance, CACE's `rcx`) runs the parameters that `CACE_LAYOUT_PARAMETERS` names, by default `centre_frequency` alone.
 
