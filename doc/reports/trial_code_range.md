@@ -1,6 +1,6 @@
 # Trial of THD and dynamic range over the tuning code
 
-The THD and dynamic-range rows of the specification name no tuning code. The case in issue 6 (case 1) is that every bias current falls to a fifth of its code 4 value at code 0, so the overdrive of M1 falls and the dynamic range may drop by 5 to 7 dB to about 46 to 48 dB while the row passes at code 4. This trial tests the case on the transistor-level `duiren_inductor` at the schematic level.
+The THD and dynamic-range rows of the specification name no tuning code. The first case of the second design review is that every bias current falls to a fifth of its code 4 value at code 0, so the overdrive of M1 falls and the dynamic range may drop by 5 to 7 dB to about 46 to 48 dB while the row passes at code 4. This trial tests the case on the transistor-level `duiren_inductor` at the schematic level.
 
 ## Set-up
 

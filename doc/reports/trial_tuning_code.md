@@ -165,7 +165,7 @@ The rows of codes not shown are in the run tables (`build/trial_tuning_code/size
 
 ## Limits of the trial
 
-- RF, CF and the load are ideal, and the cell is simulated from its schematic without layout parasitics. The benches on the extracted band-pass cell come with the next issues.
+- RF, CF and the load are ideal, and the cell is simulated from its schematic without layout parasitics. The benches on the extracted band-pass cell measure the same figures (section The trial against the benches on the extracted cell).
 - The res and cap parts of the corners are not applied.
 - The DC level of `in` is a fixed source, so the noise of the `vcm` replica does not reach the output through `in`.
 - THD and the dynamic range were measured at five corners only; the six others have the operating point, AC and noise only (run C6).
