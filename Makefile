@@ -48,9 +48,9 @@ WIRING := $(wildcard $(BUILD)/wiring.tcl)
 BENCH ?= inductor_ac
 CORNER ?= tt
 
-.PHONY: all size schematics refresh-schematics netlist benches layout guard-ring characterise refresh-char char-plots test venv derivation signoff sim lvs signoff-sim wiring config op-report mc mc-report datasheet datasheet-runs cace cace-tools cace-venv cace-symbol clean
+.PHONY: all size schematics refresh-schematics netlist benches layout models guard-ring characterise refresh-char char-plots test venv derivation signoff sim lvs signoff-sim wiring config op-report mc mc-report datasheet datasheet-runs cace cace-tools cace-venv cace-symbol clean
 
-all: size schematics netlist benches layout characterise
+all: size schematics netlist benches layout models characterise
 
 # Size the design
 # A wiring file from make wiring takes the place of the target's wiring_ff.
@@ -101,6 +101,19 @@ layout: $(CELLS:%=$(BUILD)/gds/%.gds)
 $(BUILD)/gds/%.gds: layout/%.tcl layout/*.tcl $(BUILD)/sizing/design.tcl
 	mkdir -p $(BUILD)/layout $(BUILD)/gds
 	cd $(BUILD)/layout && DUIREN_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
+
+# Compile the Verilog-A model
+# A missing openvaf or a failed compile stops the build, and a failed compile
+# leaves no .osdi behind. The tests give other folders to compile a broken
+# source.
+MODEL_SOURCES ?= models
+MODEL_BUILD ?= build/models
+models: $(MODEL_BUILD)/lossy_inductor.osdi
+
+$(MODEL_BUILD)/%.osdi: $(MODEL_SOURCES)/%.va
+	@command -v openvaf >/dev/null 2>&1 || { echo "models: openvaf is not on the PATH, so $< cannot be compiled" >&2; exit 1; }
+	mkdir -p $(@D)
+	openvaf $< -o $@ || { rm -f $@; echo "models: openvaf failed on $<" >&2; exit 1; }
 
 # Place the inductor's own layout in the band-pass cell
 $(BUILD)/gds/duiren_bandpass.gds: $(BUILD)/gds/duiren_inductor.gds
