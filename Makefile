@@ -48,7 +48,7 @@ WIRING := $(wildcard $(BUILD)/wiring.tcl)
 BENCH ?= inductor_ac
 CORNER ?= tt
 
-.PHONY: all size schematics refresh-schematics netlist benches layout models guard-ring characterise refresh-char char-plots test venv derivation signoff sim lvs signoff-sim wiring config op-report mc mc-report datasheet datasheet-runs cace cace-tools cace-venv cace-symbol clean
+.PHONY: all size schematics refresh-schematics netlist benches layout models model-compare model-judge guard-ring characterise refresh-char char-plots test venv derivation signoff sim lvs signoff-sim wiring config op-report mc mc-report datasheet datasheet-runs cace cace-tools cace-venv cace-symbol clean
 
 all: size schematics netlist benches layout models characterise
 
@@ -165,13 +165,14 @@ char-plots:
 
 # Run the project's own tests
 # They read the committed target's netlists and decks, and only the
-# guard-ring rule reads its layout. The CACE tests run the datasheet wrapper
-# with the venv of CACE.
+# guard-ring rule and the model comparison read its layout. The CACE tests
+# run the datasheet wrapper with the venv of CACE.
 test: venv cace-venv
-	$(MAKE) --no-print-directory TARGET=$(COMMITTED_TARGET) size schematics netlist benches
+	$(MAKE) --no-print-directory TARGET=$(COMMITTED_TARGET) size schematics netlist benches models
 	tclsh tests/all.tcl
 	$(MAKE) --no-print-directory derivation
 	$(MAKE) --no-print-directory TARGET=$(COMMITTED_TARGET) guard-ring
+	$(MAKE) --no-print-directory TARGET=$(COMMITTED_TARGET) model-compare
 
 # Make the venv of the derivation tests
 # Debian's python3 is named by its path, because CI runs with an empty HOME
@@ -228,6 +229,31 @@ cace: cace-tools cace-venv layout netlist benches
 	tclsh cace/corners.tcl signoff/duiren.limits.toml build/cace/corners.lib
 	tclsh cace/prediction.tcl build/sizing/prediction.tsv build/cace/prediction.spice
 	$(CACE_VENV)/bin/python cace/run_cace.py --jobs $(CACE_JOBS) --schematic-parameters "$(CACE_SCHEMATIC_PARAMETERS)" --layout-parameters "$(CACE_LAYOUT_PARAMETERS)"
+
+# Compare the model with the extracted cells
+# The benches of signoff/model.toml run at tt and at the two corners where L
+# lies furthest apart, and the judge holds the errors to their tolerances.
+# The run's command, commit, time and exit status go into
+# build/model_run.txt, and a run that did not exit 0 fails after the judge.
+MODEL_OUT := build/model
+MODEL_CORNERS := tt,ss_hot,ff_cold
+MODEL_COMMAND = signoff sim signoff/model.toml model_inductor model_bandpass --corner $(MODEL_CORNERS) -j $(JOBS) --out $(MODEL_OUT)
+model-compare: models layout netlist benches
+	@test -z "$(OWN_TARGET)" || { echo "make: model-compare runs on the committed target" >&2; exit 1; }
+	@mkdir -p build
+	@start=$$(date +%s); \
+	{ echo "command = $(MODEL_COMMAND)"; \
+	  echo "commit = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain --untracked-files=no)" || echo ' with uncommitted changes')"; \
+	  echo "started = $$(date -u '+%Y-%m-%d %H:%M UTC')"; } > build/model_run.txt; \
+	echo "model-compare: $(MODEL_COMMAND)"; \
+	{ $(MODEL_COMMAND); echo "status = $$?" >> build/model_run.txt; } 2>&1 | tee build/model_sim.txt; \
+	echo "seconds = $$(( $$(date +%s) - start ))" >> build/model_run.txt
+	$(MAKE) --no-print-directory model-judge
+	@grep -qx 'status = 0' build/model_run.txt || { echo "model-compare: signoff sim did not exit 0, see build/model_sim.txt" >&2; exit 1; }
+
+# Judge the last model comparison
+model-judge:
+	tclsh xschem/tb/model_judge.tcl --runs $(MODEL_OUT)/spec --corners $(MODEL_CORNERS)
 
 # Run the Monte Carlo at tt
 # Both benches run on the extracted cells with signoff's fixed draw SEED.
