@@ -79,6 +79,48 @@ The run of `make mc` on 25 December 2026 at commit 8070773 (200 samples, seed 0,
 
 The stretch row centre_frequency_sigma (sigma/mean of f0 at tt, at most 0.03) is met with 0.0118 over the 200 samples, and every sample lies inside the 4 to 6 MHz of centre_frequency_mismatch. The spread of f0 is about half that of L, as f0 = 1/(2*pi*sqrt(L*C)) leads you to expect (1.11 % from L alone). An earlier figure of 30 inductor samples, 0.8 % in L and 0.7 % in Q at 1 MHz, is not reproduced. The first 30 samples of this run give 2.34 % and 1.05 %, worked from their run logs, and 30 samples of inductor_ac on the schematic with seed 0 give 2.2 % and 1.0 % (`signoff sim signoff/duiren.toml inductor_ac --corner tt --samples 30 --schematic`, on the same day).
 
+## Verilog-A model
+
+`models/lossy_inductor.va` is a small-signal model of `duiren_inductor` between `ind` and `vss`, for system simulation in place of the transistor netlist. It holds gm1 and gm2 as transconductors around the integrating node x, the conductances that set the series and parallel loss, the capacitances of both nodes and a lag of gm1. The model is linear, so `ind` sits at 0 V in it and not at V(vcm).
+
+| Parameter | Unit | Meaning |
+| --- | --- | --- |
+| gm1 | S | M1, senses v(ind) and draws its current out of x |
+| gm2 | S | M2, returns gm2*(v(x) - v(ind)) into `ind` |
+| c1 | F | Every capacitance from x to `vss`, C1 included |
+| c_xi | F | Capacitance from x to `ind` (Cgs of M2, Cgd of M1) |
+| c_ind | F | Capacitance from `ind` to `vss` |
+| g_x | S | Conductance at x, which puts g_x/(gm1*gm2) in series with L and sets the pole of x with c1 |
+| g_ind | S | Conductance at `ind` beside gm2 (gmb and gds of M2, gds of MB2) |
+| tau_gm1 | s | Time constant of a first-order lag of gm1, 0 for none |
+
+`make models` compiles it with OpenVAF into `build/models/lossy_inductor.osdi`, and `make all` does so too. The target fails when openvaf is not on the PATH or the compile fails, and a failed compile leaves no `.osdi` behind. ngspice loads the compiled model with `osdi build/models/lossy_inductor.osdi` in its `.spiceinit` (or `pre_osdi` in a control block), and an instance then reads as follows:
+
+    .model duiren_lossy lossy_inductor gm1=5.705e-5 gm2=1.548e-4 c1=2.376e-12 c_xi=7.1e-13
+    + c_ind=3.743e-13 g_x=6.627e-7 g_ind=4.25e-5 tau_gm1=0
+    nind ind 0 duiren_lossy
+
+`make size` writes the parameters of every corner and code into `build/sizing/lossy_inductor.tsv`, one row each, from the small-signal figures of the prediction. The feedback of the filtered mirror gate lines is folded into g_x, c1, g_ind and c_ind at the target frequency. It acts like a conductance from 1 to 10 MHz, and at x it is 1.0 to 1.8 times the gds of M1 and MB1 over the corners and codes, so without it the model's Q at 1 MHz and code 4 reads 4 to 8 % high. With it the model gives the predicted L and Q at 1 MHz. tau_gm1 is written as 0, because the kit's quasi-static device models give M1 no lag beyond the capacitances that the model already holds. A band-pass target adds RF and CF of the corner and the 100 fF load to each row.
+
+### Comparison with the extracted cells
+
+`make model-compare` runs the benches model_inductor and model_bandpass of `signoff/model.toml` with `signoff sim signoff/model.toml model_inductor model_bandpass --corner tt,ss_hot,ff_cold -j 2 --out build/model`. That configuration includes `signoff/duiren.toml`, adds the two benches and loads the compiled model through signoff's `[spice]` osdi list. Both benches run `xschem/tb/model_compare.tcl` on the extracted cells at code 4, with the model on the row of the same corner and code.
+
+| Bench | Cell | Method | Figures |
+| --- | --- | --- | --- |
+| model_inductor | duiren_inductor | 1 A AC current into the cell's `ind` and into the model, at 1 MHz | l_model_uh, l_cell_uh, l_error_pct, q_model, q_cell, q_error_pct |
+| model_bandpass | duiren_bandpass | AC from `in` as in bandpass_ac, and the model behind RF and CF of the corner with the same load, 100 kHz to 100 MHz at 200 points a decade | f0_model_mhz, f0_cell_mhz, f0_error_pct |
+
+The errors are (model - cell) / cell in percent. The judge `xschem/tb/model_judge.tcl` then prints them, with the worst of each figure, and fails when an error is past its tolerance, when a corner or a figure is missing, or when a value cannot be read. The run's command, commit and exit status go into `build/model_run.txt`. `make test` runs `make model-compare` last, and it took about 10 s on two cores.
+
+| Figure at code 4 | Tolerance |
+| --- | --- |
+| L at 1 MHz | 15 % |
+| Q at 1 MHz | 10 % |
+| Centre frequency of the band-pass | 10 % |
+
+In the run of `make model-compare` at commit 17db067 on 25 December 2026 (the report Verilog-A model against the extracted cells) the model was within 9.1 % in L, 5.6 % in Q and 6.0 % in f0, all at ff_cold. The model gives the engine's predicted L, which lay 3 to 10 % below the extracted cell's at code 4 over all eleven corners and furthest below at the cold corners, so f0 of the model lay 2 to 7 % high (the same report, section Other runs). The tolerance holds at code 4 only. At code 0 and ff_cold the model's f0 lay 10.4 % above the cell's, past the tolerance, and its L 13.3 % below (the same report, section Other runs).
+
 ## Layout
 
 `make layout` draws the cells in Magic with the kit's device generators and writes their GDS and LEF. Sign-off holds the committed LEF in `lef/` equal to a fresh build.
@@ -119,6 +161,7 @@ You need these on the PATH. The versions are those of the machine that CI runs o
 | Tool | Use |
 | --- | --- |
 | ngspice 45 | Every simulation, one thread a run |
+| OpenVAF | Compiles the Verilog-A model for ngspice |
 | xschem | Schematics and testbenches, netlisted in batch mode |
 | Magic 8.3 | Layout, GDS and extraction |
 | netgen | LVS, called by `signoff` |
@@ -138,7 +181,7 @@ Build every view from source and sign off:
 
     make signoff
 
-Run the project's own tests (the Tcl tests, the sympy derivation of the small-signal equations, then the guard-ring rule on both cells):
+Run the project's own tests (the Tcl tests, the sympy derivation of the small-signal equations, the guard-ring rule on both cells, then the comparison of the Verilog-A model with the extracted cells):
 
     make test
 
@@ -154,6 +197,8 @@ Both make the Python venv of the derivation tests in `build/venv` first, from Py
 | Emit schematics | `make schematics` | `build/xschem/` (committed copies in `xschem/`) |
 | Netlist | `make netlist benches` | `build/netlist/`, `build/benches/` |
 | Layout | `make layout` | `build/layout/`, `build/gds/`, `build/lef/` |
+| Compile the Verilog-A model | `make models` | `build/models/lossy_inductor.osdi` |
+| Compare the model with the extracted cells | `make model-compare` | `build/model/`, `build/model_run.txt` |
 | Check DRC and LVS, and extract | `make lvs` | `build/signoff/duiren/` |
 | Run one bench on the extracted cell | `make signoff-sim BENCH=inductor_ac CORNER=tt` | `build/signoff/duiren.sim.inductor_ac/` |
 | Extract the wiring capacitance | `make wiring` | `build/wiring.tcl` |
