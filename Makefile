@@ -12,6 +12,7 @@ export PDK_ROOT PDK
 CELLS := duiren_inductor
 BENCHES := inductor_ac inductor_code operating_point
 BANDPASS_BENCHES := bandpass_ac supply bandpass_thd bandpass_dr
+DATASHEET_BENCHES := bandpass_response inductor_frequency bandpass_thd_amplitude bandpass_noise_density
 SIZING := sizing/size.tcl sizing/engine.tcl sizing/kit.tcl sizing/equations.tcl sizing/tables.tcl
 
 # Choose the target and its build folder
@@ -247,12 +248,17 @@ mc-report:
 
 # Run what the datasheet reads
 # The record names each run's command, commit, start and exit status,
-# because signoff's report.json holds none of them.
+# because signoff's report.json holds none of them. The curve benches run
+# through signoff/datasheet.toml, which adds them to the sign-off
+# configuration, so that CI's sign-off leaves them out. Each run takes
+# DATASHEET_JOBS cores.
 DATASHEET_OUT := build/datasheet
 DATASHEET_CORNERS := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' signoff/duiren.limits.toml | paste -sd,)
-SPEC_COMMAND = signoff run signoff/duiren.toml --only spec
-CORNERS_COMMAND = signoff sim signoff/duiren.toml bandpass_ac --corner $(DATASHEET_CORNERS) --samples 0 -j $(MC_JOBS) --out $(DATASHEET_OUT)/corners
-datasheet-runs: layout netlist benches
+DATASHEET_JOBS ?= 2
+SPEC_COMMAND = signoff run signoff/duiren.toml --only spec -j $(DATASHEET_JOBS)
+CORNERS_COMMAND = signoff sim signoff/duiren.toml bandpass_ac --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_OUT)/corners
+CURVES_COMMAND = signoff sim signoff/datasheet.toml $(DATASHEET_BENCHES) --corner tt --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_OUT)/curves
+datasheet-runs: layout netlist benches $(DATASHEET_BENCHES:%=$(BUILD)/benches/%.spice)
 	@test -z "$(OWN_TARGET)" || { echo "make: the datasheet is of the committed target" >&2; exit 1; }
 	@mkdir -p $(DATASHEET_OUT)
 	@commit="$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain --untracked-files=no)" || echo ' with uncommitted changes')"; \
@@ -261,11 +267,14 @@ datasheet-runs: layout netlist benches
 	$(SPEC_COMMAND); echo "spec_status = $$?" >> $(DATASHEET_OUT)/run.txt; \
 	{ echo "corners_command = $(CORNERS_COMMAND)"; echo "corners_commit = $$commit"; echo "corners_started = $$(date -u '+%Y-%m-%d %H:%M UTC')"; } >> $(DATASHEET_OUT)/run.txt; \
 	echo "datasheet-runs: $(CORNERS_COMMAND)"; \
-	$(CORNERS_COMMAND); echo "corners_status = $$?" >> $(DATASHEET_OUT)/run.txt
+	$(CORNERS_COMMAND); echo "corners_status = $$?" >> $(DATASHEET_OUT)/run.txt; \
+	{ echo "curves_command = $(CURVES_COMMAND)"; echo "curves_commit = $$commit"; echo "curves_started = $$(date -u '+%Y-%m-%d %H:%M UTC')"; } >> $(DATASHEET_OUT)/run.txt; \
+	echo "datasheet-runs: $(CURVES_COMMAND)"; \
+	$(CURVES_COMMAND); echo "curves_status = $$?" >> $(DATASHEET_OUT)/run.txt
 
 # Write the datasheet from the last runs
 datasheet:
-	tclsh doc/datasheet.tcl --spec build/signoff/duiren/spec --report build/signoff/duiren/report.json --run $(DATASHEET_OUT)/run.txt --corners $(DATASHEET_OUT)/corners --output doc/datasheet.md --plots doc/datasheet
+	tclsh doc/datasheet.tcl --spec build/signoff/duiren/spec --report build/signoff/duiren/report.json --run $(DATASHEET_OUT)/run.txt --corners $(DATASHEET_OUT)/corners --curves $(DATASHEET_OUT)/curves --output doc/datasheet.md --plots doc/datasheet
 
 # Report the operating point at every corner
 op-report: build/sizing/design.tcl build/netlist/duiren_inductor.spice build/benches/operating_point.spice
