@@ -24,9 +24,11 @@ namespace eval plot {
 
     # Set the drawing
     # The Okabe-Ito colours stay apart for colour-blind readers, and each
-    # curve has a dash pattern of its own for a grey print.
-    variable colours {#0072B2 #D55E00 #009E73 #CC79A7 #E69F00 #56B4E9 #000000}
-    variable dashes {{} {8 4} {2 3} {10 3 2 3} {4 4} {12 4} {1 2}}
+    # curve has a dash pattern of its own for a grey print. Grey takes the
+    # eighth curve, because the eighth Okabe-Ito colour is a yellow that
+    # fades on white.
+    variable colours {#0072B2 #D55E00 #009E73 #CC79A7 #E69F00 #56B4E9 #000000 #888888}
+    variable dashes {{} {8 4} {2 3} {10 3 2 3} {4 4} {12 4} {1 2} {6 2 1 2 1 2}}
     variable width 900
     variable height 520
     variable left 92

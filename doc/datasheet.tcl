@@ -3,6 +3,7 @@
 
 package require csv
 package require json
+source [file join [file dirname [file dirname [file normalize [info script]]]] char plot.tcl]
 
 # Name the inputs and outputs
 set options [dict create \
@@ -11,6 +12,7 @@ set options [dict create \
     --limits signoff/duiren.limits.toml \
     --readme README.md \
     --corners build/datasheet/corners \
+    --curves build/datasheet/curves \
     --run build/datasheet/run.txt \
     --output doc/datasheet.md \
     --plots doc/datasheet]
@@ -225,7 +227,8 @@ foreach key {version name verdict not_run inputs} {
     }
 }
 say "reading ${--run}"
-set run_keys {spec_command spec_commit spec_started spec_status corners_command corners_commit corners_started corners_status}
+set run_keys {spec_command spec_commit spec_started spec_status corners_command corners_commit corners_started corners_status
+    curves_command curves_commit curves_started curves_status}
 set run [dict create]
 foreach line [split [string trim [read_text ${--run} "record of the runs"]] \n] {
     if {![regexp {^([a-z_]+) = (.+)$} $line -> key value] || $key ni $run_keys} {
@@ -238,7 +241,7 @@ foreach key $run_keys {
         fail "${--run} has no $key"
     }
 }
-foreach key {spec_status corners_status} {
+foreach key {spec_status corners_status curves_status} {
     if {![string is integer -strict [dict get $run $key]]} {
         fail "$key in ${--run} is not an exit code"
     }
@@ -286,6 +289,212 @@ set dynamic [bench_figures $spec_folder bandpass_dr {dr_code0_db dr_code4_db dr_
 say "reading the band-pass run at every corner in ${--corners}"
 set response [bench_figures [file join ${--corners} spec] bandpass_ac {f0_code0_mhz f0_mhz f0_code7_mhz \
     gain_code0_db gain_db gain_code7_db q_code0 q q_code7}]
+
+# Read a curve that a bench wrote
+# The first line must name the columns, and every later line must hold one
+# number per column, with the first column rising from line to line.
+proc read_curve {path columns} {
+    set text [string trim [read_text $path "curve"]]
+    if {$text eq ""} {
+        fail "the curve $path is empty"
+    }
+    set lines [split $text \n]
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $columns} {
+        fail "$path does not begin with the columns [join $columns { }]"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set cells [regexp -all -inline {\S+} $line]
+        if {[llength $cells] != [llength $columns]} {
+            fail "unparsed line in $path: $line"
+        }
+        set row [lmap cell $cells {number $cell "a value in $path"}]
+        if {[llength $rows] > 0 && [lindex $row 0] <= [lindex $rows end 0]} {
+            fail "[lindex $columns 0] does not rise in $path at the line: $line"
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 3} {
+        fail "$path holds [llength $rows] points, fewer than the three that a check needs"
+    }
+    return $rows
+}
+
+# Find the peak of a response
+# The peak is the vertex of a parabola through the three highest points, in
+# dB against log10 of the frequency, as bandpass_ac finds it. A highest point
+# at either end of the sweep fails. The result is {f0_hz gain_db}.
+proc response_peak {rows path} {
+    set last [expr {[llength $rows] - 1}]
+    set peak 0
+    for {set k 1} {$k <= $last} {incr k} {
+        if {[lindex $rows $k 1] > [lindex $rows $peak 1]} {
+            set peak $k
+        }
+    }
+    if {$peak == 0 || $peak == $last} {
+        fail "the highest point of $path lies at the end of its sweep"
+    }
+    lassign [lindex $rows [expr {$peak - 1}]] f1 g1
+    lassign [lindex $rows $peak] f2 g2
+    lassign [lindex $rows [expr {$peak + 1}]] f3 g3
+    set x [expr {log10($f2)}]
+    set d1 [expr {log10($f1) - $x}]
+    set d3 [expr {log10($f3) - $x}]
+    set e1 [expr {$g1 - $g2}]
+    set e3 [expr {$g3 - $g2}]
+    set a [expr {($e1 * $d3 - $e3 * $d1) / ($d1 * $d3 * ($d1 - $d3))}]
+    set b [expr {($e1 - $a * $d1 * $d1) / $d1}]
+    return [list [expr {10.0 ** ($x - $b / (2 * $a))}] [expr {$g2 - $b * $b / (4 * $a)}]]
+}
+
+# Interpolate a curve at one frequency
+# The value is linear in log10 of the frequency between the two points
+# around it, and a frequency outside the sweep fails.
+proc curve_at {rows column frequency path} {
+    set previous ""
+    foreach row $rows {
+        if {$previous ne "" && [lindex $row 0] >= $frequency && [lindex $previous 0] <= $frequency} {
+            set low [lindex $previous 0]
+            set fraction [expr {log10($frequency / $low) / log10([lindex $row 0] / $low)}]
+            return [expr {[lindex $previous $column] + $fraction * ([lindex $row $column] - [lindex $previous $column])}]
+        }
+        set previous $row
+    }
+    fail "$path does not reach [figure $frequency] Hz"
+}
+
+# Integrate the noise of a curve
+# The output density is squared and integrated in trapezoids from 10 kHz to
+# 1 GHz, and its root is divided by the greatest gain onoise/inoise of the
+# sweep, as bandpass_dr divides its total by the peak gain. The result is in
+# uV rms.
+proc input_noise {rows path} {
+    foreach {index edge} {0 1e4 end 1e9} {
+        set frequency [lindex $rows $index 0]
+        if {abs($frequency / $edge - 1) > 1e-3} {
+            fail "$path runs from [figure [lindex $rows 0 0]] to [figure [lindex $rows end 0]] Hz, not from 10 kHz to 1 GHz"
+        }
+    }
+    set power 0.0
+    set gain 0.0
+    set previous ""
+    foreach row $rows {
+        lassign $row frequency output input
+        if {$output <= 0 || $input <= 0} {
+            fail "$path holds a density that is not positive at [figure $frequency] Hz"
+        }
+        set gain [expr {max($gain, $output / $input)}]
+        if {$previous ne ""} {
+            lassign $previous before density
+            set power [expr {$power + ($frequency - $before) * ($output ** 2 + $density ** 2) / 2}]
+        }
+        set previous $row
+    }
+    return [expr {1e6 * sqrt($power) / $gain}]
+}
+
+# Compare a curve with a signed-off figure
+# A relative tolerance is a fraction of the signed-off figure, and an
+# absolute one is in the figure's own unit. Each comparison is kept for the
+# table of checks.
+set checks {}
+proc agree {what from_curve signed kind tolerance source} {
+    if {$kind eq "relative"} {
+        if {$signed == 0} {
+            fail "$what is 0 in $source, so no relative difference can be taken"
+        }
+        set difference [expr {abs($from_curve - $signed) / abs($signed)}]
+        set shown [format "%.3f %%" [expr {100 * $difference}]]
+        set allowed [format "%g %%" [expr {100 * $tolerance}]]
+    } else {
+        set difference [expr {abs($from_curve - $signed)}]
+        set shown [format %.3f $difference]
+        set allowed [format %g $tolerance]
+    }
+    if {$difference > $tolerance} {
+        fail "$what is [figure $from_curve] from the curve and [figure $signed] in $source, $shown apart, more than the $allowed allowed"
+    }
+    lappend ::checks [list $what [figure $from_curve] $source [figure $signed] $shown $allowed]
+}
+
+# Name the curves and their tolerances
+# The curves are run at tt. Each check compares a curve with the figure that
+# a sign-off bench printed at the same corner and code, and every tolerance
+# lies far inside a factor of 2 (6 dB).
+set curve_corner tt
+set curve_folder [file join ${--curves} spec]
+set checked_codes {0 4 7}
+set f0_names {0 f0_code0_mhz 4 f0_mhz 7 f0_code7_mhz}
+set gain_names {0 gain_code0_db 4 gain_db 7 gain_code7_db}
+set f0_tolerance 0.01
+set gain_tolerance 0.1
+set inductor_tolerance 0.02
+set thd_tolerance 0.02
+set noise_tolerance 0.02
+proc curve_path {bench name} {
+    return [file join $::curve_folder $bench $::curve_corner $name]
+}
+if {[dict get $run curves_status] != 0} {
+    fail "run E exited [dict get $run curves_status], so its curves are not complete"
+}
+
+# Check the response at every code
+# The peak must rise with the code, which also catches two curves swapped.
+say "reading the curves of run E in $curve_folder"
+set responses {}
+set previous_f0 0
+foreach code $codes {
+    set path [curve_path bandpass_response response_code$code.txt]
+    set rows [read_curve $path {frequency gain_db}]
+    lassign [response_peak $rows $path] f0 gain
+    if {$f0 <= $previous_f0} {
+        fail "the peak of code $code at [figure [expr {$f0 / 1e6}]] MHz in $path does not lie above that of the code below"
+    }
+    set previous_f0 $f0
+    dict set responses $code [dict create rows $rows f0_mhz [expr {$f0 / 1e6}] gain_db $gain path $path]
+}
+foreach code $checked_codes {
+    set source "bandpass_ac at $curve_corner in run B"
+    agree "f0 of bandpass_response at code $code (MHz)" [dict get $responses $code f0_mhz] \
+        [dict get $response $curve_corner [dict get $f0_names $code]] relative $f0_tolerance $source
+    agree "Peak gain of bandpass_response at code $code (dB)" [dict get $responses $code gain_db] \
+        [dict get $response $curve_corner [dict get $gain_names $code]] absolute $gain_tolerance $source
+}
+
+# Check L and Q against frequency at code 4
+set inductor_path [curve_path inductor_frequency inductor_code4.txt]
+set inductor_rows [read_curve $inductor_path {frequency l_uh q}]
+set source "inductor_code at $curve_corner in run A"
+agree "L of inductor_frequency at 1 MHz, code 4 (uH)" [curve_at $inductor_rows 1 1e6 $inductor_path] \
+    [dict get $inductor $curve_corner l_code4_uh] relative $inductor_tolerance $source
+agree "Q of inductor_frequency at 1 MHz, code 4" [curve_at $inductor_rows 2 1e6 $inductor_path] \
+    [dict get $inductor $curve_corner q_code4] relative $inductor_tolerance $source
+
+# Check THD at 60 mV on each amplitude curve
+set thd_curves {}
+foreach code $checked_codes {
+    set path [curve_path bandpass_thd_amplitude thd_code$code.txt]
+    set rows [read_curve $path {amplitude_v thd_pct}]
+    set at_60mv [lsearch -inline -real -index 0 $rows 0.06]
+    if {$at_60mv eq ""} {
+        fail "$path has no point at 60 mV"
+    }
+    agree "THD of bandpass_thd_amplitude at 60 mV, code $code (%)" [lindex $at_60mv 1] \
+        [dict get $thd $curve_corner thd_code${code}_pct] relative $thd_tolerance "bandpass_thd at $curve_corner in run A"
+    dict set thd_curves $code $rows
+}
+
+# Check the integrated noise of each density curve
+set noise_curves {}
+foreach code $checked_codes {
+    set path [curve_path bandpass_noise_density noise_code$code.txt]
+    set rows [read_curve $path {frequency onoise_spectrum inoise_spectrum}]
+    agree "vn_in of bandpass_noise_density, code $code (uV rms)" [input_noise $rows $path] \
+        [dict get $dynamic $curve_corner vn_in_code${code}_uv] relative $noise_tolerance "bandpass_dr at $curve_corner in run A"
+    dict set noise_curves $code $rows
+}
+say "[llength $checks] checks of the curves against the signed-off figures agree"
 
 # Write a line plot as SVG
 # Each series is {label values}, one value a point of the x labels.
@@ -353,6 +562,42 @@ proc line_plot {path title xtitle ytitle xlabels series} {
     say "wrote $path"
 }
 
+# Draw the curves of run E
+# They are drawn by the plotter of the characterisation plots. Every plot is
+# drawn before any is written, so that a curve it cannot show leaves no
+# partial set behind.
+set plot::generator "generated by doc/datasheet.tcl (make datasheet), do not edit"
+set subtitle "duiren_bandpass extracted, $curve_corner, 3.3 V, 2 uA into iref, 100 fF on out, run E"
+set curve_plots {}
+proc curve_plot {name sources args} {
+    if {[catch {plot::render $sources {*}$args} svg]} {
+        fail "the plot $name cannot be drawn: $svg"
+    }
+    lappend ::curve_plots [file join ${::--plots} $name] $svg
+}
+curve_plot response_frequency.svg [lmap code $codes {dict get $responses $code path}] \
+    "Response of duiren_bandpass at every code" $subtitle \
+    "Frequency (Hz)" log "|V(out)/V(in)| (dB)" linear \
+    [lmap code $codes {dict create label "code $code" points [concat {*}[dict get $responses $code rows]]}]
+curve_plot inductance_frequency.svg [list $inductor_path] \
+    "L of duiren_inductor against frequency at code 4" "duiren_inductor extracted, $curve_corner, 3.3 V, 2 uA into iref, run E" \
+    "Frequency (Hz)" log "L = Im(Z)/(2 pi f) (uH)" linear \
+    [list [dict create label "code 4" points [concat {*}[lmap row $inductor_rows {lrange $row 0 1}]]]]
+curve_plot quality_frequency.svg [list $inductor_path] \
+    "Q of duiren_inductor against frequency at code 4" "duiren_inductor extracted, $curve_corner, 3.3 V, 2 uA into iref, run E" \
+    "Frequency (Hz)" log "Q = Im(Z)/Re(Z)" linear \
+    [list [dict create label "code 4" points [concat {*}[lmap row $inductor_rows {list [lindex $row 0] [lindex $row 2]}]]]]
+curve_plot thd_amplitude.svg [lmap code $checked_codes {curve_path bandpass_thd_amplitude thd_code$code.txt}] \
+    "THD of duiren_bandpass against input amplitude at f0" $subtitle \
+    "Input amplitude (mV peak)" log "THD, harmonics 2 to 9 (%)" log \
+    [lmap code $checked_codes {dict create label "code $code" \
+        points [concat {*}[lmap row [dict get $thd_curves $code] {list [expr {1e3 * [lindex $row 0]}] [lindex $row 1]}]]}]
+curve_plot noise_density.svg [lmap code $checked_codes {curve_path bandpass_noise_density noise_code$code.txt}] \
+    "Input-referred noise density of duiren_bandpass" $subtitle \
+    "Frequency (Hz)" log "Input-referred noise (nV/sqrt(Hz))" log \
+    [lmap code $checked_codes {dict create label "code $code" \
+        points [concat {*}[lmap row [dict get $noise_curves $code] {list [lindex $row 0] [expr {1e9 * [lindex $row 2]}]}]]}]
+
 # Draw the plots
 set code_labels [lmap code $codes {set code}]
 line_plot [file join ${--plots} inductance_code.svg] "L of duiren_inductor at 1 MHz against code" \
@@ -365,6 +610,12 @@ line_plot [file join ${--plots} centre_frequency_corners.svg] "f0 of duiren_band
     "Corner" "f0 (MHz)" $corner_names \
     [lmap {label name} {{code 7} f0_code7_mhz {code 4} f0_mhz {code 0} f0_code0_mhz} \
         {list $label [lmap corner $corner_names {dict get $response $corner $name}]}]
+
+# Write the plots of the curves
+foreach {path svg} $curve_plots {
+    write_text $path "$svg\n"
+    say "wrote $path"
+}
 
 # Give one figure at tt with the least and greatest over the corners
 proc spread {figures name scale} {
@@ -391,9 +642,10 @@ set run_a "A"
 set run_b "B"
 set run_c "C"
 set run_d "D"
+set run_e "E"
 
 # Write the datasheet
-set md "Generated by `make datasheet` (doc/datasheet.tcl) from signoff's spec/table.md and spec/values.csv of sign-off run A at commit [dict get $run spec_commit] and from the benches' run logs of runs A and B below. Run `make datasheet` again to replace it, rather than editing it.\n\n"
+set md "Generated by `make datasheet` (doc/datasheet.tcl) from signoff's spec/table.md and spec/values.csv of sign-off run A at commit [dict get $run spec_commit] and from the benches' run logs of runs A and B and the curves of run E below. Run `make datasheet` again to replace it, rather than editing it.\n\n"
 append md "# duiren_bandpass\n\n"
 append md "duiren_bandpass is a tunable band-pass filter for SKY130 at 3.3 V. A gyrator-C active inductor (duiren_inductor) forms a parallel resonator with CF (MIM) and is driven from `in` through RF (xhigh_po), so `out` is the inductor terminal. Two thick-oxide NMOS transconductors and a grounded MOS capacitor make the gyrator, and a mirror from an external 2 uA reference at `iref` biases it. The 3-bit code on `code0` to `code2` raises both bias currents of the gyrator step by step, so L falls and the centre frequency rises with the code. Code 4 is the nominal setting. The filter selects little (a Q near 0.4) and has a peak gain near -12.6 dB, because RF and the inductor's own conductance divide the input.\n\n"
 append md "## Pins\n\n$pin_table\n"
@@ -405,7 +657,8 @@ append md "| Run | What | Command | Commit | Started | Result |\n| --- | --- | -
 append md "| $run_a | Sign-off of the specification on the extracted cells | `[dict get $run spec_command]` | [dict get $run spec_commit] | [dict get $run spec_started] | SIGNOFF [dict get $report verdict] of [dict get $report name] with signoff [dict get $report version], exit [dict get $run spec_status], duiren_bandpass.gds sha256 $layout_hash... |\n"
 append md "| $run_b | bandpass_ac at every corner on the extracted cell | `[dict get $run corners_command]` | [dict get $run corners_commit] | [dict get $run corners_started] | exit [dict get $run corners_status] |\n"
 append md "| $run_c | CACE datasheet on the schematic netlist | `make cace` on branch bp-cace | | 2026-12-25 13:53 UTC | pass (CACE is not the sign-off) |\n"
-append md "| $run_d | Monte Carlo at tt, 200 samples, seed 0, extracted cells | `make mc` | 8070773 | 2026-12-25 14:29 UTC | exit 0 |\n\n"
+append md "| $run_d | Monte Carlo at tt, 200 samples, seed 0, extracted cells | `make mc` | 8070773 | 2026-12-25 14:29 UTC | exit 0 |\n"
+append md "| $run_e | Curves of the datasheet benches at $curve_corner on the extracted cells | `[dict get $run curves_command]` | [dict get $run curves_commit] | [dict get $run curves_started] | exit [dict get $run curves_status] |\n\n"
 if {[dict get $run corners_status] != 0} {
 
     # Check why run B failed
@@ -483,7 +736,7 @@ append md "\n"
 # Write the conditions
 append md [string map [list @BARS@ "the run of `tclsh xschem/tb/bar_noise.tcl` on the sign-off run of 25 December 2026 that the Duiren README gives in its section Pins of duiren_bandpass"] {## Conditions
 
-Every figure of runs A, B and D is simulated with ngspice on the cells extracted from their layout, at 3.3 V and with a 2 uA reference into `iref`, at the eleven corners of the specification, each with its own temperature and its own resistor and capacitor corner.
+Every figure of runs A, B, D and E is simulated with ngspice on the cells extracted from their layout, at 3.3 V and with a 2 uA reference into `iref`. Runs A and B cover the eleven corners of the specification, each with its own temperature and its own resistor and capacitor corner, and runs D and E cover tt alone.
 
 - The band-pass benches load `out` with 100 fF.
 - The input is driven at V(vcm) of the same cell, copied by an ideal source in the testbench. In the noise run it is copied through a noiseless low-pass, so the noise of `vcm` does not reach `in`.
@@ -540,14 +793,67 @@ f0 at code 4 over 200 mismatch samples at tt (run D).
 
 ![Histogram of f0](reports/monte_carlo_f0.svg)
 
-### Plots that are not drawn yet
+}
 
-No bench saves these, so they are missing from this datasheet:
+# Write the plots of the curves
+# A THD curve that ends below its greatest point and an L that turns
+# negative are named, because a reader would take either for a fault.
+set falling {}
+foreach code $checked_codes {
+    set rows [dict get $thd_curves $code]
+    set greatest [lindex [lsort -real -index 1 $rows] end]
+    if {[lindex $rows end 1] < [lindex $greatest 1]} {
+        lappend falling "at code $code above [format %g [expr {1e3 * [lindex $greatest 0]}]] mV"
+    }
+}
+set thd_fall [expr {[llength $falling] ? " THD falls again [join $falling { and }]. This datasheet does not examine its cause." : ""}]
+set lowest [tcl::mathfunc::min {*}[lmap row $inductor_rows {lindex $row 1}]]
+set inductor_sign [expr {$lowest < 0 ? " L and Q turn negative at the top of the sweep, where the inductor turns capacitive." : ""}]
+set f0_range "[figure [dict get $responses 0 f0_mhz]] MHz at code 0 to [figure [dict get $responses 7 f0_mhz]] MHz at code 7"
+append md [string map [list @CORNER@ $curve_corner @F0@ $f0_range @E@ $run_e @FALL@ $thd_fall @SIGN@ $inductor_sign @FT@ [format %g [expr {100 * $f0_tolerance}]] \
+    @GT@ [format %g $gain_tolerance] @IT@ [format %g [expr {100 * $inductor_tolerance}]] \
+    @TT@ [format %g [expr {100 * $thd_tolerance}]] @NT@ [format %g [expr {100 * $noise_tolerance}]]] {### Response against frequency at every code
 
-- The band-pass response against frequency at every code. bandpass_ac prints only the figures of codes 0, 4 and 7.
-- Q of the inductor against frequency. CACE computes it but draws no plot.
-- THD against input amplitude. bandpass_dr scans the amplitude but prints only a5.
-- The input-referred noise density. bandpass_dr prints only the integrated noise.
+The gain `|V(out)/V(in)|` of duiren_bandpass at each code from 0 to 7, from an AC sweep from 100 kHz to 100 MHz at 100 points a decade, at @CORNER@, from the bench bandpass_response of run @E@. The input sits at V(vcm) with 1 V AC on top, and `out` is loaded with 100 fF. The peak rises from @F0@.
+
+![Response against frequency](datasheet/response_frequency.svg)
+
+### L and Q against frequency
+
+L = Im(Z)/(2 pi f) and Q = Im(Z)/Re(Z) of duiren_inductor at code 4, with Z the impedance at `ind` driven by 1 A AC, from 10 kHz to 100 MHz at 50 points a decade, at @CORNER@, from the bench inductor_frequency of run @E@. `vcm` is left open.@SIGN@
+
+![L against frequency](datasheet/inductance_frequency.svg)
+
+![Q against frequency](datasheet/quality_frequency.svg)
+
+### THD against input amplitude
+
+THD over harmonics 2 to 9 of duiren_bandpass at codes 0, 4 and 7, with a sine of 10 to 600 mV peak at `in` at the code's own f0, at @CORNER@, from the bench bandpass_thd_amplitude of run @E@. f0 and THD are found as bandpass_thd finds them.@FALL@
+
+![THD against input amplitude](datasheet/thd_amplitude.svg)
+
+### Input-referred noise density
+
+The output noise density of duiren_bandpass divided by `|V(out)/V(in)|` at each frequency, at codes 0, 4 and 7, from 10 kHz to 1 GHz at 50 points a decade, at @CORNER@, from the bench bandpass_noise_density of run @E@. The input's DC drive passes through a noiseless low-pass, as in bandpass_dr. ngspice gives the xhigh_po bars no thermal noise, so their noise is missing here, as it is from the dynamic range.
+
+![Input-referred noise density](datasheet/noise_density.svg)
+
+### Checks of the curves
+
+`make datasheet` fails, and writes no datasheet, unless every curve of run @E@ agrees with the figures that the sign-off benches printed at the same corner and code:
+
+- The peak of each response, found as bandpass_ac finds it, lies within @FT@ % of bandpass_ac's f0 and within @GT@ dB of its peak gain in run B, at codes 0, 4 and 7. The peaks must also rise with the code from code 0 to code 7.
+- L and Q at 1 MHz, interpolated in log frequency, lie within @IT@ % of those of inductor_code in run A.
+- The point at 60 mV of each THD curve lies within @TT@ % of bandpass_thd's THD in run A.
+- The output noise density, squared and integrated from 10 kHz to 1 GHz, over the greatest gain of the sweep, lies within @NT@ % of bandpass_dr's vn_in in run A.
+
+A missing, empty or unparsed curve fails too. Every tolerance is far inside the factor of 2 that a wrong scale would give. In this run the checks gave:
+
+| Figure | From the curve | Signed off by | Signed off | Difference | Tolerance |
+| --- | --- | --- | --- | --- | --- |
+}]
+foreach check $checks {
+    append md "| [join $check { | }] |\n"
 }
 write_text ${--output} $md
 say "wrote ${--output}"

@@ -170,7 +170,20 @@ Both make the Python venv of the derivation tests in `build/venv` first, from Py
 
 ## Datasheet
 
-`doc/datasheet.md` is the datasheet of `duiren_bandpass`. `make datasheet` writes it with `doc/datasheet.tcl` from signoff's `spec/table.md` and `spec/values.csv` of the last sign-off run, from the run logs of the benches in that run, and from a run of bandpass_ac at every corner, which sign-off runs at tt alone. `make datasheet-runs` makes both runs (`signoff run signoff/duiren.toml --only spec`, then `signoff sim` into `build/datasheet/corners`) and records the command, commit, start and exit status of each in `build/datasheet/run.txt`, because signoff's `report.json` holds none of them. It takes several minutes on three cores. The generator fails, and writes nothing, when a table, a value, a run log or the record is missing or has a line that it cannot read, or when the least or greatest of a row in `values.csv` differs from `table.md`.
+`doc/datasheet.md` is the datasheet of `duiren_bandpass`. `make datasheet` writes it with `doc/datasheet.tcl` from signoff's `spec/table.md` and `spec/values.csv` of the last sign-off run, from the run logs of the benches in that run, from a run of bandpass_ac at every corner, which sign-off runs at tt alone, and from the curves of four datasheet benches at tt. `make datasheet-runs` makes the three runs (`signoff run signoff/duiren.toml --only spec`, then `signoff sim` into `build/datasheet/corners` and `signoff sim signoff/datasheet.toml` into `build/datasheet/curves`) and records the command, commit, start and exit status of each in `build/datasheet/run.txt`, because signoff's `report.json` holds none of them. Each run takes `DATASHEET_JOBS` cores, two unless you give another number.
+
+| Curve bench | Curve | Codes |
+| --- | --- | --- |
+| bandpass_response | `|V(out)/V(in)|` from 100 kHz to 100 MHz | 0 to 7 |
+| inductor_frequency | L and Q of `duiren_inductor` from 10 kHz to 100 MHz | 4 |
+| bandpass_thd_amplitude | THD at f0 against input amplitude, 10 to 600 mV peak | 0, 4, 7 |
+| bandpass_noise_density | Output and input-referred noise density from 10 kHz to 1 GHz | 0, 4, 7 |
+
+Each curve bench writes its curve as a text table into its own run folder. `signoff/datasheet.toml` adds these benches to the sign-off configuration, so that `signoff run signoff/duiren.toml` and CI leave them out. The generator draws the curves as SVG into `doc/datasheet/` with the plotter of the characterisation plots (`char/plot.tcl`). It also compares each curve with the figure that a sign-off bench printed at the same corner and code: the peak of the response with f0 and the peak gain of bandpass_ac, L and Q at 1 MHz with inductor_code, THD at 60 mV with bandpass_thd, and the integrated noise density over the peak gain with vn_in of bandpass_dr. The datasheet's section Checks of the curves gives each tolerance and the figures of the last run.
+
+The generator fails, and writes nothing, when a table, a value, a run log, a curve or the record is missing or has a line that it cannot read, when the least or greatest of a row in `values.csv` differs from `table.md`, when a curve disagrees with its sign-off figure by more than the tolerance, or when run E, the curve run, did not exit 0.
+
+The run of `make datasheet-runs` on 25 December 2026 at commit 4719a74, held to two cores by `taskset -c 4,5`, took 693 s. The curve run took 71 s of it, and its bandpass_thd_amplitude alone, with 42 transient runs on one core, took 68 s of that. The sign-off run of the specification took about 9 min and the corner run about 1 min.
 
 
 `make cace` drives the band-pass and inductor benches with CACE from `cace/duiren_bandpass.yaml` and writes `doc/cace/datasheet.md` with its plots. The templates in `cace/templates/` are xschem testbenches that follow the benches in `xschem/tb/`. They run at the eleven corners of the specification, each with its own temperature and resistor and capacitor corner, which `cace/corners.tcl` writes into `build/cace/corners.lib`. The schematic runs every parameter, and the extracted layout (Magic's flat extraction with resistance, CACE's `rcx`) runs the parameters that `CACE_LAYOUT_PARAMETERS` names, by default `centre_frequency` alone.
