@@ -740,7 +740,7 @@ Every figure of runs A, B, D and E is simulated with ngspice on the cells extrac
 
 - The band-pass benches load `out` with 100 fF.
 - The input is driven at V(vcm) of the same cell, copied by an ideal source in the testbench. In the noise run it is copied through a noiseless low-pass, so the noise of `vcm` does not reach `in`.
-- f0, the peak gain, the filter Q and the bandwidth come from an AC sweep of `in` to `out` from 100 kHz to 100 MHz at 400 points a decade. f0 is the peak of the response and Q is f0 over the -3 dB bandwidth.
+- f0, the peak gain, the filter Q and the bandwidth come from an AC sweep of `in` to `out` from 100 kHz to 100 MHz at 100 points a decade. f0 is the peak of the response and Q is f0 over the -3 dB bandwidth.
 - L and Q of the inductor are taken from the impedance at `ind` at 1 MHz, at every code.
 - The supply current is the current from the 3.3 V supply, the reference included, at each code.
 - THD is taken at the corner's own f0 with 60 mV peak at `in`, over harmonics 2 to 9, at codes 0, 4 and 7.

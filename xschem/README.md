@@ -8,10 +8,14 @@
 | `tb/inductor_ac.sch` | hand-drawn | the impedance bench at code 4, at the `frequency_hz` of the sized design, which it includes from `sizing.spice` beside its deck (`make benches` copies it from `build/sizing/bench.spice`); `tb/run_bench.tcl` runs its deck for `make sim` |
 | `tb/inductor_code.sch` | hand-drawn | L and Q at 1 MHz at every tuning code and `tuning_ratio`, the largest L over the smallest. Eight instances, one at each code, each with its own 2 uA reference and 1 A AC current, run in one AC analysis. It prints no figure when a measure fails or an L is not positive |
 | `tb/operating_point.sch` | hand-drawn | VDS, VDS,sat, VGS and VTH of every transistor at code 4; run it with `signoff sim ... --schematic`. The C1 lines come from `c1_probe.spice` beside its deck, which the sizing writes, because a MIM C1 has no operating point |
-| `tb/bandpass_ac.sch` | hand-drawn | the band-pass AC bench: seven instances of duiren_bandpass in one AC run from 100 kHz to 100 MHz at 400 points a decade. It prints f0_mhz, gain_db, q and bw_mhz at code 4 (instance xcode4), f0, gain and Q at codes 0 and 7 (f0_code0_mhz, gain_code0_db, q_code0 and the same for code 7), and f0 with the input 50 mV above and below V(vcm) at codes 0 and 4 (f0_code0_offset_p50_mhz, f0_code0_offset_m50_mhz, f0_code4_offset_p50_mhz, f0_code4_offset_m50_mhz) |
+| `tb/bandpass_ac.sch` | hand-drawn | the band-pass AC bench: seven instances of duiren_bandpass in one AC run from 100 kHz to 100 MHz at 100 points a decade. It prints f0_mhz, gain_db, q and bw_mhz at code 4 (instance xcode4), f0, gain and Q at codes 0 and 7 (f0_code0_mhz, gain_code0_db, q_code0 and the same for code 7), and f0 with the input 50 mV above and below V(vcm) at codes 0 and 4 (f0_code0_offset_p50_mhz, f0_code0_offset_m50_mhz, f0_code4_offset_p50_mhz, f0_code4_offset_m50_mhz) |
 | `tb/supply.sch` | hand-drawn | the supply bench: eight instances, one at each code, in one operating point. Each draws from its own supply Vdd_codeK, which also feeds its 2 uA reference. It prints idd_code0_ua to idd_code7_ua, idd_nominal_ua at code 4 and idd_ua, the largest of the eight |
 | `tb/bandpass_thd.sch` | hand-drawn | THD at 60 mV peak at the corner's own f0, for codes 0, 4 and 7 in turn on one instance. It prints thd_code0_pct, thd_code4_pct, thd_code7_pct and thd_pct, the worst of the three |
 | `tb/bandpass_dr.sch` | hand-drawn | the dynamic range at codes 0, 4 and 7 in turn on one instance, from the integrated output noise and the first 5 % crossing of THD. It prints dr_db, the worst code's dynamic range, with vn_in_uv and a5_mv of that code, and dr_codeN_db, vn_in_codeN_uv, vn_out_codeN_uv and a5_codeN_mv of each code N |
+| `tb/bandpass_response.sch` | hand-drawn | a datasheet curve: the response of one instance at each code from 0 to 7 in turn, from 100 kHz to 100 MHz at 100 points a decade. It writes `response_codeN.txt` (frequency, gain in dB) into its run folder and prints f0_codeN_mhz and gain_codeN_db, found as bandpass_ac finds them |
+| `tb/inductor_frequency.sch` | hand-drawn | a datasheet curve: L and Q of duiren_inductor at code 4 from 10 kHz to 100 MHz at 50 points a decade. It writes `inductor_code4.txt` (frequency, L in uH, Q) and prints l_1mhz_uh, q_1mhz, q_peak and q_peak_mhz |
+| `tb/bandpass_thd_amplitude.sch` | hand-drawn | a datasheet curve: THD at the code's own f0 at 14 amplitudes from 10 to 600 mV peak, at codes 0, 4 and 7, by the method of bandpass_thd. It writes `thd_codeN.txt` (amplitude in V, THD in %) and prints f0_codeN_mhz, thd_60mv_codeN_pct and thd_600mv_codeN_pct |
+| `tb/bandpass_noise_density.sch` | hand-drawn | a datasheet curve: the output and input-referred noise densities at codes 0, 4 and 7 from 10 kHz to 1 GHz at 50 points a decade, by the noise analysis of bandpass_dr. It writes `noise_codeN.txt` (frequency, both densities in V/sqrt(Hz)) and prints vn_out_codeN_uv and peak_gain_codeN |
 | `tb/prediction_error.tcl` | hand-written | run by sign-off after each run of `inductor_ac`, it prints `l_error_pct` and `q_error_pct`, the errors of the sizing prediction against the simulated L and Q at the run's corner. It fails, and prints no figure, when the bench's `frequency_hz` and that of `prediction.tsv` differ by more than 1e-6 of it |
 | `tb/mc_report.tcl` | hand-written | `make mc`: reads f0_mhz and gain_db of every bandpass_ac sample and l_uh, q and frequency_hz of every inductor_ac sample from the run folders of `signoff sim`, and writes the Monte Carlo report and the histogram of f0. A missing or unparsed sample, a count of samples other than the run's, or a figure that disagrees with the summary or the centre_frequency_sigma row of `signoff sim` fails it, and no report is written |
 | `tb/op_report.tcl` | hand-written | `make op-report`: runs `operating_point` at every corner and writes the operating-point report. Switches (gate at a supply or a code pin) are judged open or closed against code 4, and a device behind an open switch may be off |
