@@ -855,5 +855,21 @@ A missing, empty or unparsed curve fails too. Every tolerance is far inside the 
 foreach check $checks {
     append md "| [join $check { | }] |\n"
 }
+
+# Write the model's tolerance
+# The judge of make model-compare holds the tolerance, so the datasheet reads
+# it from there and states no second copy.
+source [file join [file dirname [file dirname [file normalize [info script]]]] xschem tb model_judge.tcl]
+set model_labels {l_error_pct "L at 1 MHz" q_error_pct "Q at 1 MHz" f0_error_pct "Centre frequency of the band-pass"}
+append md "\n## Verilog-A model\n\n"
+append md "`models/lossy_inductor.va` is a linear small-signal model of duiren_inductor between `ind` and `vss`, for AC analysis of a system around the filter. It holds gm1 and gm2 as transconductors, the conductances and capacitances of x and `ind`, and the pole of x. `make models` compiles it with OpenVAF, and `make size` writes its parameters for every corner and code into `build/sizing/lossy_inductor.tsv`. `make model-compare` compares it with the extracted cells at code 4, at tt, ss_hot and ff_cold, and fails when an error (model - cell) / cell is past its tolerance:\n\n"
+append md "| Figure at code 4 | Tolerance |\n| --- | --- |\n"
+dict for {name label} $model_labels {
+    if {![dict exists $duiren::model_judge::tolerance $name]} {
+        fail "the model judge holds no tolerance for $name"
+    }
+    append md "| $label | [dict get $duiren::model_judge::tolerance $name] % |\n"
+}
+append md "\nThe tolerance is stated for code 4 only. The model does not give the DC level of `ind`, distortion or noise. At code 0 and ff_cold its f0 lay 10.4 % above the extracted cell's and its L 13.3 % below, in the one-off runs at codes 0 and 7 of the report Verilog-A model against the extracted cells (section Other runs).\n"
 write_text ${--output} $md
 say "wrote ${--output}"

@@ -200,3 +200,15 @@ A missing, empty or unparsed curve fails too. Every tolerance is far inside the 
 | vn_in of bandpass_noise_density, code 0 (uV rms) | 198.35 | bandpass_dr at tt in run A | 198.29 | 0.030 % | 2 % |
 | vn_in of bandpass_noise_density, code 4 (uV rms) | 306.11 | bandpass_dr at tt in run A | 306.03 | 0.026 % | 2 % |
 | vn_in of bandpass_noise_density, code 7 (uV rms) | 413.57 | bandpass_dr at tt in run A | 413.44 | 0.034 % | 2 % |
+
+## Verilog-A model
+
+`models/lossy_inductor.va` is a linear small-signal model of duiren_inductor between `ind` and `vss`, for AC analysis of a system around the filter. It holds gm1 and gm2 as transconductors, the conductances and capacitances of x and `ind`, and the pole of x. `make models` compiles it with OpenVAF, and `make size` writes its parameters for every corner and code into `build/sizing/lossy_inductor.tsv`. `make model-compare` compares it with the extracted cells at code 4, at tt, ss_hot and ff_cold, and fails when an error (model - cell) / cell is past its tolerance:
+
+| Figure at code 4 | Tolerance |
+| --- | --- |
+| L at 1 MHz | 15 % |
+| Q at 1 MHz | 10 % |
+| Centre frequency of the band-pass | 10 % |
+
+The tolerance is stated for code 4 only. The model does not give the DC level of `ind`, distortion or noise. At code 0 and ff_cold its f0 lay 10.4 % above the extracted cell's and its L 13.3 % below, in the one-off runs at codes 0 and 7 of the report Verilog-A model against the extracted cells (section Other runs).
