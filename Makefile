@@ -204,16 +204,24 @@ cace-symbol:
 
 # Write the CACE datasheet
 # The tools are checked before CACE starts, because CACE waits forever for a
-# missing ngspice. The extracted layout runs the band-pass parameters that
-# fit the time, because the flat extraction holds no duiren_inductor.
-CACE_SCHEMATIC_PARAMETERS ?= centre_frequency bandpass_response supply_current thd tuning_ratio prediction inductor_impedance
-CACE_LAYOUT_PARAMETERS ?= centre_frequency
+# missing ngspice. The extracted layout is handed to CACE as its pex netlist,
+# written after the GDS from signoff's own extraction, so that CACE finds it
+# up to date and extracts nothing itself. The dynamic range reads copies of
+# both netlists with every xhigh_po bar a plain resistor, because ngspice
+# gives the bar's body no noise.
+CACE_PARAMETERS := centre_frequency bandpass_response supply_current thd dynamic_range tuning_ratio prediction inductor_impedance
+CACE_SCHEMATIC_PARAMETERS ?= $(CACE_PARAMETERS)
+CACE_LAYOUT_PARAMETERS ?= $(CACE_PARAMETERS)
 CACE_JOBS ?= 2
 cace: cace-tools cace-venv layout netlist benches
 	@test -z "$(OWN_TARGET)" || { echo "make: cace runs on the committed target" >&2; exit 1; }
 	$(CACE_VENV)/bin/python cace/run_cace.py --check-only
 	tclsh cace/corners.tcl signoff/duiren.limits.toml build/cace/corners.lib
 	tclsh cace/prediction.tcl build/sizing/prediction.tsv build/cace/prediction.spice
+	signoff extract signoff/duiren.toml duiren_bandpass duiren_inductor -j $(CACE_JOBS) --out build/cace/extract --to build/cace/extracted
+	tclsh cace/pex_netlist.tcl $(BUILD)/netlist/duiren_bandpass.spice build/cace/extracted build/cace/netlist/pex/duiren_bandpass.spice
+	tclsh cace/plain_bars.tcl $(BUILD)/netlist/duiren_bandpass.spice build/cace/corners.lib build/cace/plain/schematic
+	tclsh cace/plain_bars.tcl build/cace/netlist/pex/duiren_bandpass.spice build/cace/corners.lib build/cace/plain/pex
 	$(CACE_VENV)/bin/python cace/run_cace.py --jobs $(CACE_JOBS) --schematic-parameters "$(CACE_SCHEMATIC_PARAMETERS)" --layout-parameters "$(CACE_LAYOUT_PARAMETERS)"
 
 # Run the Monte Carlo at tt

@@ -206,6 +206,52 @@ parameters:
         yaxis: thd
         limits: false
 
+  dynamic_range:
+    display: Dynamic range with the bars' noise
+    description: Input amplitude at 5 % THD over the input-referred noise from 10 kHz to 1 GHz, at codes 0, 4 and 7, with every xhigh_po bar a plain resistor of its value
+    spec:
+      dr:
+        display: Dynamic range, codes 0, 4 and 7, every corner
+        unit: dB
+        typical:
+          value: any
+        minimum:
+          value: 50
+      vn_in:
+        display: Input-referred noise, 10 kHz to 1 GHz
+        unit: uV
+        typical:
+          value: any
+      a5:
+        display: Input amplitude at 5 % THD
+        unit: mV
+        typical:
+          value: any
+    variables:
+      dr:
+        display: Dynamic range
+        unit: dB
+      vn_in:
+        display: Input-referred noise
+        unit: V
+      a5:
+        display: Amplitude at 5 % THD
+        unit: V
+    conditions:
+      code:
+        enumerate: [0, 4, 7]
+    tool:
+      ngspice:
+        template: bandpass_dr.sch
+        spiceinit_path: cace/spiceinit
+        variables: [vn_in, vn_out, a5, dr, f0, gain]
+    plot:
+      dynamic_range_code:
+        type: xyplot
+        xaxis: code
+        yaxis: dr
+        limits: false
+
   tuning_ratio:
     display: Tuning ratio of the inductor
     description: Largest over smallest inductance across the tuning codes, at 1 MHz

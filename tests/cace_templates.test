@@ -41,18 +41,26 @@ proc substitute {text conditions} {
 }
 
 # Netlist a template with CELL as the cell
-# The run folder holds the cell, an empty corner section under
-# build/cace/corners.lib and the primitive symbol, as a CACE run does.
-proc template_deck {name template conditions cell} {
+# The run folder holds the cell, its copy with plain bars under
+# build/cace/plain/schematic, a corner section tt under
+# build/cace/corners.lib and the primitive symbol, as a CACE run does. The
+# copy is CELL unless PLAIN gives another, and no copy is written when PLAIN
+# is "none". The corner section is empty unless LIBRARY gives a library.
+proc template_deck {name template conditions cell {plain ""} {library ""}} {
     global templates symbol spiceinit xschemrc folder
     set run [duiren::fresh $folder/$name]
     duiren::spit [file join $run cell.spice] $cell
-    duiren::spit [file join $run build cace corners.lib] "* empty corner\n.lib tt\n.endl tt\n"
-    duiren::spit [file join $run build cace plain tt.spice] $cell
+    if {$library eq ""} {
+        set library "* empty corner\n.lib tt\n.endl tt\n"
+    }
+    duiren::spit [file join $run build cace corners.lib] $library
+    if {$plain ne "none"} {
+        duiren::spit [file join $run build cace plain schematic tt.spice] [expr {$plain eq "" ? $cell : $plain}]
+    }
     duiren::spit [file join $run duiren_bandpass.sym] \
         [string map {type=subcircuit type=primitive} [duiren::slurp $symbol]]
     set conditions [dict merge [dict create vdd 3.3 corner tt root $run DUT_path [file join $run cell.spice] \
-        simpath $run filename [file rootname $template] N 0] $conditions]
+        netlist_source schematic simpath $run filename [file rootname $template] N 0] $conditions]
     duiren::spit [file join $run $template] [substitute [duiren::slurp [file join $templates $template]] $conditions]
     file copy -force $spiceinit [file join $run .spiceinit]
     set deck [file rootname $template].spice
@@ -178,5 +186,122 @@ test cace_templates-2.4 {a deck whose cell is undefined exits 1 with no THD row}
     lassign [run_template [template_deck thd_undefined bandpass_thd.sch {code 0} $cell]] code data
     list [expr {$code != 0}] $data
 } -result {1 {}}
+
+# Check a row of the dynamic-range template
+# The row must hold exactly six numbers: vn_in, vn_out, a5, the dynamic
+# range, f0 and the peak gain. The result is the row as a dict, or a miss.
+proc dr_row {data} {
+    set fields [regexp -all -inline {\S+} $data]
+    if {[llength $fields] != 6} {
+        return "no dynamic-range row: '[string trim $data]'"
+    }
+    foreach field $fields {
+        if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
+            return "the dynamic-range row holds '$field', which is no number"
+        }
+    }
+    return [dict create {*}[concat {*}[lmap name {vn_in vn_out a5 dr f0 gain} value $fields {list $name $value}]]]
+}
+
+# Compare a row with worked figures within the fraction TOLERANCE
+proc dr_misses {row wants tolerance} {
+    if {[llength $row] != 12} {
+        return [list $row]
+    }
+    set misses {}
+    dict for {name want} $wants {
+        if {![duiren::near [dict get $row $name] $want $tolerance]} {
+            lappend misses "$name [dict get $row $name], worked $want"
+        }
+    }
+    return $misses
+}
+
+# Work the noise of the stand-in's tank by hand
+# A parallel RLC whose resistors sit at temperature T holds kT/C of noise
+# power, whatever R and L. RF and R0 (G = 2e-4 S) and C0 = 10 pF at 27 C
+# give 4.14402e-10 V^2, less the 0.2026 % that lies above 1 GHz, so vn_out
+# is 20.336 uV and vn_in, over the peak gain of 0.5, 40.672 uV. With a5 of
+# 1 V the dynamic range is 20*log10(1/sqrt(2)/40.672 uV) = 84.80 dB. A
+# factor of 2 in noise power is 41 % in vn_out, and vn_out multiplied by
+# the gain in place of divided is a factor of 4 in vn_in.
+set boltzmann 1.380649e-23
+set vn_out [expr {sqrt($boltzmann * 300.15 / 10e-12 * (1 - 2e-4 / (acos(-1) ** 2 * 10e-12 * 1e9)))}]
+set vn_in [expr {2 * $vn_out}]
+set code_line {Bc2 c2 vss v={V(code2, vss) < 1.65 ? 1 : (V(code0, vss) < 1.65 ? 0.5 : 0.25)}}
+
+test cace_templates-3.1 {the dynamic-range template gives the worked kT/C noise, a5 of 1 V and the dynamic range of the linear stand-in} -constraints tools -body {
+    set cell [standin poly_code.spice $code_line {Bc2 c2 vss v=0}]
+    lassign [run_template [template_deck dr_linear bandpass_dr.sch {code 0} $cell]] code data
+    set row [dr_row $data]
+    set dr [expr {20 * log10(1 / sqrt(2) / $vn_in)}]
+    if {[llength $row] == 12} {
+        puts [format "cace_templates.test:   vn_out %.4g uV, worked %.4g uV; dynamic range %.3f dB, worked %.3f dB" \
+            [expr {1e6 * [dict get $row vn_out]}] [expr {1e6 * $vn_out}] [dict get $row dr] $dr]
+    }
+    list $code [format %.2f $dr] {*}[dr_misses $row [dict create vn_out $vn_out vn_in $vn_in a5 1 gain 0.5 f0 $f0_code0] 0.01] \
+        [expr {[llength $row] == 12 && abs([dict get $row dr] - $dr) < 0.1}]
+} -result {0 84.80 1}
+
+# The quadratic stand-in has THD = 25*c2*a in percent at the input
+# amplitude a, so a5 = 0.2/c2: 200 mV at code 0 and 800 mV at code 7.
+foreach {code a5} {0 0.2 7 0.8} {
+    test cace_templates-3.2.$code "the dynamic-range template gives the worked a5 of the quadratic stand-in at code $code" -constraints tools -body {
+        lassign [run_template [template_deck dr_quadratic_$code bandpass_dr.sch [list code $code] [standin poly_code.spice]]] exit data
+        list $exit {*}[dr_misses [dr_row $data] [dict create a5 $a5 vn_in $vn_in] 0.01]
+    } -result 0
+}
+
+# The noise of a bar counts only in the copy with plain bars
+# R0 becomes an xhigh_po bar of 1.3846 um, 7375.9*(1.3846 - 0.0592) + 223.6
+# = 10000 Ohm at the nominal sheet. In the copy that cace/plain_bars.tcl
+# writes, the tank holds the worked kT/C again. The kit's bar as such has
+# noise in its heads alone, which leaves about half the noise power, so the
+# template must read the copy and not the cell.
+set bar_line {XR0 mid vss vss sky130_fd_pr__res_xhigh_po_0p35 L=1.3846 mult=1 m=1}
+test cace_templates-3.3 {the dynamic-range template counts the noise of a bar through the copy with plain bars, and not through the cell} -constraints tools -body {
+    set cell [standin poly_code.spice $code_line {Bc2 c2 vss v=0} {R0 mid vss 10k} $bar_line]
+    set setup [duiren::fresh $folder/dr_bar_setup]
+    duiren::spit [file join $setup cell.spice] $cell
+    foreach {script arguments} [list cace/corners.tcl [list [file join $duiren::root signoff duiren.limits.toml] [file join $setup corners.lib]] \
+            cace/plain_bars.tcl [list [file join $setup cell.spice] [file join $setup corners.lib] [file join $setup plain]]] {
+        lassign [duiren::tcl $script {*}$arguments] code stdout stderr
+        if {$code != 0} {
+            error "$script failed: $stderr"
+        }
+    }
+    set library [duiren::slurp [file join $setup corners.lib]]
+    set plain [duiren::slurp [file join $setup plain tt.spice]]
+    set rows {}
+    foreach {name copy} [list dr_bar_plain $plain dr_bar_kit $cell] {
+        lassign [run_template [template_deck $name bandpass_dr.sch {code 0} $cell $copy $library]] code data
+        lappend rows $code [dr_row $data]
+    }
+    lassign $rows plain_code plain_row kit_code kit_row
+    set ratio [expr {[llength $kit_row] == 12 && [llength $plain_row] == 12 ? ([dict get $kit_row vn_out] / [dict get $plain_row vn_out]) ** 2 : "none"}]
+    if {$ratio ne "none"} {
+        puts [format "cace_templates.test:   vn_out %.4g uV with the plain bar, %.4g uV with the kit's bar, power ratio %.3f" \
+            [expr {1e6 * [dict get $plain_row vn_out]}] [expr {1e6 * [dict get $kit_row vn_out]}] $ratio]
+    }
+    list $plain_code $kit_code [regexp -line {^RR0 mid vss 99} $plain] {*}[dr_misses $plain_row [dict create vn_out $vn_out] 0.01] \
+        [expr {$ratio ne "none" && $ratio > 0.4 && $ratio < 0.6}]
+} -result {0 0 1 1}
+
+test cace_templates-3.4 {the dynamic-range template without its copy with plain bars exits 1 with no row} -constraints tools -body {
+    lassign [run_template [template_deck dr_no_copy bandpass_dr.sch {code 0} [standin poly_code.spice] none]] code data
+    list [expr {$code != 0}] $data
+} -result {1 {}}
+
+test cace_templates-3.5 {a peak below the sweep of the dynamic-range template exits 1 with no row} -constraints tools -body {
+    set cell [standin poly_code.spice {L0 mid vss 400u} {L0 mid vss 1}]
+    lassign [run_template [template_deck dr_no_peak bandpass_dr.sch {code 0} $cell]] code data
+    set log [duiren::slurp [file join $duiren::work $folder dr_no_peak run.log]]
+    list $code $data [string match "*the peak lies at the low end of the sweep*" $log]
+} -result {1 {} 1}
+
+test cace_templates-3.6 {a garbled or short dynamic-range row fails the check} -body {
+    list [dr_row "4e-5 2e-5 1 84.8 2.5e6 nan"] [dr_row "4e-5 2e-5 1 84.8 2.5e6"] [dr_row ""] \
+        [dr_misses [dr_row "8e-5 2e-5 1 84.8 2.5e6 0.5"] [dict create vn_in 4e-5] 0.01]
+} -result {{the dynamic-range row holds 'nan', which is no number} {no dynamic-range row: '4e-5 2e-5 1 84.8 2.5e6'} {no dynamic-range row: ''} {{vn_in 8e-5, worked 4e-5}}}
 
 cleanupTests

@@ -1,50 +1,14 @@
 #!/usr/bin/env tclsh
 # Dynamic range with the filter bars' noise
 
-# Find the project and the engine's resistor model
+# Find the project and the bar replacement
 set here [file dirname [file normalize [info script]]]
-set root [file dirname [file dirname $here]]
-source [file join $root sizing size.tcl]
+source [file join $here plain_bars.tcl]
 
 # Stop with a message
 proc fail {message} {
     puts stderr "bar_noise: $message"
     exit 1
-}
-
-# Give the sheet resistance of the run's resistor corner
-# The run's own deck names the kit file of its resistor corner.
-proc run_sheet {deck} {
-    if {![regexp -line {parameters_res_(nom|high|low)\.spice\s*$} $deck -> corner]} {
-        fail "the deck includes no parameters_res file of the kit"
-    }
-    return [duiren::kit::xhigh_sheet $corner]
-}
-
-# Replace every xhigh_po bar by a plain resistor
-# ngspice gives the bar's body no noise, because the kit writes it as a
-# voltage-dependent resistor; a plain resistor of the same value at the
-# run's corner has its 4kTR. The bars carry little DC current, so their
-# voltage coefficients are left out.
-proc plain_bars {cells sheet} {
-    set lines {}
-    set count 0
-    foreach line [split $cells \n] {
-        if {[regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po_0p35\s+l=(\S+)\s*$} $line -> name a b length]} {
-            if {![string is double -strict $length] || $length <= 0} {
-                fail "bar $name has the length '$length'"
-            }
-            set line "R[string range $name 1 end] $a $b [duiren::sizing::rf_value $length $sheet]"
-            incr count
-        } elseif {[string match -nocase "*res_xhigh_po*" $line]} {
-            fail "unparsed bar line: $line"
-        }
-        lappend lines $line
-    }
-    if {$count == 0} {
-        fail "the cell netlist holds no xhigh_po bar"
-    }
-    return [list [join $lines \n] $count]
 }
 
 # Rerun one corner of the bench
@@ -60,7 +24,10 @@ proc rerun {folder out} {
     set channel [open [file join $folder cells.spice]]
     set cells [read $channel]
     close $channel
-    lassign [plain_bars $cells [run_sheet $deck]] cells count
+    if {[catch {duiren::bars::plain $cells [duiren::bars::sheet $deck]} result]} {
+        fail $result
+    }
+    lassign $result cells count
     file delete -force $out
     file mkdir $out
     foreach {name text} [list run.sp $deck cells.spice $cells .spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\n"] {

@@ -1,0 +1,9 @@
+* Test input for tests/cace.test: the band-pass cell extracted with a subcircuit left in.
+.subckt duiren_bandpass in out vcm iref code0 code1 code2 vdd vss
++ w=1
+X0 out in vss sky130_fd_pr__res_xhigh_po_0p35 l=2.74
+Cw0 out vss 1e-15
+.ends duiren_bandpass
+.subckt sky130_leftover a b
+R0 a b 1
+.ends

@@ -1,0 +1,6 @@
+* Test input for tests/cace.test: the band-pass cell extracted with in and out swapped.
+.subckt duiren_bandpass out in vcm iref code0 code1 code2 vdd vss
++ w=1
+X0 out in vss sky130_fd_pr__res_xhigh_po_0p35 l=2.74
+Cw0 out vss 1e-15
+.ends duiren_bandpass

@@ -1,0 +1,47 @@
+# Plain resistors for the xhigh_po bars
+
+# Load the engine's resistor model
+if {[info commands duiren::sizing::rf_value] eq ""} {
+    source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sizing size.tcl]
+}
+namespace eval duiren::bars {}
+
+# Give the sheet resistance of a deck's resistor corner
+# The deck names the kit file of its resistor corner, and exactly one.
+proc duiren::bars::sheet {deck} {
+    set corners [regexp -all -inline -line {parameters_res_(nom|high|low)\.spice\s*$} $deck]
+    if {[llength $corners] == 0} {
+        error "the deck includes no parameters_res file of the kit"
+    }
+    if {[llength [lsort -unique [lmap {line corner} $corners {set corner}]]] != 1} {
+        error "the deck includes parameters_res files of more than one corner"
+    }
+    return [duiren::kit::xhigh_sheet [lindex $corners 1]]
+}
+
+# Replace every xhigh_po bar by a plain resistor
+# ngspice gives the bar's body no noise, because the kit writes it as a
+# voltage-dependent resistor; a plain resistor of the same value at the
+# run's corner has its 4kTR. The bars carry little DC current, so their
+# voltage coefficients are left out. A bar may end in mult=1 and m=1, as
+# xschem writes it; any other multiplier is refused.
+proc duiren::bars::plain {cells sheet} {
+    set lines {}
+    set count 0
+    foreach line [split $cells \n] {
+        if {[regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po_0p35\s+l=(\S+)((?:\s+(?:mult|m)=1)*)\s*$} $line -> name a b length]} {
+            if {![string is double -strict $length] || $length <= 0} {
+                error "bar $name has the length '$length'"
+            }
+            set line "R[string range $name 1 end] $a $b [duiren::sizing::rf_value $length $sheet]"
+            incr count
+        } elseif {[string match -nocase "*res_xhigh_po*" $line]} {
+            error "unparsed bar line: $line"
+        }
+        lappend lines $line
+    }
+    if {$count == 0} {
+        error "the cell netlist holds no xhigh_po bar"
+    }
+    return [list [join $lines \n] $count]
+}
