@@ -144,7 +144,7 @@ Run the project's own tests (the Tcl tests, the sympy derivation of the small-si
 
 Both make the Python venv of the derivation tests in `build/venv` first, from PyPI at the versions in `tests/derivation/requirements.txt`, because the fault `q_uses_gm2_derivation` of sign-off runs the derivation tests too.
 
-`.ci/run` does both, after installing what it needs, and prints the pending list. A run of `.ci/run` on a clean clone, with an empty HOME and held to two cores by `taskset -c 0,1`, took 17 min 10 s on 25 December 2026 (commit 9693af0), with 652 Tcl tests and 694 derivation tests. `make test` took most of it, with the user route test's sizing, layout, sign-off and benches of a 7 MHz MIM band-pass and the guard-ring rule on both cells. The specification check took 346 s, most of it in the 30 mismatch samples of bandpass_ac and in bandpass_dr, and the fault check, with its six faults, 83 s. On one core each, bandpass_thd takes 3 to 4 s a corner and bandpass_dr 25 to 29 s a corner on the extracted cell (the bench runs of 25 December 2026 in `xschem/README.md`). `make cace` and `make mc` are not part of CI; they took 711 s on two cores (`doc/reports/cace.md`) and 10.8 min on three (`doc/reports/monte_carlo.md`).
+`.ci/run` does both, after installing what it needs, and prints the pending list. A run of `.ci/run` on a clean clone, with an empty HOME and held to two cores by `taskset -c 0,1`, took 17 min 10 s on 25 December 2026 (commit 9693af0), with 652 Tcl tests and 694 derivation tests. `make test` took most of it, with the user route test's sizing, layout, sign-off and benches of a 7 MHz MIM band-pass and the guard-ring rule on both cells. The specification check took 346 s, most of it in the 30 mismatch samples of bandpass_ac and in bandpass_dr, and the fault check, with its six faults, 83 s. On one core each, bandpass_thd takes 3 to 4 s a corner and bandpass_dr 25 to 29 s a corner on the extracted cell (the bench runs of 25 December 2026 in `xschem/README.md`). `make cace` and `make mc` are not part of CI. They took 1008 s on two cores (`doc/reports/cace.md`) and 10.8 min on three (`doc/reports/monte_carlo.md`).
 
 ## Build steps
 
@@ -173,10 +173,10 @@ Both make the Python venv of the derivation tests in `build/venv` first, from Py
 `doc/datasheet.md` is the datasheet of `duiren_bandpass`. `make datasheet` writes it with `doc/datasheet.tcl` from signoff's `spec/table.md` and `spec/values.csv` of the last sign-off run, from the run logs of the benches in that run, and from a run of bandpass_ac at every corner, which sign-off runs at tt alone. `make datasheet-runs` makes both runs (`signoff run signoff/duiren.toml --only spec`, then `signoff sim` into `build/datasheet/corners`) and records the command, commit, start and exit status of each in `build/datasheet/run.txt`, because signoff's `report.json` holds none of them. It takes several minutes on three cores. The generator fails, and writes nothing, when a table, a value, a run log or the record is missing or has a line that it cannot read, or when the least or greatest of a row in `values.csv` differs from `table.md`.
 
 
-`make cace` drives the band-pass and inductor benches with CACE from `cace/duiren_bandpass.yaml` and writes `doc/cace/datasheet.md` with its plots. The templates in `cace/templates/` are xschem testbenches that follow the benches in `xschem/tb/`. They run at the eleven corners of the specification, each with its own temperature and resistor and capacitor corner, which `cace/corners.tcl` writes into `build/cace/corners.lib`. The schematic runs every parameter, and the extracted layout (Magic's flat extraction with resistance, CACE's `rcx`) runs the parameters that `CACE_LAYOUT_PARAMETERS` names, by default `centre_frequency` alone.
+`make cace` drives the band-pass and inductor benches with CACE from `cace/duiren_bandpass.yaml` and writes `doc/cace/datasheet.md` with its plots. The templates in `cace/templates/` are xschem testbenches that follow the benches in `xschem/tb/`. They run at the eleven corners of the specification, each with its own temperature and resistor and capacitor corner, which `cace/corners.tcl` writes into `build/cace/corners.lib`. The schematic and the extracted layout each run every parameter, unless `CACE_SCHEMATIC_PARAMETERS` or `CACE_LAYOUT_PARAMETERS` names fewer. The extracted layout is the flat extraction with parasitic capacitance that `signoff extract` writes, and `cace/pex_netlist.tcl` hands it to CACE as its `pex` netlist, so that CACE extracts nothing itself.
 
 The target stops before CACE starts unless ngspice, xschem and Magic are on the PATH and `PDK_ROOT` holds `sky130A`, because CACE waits forever for a missing ngspice. Only exit code 0 of CACE, with every expected result at Pass in its summary, is a pass, because CACE also exits 0 when it cannot read its datasheet. Note that CACE's Typ column is taken over every run, and the datasheet gives the figure at tt in a column of its own.
 
-CACE is not the sign-off, and `signoff run` remains the gate. Where CACE is not available, `make sim` runs the plain ngspice decks at tt. The THD template is the project's method at codes 0, 4 and 7. Noise and dynamic range are not covered by the datasheet yet.
+CACE is not the sign-off, and `signoff run` remains the gate. Where CACE is not available, `make sim` runs the plain ngspice decks at tt. The THD and dynamic-range templates follow the benches bandpass_thd and bandpass_dr at codes 0, 4 and 7, and `tests/cace_templates.test` compares them with hand calculations on stand-in cells. The dynamic range runs on copies of both netlists in which `cace/plain_bars.tcl` has made every xhigh_po bar a plain resistor, so that the bars' noise is counted. `doc/reports/cace.md` records the last run and what it leaves out.
 
 The steps from `make size` to `make wiring`, and `make sim`, take `TARGET=targets/mine.tcl` to size your own target instead of the committed one. It then builds into `build/targets/mine/` and leaves every committed file as it is. The sizing guide (`doc/sizing.md`) describes the target keys, the tolerances and the refusals.
