@@ -101,3 +101,57 @@ proc duiren::kit::xhigh_sheet {res {root ""} {kit ""}} {
     }
     return $sheet
 }
+
+# Give the temperature models of the xhigh_po bar
+# The kit's res_xhigh_po holds its body and its two heads in resistor models
+# of their own, each with tc1, tc2 and tnom. The result is a dict of the
+# parameter text of each, body and head, as the kit writes it, so a copy
+# that names the kit's sheet parameter must run beside the kit's library.
+proc duiren::kit::xhigh_temperature {{root ""} {kit ""}} {
+    set path [file join [folder $root $kit] libs.tech combined continuous models_resistors.spice]
+    if {![file readable $path]} {
+        fail "cannot read the kit's resistor models $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Take the block of the bar
+    set inside 0
+    set block {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt\s+sky130_fd_pr__res_xhigh_po\s} $line]} {
+            if {$inside || [llength $block]} {
+                fail "$path defines sky130_fd_pr__res_xhigh_po twice"
+            }
+            set inside 1
+        } elseif {$inside && [regexp {^\.ends\M} $line]} {
+            set inside 0
+            lappend block $line
+        }
+        if {$inside} {
+            lappend block $line
+        }
+    }
+    if {![llength $block] || $inside} {
+        fail "$path holds no whole subcircuit sky130_fd_pr__res_xhigh_po"
+    }
+
+    # Read the body and head models
+    set models {}
+    foreach {key name} {body resbody head reshead} {
+        set found [lsearch -all -inline -regexp $block "^\\.model\\s+$name\\s+r\\s"]
+        if {[llength $found] != 1} {
+            fail "$path gives sky130_fd_pr__res_xhigh_po [llength $found] models $name, not one"
+        }
+        regexp "^\\.model\\s+$name\\s+r\\s+(.*)$" [lindex $found 0] -> parameters
+        set parameters [string trim $parameters]
+        foreach parameter {tc1 tc2 tnom} {
+            if {![regexp "(^|\\s)$parameter\\s*=\\s*\\S" $parameters]} {
+                fail "$path gives the model $name of sky130_fd_pr__res_xhigh_po no $parameter"
+            }
+        }
+        dict set models $key $parameters
+    }
+    return $models
+}

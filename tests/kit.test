@@ -144,4 +144,27 @@ test kit-3.2 {each corner takes its capacitor setting from the corner list, and 
     lappend found [catch {duiren::sizing::corner_cap $duiren::root nocorner} message] $message
 } -result {tt nom ss_hot high ff_cold low fs_cold nom 1 {the corner list gives no capacitor setting for nocorner}}
 
+test kit-4.1 {the temperature models of the kit's xhigh_po bar read as its file gives them} -body {
+    # models_resistors.spice, in sky130_fd_pr__res_xhigh_po:
+    #   .model resbody r tc1 = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2 = 2.7e-6 tnom = 25
+    #   .model reshead r tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25
+    duiren::kit::xhigh_temperature
+} -result {body {tc1 = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2 = 2.7e-6 tnom = 25} head {tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25}}
+
+test kit-4.2 {the models of the bar are taken from its own subcircuit, not from another resistor's} -body {
+    duiren::kit::xhigh_temperature [file join $cases res_models_good]
+} -result {body {tc1 = -2e-3 tc2 = 1e-6 tnom = 25} head {tc1 = -4e-4 tc2 = -1e-5 tnom = 25}}
+
+foreach {name pattern} {
+    res_models_no_tnom    {gives the model resbody of sky130_fd_pr__res_xhigh_po no tnom$}
+    res_models_head_twice {gives sky130_fd_pr__res_xhigh_po 2 models reshead, not one$}
+    res_models_no_bar     {holds no whole subcircuit sky130_fd_pr__res_xhigh_po$}
+    res_models_open       {holds no whole subcircuit sky130_fd_pr__res_xhigh_po$}
+    partial               {^cannot read the kit's resistor models .*/partial/sky130A/libs.tech/combined/continuous/models_resistors.spice$}
+} {
+    test kit-4.3.$name "the temperature models of the bar fail: $name" -body {
+        refused {duiren::kit::xhigh_temperature [file join $cases $name]} $pattern
+    } -result refused
+}
+
 cleanupTests

@@ -12,7 +12,7 @@ proc fail {message} {
 }
 
 # Rerun one corner of the bench
-proc rerun {folder out} {
+proc rerun {folder out temperature} {
     foreach name {run.sp cells.spice} {
         if {![file readable [file join $folder $name]]} {
             fail "no $name in $folder"
@@ -24,7 +24,7 @@ proc rerun {folder out} {
     set channel [open [file join $folder cells.spice]]
     set cells [read $channel]
     close $channel
-    if {[catch {duiren::bars::plain $cells [duiren::bars::sheet $deck]} result]} {
+    if {[catch {duiren::bars::plain $cells [duiren::bars::sheet $deck] $temperature} result]} {
         fail $result
     }
     lassign $result cells count
@@ -51,8 +51,15 @@ proc rerun {folder out} {
 }
 
 # Rerun every corner that sign-off ran
+# With --temperature the bars also follow the kit's temperature models,
+# which ngspice drops for the kit's own bar.
+set temperature 0
+if {[lindex $argv 0] eq "--temperature"} {
+    set temperature 1
+    set argv [lrange $argv 1 end]
+}
 if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh xschem/tb/bar_noise.tcl SIGNOFF_BENCH_FOLDER OUT"
+    puts stderr "usage: tclsh xschem/tb/bar_noise.tcl ?--temperature? SIGNOFF_BENCH_FOLDER OUT"
     exit 2
 }
 lassign $argv runs out
@@ -60,7 +67,7 @@ set corners [lsort [glob -nocomplain -tails -type d -directory $runs *]]
 if {[llength $corners] == 0} {
     fail "no run folders in $runs"
 }
-puts "bar_noise: rerunning [llength $corners] runs of $runs"
+puts "bar_noise: rerunning [llength $corners] runs of $runs[expr {$temperature ? " with the bars' temperature models" : ""}]"
 foreach corner $corners {
     set log [file join $runs $corner run.log]
     if {![file readable $log]} {
@@ -72,7 +79,7 @@ foreach corner $corners {
     if {![regexp -line {^dr_db = (\S+)$} $text -> printed]} {
         fail "sign-off's run of $corner printed no dr_db"
     }
-    lassign [rerun [file join $runs $corner] [file join $out $corner]] dr count
+    lassign [rerun [file join $runs $corner] [file join $out $corner] $temperature] dr count
     puts [format "bar_noise: %-8s dr_db %.2f as signed off, %.2f with the noise of %d bars, %.2f dB less" \
         $corner $printed $dr $count [expr {$printed - $dr}]]
 }

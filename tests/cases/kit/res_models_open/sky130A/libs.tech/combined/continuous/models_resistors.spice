@@ -1,0 +1,4 @@
+* Resistor models, written for the kit reading tests
+.subckt  sky130_fd_pr__res_xhigh_po r0 r1 sub mult=1
+.model resbody r tc1 = -2e-3 tc2 = 1e-6 tnom = 25
+.model reshead r tc1 = -4e-4 tc2 = -1e-5 tnom = 25
