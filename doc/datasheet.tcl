@@ -734,7 +734,7 @@ foreach {label figures name scale bench run} [list \
 append md "\n"
 
 # Write the conditions
-append md [string map [list @BARS@ "the run of `tclsh xschem/tb/bar_noise.tcl` on the sign-off run of 25 December 2026 that the Duiren README gives in its section Pins of duiren_bandpass"] {## Conditions
+append md [string map [list @BARS@ "the reruns of `tclsh xschem/tb/bar_noise.tcl`, without and with `--temperature`, at commit 592c710 on the bandpass_dr runs of the sign-off run at commit 4719a74, which the Duiren README gives in its section Pins of duiren_bandpass"] {## Conditions
 
 Every figure of runs A, B, D and E is simulated with ngspice on the cells extracted from their layout, at 3.3 V and with a 2 uA reference into `iref`. Runs A and B cover the eleven corners of the specification, each with its own temperature and its own resistor and capacitor corner, and runs D and E cover tt alone.
 
@@ -745,7 +745,7 @@ Every figure of runs A, B, D and E is simulated with ngspice on the cells extrac
 - The supply current is the current from the 3.3 V supply, the reference included, at each code.
 - THD is taken at the corner's own f0 with 60 mV peak at `in`, over harmonics 2 to 9, at codes 0, 4 and 7.
 - The input-referred noise is the output noise integrated from 10 kHz to 1 GHz, divided by the peak gain. The dynamic range is 20*log10(a5/sqrt(2)/vn_in), where a5 is the input amplitude at which THD first rises past 5 %.
-- ngspice gives the body of the kit's xhigh_po resistor no thermal noise, so the noise of the bias filter bars and of RF is left out of the dynamic range above. When every bar was replaced by a plain resistor of its value, the dynamic range fell by 1.15 to 1.82 dB at every corner, to 50.80 dB at the worst (sf_cold, code 0), in @BARS@. That rerun was not repeated for run A.
+- ngspice gives the body of the kit's xhigh_po resistor no thermal noise, so the noise of the bias filter bars and of RF is left out of the dynamic range above. It also drops the bar's temperature coefficients, so every bar keeps its 27 C value at every corner. When every bar was replaced by a plain resistor of its value, the dynamic range fell by 1.15 to 1.82 dB at every corner, to 50.80 dB at the worst (sf_cold, code 0). When each bar also followed the kit's temperature coefficients, it fell by 0.93 to 1.63 dB, to 50.53 dB at the worst (sf_cold, code 0). Both figures come from @BARS@.
 - The Monte Carlo figures are mismatch samples at tt with signoff's fixed seed.
 
 }]

@@ -19,7 +19,7 @@ First review
      - With core and mirror lengths of 1 um, flicker noise of M1 held the dynamic range at 47 to 50 dB.
      - high
      - The sizing engine picks the core and mirror lengths from a 54 dB budget. It estimates the output noise of the band-pass from the characterisation's noise tables for every device of the core and the mirrors, with the pole of each mirror gate line, and the dynamic range as 20*log10(0.14*Vov1/vn_out) at all eleven corners and codes 0, 4 and 7. No pair of lengths reaches 54 dB at every code. With the coded bias and its filtered gate lines the chosen pair (core 8 um, mirror 8 um) gives 49.5 dB at ff_cold and code 0 and 53.2 to 54.6 dB at code 4 in the sizing report of the committed target (``make size`` of 25 December 2026). The trial over the coded bias measured 50.4 dB at ff_cold and code 0 on the schematic (``doc/reports/trial_tuning_code.md``).
-     - spec:dynamic_range at all eleven corners, from the bench bandpass_dr on the extracted band-pass cell (worst 51.97 dB as signed off, 50.80 dB with the xhigh_po bars' noise that ngspice leaves out). The engine's noise estimate is compared with an ngspice noise run of the band-pass trial around the hand-sized cell in the sizing tests sizing-5.2 and sizing-5.3 (within 5 %). The characterisation's noise tables (``make characterise``) give the input-referred density at 10 kHz, 100 kHz and 1 MHz against ID/W and L at every corner, for the engine to choose L from. At tt and L = 4 um near M1's bias (VGS 1.1 V, 1.19 uA/um) the committed tt noise table reads 102.4, 45.7 and 31.7 nV/sqrt(Hz), so flicker noise still leads at 100 kHz. The test char-7.1 compares one noise row with a common-source stage with a noiseless load, within 2 %.
+     - spec:dynamic_range at all eleven corners, from the bench bandpass_dr on the extracted band-pass cell (worst 51.97 dB as signed off, 50.80 dB with the xhigh_po bars' noise that ngspice leaves out, 50.53 dB when the bars also follow the kit's temperature coefficients that ngspice drops). The engine's noise estimate is compared with an ngspice noise run of the band-pass trial around the hand-sized cell in the sizing tests sizing-5.2 and sizing-5.3 (within 5 %). The characterisation's noise tables (``make characterise``) give the input-referred density at 10 kHz, 100 kHz and 1 MHz against ID/W and L at every corner, for the engine to choose L from. At tt and L = 4 um near M1's bias (VGS 1.1 V, 1.19 uA/um) the committed tt noise table reads 102.4, 45.7 and 31.7 nV/sqrt(Hz), so flicker noise still leads at 100 kHz. The test char-7.1 compares one noise row with a common-source stage with a noiseless load, within 2 %.
    * - R2
      - gm1/gm2 is Q^2*w^2*L*C1, about 0.4, and a Q equation that uses gm2 in place of gm1 goes unseen if prediction takes a separate path.
      - high

@@ -7,7 +7,7 @@ Duiren sizes gyrator-C active inductors on SKY130 and builds tunable band-pass f
 | Cell | Contents | State |
 | --- | --- | --- |
 | `duiren_inductor` | Grounded inductor with the 3-bit tuning code, `vcm` replica, filtered bias | Sized by the engine from `targets/bandpass_5mhz.tcl`, laid out, clean in DRC, LVS and extraction, L and Q predicted within 10.1 % and 6.1 % of the extracted cell at every corner (the inductor_ac runs of `signoff sim` at each corner on 25 December 2026, in the sizing guide, section Prediction against the extracted cell) |
-| `duiren_bandpass` | Band-pass filter built on the inductor, RF (xhigh_po) and CF (MIM) | Laid out around the inductor, clean in DRC, LVS and extraction (see Layout). On the extracted cell at tt and code 4, f0 is 4.79 MHz, the peak gain -12.6 dB and the filter Q 0.42, and the supply current at code 7 is at most 90.1 uA over the corners (`signoff sim` runs of 25 December 2026, below). THD at 60 mV is at most 2.73 % and the dynamic range at least 51.97 dB at every corner and code, 50.80 dB with the noise of the xhigh_po bars, which ngspice leaves out (below) |
+| `duiren_bandpass` | Band-pass filter built on the inductor, RF (xhigh_po) and CF (MIM) | Laid out around the inductor, clean in DRC, LVS and extraction (see Layout). On the extracted cell at tt and code 4, f0 is 4.79 MHz, the peak gain -12.6 dB and the filter Q 0.42, and the supply current at code 7 is at most 90.1 uA over the corners (`signoff sim` runs of 25 December 2026, below). THD at 60 mV is at most 2.73 % and the dynamic range at least 51.97 dB at every corner and code, 50.80 dB with the noise of the xhigh_po bars, which ngspice leaves out, and 50.53 dB when the bars also follow the kit's temperature coefficients, which ngspice drops too (below) |
 
 The open items stand in `signoff/pending`, one row each. Until that list is empty, sign-off ends SIGNOFF OPEN and no release is cut. The sizing engine is described in `doc/sizing.md`, the device tables that it reads in `doc/characterisation.md`, and the first hand sizing of the inductor in `doc/hand_sizing.md`.
 
@@ -59,8 +59,9 @@ THD and the dynamic range come from the benches bandpass_thd and bandpass_dr at 
 | THD at 60 mV peak | 2.73 % | ff_cold, code 0 | 5 % at most (1 % stretch, missed at code 0 at every corner) |
 | Dynamic range as signed off | 51.97 dB | ss_cold, code 0 | 50 dB at least |
 | Dynamic range with the bars' noise | 50.80 dB | sf_cold, code 0 | 50 dB at least |
+| Dynamic range with the bars' noise and temperature coefficients | 50.53 dB | sf_cold, code 0 | 50 dB at least |
 
-ngspice gives the body of the kit's res_xhigh_po_0p35 no thermal noise, because the model writes it as a voltage-dependent resistor, so the signed-off dynamic range leaves out the noise of the bias filter bars RP and RN and of RF. `tclsh xschem/tb/bar_noise.tcl build/signoff/duiren/spec/bandpass_dr OUT` reruns each corner of sign-off's bandpass_dr deck with every bar replaced by a plain resistor of its value at the run's resistor corner. It took 1.15 to 1.82 dB off the figure at every corner, which leaves 0.80 dB over the row at the worst. The trial over the coded bias and these benches stand side by side in `doc/reports/trial_tuning_code.md`.
+ngspice gives the body of the kit's res_xhigh_po_0p35 no thermal noise, because the model writes it as a voltage-dependent resistor, so the signed-off dynamic range leaves out the noise of the bias filter bars RP and RN and of RF. `tclsh xschem/tb/bar_noise.tcl build/signoff/duiren/spec/bandpass_dr OUT` reruns each corner of sign-off's bandpass_dr deck with every bar replaced by a plain resistor of its value at the run's resistor corner. It took 1.15 to 1.82 dB off the figure at every corner, which leaves 0.80 dB over the row at the worst. ngspice also drops the kit's temperature coefficients of the bar (tc1 near -2.5e-3 per kelvin for the body), so in every signed-off run the bars keep their 27 C value, 15 % below the value that the kit means at -40 C and 28 % above it at 125 C. The test bar_noise-3.1 holds this. With `--temperature`, bar_noise.tcl makes each bar its body and its heads in series under the kit's own temperature models (bar_noise-3.2 compares them with a hand calculation). That took 0.93 to 1.63 dB off the signed-off figure, to 50.53 dB at the worst (sf_cold, code 0). Both reruns were made on 25 December 2026 at commit 592c710, on the bandpass_dr runs of the sign-off run at commit 4719a74 that the datasheet names as run A. THD was not rerun with the temperature coefficients. The trial over the coded bias and these benches stand side by side in `doc/reports/trial_tuning_code.md`.
 
 The specification binds f0 to 4 to 6 MHz at tt only, where the mismatch samples hold it too. The filter barely selects (a Q near 0.4), and the sizing guide's section Selectivity explains why a Q of 1 is out of reach with the THD and dynamic-range rows held.
 

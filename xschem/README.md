@@ -134,7 +134,9 @@ at commit 704f8fd, on three cores. The command took 63 s in all.
 Code 0 is the worst code at every corner, in both benches. The thd row
 (5 % at most) is met with 2.73 % at ff_cold, and the stretch row thd_low
 (1 %) is missed at every corner. The dynamic_range row (50 dB at least) is
-met with 51.97 dB at ss_cold as printed, and with about 50.8 dB once the
-bars' noise is counted by hand. A run of bandpass_thd took 3 to 4 s per
+met with 51.97 dB at ss_cold as printed, with about 50.8 dB once the
+bars' noise is counted by hand, and with about 50.5 dB once the bars also
+follow the kit's temperature coefficients (the project README, section
+Pins of duiren_bandpass). A run of bandpass_thd took 3 to 4 s per
 corner and a run of bandpass_dr 25 to 29 s, with three runs side by side.
 The six other corners were not run.

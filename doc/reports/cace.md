@@ -61,7 +61,7 @@ The dynamic range was compared with a second simulation at one point. `signoff s
 
 ## What was not run or covered
 
-- The plain resistors carry no temperature coefficient and drop the bars' parasitic capacitance to the substrate, as in `xschem/tb/bar_noise.tcl`. The kit's bar body has a tc1 near -2.5e-3 per kelvin, so at -40 C the plain resistors are about 15 % low and at 125 C about 28 % high, against their value at 27 C. In a trial on the sf_cold rerun above, with tc1 = -2.47e-3 and tc2 = 2.7e-6 added to every plain resistor, the dynamic range at code 0 fell from 50.80 dB to 50.52 dB. That trial was run at sf_cold alone, and the copies of this run do not carry the coefficient.
+- The plain resistors carry no temperature coefficient and drop the bars' parasitic capacitance to the substrate, as `xschem/tb/bar_noise.tcl` does without `--temperature`. ngspice drops the kit's temperature coefficients of the bar too (the test bar_noise-3.1), so the copies hold the same bar values as the signed-off runs and add only the bars' noise. The kit means the bar body to change by about +18 % at -40 C and -22 % at 125 C against 27 C. With those coefficients, in the rerun `tclsh xschem/tb/bar_noise.tcl --temperature` at commit 592c710, the dynamic range fell to 50.53 dB at sf_cold and code 0, the worst corner (the Duiren README, section Pins of duiren_bandpass). The CACE copies were not made with the coefficients.
 - The check in `cace/run_cace.py` that the copies with plain bars come from the netlist that CACE read, and that the pex netlist was not extracted again, has no test of its own.
 - The dynamic-range template is compared with a second simulation at one point of the real cell (sf_cold, code 0, pex). The schematic figures are not compared with another run.
 - With the pex netlist, CACE also keeps a netlist of its own hierarchical extraction in `build/cace/netlist/layout` for LVS. No parameter reads it. CACE's hierarchical extraction gives device subcells whose ports do not match their instances, and its flat extraction with resistance (`rcx`) took about 7.5 min for one AC run, so neither is used.
