@@ -656,7 +656,7 @@ append md "## Runs\n\nEvery figure below names the run that made it.\n\n"
 append md "| Run | What | Command | Commit | Started | Result |\n| --- | --- | --- | --- | --- | --- |\n"
 append md "| $run_a | Sign-off of the specification on the extracted cells | `[dict get $run spec_command]` | [dict get $run spec_commit] | [dict get $run spec_started] | SIGNOFF [dict get $report verdict] of [dict get $report name] with signoff [dict get $report version], exit [dict get $run spec_status], duiren_bandpass.gds sha256 $layout_hash... |\n"
 append md "| $run_b | bandpass_ac at every corner on the extracted cell | `[dict get $run corners_command]` | [dict get $run corners_commit] | [dict get $run corners_started] | exit [dict get $run corners_status] |\n"
-append md "| $run_c | CACE datasheet on the schematic netlist | `make cace` on branch bp-cace | | 2026-12-25 13:53 UTC | pass (CACE is not the sign-off) |\n"
+append md "| $run_c | CACE datasheet on the schematic netlist and the extracted layout | `make cace` | 592c710 | 2026-12-25 16:30 UTC | pass (CACE is not the sign-off) |\n"
 append md "| $run_d | Monte Carlo at tt, 200 samples, seed 0, extracted cells | `make mc` | 8070773 | 2026-12-25 14:29 UTC | exit 0 |\n"
 append md "| $run_e | Curves of the datasheet benches at $curve_corner on the extracted cells | `[dict get $run curves_command]` | [dict get $run curves_commit] | [dict get $run curves_started] | exit [dict get $run curves_status] |\n\n"
 if {[dict get $run corners_status] != 0} {

@@ -28,7 +28,7 @@ Every figure below names the run that made it.
 | --- | --- | --- | --- | --- | --- |
 | A | Sign-off of the specification on the extracted cells | `signoff run signoff/duiren.toml --only spec -j 2` | 4719a74 | 2026-12-25 15:45 UTC | SIGNOFF PARTIAL of duiren with signoff 1.6c, exit 0, duiren_bandpass.gds sha256 bd5171df117c... |
 | B | bandpass_ac at every corner on the extracted cell | `signoff sim signoff/duiren.toml bandpass_ac --corner tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 2 --out build/datasheet/corners` | 4719a74 | 2026-12-25 15:54 UTC | exit 1 |
-| C | CACE datasheet on the schematic netlist | `make cace` on branch bp-cace | | 2026-12-25 13:53 UTC | pass (CACE is not the sign-off) |
+| C | CACE datasheet on the schematic netlist and the extracted layout | `make cace` | 592c710 | 2026-12-25 16:30 UTC | pass (CACE is not the sign-off) |
 | D | Monte Carlo at tt, 200 samples, seed 0, extracted cells | `make mc` | 8070773 | 2026-12-25 14:29 UTC | exit 0 |
 | E | Curves of the datasheet benches at tt on the extracted cells | `signoff sim signoff/datasheet.toml bandpass_response inductor_frequency bandpass_thd_amplitude bandpass_noise_density --corner tt --samples 0 -j 2 --out build/datasheet/curves` | 4719a74 | 2026-12-25 15:55 UTC | exit 0 |
 

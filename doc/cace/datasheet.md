@@ -6,8 +6,8 @@ Tunable band-pass filter on the gyrator-C active inductor duiren_inductor, SKY13
 
 | Netlist | Command | Started | Time | Exit code | Verdict |
 | --- | --- | --- | --- | --- | --- |
-| schematic | `build/cace-venv/bin/cace cace/duiren_bandpass.yaml -s schematic -j 2 --no-progress-bar --run-path build/cace/runs/schematic -p centre_frequency bandpass_response supply_current thd dynamic_range tuning_ratio prediction inductor_impedance` | 2026-12-25 15:49 UTC | 345 s | 0 | pass |
-| pex | `build/cace-venv/bin/cace cace/duiren_bandpass.yaml -s pex -j 2 --no-progress-bar --run-path build/cace/runs/pex -p centre_frequency bandpass_response supply_current thd dynamic_range tuning_ratio prediction inductor_impedance` | 2026-12-25 15:54 UTC | 660 s | 0 | pass |
+| schematic | `build/cace-venv/bin/cace cace/duiren_bandpass.yaml -s schematic -j 2 --no-progress-bar --run-path build/cace/runs/schematic -p centre_frequency bandpass_response supply_current thd dynamic_range tuning_ratio prediction inductor_impedance` | 2026-12-25 16:30 UTC | 338 s | 0 | pass |
+| pex | `build/cace-venv/bin/cace cace/duiren_bandpass.yaml -s pex -j 2 --no-progress-bar --run-path build/cace/runs/pex -p centre_frequency bandpass_response supply_current thd dynamic_range tuning_ratio prediction inductor_impedance` | 2026-12-25 16:36 UTC | 685 s | 0 | pass |
 
 Only exit code 0 with every expected result at Pass is a pass. The netlist `schematic` is xschem's netlist of the cell, and `pex` is the flat extraction of the layout with its parasitic capacitance that `signoff extract` wrote, handed to CACE by cace/pex_netlist.tcl. The dynamic range runs on a copy of each netlist, written by cace/plain_bars.tcl, in which every xhigh_po bar is a plain resistor of its value at the corner, because ngspice gives the bar's body no thermal noise.
 

@@ -2,6 +2,8 @@
 
 `make cace` drives the CACE templates of duiren_bandpass and duiren_inductor on two netlists, the schematic and the extracted layout, and writes `doc/cace/datasheet.md` with its plots in `doc/cace/schematic/` and `doc/cace/pex/`. It was run once at commit 50c44ca on branch cace-work, held to two cores by `taskset -c 6,7 make cace CACE_JOBS=2`, on 25 December 2026 from 15:49 to 16:05 UTC. It took 1008 s and exited 0. CACE ran every parameter on both netlists, 345 s on the schematic and 660 s on the extracted layout, and every expected result passed. A trial of `cace/run_cace.py` with `centre_frequency` and `tuning_ratio` on the extracted layout (28 s, written to `build/cace/trial`) came before it.
 
+It was run again at commit 592c710 on main, held to two cores by `taskset -c 4,5 make cace CACE_JOBS=2`, on 25 December 2026 from 16:27 to 16:45 UTC, after the netlist check below was made to compare each copy with plain bars line by line with the netlist that CACE read. That run took 18 min 3 s and exited 0 (338 s on the schematic, 685 s on the extracted layout), every expected result passed, and `doc/cace/datasheet.md` is its output. Its figures and plots are those of the run at 50c44ca to every printed digit and byte, and only the start times and run times of the datasheet changed.
+
 The earlier run of 25 December 2026 (branch bp-cace, 711 s) ran every parameter but the dynamic range on the schematic and `centre_frequency` alone on the layout. The eight schematic plots of this run are byte for byte those of that run, so the plots that the Duiren datasheet shows, in its section on CACE, are unchanged.
 
 ## Netlists
@@ -13,7 +15,7 @@ The earlier run of 25 December 2026 (branch bp-cace, 711 s) ran every parameter 
 | `build/cace/plain/schematic/CORNER.spice` | `cace/plain_bars.tcl`, from `build/netlist/duiren_bandpass.spice` | The schematic netlist with every xhigh_po bar a plain resistor of its value at the corner's sheet resistance |
 | `build/cace/plain/pex/CORNER.spice` | `cace/plain_bars.tcl`, from the pex netlist | The same for the extracted cells (41 bars, 21 of them in duiren_bandpass) |
 
-`cace/pex_netlist.tcl` takes each cell as signoff extracted it and refuses a cell whose ports differ from the schematic's in name or order, a file with more than one subcircuit, and a cell without its `.ends`. Because the pex netlist is written after the GDS, CACE finds it up to date and extracts nothing itself ("Skipping extraction of pex netlist" in `build/cace/pex.log`). After the run, `cace/run_cace.py` fails the netlist unless the pex netlist is still that of `cace/pex_netlist.tcl`, and unless every copy with plain bars was made from the netlist that CACE read, comment lines aside.
+`cace/pex_netlist.tcl` takes each cell as signoff extracted it and refuses a cell whose ports differ from the schematic's in name or order, a file with more than one subcircuit, and a cell without its `.ends`. Because the pex netlist is written after the GDS, CACE finds it up to date and extracts nothing itself ("Skipping extraction of pex netlist" in `build/cace/pex.log`). After the run, `cace/run_cace.py` fails the netlist unless the pex netlist is still that of `cace/pex_netlist.tcl`, and unless every copy with plain bars names the netlist that CACE read and holds it line by line, comment lines and bars aside. The tests cace-8.1 and cace-8.2 hold this check, a copy made from an older netlist among them.
 
 ## Dynamic range
 
@@ -62,7 +64,6 @@ The dynamic range was compared with a second simulation at one point. `signoff s
 ## What was not run or covered
 
 - The plain resistors carry no temperature coefficient and drop the bars' parasitic capacitance to the substrate, as `xschem/tb/bar_noise.tcl` does without `--temperature`. ngspice drops the kit's temperature coefficients of the bar too (the test bar_noise-3.1), so the copies hold the same bar values as the signed-off runs and add only the bars' noise. The kit means the bar body to change by about +18 % at -40 C and -22 % at 125 C against 27 C. With those coefficients, in the rerun `tclsh xschem/tb/bar_noise.tcl --temperature` at commit 592c710, the dynamic range fell to 50.53 dB at sf_cold and code 0, the worst corner (the Duiren README, section Pins of duiren_bandpass). The CACE copies were not made with the coefficients.
-- The check in `cace/run_cace.py` that the copies with plain bars come from the netlist that CACE read, and that the pex netlist was not extracted again, has no test of its own.
 - The dynamic-range template is compared with a second simulation at one point of the real cell (sf_cold, code 0, pex). The schematic figures are not compared with another run.
 - With the pex netlist, CACE also keeps a netlist of its own hierarchical extraction in `build/cace/netlist/layout` for LVS. No parameter reads it. CACE's hierarchical extraction gives device subcells whose ports do not match their instances, and its flat extraction with resistance (`rcx`) took about 7.5 min for one AC run, so neither is used.
 - The plots are drawn by CACE in base SI units, whatever unit the row has. With eleven corners the colours of matplotlib repeat, so tt and fs_hot share one.
