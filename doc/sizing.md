@@ -213,7 +213,7 @@ The table compares `prediction.tsv` with the inductor_ac bench on the netlist th
 | fs_cold | 203.28 | 223.11 | 8.9 % | 2.840 | 2.697 | 5.3 % |
 | fs_hot | 457.46 | 470.72 | 2.8 % | 1.872 | 1.870 | 0.1 % |
 
-The engine predicts L low at every corner, by 2.8 to 4.0 % at 125 C and by 8.9 to 10.1 % at -40 C, and Q a little high. At tt the error comes from the bias: the units of the two PMOS diodes are 4 um wide, and the engine reads them from the pfet table of 16 um fingers at their own current density, but in the kit's model a 4 um pfet carries about 11 % more current per um than a 16 um finger at the same VSG (one ngspice operating point at tt, VSG 1.2 V, outside the repository). The output legs therefore carry less than the engine predicts (I1 of 8.75 uA at tt and code 4 in an operating point of the schematic, against 9.39 uA), so gm1 and gm2 are lower and L is higher by about as much. The larger error at -40 C has not been traced. The first build, with one PMOS diode of a 16 um finger, had errors of 1.4 to 3.3 % in L and 3.4 to 5.0 % in Q.
+The engine predicts L low at every corner, by 2.8 to 4.0 % at 125 C and by 8.9 to 10.1 % at -40 C, and Q a little high. At tt the error comes from the bias: the units of the two PMOS diodes are 4 um wide, and the engine reads them from the pfet table of 16 um fingers at their own current density, but in the kit's model a 4 um pfet carries about 11 % more current per um than a 16 um finger at the same VSG (one ngspice operating point at tt, VSG 1.2 V, outside the repository). The output legs therefore carry less than the engine predicts (I1 of 8.75 uA at tt and code 4 in an operating point of the schematic, against 9.39 uA), so gm1 and gm2 are lower and L is higher by about as much. The larger error at -40 C, and at code 0, has the same cause. A 4 um pfet lies in another width bin of the kit's model than a 16 um finger, with a |VTH| 17 to 18 mV lower, and the current that this offset moves grows with the mirrors' gm/ID, which is highest at low current and cold. I1 is then 19.4 % high at ff_cold and code 0 (the report Prediction of L at low current and cold, which also says why the engine was not changed). The first build, with one PMOS diode of a 16 um finger, had errors of 1.4 to 3.3 % in L and 3.4 to 5.0 % in Q.
 
 The feedback of the mirror gate lines is modelled too. MB1's Cgd couples `x` into pbias_f, and MB2's Cgd couples `ind` into nbias_f, and x reaches ind through MQ and MD2. Behind their filters these lines now move far less than the unfiltered lines of the first build, whose term had moved the Q prediction by 9 to 12 %.
 
@@ -252,6 +252,6 @@ The dynamic range is an estimate, not the dynamic-range bench. It assumes that H
 
 The dynamic-range estimate is a figure of the report, not a refusal: a target whose worst estimate lies under the 50 dB row is still sized (the MIM case above, 47.6 dB at ff_cold and code 0). The engine reads both PMOS diodes of the coded bias, whose units are 4 um wide, from the pfet table of 16 um fingers at their own current density; the kit's model gives a 4 um pfet about 11 % more current per um, which sets most of the L error of the prediction at tt (section Prediction against the extracted cell). A table of the 4 um unit was begun and not finished.
 
-No junction capacitance is counted. Node `x` holds C1, the gate capacitance of M2, Cgd of M1 and of MB1 and the wiring allowance, and node `ind` the gate capacitance of M1, Cgd of MB2 and its own wiring allowance. Cgs of M2, Cgd of M1 and the `xi` wiring couple `x` to `ind`. The partial capacitances are treated as reciprocal, although the model's are not. In a calculation outside the repository, from the capacitance matrices that ngspice printed at the tt operating point of an earlier sizing, the full matrices changed Q by 1.4 % against reciprocal ones.
+No junction capacitance is counted. Node `x` holds C1, the gate capacitance of M2, Cgd of M1 and of MB1 and the wiring allowance, and node `ind` the gate capacitance of M1, Cgd of MB2 and its own wiring allowance. Cgs of M2, Cgd of M1 and the `xi` wiring couple `x` to `ind`. The partial capacitances are treated as reciprocal, although the model's are not. In a calculation outside the repository, from the capacitance matrices that ngspice printed at the tt operating point of an earlier sizing, the full matrices changed Q by 1.4 % against reciprocal ones. At the committed sizing they change Q by 5.0 to 5.6 % and L by 1.0 to 3.0 % at tt and ff_cold, codes 0 and 4 (the report Prediction of L at low current and cold).
 
 Q moves in steps with the count of M2 fingers, 10 to 13 % apart near five fingers and more at fewer, so a Q tolerance much under 6 % can refuse a target that a finer M2 would meet. Where two pairs with the same total length qualify, the one listed first in the target wins.
