@@ -29,11 +29,14 @@ Every command was run from the project root after `make all`, on commit def2d47 
 | run3_rc | The same four benches with `--corner ff_cold_rc_high,ff_hot_rc_high,ss_cold_rc_low,ss_hot_rc_low --out build/crossings/run3_rc` | 52 s |
 | run8_dr | `signoff sim signoff/crossings.toml bandpass_dr --corner ff_hot_vdd_3v0,ff_cold_rc_high,ff_hot_rc_high,ss_cold_rc_low,ss_hot_rc_low --samples 0 -j 2 --out build/crossings/run8_dr` | 140 s |
 | run8_bar_noise | `tclsh xschem/tb/bar_noise.tcl build/crossings/run8_dr/spec/bandpass_dr build/crossings/run8_bar_noise` | 109 s |
+| run8_bar_noise_temperature | `tclsh xschem/tb/bar_noise.tcl --temperature build/crossings/run8_dr/spec/bandpass_dr build/crossings/run8_bar_noise_temperature`, a later run, described below the table | 2 min |
 | run4_reference | The four benches with `--corner tt,ff_cold,ff_hot,ss_hot --out build/crossings/run4_reference` | 53 s |
 | run9_hot_reference | `inductor_code supply bandpass_ac` with `--corner tt_hot,sf_hot,fs_hot --out build/crossings/run9_hot_reference` | 44 s |
 | run6_hot_3v0 | The four benches with `--corner tt_hot,ss_hot,sf_hot,fs_hot --at vdd=3.0 --out build/crossings/run6_hot_3v0` | 79 s |
 | run5_ff_hot_vdd_sweep | `signoff sim signoff/crossings.toml inductor_code --corner ff_hot --at vdd=3.0,3.1,3.2,3.3 --samples 0 -j 2 --out build/crossings/run5_ff_hot_vdd_sweep` | 5 s |
 | run7_op_schematic | `signoff sim signoff/crossings.toml operating_point --schematic --corner fs_hot,ff_hot --at vdd=3.0,3.3 --samples 0 -j 2 --out build/crossings/run7_op_schematic` | 2 s |
+
+run8_dr, run8_bar_noise and run8_bar_noise_temperature were run again on 25 December 2026 at commit 9bfc72e, with the same layout, after ngspice was found to keep the kit's xhigh_po bars at their 27 C value at every temperature (the Duiren README, section Pins of duiren_bandpass). The first two gave the figures of the table to every printed digit. With `--temperature` each bar also follows the kit's temperature coefficients, and the dynamic range fell by 0.92 to 1.64 dB against the printed figure, to 50.46 dB at ff_cold_rc_high and 50.81 dB at ss_cold_rc_low, the two cold crossings.
 
 run10 gave the same figures as run2 at ff_hot on 3.0 V, to every printed digit, so the corner of the configuration and `--at vdd=3.0` agree. run4 and run9 are sign-off corners on 3.3 V, run side by side with the crossings for comparison. run6 and run5 go beyond the crossings of the issue, and were run after run2 showed the change at code 7 (below).
 
@@ -66,7 +69,7 @@ The rows of the specification that these runs judge hold at every crossing:
 | tuning_ratio | 3 at least | 3.49 | ff_hot_rc_high (3.49 at ff_hot too) |
 | supply_current | 100 uA at most | 90.0 uA | ss_hot_rc_low, code 7 |
 | thd | 5 % at most | 2.73 % | ss_cold_rc_low, code 0 |
-| dynamic_range | 50 dB at least | 51.84 dB as printed, 50.70 dB with the bars' noise | ff_cold_rc_high, code 0 |
+| dynamic_range | 50 dB at least | 51.84 dB as printed, 50.70 dB with the bars' noise, 50.46 dB with their noise and temperature coefficients | ff_cold_rc_high, code 0 |
 
 The passives decide the band-pass figures at these crossings, and the transistors barely move them. ff_hot_rc_high lies within 2 % of ss_hot in f0 at code 4 and in THD, and ss_cold_rc_low within 2 % of ff_cold. The inductor's own figures change by less than 0.1 % with res and cap. f0 at code 4 leaves 4 to 6 MHz at several crossings (3.68 MHz at ff_hot_rc_high on 3.0 V, 6.02 MHz at ss_cold_rc_low), as it does at the sign-off corners ss_hot and ff_cold. The specification binds f0 at tt only, so this is no miss.
 
