@@ -188,7 +188,7 @@ Run the project's own tests (the Tcl tests, the sympy derivation of the small-si
 
 Both make the Python venv of the derivation tests in `build/venv` first, from PyPI at the versions in `tests/derivation/requirements.txt`, because the fault `q_uses_gm2_derivation` of sign-off runs the derivation tests too.
 
-`.ci/run` does both, after installing what it needs, and prints the pending list. A run of `.ci/run` on a clean clone, with an empty HOME and held to two cores by `taskset -c 0,1`, took 17 min 10 s on 25 December 2026 (commit 9693af0), with 652 Tcl tests and 694 derivation tests. `make test` took most of it, with the user route test's sizing, layout, sign-off and benches of a 7 MHz MIM band-pass and the guard-ring rule on both cells. The specification check took 346 s, most of it in the 30 mismatch samples of bandpass_ac and in bandpass_dr, and the fault check, with its six faults, 83 s. On one core each, bandpass_thd takes 3 to 4 s a corner and bandpass_dr 25 to 29 s a corner on the extracted cell (the bench runs of 25 December 2026 in `xschem/README.md`). `make cace` and `make mc` are not part of CI. They took 1008 s on two cores (`doc/reports/cace.md`) and 10.8 min on three (`doc/reports/monte_carlo.md`).
+`.ci/run` does both, after installing what it needs, and prints the pending list. A run of `.ci/run` on a clean clone, with an empty HOME and held to two cores by `taskset -c 0,1`, took 25 min 30 s on 25 December 2026 (commit 28123c2), with 796 Tcl tests and 694 derivation tests, while other runs shared the machine's remaining cores. `make test` took most of it, with the user route test's sizing, layout, sign-off and benches of a 7 MHz MIM band-pass, the guard-ring rule on both cells and the model comparison. The specification check took 476 s, most of it in the 30 mismatch samples of bandpass_ac and in bandpass_dr, and the fault check, with its six faults, 126 s. An earlier run at commit 9693af0, with 652 Tcl tests and the machine otherwise idle, took 17 min 10 s. On one core each, bandpass_thd takes 3 to 4 s a corner and bandpass_dr 25 to 29 s a corner on the extracted cell (the bench runs of 25 December 2026 in `xschem/README.md`). `make cace` and `make mc` are not part of CI. They took 1008 s and 18 min 3 s in two runs on two cores (`doc/reports/cace.md`) and 10.8 min on three (`doc/reports/monte_carlo.md`).
 
 ## Build steps
 

@@ -29,7 +29,7 @@ Every command was run from the project root after `make all`, on commit def2d47 
 | run3_rc | The same four benches with `--corner ff_cold_rc_high,ff_hot_rc_high,ss_cold_rc_low,ss_hot_rc_low --out build/crossings/run3_rc` | 52 s |
 | run8_dr | `signoff sim signoff/crossings.toml bandpass_dr --corner ff_hot_vdd_3v0,ff_cold_rc_high,ff_hot_rc_high,ss_cold_rc_low,ss_hot_rc_low --samples 0 -j 2 --out build/crossings/run8_dr` | 140 s |
 | run8_bar_noise | `tclsh xschem/tb/bar_noise.tcl build/crossings/run8_dr/spec/bandpass_dr build/crossings/run8_bar_noise` | 109 s |
-| run8_bar_noise_temperature | `tclsh xschem/tb/bar_noise.tcl --temperature build/crossings/run8_dr/spec/bandpass_dr build/crossings/run8_bar_noise_temperature`, a later run, described below the table | 2 min |
+| run8_bar_noise_temperature | `tclsh xschem/tb/bar_noise.tcl --temperature build/crossings/run8_dr/spec/bandpass_dr build/crossings/run8_bar_noise_temperature`, a later run, described below the table | not timed |
 | run4_reference | The four benches with `--corner tt,ff_cold,ff_hot,ss_hot --out build/crossings/run4_reference` | 53 s |
 | run9_hot_reference | `inductor_code supply bandpass_ac` with `--corner tt_hot,sf_hot,fs_hot --out build/crossings/run9_hot_reference` | 44 s |
 | run6_hot_3v0 | The four benches with `--corner tt_hot,ss_hot,sf_hot,fs_hot --at vdd=3.0 --out build/crossings/run6_hot_3v0` | 79 s |
