@@ -77,7 +77,7 @@ proc bar_values {length temperature} {
     return [lmap {line value} $values {set value}]
 }
 
-test bar_noise-3.1 {the kit's bar keeps its 27 C value at -40 and 125 C in ngspice, and a plain bar without temperature models matches it within 0.5 %} -body {
+test bar_noise-3.1 {the kit's bar keeps one value at -40, 27 and 125 C in ngspice, and a plain bar without temperature models matches it within 0.5 %} -body {
     # A 20 um bar at the nominal sheet is 7375.9*(20 - 0.0592) + 223.6 =
     # 147305 Ohm by the engine. Each pair is {kit plain} at -40, 27, 125 C.
     lassign [bar_values 20 0] kit_cold plain_cold kit_room plain_room kit_hot plain_hot

@@ -28,10 +28,10 @@ proc duiren::bars::sheet {deck} {
 # is refused.
 #
 # ngspice drops the kit's temperature models of the bar as well, so the
-# kit's bar keeps its 27 C value at every temperature. With temperature set
-# to 1, each bar becomes its body and its heads in series under the kit's
-# own temperature models, so that its value follows the run's temperature
-# as the kit means it to.
+# kit's bar keeps its value at the models' nominal 25 C at every
+# temperature. With temperature set to 1, each bar becomes its body and its
+# heads in series under the kit's own temperature models, so that its value
+# follows the run's temperature as the kit means it to.
 proc duiren::bars::plain {cells sheet {temperature 0}} {
     set lines {}
     if {$temperature} {

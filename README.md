@@ -61,7 +61,7 @@ THD and the dynamic range come from the benches bandpass_thd and bandpass_dr at 
 | Dynamic range with the bars' noise | 50.80 dB | sf_cold, code 0 | 50 dB at least |
 | Dynamic range with the bars' noise and temperature coefficients | 50.53 dB | sf_cold, code 0 | 50 dB at least |
 
-ngspice gives the body of the kit's res_xhigh_po_0p35 no thermal noise, because the model writes it as a voltage-dependent resistor, so the signed-off dynamic range leaves out the noise of the bias filter bars RP and RN and of RF. `tclsh xschem/tb/bar_noise.tcl build/signoff/duiren/spec/bandpass_dr OUT` reruns each corner of sign-off's bandpass_dr deck with every bar replaced by a plain resistor of its value at the run's resistor corner. It took 1.15 to 1.82 dB off the figure at every corner, which leaves 0.80 dB over the row at the worst. ngspice also drops the kit's temperature coefficients of the bar (tc1 near -2.5e-3 per kelvin for the body), so in every signed-off run the bars keep their 27 C value, 15 % below the value that the kit means at -40 C and 28 % above it at 125 C. The test bar_noise-3.1 holds this. With `--temperature`, bar_noise.tcl makes each bar its body and its heads in series under the kit's own temperature models (bar_noise-3.2 compares them with a hand calculation). That took 0.93 to 1.63 dB off the signed-off figure, to 50.53 dB at the worst (sf_cold, code 0). Both reruns were made on 25 December 2026 at commit 592c710, on the bandpass_dr runs of the sign-off run at commit 4719a74 that the datasheet names as run A. THD was not rerun with the temperature coefficients. The trial over the coded bias and these benches stand side by side in `doc/reports/trial_tuning_code.md`.
+ngspice gives the body of the kit's res_xhigh_po_0p35 no thermal noise, because the model writes it as a voltage-dependent resistor, so the signed-off dynamic range leaves out the noise of the bias filter bars RP and RN and of RF. `tclsh xschem/tb/bar_noise.tcl build/signoff/duiren/spec/bandpass_dr OUT` reruns each corner of sign-off's bandpass_dr deck with every bar replaced by a plain resistor of its value at the run's resistor corner. It took 1.15 to 1.82 dB off the figure at every corner, which leaves 0.80 dB over the row at the worst. ngspice also drops the kit's temperature coefficients of the bar (tc1 near -2.5e-3 per kelvin for the body), so in every signed-off run the bars keep their value at the models' nominal 25 C, 15 % below the value that the kit means at -40 C and 28 % above it at 125 C. The test bar_noise-3.1 holds this. With `--temperature`, bar_noise.tcl makes each bar its body and its heads in series under the kit's own temperature models (bar_noise-3.2 compares them with a hand calculation). That took 0.93 to 1.63 dB off the signed-off figure, to 50.53 dB at the worst (sf_cold, code 0). Both reruns were made on 25 December 2026 at commit 592c710, on the bandpass_dr runs of the sign-off run at commit 4719a74 that the datasheet names as run A. THD was not rerun with the temperature coefficients. The trial over the coded bias and these benches stand side by side in `doc/reports/trial_tuning_code.md`.
 
 The specification binds f0 to 4 to 6 MHz at tt only, where the mismatch samples hold it too. The filter barely selects (a Q near 0.4), and the sizing guide's section Selectivity explains why a Q of 1 is out of reach with the THD and dynamic-range rows held.
 

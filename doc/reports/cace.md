@@ -63,7 +63,7 @@ The dynamic range was compared with a second simulation at one point. `signoff s
 
 ## What was not run or covered
 
-- The plain resistors carry no temperature coefficient and drop the bars' parasitic capacitance to the substrate, as `xschem/tb/bar_noise.tcl` does without `--temperature`. ngspice drops the kit's temperature coefficients of the bar too (the test bar_noise-3.1), so the copies hold the same bar values as the signed-off runs and add only the bars' noise. The kit means the bar body to change by about +18 % at -40 C and -22 % at 125 C against 27 C. With those coefficients, in the rerun `tclsh xschem/tb/bar_noise.tcl --temperature` at commit 592c710, the dynamic range fell to 50.53 dB at sf_cold and code 0, the worst corner (the Duiren README, section Pins of duiren_bandpass). The CACE copies were not made with the coefficients.
+- The plain resistors carry no temperature coefficient and drop the bars' parasitic capacitance to the substrate, as `xschem/tb/bar_noise.tcl` does without `--temperature`. ngspice drops the kit's temperature coefficients of the bar too (the test bar_noise-3.1), so the copies hold the same bar values as the signed-off runs and add only the bars' noise. The kit means the bar body to change by about +17 % at -40 C and -22 % at 125 C against its nominal 25 C. With those coefficients, in the rerun `tclsh xschem/tb/bar_noise.tcl --temperature` at commit 592c710, the dynamic range fell to 50.53 dB at sf_cold and code 0, the worst corner (the Duiren README, section Pins of duiren_bandpass). The CACE copies were not made with the coefficients.
 - The dynamic-range template is compared with a second simulation at one point of the real cell (sf_cold, code 0, pex). The schematic figures are not compared with another run.
 - With the pex netlist, CACE also keeps a netlist of its own hierarchical extraction in `build/cace/netlist/layout` for LVS. No parameter reads it. CACE's hierarchical extraction gives device subcells whose ports do not match their instances, and its flat extraction with resistance (`rcx`) took about 7.5 min for one AC run, so neither is used.
 - The plots are drawn by CACE in base SI units, whatever unit the row has. With eleven corners the colours of matplotlib repeat, so tt and fs_hot share one.

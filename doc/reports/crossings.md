@@ -36,7 +36,7 @@ Every command was run from the project root after `make all`, on commit def2d47 
 | run5_ff_hot_vdd_sweep | `signoff sim signoff/crossings.toml inductor_code --corner ff_hot --at vdd=3.0,3.1,3.2,3.3 --samples 0 -j 2 --out build/crossings/run5_ff_hot_vdd_sweep` | 5 s |
 | run7_op_schematic | `signoff sim signoff/crossings.toml operating_point --schematic --corner fs_hot,ff_hot --at vdd=3.0,3.3 --samples 0 -j 2 --out build/crossings/run7_op_schematic` | 2 s |
 
-run8_dr, run8_bar_noise and run8_bar_noise_temperature were run again on 25 December 2026 at commit 9bfc72e, with the same layout, after ngspice was found to keep the kit's xhigh_po bars at their 27 C value at every temperature (the Duiren README, section Pins of duiren_bandpass). The first two gave the figures of the table to every printed digit. With `--temperature` each bar also follows the kit's temperature coefficients, and the dynamic range fell by 0.92 to 1.64 dB against the printed figure, to 50.46 dB at ff_cold_rc_high and 50.81 dB at ss_cold_rc_low, the two cold crossings.
+run8_dr, run8_bar_noise and run8_bar_noise_temperature were run again on 25 December 2026 at commit 9bfc72e, with the same layout, after ngspice was found to keep the kit's xhigh_po bars at their value at the models' nominal 25 C at every temperature (the Duiren README, section Pins of duiren_bandpass). The first two gave the figures of the table to every printed digit. With `--temperature` each bar also follows the kit's temperature coefficients, and the dynamic range fell by 0.92 to 1.64 dB against the printed figure, to 50.46 dB at ff_cold_rc_high and 50.81 dB at ss_cold_rc_low, the two cold crossings.
 
 run10 gave the same figures as run2 at ff_hot on 3.0 V, to every printed digit, so the corner of the configuration and `--at vdd=3.0` agree. run4 and run9 are sign-off corners on 3.3 V, run side by side with the crossings for comparison. run6 and run5 go beyond the crossings of the issue, and were run after run2 showed the change at code 7 (below).
 
