@@ -736,7 +736,7 @@ append md "\n"
 # Write the conditions
 append md [string map [list @BARS@ "the reruns of `tclsh xschem/tb/bar_noise.tcl`, without and with `--temperature`, at commit 592c710 on the bandpass_dr runs of the sign-off run at commit 4719a74, which the Duiren README gives in its section Pins of duiren_bandpass"] {## Conditions
 
-Every figure of runs A, B, D and E is simulated with ngspice on the cells extracted from their layout, at 3.3 V and with a 2 uA reference into `iref`. Runs A and B cover the eleven corners of the specification, each with its own temperature and its own resistor and capacitor corner, and runs D and E cover tt alone.
+Every figure of runs A, B, D and E is simulated with ngspice on the cells extracted from their layout, at 3.3 V and with a 2 uA reference into `iref`. Runs A and B cover the eleven corners of the specification, each with its own temperature and its own resistor and capacitor corner, and runs D and E cover tt alone. The figures hold on 3.3 V only: on 3.0 V, code 7 loses 43 % of its Q at ff_hot and is mostly resistive at fs_hot (Q 0.31 against 2.18 on 3.3 V), because MB1, the p-channel source of I1, leaves saturation (runs run2_ff_hot_3v0 and run6_hot_3v0 at commit def2d47, in the Duiren report Crossings of the transistor and passive corners, section The inductor at code 7 on a 3.0 V supply).
 
 - The band-pass benches load `out` with 100 fF.
 - The input is driven at V(vcm) of the same cell, copied by an ideal source in the testbench. In the noise run it is copied through a noiseless low-pass, so the noise of `vcm` does not reach `in`.

@@ -109,3 +109,7 @@ The findings below are those of the design review of the first plan, section Rev
      - The sizing tool fails away from its own target. A Q out of reach was sized with exit 0, the MIM branch of C1 stopped after the engine, out-of-reach messages blamed the tables, no documented command took a user's target to layout, an inductor alone needed made-up filter keys, an MB1 headroom of 0.046 V read from the wrong VDS was accepted, and a length off the table grid was accepted.
      - The engine holds L, Q and f0 to the target's tolerances (defaults 5, 10 and 2 %) and the current sources to a least headroom (default 0.1 V), and refuses a target with the figure, its target, the best value and the physical cause. A MIM C1 is split into fingers within the generator's limits, with the kit's figures at each corner, and is emitted and laid out. The tables run from VDS 0.25 to 3.3 V and every device is read at its own VDS. An inductor target gives no filter keys. Lengths off the grid are refused, and only the engine's own refusals are caught. ``make TARGET=...`` builds a user's target into its own folder through LVS and ``signoff sim``, and ``make wiring`` extracts the wiring capacitance for the next sizing.
      - The targets tests with the cases in ``tests/cases/sizing/``, the MIM and kit tests, and the user route test, which takes the 7 MHz band-pass with a MIM C1 through DRC, LVS, extraction, inductor_ac at tt, ss_hot and ff_cold and the wiring extraction, in every run of ``make test``. In its run of 25 December 2026 the L and Q errors at 1 MHz were 2.2 and 4.5 % at tt, 1.4 and 3.5 % at ss_hot and 3.4 and 5.8 % at ff_cold.
+   * - B7
+     - The README and datasheet gave vdd as 3.3 V without saying that codes 6 and 7 fail as it falls.
+     - Both say the figures hold on 3.3 V only.
+     - Report Crossings of the transistor and passive corners.

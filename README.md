@@ -15,14 +15,16 @@ The open items stand in `signoff/pending`, one row each. Until that list is empt
 
 | Pin | Direction | Description |
 | --- | --- | --- |
-| vdd | supply | 3.3 V |
+| vdd | supply | 3.3 V, which codes 6 and 7 need in full |
 | vss | supply | Ground and substrate |
 | ind | inout | Inductor terminal |
 | vcm | output | DC level of the inductor terminal, from a replica of M1 |
 | iref | input | Reference current, 2 uA into the pin |
 | code0, code1, code2 | input | Tuning code, 3.3 V logic, code = 4*code2 + 2*code1 + code0, nominal code 4 |
 
-Every code from 0 to 7 is a setting that you may select. Each step of the code raises both bias currents of the gyrator by 20 to 31 %, and I1 runs from 3.56 uA at code 0 to 16.9 uA at code 7 (an operating point of the committed schematic at tt, 25 December 2026), so L at 1 MHz falls and the centre frequency of a band-pass rises with the code. Tie every code pin to vdd or vss, because an open pin leaves its switch undefined.
+Every code from 0 to 7 is a setting that you may select on a 3.3 V supply, and the figures of this README and of the datasheet hold on 3.3 V only. The highest codes fail as the supply falls, because MB1, the p-channel source of I1 into node x, leaves saturation: node x sits at V(ind) plus VGS of M2. On 3.0 V at ff_hot, code 7 loses 14 % of its L and 43 % of its Q (2.40 to 1.38) and code 6 4.7 % of its Q, and at fs_hot the inductor at code 7 is mostly resistive (Q 0.31 against 2.18 on 3.3 V). At ff_hot the Q at code 7 is 2.32 on 3.2 V and 2.09 on 3.1 V. These figures are from the runs run2_ff_hot_3v0, run5_ff_hot_vdd_sweep and run6_hot_3v0 at commit def2d47 on the extracted cells (report Crossings of the transistor and passive corners, section The inductor at code 7 on a 3.0 V supply).
+
+Each step of the code raises both bias currents of the gyrator by 20 to 31 %, and I1 runs from 3.56 uA at code 0 to 16.9 uA at code 7 (an operating point of the committed schematic at tt, 25 December 2026), so L at 1 MHz falls and the centre frequency of a band-pass rises with the code. Tie every code pin to vdd or vss, because an open pin leaves its switch undefined.
 
 ## Pins of `duiren_bandpass`
 
@@ -33,7 +35,7 @@ Every code from 0 to 7 is a setting that you may select. Each step of the code r
 | vcm | output | DC level of the inductor terminal | Bottom edge, metal3 |
 | iref | input | Reference current, 2 uA into the pin | Bottom edge, metal3 |
 | code0, code1, code2 | input | Tuning code, as on the inductor | Top edge, metal3 |
-| vdd | supply | 3.3 V | Top edge, metal1 on the N+ ring |
+| vdd | supply | 3.3 V, which codes 6 and 7 need in full | Top edge, metal1 on the N+ ring |
 | vss | supply | Ground and substrate | Bottom edge, metal1 on the P+ ring |
 
 Drive `in` from a stage whose DC level is V(vcm) of the same cell, because RF carries any DC offset into the inductor and moves its bias. On the extracted cell, 50 mV of offset at code 0 moves f0 by -11 % (input above `vcm`) and +8 % (below) at tt, and by -14 % and +10 % at ff_cold. At code 4 it moves f0 by -3.5 % and +3.1 % at tt. The benches drive `in` from a copy of the cell's own `vcm`. `vcm` is the drain of a diode-connected replica, so it can source no current of note, and a buffer must copy it to the driving stage.
