@@ -22,7 +22,7 @@ The open items stand in `signoff/pending`, one row each. Until that list is empt
 | iref | input | Reference current, 2 uA into the pin |
 | code0, code1, code2 | input | Tuning code, 3.3 V logic, code = 4*code2 + 2*code1 + code0, nominal code 4 |
 
-Every code from 0 to 7 is a setting that you may select on a 3.3 V supply, and the figures of this README and of the datasheet hold on 3.3 V only. The highest codes fail as the supply falls, because MB1, the p-channel source of I1 into node x, leaves saturation: node x sits at V(ind) plus VGS of M2. On 3.0 V at ff_hot, code 7 loses 14 % of its L and 43 % of its Q (2.40 to 1.38) and code 6 4.7 % of its Q, and at fs_hot the inductor at code 7 is mostly resistive (Q 0.31 against 2.18 on 3.3 V). At ff_hot the Q at code 7 is 2.32 on 3.2 V and 2.09 on 3.1 V. These figures are from the runs run2_ff_hot_3v0, run5_ff_hot_vdd_sweep and run6_hot_3v0 at commit def2d47 on the extracted cells (report Crossings of the transistor and passive corners, section The inductor at code 7 on a 3.0 V supply).
+Every code from 0 to 7 is a setting that you may select on a 3.3 V supply, and the figures of this README and of the datasheet hold on 3.3 V only. The highest codes fail as the supply falls, because MB1, the p-channel source of I1 into node x, leaves saturation: node x sits at V(ind) plus VGS of M2. On 3.0 V at ff_hot, code 7 loses 14 % of its L and 43 % of its Q (2.40 to 1.38) and code 6 4.7 % of its Q, and at fs_hot the inductor at code 7 is mostly resistive (Q 0.31 against 2.18 on 3.3 V). At ff_hot the Q at code 7 is 2.32 on 3.2 V and 2.09 on 3.1 V. These figures are from the runs run2_ff_hot_3v0, run5_ff_hot_vdd_sweep, run6_hot_3v0 and run9_hot_reference (fs_hot on 3.3 V) at commit def2d47 on the extracted cells (report Crossings of the transistor and passive corners, section The inductor at code 7 on a 3.0 V supply).
 
 Each step of the code raises both bias currents of the gyrator by 20 to 31 %, and I1 runs from 3.56 uA at code 0 to 16.9 uA at code 7 (an operating point of the committed schematic at tt, 25 December 2026), so L at 1 MHz falls and the centre frequency of a band-pass rises with the code. Tie every code pin to vdd or vss, because an open pin leaves its switch undefined.
 
